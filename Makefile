@@ -1,0 +1,42 @@
+PYTHON ?= python3
+XSCHEM ?= xschem
+SIGNOFF ?= signoff
+CONFIG := signoff/etalon.toml
+CELLS := $(basename $(notdir $(wildcard xschem/et_*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RUNS := build/signoff
+
+.PHONY: all netlists loop tuning test clean
+
+# TYPICAL LOOP AND ITS PLOT
+all: loop
+
+loop: netlists
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m etalon.plots lock doc/lock.png 1.8 \
+	  "from 0.7 T=$(RUNS)/etalon.sim.loop/spec/loop/tt/loop_70.txt" \
+	  "from 1.3 T=$(RUNS)/etalon.sim.loop/spec/loop/tt/loop_130.txt"
+
+# LINE SWEEP AT EVERY CORNER
+tuning: netlists
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim $(CONFIG) line --corner $$corner --samples 0 || exit 1; \
+	  cp $(RUNS)/etalon.sim.line/spec/line/$$corner/line_sweep.txt build/line_sweep_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m etalon.plots tuning doc/tuning.png \
+	  tt=build/line_sweep_tt.txt ss=build/line_sweep_ss.txt ff=build/line_sweep_ff.txt
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+# NETLISTS FROM XSCHEM
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+loop: whole transistor loop released from 0.7 T and 1.3 T
+.include $ROOT/cells/et_line.spice
+.include $ROOT/cells/et_core.spice
+.include $ROOT/cells/et_dll.spice
+.param per=2n vc0=0.85 b0=0 b1=0 pump=0
+
+* SUPPLY AND REFERENCE THROUGH 50 OHM
+vdd vdd 0 {vdd}
+vref refsrc 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per})
+rref refsrc ref_in 50
+
+* LOGIC PINS
+vband0 band0 0 {b0*vdd}
+vband1 band1 0 {b1*vdd}
+vstart start 0 pwl(0 0 2.3n 0 2.4n {vdd})
+vpreset preset 0 0
+vpump_en pump_en 0 {pump*vdd}
+vbias_en bias_en 0 {vdd}
+vdata data 0 0
+
+* DLL
+xdut ref_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
++ data data data data lane_d out1 out2 out3
++ clk_logic band0 band1 start preset pump_en bias_en early inwin harmonic ref_ok vctrl vdd 0 et_dll
+.ic v(vctrl)={vc0}
+cw_clk clk_logic 0 20f
+.include $ROOT/benches/tap_loads.inc
+.include $ROOT/benches/data_loads.inc
+
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+let tper = 2e-9
+alterparam per = $&tper
+alterparam pump = 0
+
+* BAND: THE SLOWEST WHOSE DELAY AT VMID IS BELOW T
+let band = 4
+let picked = -1
+while band > 0
+  let band = band - 1
+  let bit0 = band - 2 * floor(band / 2)
+  let bit1 = floor(band / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam vc0 = 0.85
+  reset
+  let tstop = 2.4e-9 + 3 * tper
+  tran 2p $&tstop
+  let half = v(vdd)[0] / 2
+  meas tran dline trig v(tap0) val=$&half rise=1 targ v(tap10) val=$&half rise=1
+  echo "loop band $&band: D at vmid $&dline s"
+  if dline < tper
+    let picked = band
+    let band = 0
+  end
+end
+if picked < 0
+  echo "loop: no band is early at vmid"
+  quit 1
+end
+let bit0 = picked - 2 * floor(picked / 2)
+let bit1 = floor(picked / 2)
+alterparam b0 = $&bit0
+alterparam b1 = $&bit1
+echo "band = $&picked"
+
+* RELEASES FROM 0.7 T AND 1.3 T
+foreach side 70 130
+  let target = $side * tper / 100
+  let vcx = 0.85
+  let vcold = 0.85
+  let dold = dline
+  let vcx = 0.75
+  if target < dline
+    let vcx = 0.95
+  end
+  let tries = 0
+  let miss = 1
+  while miss > 0.02
+    let tries = tries + 1
+    if tries > 6
+      echo "loop: no control voltage gives D = $side% of T"
+      quit 1
+    end
+    alterparam vc0 = $&vcx
+    alterparam pump = 0
+    reset
+    let tstop = 2.4e-9 + 3 * tper
+    tran 2p $&tstop
+    meas tran dnow trig v(tap0) val=$&half rise=1 targ v(tap10) val=$&half rise=1
+    let miss = abs(dnow - target) / tper
+    if miss > 0.02
+      let vcnext = vcx + (target - dnow) * (vcx - vcold) / (dnow - dold)
+      let vcold = vcx
+      let dold = dnow
+      let vcx = vcnext
+    end
+  end
+  let ratio = dnow / tper
+  echo "loop release $side: vctrl $&vcx V, D/T $&ratio"
+  alterparam pump = 1
+  reset
+  let tstop = 2.4e-9 + 120 * tper
+  tran 2p $&tstop
+  set fname = loop_{$side}.txt
+  wrdata $fname v(tap0) v(tap10) v(vctrl) v(up) v(dn)
+end
+.endc
+.end

@@ -1,0 +1,118 @@
+power: analog power locked at 500 MHz and standby current entered from lock
+.include $ROOT/cells/et_line.spice
+.include $ROOT/cells/et_core.spice
+.include $ROOT/cells/et_dll.spice
+.param per=2n vc0=0.85 b0=0 b1=0 pump=0 tsb=1u
+
+* SUPPLY, REFERENCE AND LANES THROUGH 50 OHM
+* Lanes carry pulse-width-coded data, so each toggles every bit, also in standby.
+vdd vdd 0 {vdd}
+vref refsrc 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per})
+rref refsrc ref_in 50
+vlane0 lanesrc0 0 pulse(0 {vdd} {per/2} 100p 100p {0.35*per-100p} {per})
+vlane1 lanesrc1 0 pulse(0 {vdd} {per/2} 100p 100p {0.65*per-100p} {per})
+vlane2 lanesrc2 0 pulse(0 {vdd} {per/2} 100p 100p {0.35*per-100p} {per})
+vlane3 lanesrc3 0 pulse(0 {vdd} {per/2} 100p 100p {0.65*per-100p} {per})
+rlane0 lanesrc0 data_in0 50
+rlane1 lanesrc1 data_in1 50
+rlane2 lanesrc2 data_in2 50
+rlane3 lanesrc3 data_in3 50
+
+* LOGIC PINS: STANDBY IN THE PLAN'S ORDER FROM TSB
+* pump_en falls at tsb, start one logic cycle later, bias_en one more logic cycle later
+vband0 band0 0 {b0*vdd}
+vband1 band1 0 {b1*vdd}
+vstart start 0 pwl(0 0 2.3n 0 2.4n {vdd} {tsb+8*per} {vdd} {tsb+8*per+100p} 0)
+vpreset preset 0 0
+vpump_en pump_en 0 pwl(0 {pump*vdd} {tsb} {pump*vdd} {tsb+100p} 0)
+vbias_en bias_en 0 pwl(0 {vdd} {tsb+16*per} {vdd} {tsb+16*per+100p} 0)
+
+* DLL
+xdut ref_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
++ data_in0 data_in1 data_in2 data_in3 lane_d out1 out2 out3
++ clk_logic band0 band1 start preset pump_en bias_en early inwin harmonic ref_ok vctrl vdd 0 et_dll
+.ic v(vctrl)={vc0}
+cw_clk clk_logic 0 20f
+.include $ROOT/benches/tap_loads.inc
+.include $ROOT/benches/data_loads.inc
+
+.control
+set num_threads=1
+let tper = 2e-9
+alterparam per = $&tper
+alterparam pump = 0
+
+* BAND: THE SLOWEST WHOSE DELAY AT VMID IS BELOW T
+let band = 4
+let picked = -1
+while band > 0
+  let band = band - 1
+  let bit0 = band - 2 * floor(band / 2)
+  let bit1 = floor(band / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam vc0 = 0.85
+  reset
+  let tstop = 2.4e-9 + 3 * tper
+  tran 2p $&tstop
+  let half = v(vdd)[0] / 2
+  meas tran dline trig v(tap0) val=$&half rise=1 targ v(tap10) val=$&half rise=1
+  if dline < tper
+    let picked = band
+    let band = 0
+  end
+end
+if picked < 0
+  echo "power: no band is early at vmid"
+  quit 1
+end
+let bit0 = picked - 2 * floor(picked / 2)
+let bit1 = floor(picked / 2)
+alterparam b0 = $&bit0
+alterparam b1 = $&bit1
+
+* CONTROL VOLTAGE AT LOCK
+let vcold = 0.85
+let dold = dline
+let vcx = 0.95
+let miss = 1
+let tries = 0
+while miss > 0.005
+  let tries = tries + 1
+  if tries > 8
+    echo "power: no control voltage gives D = T"
+    quit 1
+  end
+  alterparam vc0 = $&vcx
+  reset
+  let tstop = 2.4e-9 + 3 * tper
+  tran 2p $&tstop
+  meas tran dnow trig v(tap0) val=$&half rise=1 targ v(tap10) val=$&half rise=1
+  let miss = abs(dnow - tper) / tper
+  if miss > 0.005
+    let vcnext = vcx + (tper - dnow) * (vcx - vcold) / (dnow - dold)
+    let vcold = vcx
+    let dold = dnow
+    let vcx = vcnext
+  end
+end
+
+* LOCKED, THEN STANDBY
+let tsb = 2.4e-9 + 40 * tper
+alterparam tsb = $&tsb
+alterparam pump = 1
+reset
+let tstop = tsb + 64 * tper
+tran 2p $&tstop
+let from_on = 2.4e-9 + 8 * tper
+let to_on = from_on + 32 * tper
+meas tran ion avg i(vdd) from=$&from_on to=$&to_on
+let from_sb = tsb + 24 * tper
+let to_sb = tsb + 64 * tper
+meas tran isb avg i(vdd) from=$&from_sb to=$&to_sb
+let analog_mw = -ion * v(vdd)[0] * 1e3
+let standby_ua = -isb * 1e6
+echo "analog_mw = $&analog_mw"
+echo "standby_ua = $&standby_ua"
+.endc
+.end

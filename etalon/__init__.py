@@ -1,0 +1,1 @@
+"""Measurement, models and bench helpers of the etalon-taps DLL."""

@@ -1,0 +1,44 @@
+"""Wrong PFD pairings of the start bench's cases."""
+
+import re
+
+from etalon import bench, measure
+
+CASES = 8
+CYCLES = 3
+NAME = re.compile(r"start_(\d+)_(\d)_(\d+)\.txt$")
+
+
+def case_pairings(path, vdd):
+    match = NAME.search(path.name)
+    if not match:
+        raise measure.MeasureError(f"{path.name}: not a start case file")
+    period = int(match.group(1)) * 1e-12
+    waves = measure.read_wrdata(path)
+    t = waves["time"]
+    tap0 = measure.edges(t, waves["v(tap0)"], vdd)
+    tap10 = measure.edges(t, waves["v(tap10)"], vdd)
+    delay = measure.line_delay(tap0, tap10)[0]
+    up = measure.edges(t, waves["v(up)"], vdd)
+    dn = measure.edges(t, waves["v(dn)"], vdd)
+    wrong = measure.wrong_pairings(up, dn, delay - period, period / 4, CYCLES)
+    return delay / period, wrong
+
+
+def report():
+    folder = bench.run_folder()
+    vdd = bench.supply()
+    paths = sorted(folder.glob("start_*.txt"))
+    if len(paths) != CASES:
+        raise measure.MeasureError(f"{len(paths)} start cases written, expected {CASES}")
+    total = 0
+    for path in paths:
+        ratio, wrong = case_pairings(path, vdd)
+        print(f"{path.stem}: D/T {ratio:.3f}, wrong pairings {wrong}")
+        total += wrong
+    bench.figure("cases", len(paths))
+    bench.figure("wrong_pairings", total)
+
+
+if __name__ == "__main__":
+    bench.main(report)

@@ -1,0 +1,71 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+XSCHEM = ROOT / "xschem"
+BUILT = ROOT / "build" / "xschem"
+LEVELS = [ROOT / "cells" / name for name in ("et_line.spice", "et_core.spice", "et_dll.spice")]
+SCHEMATICS = sorted(XSCHEM.glob("et_*.sch"))
+
+
+def symbol_pins(path):
+    return re.findall(r"^B 5 .*\{name=(\S+)", path.read_text(), re.MULTILINE)
+
+
+def subcircuits(text):
+    """Port lists of every .subckt in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            found[words[1]] = [word for word in words[2:] if "=" not in word]
+    return found
+
+
+def instances(text):
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            yield words[0], [word for word in words[1:] if "=" not in word]
+
+
+def test_every_listed_cell_has_a_schematic_and_symbol():
+    config = tomllib.loads((ROOT / "signoff" / "etalon.toml").read_text())
+    for cell in config["library"]["cells"]:
+        assert (XSCHEM / f"{cell}.sch").is_file(), cell
+        assert (XSCHEM / f"{cell}.sym").is_file(), cell
+
+
+@pytest.mark.parametrize("schematic", SCHEMATICS, ids=lambda path: path.stem)
+def test_netlist_ports_follow_symbol(schematic):
+    netlist = BUILT / f"{schematic.stem}.spice"
+    assert netlist.is_file(), "run make netlists first"
+    ports = subcircuits(netlist.read_text())[schematic.stem]
+    assert ports == symbol_pins(schematic.with_suffix(".sym"))
+
+
+def test_levels_call_known_subcircuits_with_all_ports():
+    known = {}
+    for netlist in BUILT.glob("et_*.spice"):
+        known.update(subcircuits(netlist.read_text()))
+    for level in LEVELS:
+        known.update(subcircuits(level.read_text()))
+    for level in LEVELS:
+        for name, words in instances(level.read_text()):
+            cell = words[-1]
+            if cell.startswith("sky130_fd_pr__"):
+                continue
+            assert cell in known, f"{level.name}: {name} calls unknown {cell}"
+            assert len(words) - 1 == len(known[cell]), f"{level.name}: {name} has {len(words) - 1} nodes for {cell}"
+
+
+def test_no_multiplier_on_own_subcircuits():
+    for level in LEVELS:
+        for name, _ in instances(level.read_text()):
+            line = next(text for text in level.read_text().splitlines() if text.split()[:1] == [name])
+            assert not re.search(r"\bm\s*=", line), f"{level.name}: {name}"
