@@ -12,7 +12,7 @@ rref refsrc ref_in 50
 * LOGIC PINS
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
-vstart start 0 pwl(0 0 2.3n 0 2.4n {vdd})
+vstart start 0 pwl(0 0 1.3n 0 1.4n {vdd})
 vpreset preset 0 0
 vpump_en pump_en 0 {pump*vdd}
 vbias_en bias_en 0 {vdd}
@@ -32,6 +32,12 @@ cw_clk clk_logic 0 20f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+
+* Loop state lives in the const plot, since every tran opens a plot of its own, and a
+* vector must exist there before a tran plot can write to it.
+let half = 0
+let dnow = 1
+* A measure that fails leaves the delay at 1 s, which reads as far too slow.
 let tper = 2e-9
 alterparam per = $&tper
 alterparam pump = 0
@@ -39,6 +45,7 @@ alterparam pump = 0
 * BAND: THE SLOWEST WHOSE DELAY AT VMID IS BELOW T
 let band = 4
 let picked = -1
+let dmid = 1
 while band > 0
   let band = band - 1
   let bit0 = band - 2 * floor(band / 2)
@@ -47,13 +54,17 @@ while band > 0
   alterparam b1 = $&bit1
   alterparam vc0 = 0.85
   reset
-  let tstop = 2.4e-9 + 3 * tper
-  tran 2p $&tstop
-  let half = v(vdd)[0] / 2
-  meas tran dline trig v(tap0) val=$&half rise=1 targ v(tap10) val=$&half rise=1
-  echo "loop band $&band: D at vmid $&dline s"
-  if dline < tper
+  let dnow = 1
+  let tstop = 1.4e-9 + 6 * tper
+  tran 10p $&tstop
+  let const.half = v(vdd)[length(v(vdd)) - 1] / 2
+  meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
+  let const.dnow = dline
+  setplot const
+  echo "loop band $&band: D at vmid $&dnow s"
+  if dnow < tper
     let picked = band
+    let dmid = dnow
     let band = 0
   end
 end
@@ -70,30 +81,38 @@ echo "band = $&picked"
 * RELEASES FROM 0.7 T AND 1.3 T
 foreach side 70 130
   let target = $side * tper / 100
-  let vcx = 0.85
   let vcold = 0.85
-  let dold = dline
+  let dold = dmid
   let vcx = 0.75
-  if target < dline
+  if target < dmid
     let vcx = 0.95
   end
   let tries = 0
   let miss = 1
   while miss > 0.02
     let tries = tries + 1
-    if tries > 6
+    if tries > 8
       echo "loop: no control voltage gives D = $side% of T"
       quit 1
     end
     alterparam vc0 = $&vcx
     alterparam pump = 0
     reset
-    let tstop = 2.4e-9 + 3 * tper
-    tran 2p $&tstop
-    meas tran dnow trig v(tap0) val=$&half rise=1 targ v(tap10) val=$&half rise=1
+    let dnow = 1
+    let tstop = 1.4e-9 + 6 * tper
+    tran 10p $&tstop
+    meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
+    let const.dnow = dline
+    setplot const
     let miss = abs(dnow - target) / tper
     if miss > 0.02
-      let vcnext = vcx + (target - dnow) * (vcx - vcold) / (dnow - dold)
+      let vcnext = vcx + 0.1
+      if dnow < target
+        let vcnext = vcx - 0.1
+      end
+      if abs(dnow - dold) > 1e-12
+        let vcnext = vcx + (target - dnow) * (vcx - vcold) / (dnow - dold)
+      end
       let vcold = vcx
       let dold = dnow
       let vcx = vcnext
@@ -103,10 +122,11 @@ foreach side 70 130
   echo "loop release $side: vctrl $&vcx V, D/T $&ratio"
   alterparam pump = 1
   reset
-  let tstop = 2.4e-9 + 120 * tper
-  tran 2p $&tstop
+  let tstop = 1.4e-9 + 120 * tper
+  tran 10p $&tstop
   set fname = loop_{$side}.txt
   wrdata $fname v(tap0) v(tap10) v(vctrl) v(up) v(dn)
+  setplot const
 end
 .endc
 .end

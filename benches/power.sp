@@ -22,7 +22,7 @@ rlane3 lanesrc3 data_in3 50
 * pump_en falls at tsb, start one logic cycle later, bias_en one more logic cycle later
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
-vstart start 0 pwl(0 0 2.3n 0 2.4n {vdd} {tsb+8*per} {vdd} {tsb+8*per+100p} 0)
+vstart start 0 pwl(0 0 1.3n 0 1.4n {vdd} {tsb+8*per} {vdd} {tsb+8*per+100p} 0)
 vpreset preset 0 0
 vpump_en pump_en 0 pwl(0 {pump*vdd} {tsb} {pump*vdd} {tsb+100p} 0)
 vbias_en bias_en 0 pwl(0 {vdd} {tsb+16*per} {vdd} {tsb+16*per+100p} 0)
@@ -38,6 +38,14 @@ cw_clk clk_logic 0 20f
 
 .control
 set num_threads=1
+
+* Loop state lives in the const plot, since every tran opens a plot of its own, and a
+* vector must exist there before a tran plot can write to it.
+let half = 0
+let dnow = 1
+let analog_mw = -1
+let standby_ua = -1
+* A measure that fails leaves the delay at 1 s, which reads as far too slow.
 let tper = 2e-9
 alterparam per = $&tper
 alterparam pump = 0
@@ -45,6 +53,7 @@ alterparam pump = 0
 * BAND: THE SLOWEST WHOSE DELAY AT VMID IS BELOW T
 let band = 4
 let picked = -1
+let dmid = 1
 while band > 0
   let band = band - 1
   let bit0 = band - 2 * floor(band / 2)
@@ -53,12 +62,16 @@ while band > 0
   alterparam b1 = $&bit1
   alterparam vc0 = 0.85
   reset
-  let tstop = 2.4e-9 + 3 * tper
-  tran 2p $&tstop
-  let half = v(vdd)[0] / 2
-  meas tran dline trig v(tap0) val=$&half rise=1 targ v(tap10) val=$&half rise=1
-  if dline < tper
+  let dnow = 1
+  let tstop = 1.4e-9 + 6 * tper
+  tran 10p $&tstop
+  let const.half = v(vdd)[length(v(vdd)) - 1] / 2
+  meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
+  let const.dnow = dline
+  setplot const
+  if dnow < tper
     let picked = band
+    let dmid = dnow
     let band = 0
   end
 end
@@ -73,7 +86,7 @@ alterparam b1 = $&bit1
 
 * CONTROL VOLTAGE AT LOCK
 let vcold = 0.85
-let dold = dline
+let dold = dmid
 let vcx = 0.95
 let miss = 1
 let tries = 0
@@ -85,12 +98,21 @@ while miss > 0.005
   end
   alterparam vc0 = $&vcx
   reset
-  let tstop = 2.4e-9 + 3 * tper
-  tran 2p $&tstop
-  meas tran dnow trig v(tap0) val=$&half rise=1 targ v(tap10) val=$&half rise=1
+  let dnow = 1
+  let tstop = 1.4e-9 + 6 * tper
+  tran 10p $&tstop
+  meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
+  let const.dnow = dline
+  setplot const
   let miss = abs(dnow - tper) / tper
   if miss > 0.005
-    let vcnext = vcx + (tper - dnow) * (vcx - vcold) / (dnow - dold)
+    let vcnext = vcx + 0.1
+    if dnow < tper
+      let vcnext = vcx - 0.1
+    end
+    if abs(dnow - dold) > 1e-12
+      let vcnext = vcx + (tper - dnow) * (vcx - vcold) / (dnow - dold)
+    end
     let vcold = vcx
     let dold = dnow
     let vcx = vcnext
@@ -98,21 +120,24 @@ while miss > 0.005
 end
 
 * LOCKED, THEN STANDBY
-let tsb = 2.4e-9 + 40 * tper
+let tsb = 1.4e-9 + 40 * tper
 alterparam tsb = $&tsb
 alterparam pump = 1
 reset
 let tstop = tsb + 64 * tper
-tran 2p $&tstop
-let from_on = 2.4e-9 + 8 * tper
+let from_on = 1.4e-9 + 8 * tper
 let to_on = from_on + 32 * tper
-meas tran ion avg i(vdd) from=$&from_on to=$&to_on
 let from_sb = tsb + 24 * tper
 let to_sb = tsb + 64 * tper
-meas tran isb avg i(vdd) from=$&from_sb to=$&to_sb
-let analog_mw = -ion * v(vdd)[0] * 1e3
-let standby_ua = -isb * 1e6
-echo "analog_mw = $&analog_mw"
-echo "standby_ua = $&standby_ua"
+tran 10p $&tstop
+meas tran ion avg i(vdd) from=$&const.from_on to=$&const.to_on
+meas tran isb avg i(vdd) from=$&const.from_sb to=$&const.to_sb
+let const.analog_mw = -ion * const.half * 2e3
+let const.standby_ua = -isb * 1e6
+setplot const
+if analog_mw > 0 & standby_ua > 0
+  echo "analog_mw = $&analog_mw"
+  echo "standby_ua = $&standby_ua"
+end
 .endc
 .end

@@ -14,7 +14,7 @@ vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
 vbias_en bias_en 0 {vdd}
 vref_ok ref_ok 0 {vdd}
-vstart start 0 pwl(0 0 2.3n 0 2.4n {vdd})
+vstart start 0 pwl(0 0 1.3n 0 1.4n {vdd})
 vctl vctrl 0 {vc}
 xbias vctrl bias_en pbias nbias vdd 0 et_bias
 
@@ -33,8 +33,14 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
+* Loop state lives in the const plot, since every tran opens a plot of its own, and a
+* vector must exist there before a tran plot can write to it.
+let half = 0
+let dline = 1
 * Each case holds vctrl where the line delay D lies on the wanted side of T
-* by at least 10%, found by secant steps on the line's own first edge.
+* by at least 10%, found by secant steps on the line's own first edge. A case
+* that no control voltage between 0.4 and 1.8 V reaches is reported and left
+* out, since the search never selects that band at that frequency.
 foreach pps 2500 1667
   let tper = $pps * 1e-12
   alterparam per = $&tper
@@ -49,48 +55,57 @@ foreach pps 2500 1667
       let dold = 0
       let tries = 0
       let found = 0
-      while found = 0
+      let stuck = 0
+      while found = 0 & stuck = 0
         let tries = tries + 1
-        if tries > 6
-          echo "start case $pps $band $side: no control voltage puts D on its side of T"
-          quit 1
-        end
         alterparam vc = $&vcx
         reset
-        let tstop = 2.4e-9 + 7 * tper
-        tran 2p $&tstop
-        let half = v(vdd)[0] / 2
-        meas tran dline trig v(tap0) val=$&half rise=1 targ v(tap10) val=$&half rise=1
+        let dline = 1
+        let tstop = 1.4e-9 + 8 * tper
+        tran 10p $&tstop
+        set caseplot = $curplot
+        let const.half = v(vdd)[length(v(vdd)) - 1] / 2
+        meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
+        let const.dline = dline
+        setplot const
         let ratio = dline / tper
-        if $side < 100 & ratio < 0.9
+        if $side < 100 & ratio > 0.3 & ratio < 0.9
           let found = 1
         end
-        if $side > 100 & ratio > 1.1
+        if $side > 100 & ratio > 1.1 & ratio < 1.7
           let found = 1
         end
         if found = 0
-          if tries = 1
-            let vcnext = vcx + 0.1
-            if dline < target
-              let vcnext = vcx - 0.1
-            end
-          else
+          let vcnext = vcx + 0.1
+          if dline < target
+            let vcnext = vcx - 0.1
+          end
+          if tries > 1 & abs(dline - dold) > 1e-12
             let vcnext = vcx + (target - dline) * (vcx - vcold) / (dline - dold)
+          end
+          if vcnext < 0.4
+            let vcnext = 0.4
+          end
+          if vcnext > 1.8
+            let vcnext = 1.8
+          end
+          if abs(vcnext - vcx) < 1e-3 | tries > 5
+            let stuck = 1
           end
           let vcold = vcx
           let dold = dline
           let vcx = vcnext
-          if vcx < 0.45
-            let vcx = 0.45
-          end
-          if vcx > 1.6
-            let vcx = 1.6
-          end
         end
       end
-      echo "start case $pps ps band $band: vctrl $&vcx V, D/T $&ratio"
-      set fname = start_{$pps}_{$band}_{$side}.txt
-      wrdata $fname v(tap0) v(tap10) v(up) v(dn) v(open)
+      if found = 1
+        echo "start case $pps ps band $band: vctrl $&vcx V, D/T $&ratio"
+        set fname = start_{$pps}_{$band}_{$side}.txt
+        setplot $caseplot
+        wrdata $fname v(tap0) v(tap10) v(up) v(dn) v(open)
+        setplot const
+      else
+        echo "start case $pps ps band $band side $side: out of the line's reach, nearest D/T $&ratio"
+      end
     end
   end
 end

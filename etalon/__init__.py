@@ -1,1 +1,1 @@
-"""Measurement, models and bench helpers of the etalon-taps DLL."""
+"""Measurement and bench post scripts of the etalon-taps DLL."""

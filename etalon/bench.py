@@ -4,7 +4,17 @@ import os
 import sys
 from pathlib import Path
 
+from etalon import measure
 from etalon.measure import MeasureError
+
+
+START = 1e-9    # edges before start rises are not line edges
+
+
+def edges_after_start(t, v, vdd):
+    """Rising edges once the supply is up and the line may run."""
+    times = measure.edges(t, v, vdd)
+    return times[times > START]
 
 
 def run_folder():

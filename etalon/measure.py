@@ -78,6 +78,19 @@ def next_after(first, second):
     return first[keep], second[index[keep]]
 
 
+def nearest_offsets(reference, other):
+    """Each edge of other less the reference edge nearest to it."""
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    if reference.size == 0 or other.size == 0:
+        raise MeasureError("no edges to compare")
+    index = np.clip(np.searchsorted(reference, other), 1, max(reference.size - 1, 1))
+    before = reference[index - 1]
+    after = reference[np.minimum(index, reference.size - 1)]
+    nearest = np.where(np.abs(other - before) <= np.abs(other - after), before, after)
+    return other - nearest
+
+
 # LINE FIGURES
 
 def line_delay(tap0, tap10):
@@ -161,8 +174,8 @@ def pfd_leads(up, dn):
 def wrong_pairings(up, dn, expected_lead, tolerance, cycles):
     """PFD events among the first cycles whose lead misses the expected one.
 
-    With line edge k paired with reference edge k+1 the lead is D - T; a
-    pairing with edge k gives D, and with edge k+2 gives D - 2T.
+    With line edge k paired with reference edge k+1, UP leads DN by D - T.
+    A pairing with edge k gives D, and one with edge k+2 gives D - 2T.
     """
     leads = pfd_leads(up, dn)
     if leads.size < cycles:

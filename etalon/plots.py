@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from etalon import measure  # noqa: E402
+from etalon import bench, measure  # noqa: E402
 
 LINE_STYLES = {"tt": "-", "ss": "--", "ff": ":"}
 
@@ -47,8 +47,8 @@ def lock(out, runs, vdd):
     for label, path in runs:
         waves = measure.read_wrdata(path)
         t = waves["time"]
-        tap0 = measure.edges(t, waves["v(tap0)"], vdd)
-        tap10 = measure.edges(t, waves["v(tap10)"], vdd)
+        tap0 = bench.edges_after_start(t, waves["v(tap0)"], vdd)
+        tap10 = bench.edges_after_start(t, waves["v(tap10)"], vdd)
         times, error = measure.cycle_phase_error(tap0, tap10)
         cycles = np.arange(error.size)
         bottom.plot(cycles, error * 1e12, label=label)

@@ -13,8 +13,8 @@ WINDOW = 120e-12        # the static phase error limit
 def release(folder, side, vdd):
     waves = measure.read_wrdata(folder / f"loop_{side}.txt")
     t = waves["time"]
-    tap0 = measure.edges(t, waves["v(tap0)"], vdd)
-    tap10 = measure.edges(t, waves["v(tap10)"], vdd)
+    tap0 = bench.edges_after_start(t, waves["v(tap0)"], vdd)
+    tap10 = bench.edges_after_start(t, waves["v(tap10)"], vdd)
     times, error = measure.cycle_phase_error(tap0, tap10)
     if error.size < HOLD_CYCLES + 10:
         raise measure.MeasureError(f"loop_{side}: only {error.size} cycles")

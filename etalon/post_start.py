@@ -4,7 +4,6 @@ import re
 
 from etalon import bench, measure
 
-CASES = 8
 CYCLES = 3
 NAME = re.compile(r"start_(\d+)_(\d)_(\d+)\.txt$")
 
@@ -16,11 +15,11 @@ def case_pairings(path, vdd):
     period = int(match.group(1)) * 1e-12
     waves = measure.read_wrdata(path)
     t = waves["time"]
-    tap0 = measure.edges(t, waves["v(tap0)"], vdd)
-    tap10 = measure.edges(t, waves["v(tap10)"], vdd)
+    tap0 = bench.edges_after_start(t, waves["v(tap0)"], vdd)
+    tap10 = bench.edges_after_start(t, waves["v(tap10)"], vdd)
     delay = measure.line_delay(tap0, tap10)[0]
-    up = measure.edges(t, waves["v(up)"], vdd)
-    dn = measure.edges(t, waves["v(dn)"], vdd)
+    up = bench.edges_after_start(t, waves["v(up)"], vdd)
+    dn = bench.edges_after_start(t, waves["v(dn)"], vdd)
     wrong = measure.wrong_pairings(up, dn, delay - period, period / 4, CYCLES)
     return delay / period, wrong
 
@@ -29,13 +28,17 @@ def report():
     folder = bench.run_folder()
     vdd = bench.supply()
     paths = sorted(folder.glob("start_*.txt"))
-    if len(paths) != CASES:
-        raise measure.MeasureError(f"{len(paths)} start cases written, expected {CASES}")
     total = 0
+    covered = set()
     for path in paths:
         ratio, wrong = case_pairings(path, vdd)
+        band = NAME.search(path.name).group(2)
         print(f"{path.stem}: D/T {ratio:.3f}, wrong pairings {wrong}")
+        covered.add((band, ratio < 1))
         total += wrong
+    missing = {(band, early) for band in "03" for early in (True, False)} - covered
+    if missing:
+        raise measure.MeasureError(f"no case for band and side {sorted(missing)} at either frequency")
     bench.figure("cases", len(paths))
     bench.figure("wrong_pairings", total)
 

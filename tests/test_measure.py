@@ -56,6 +56,18 @@ def test_next_after_skips_earlier_edges():
     assert list(second) == [1.5, 4.0]
 
 
+def test_nearest_offsets_sign_both_ways():
+    reference = [1e-9, 3e-9, 5e-9]
+    assert measure.nearest_offsets(reference, [1.02e-9, 3.02e-9]) == pytest.approx([20e-12, 20e-12])
+    assert measure.nearest_offsets(reference, [0.98e-9, 4.98e-9]) == pytest.approx([-20e-12, -20e-12])
+
+
+def test_nearest_offsets_single_reference_and_empty():
+    assert measure.nearest_offsets([2e-9], [2.1e-9]) == pytest.approx([0.1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_offsets([], [1e-9])
+
+
 # TAP SPACING
 
 def taps(delay, period=2e-9, cycles=3, shift=None):

@@ -1,0 +1,171 @@
+"""Line bench figures: range, band overlap and tap spacing from the deck's files."""
+
+import os
+import sys
+
+import numpy as np
+
+from etalon.measure import MeasureError, edges, nearest_offsets, next_after, read_wrdata, tap_error
+
+WINDOW = (0.60, 1.05)
+SKIP_CYCLES = 2
+
+
+# SWEEP
+
+def read_sweep(path):
+    """Rows of (band, vctrl, delay_ns) from line_sweep.txt.
+
+    A delay of zero or below marks a point whose measurement failed; such a
+    row is kept, so that a band missing a window end can be told apart.
+    """
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise MeasureError(f"{path}:{number}: expected band, vctrl and delay")
+            try:
+                band, vctrl, delay = int(float(fields[0])), float(fields[1]), float(fields[2])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unparsed number") from None
+            rows.append((band, vctrl, delay))
+    if not rows:
+        raise MeasureError(f"{path}: no sweep rows")
+    return rows
+
+
+def band_ranges(rows, window=WINDOW):
+    """Delay at the fast and slow window ends for each band: {band: (low, high)}."""
+    ranges = {}
+    for band in sorted({row[0] for row in rows}):
+        ends = []
+        for vctrl in (window[1], window[0]):
+            found = [delay for b, v, delay in rows if b == band and abs(v - vctrl) < 1e-6]
+            if not found or found[0] <= 0:
+                raise MeasureError(f"band {band}: no delay at vctrl = {vctrl} V")
+            ends.append(found[0])
+        low, high = ends
+        if high <= low:
+            raise MeasureError(f"band {band}: delay does not fall as vctrl rises")
+        ranges[band] = (low, high)
+    return ranges
+
+
+def delay_extremes(rows, window=WINDOW):
+    """Shortest and longest measured delay inside the window, any band."""
+    inside = [delay for _, v, delay in rows
+              if window[0] - 1e-6 <= v <= window[1] + 1e-6 and delay > 0]
+    if not inside:
+        raise MeasureError("no valid delay inside the window")
+    return min(inside), max(inside)
+
+
+def band_overlap_pct(ranges):
+    """Least overlap of adjacent bands as a share of the narrower band's range.
+
+    Negative when two adjacent bands leave a gap.
+    """
+    bands = sorted(ranges)
+    if len(bands) < 2:
+        raise MeasureError("need two or more bands")
+    worst = None
+    for fast, slow in zip(bands, bands[1:]):
+        (low_fast, high_fast), (low_slow, high_slow) = ranges[fast], ranges[slow]
+        shared = min(high_fast, high_slow) - max(low_fast, low_slow)
+        narrower = min(high_fast - low_fast, high_slow - low_slow)
+        share = 100.0 * shared / narrower
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+# TAP SPACING
+
+def chain_taps(tap_edges):
+    """Follows each tap-0 edge down the line, tap by tap.
+
+    Every edge of tap k is paired with the first edge of tap k+1 after it, so
+    an edge lost or added at start-up on some taps cannot shift the pairing.
+    Returns one array per tap, all of the same length.
+    """
+    if len(tap_edges) < 2:
+        raise MeasureError("need two or more taps")
+    chained = [np.asarray(tap_edges[0], dtype=float)]
+    for times in tap_edges[1:]:
+        start, end = next_after(chained[-1], times)
+        # where an edge was lost, two edges find the same successor: keep the later
+        last = np.append(end[1:] != end[:-1], True)
+        start, end = start[last], end[last]
+        keep = np.isin(chained[-1], start)
+        chained = [earlier[keep] for earlier in chained]
+        chained.append(end)
+    if chained[0].size == 0:
+        raise MeasureError("no edge passes every tap")
+    return chained
+
+
+def tap_error_from_file(path, vdd, skip=SKIP_CYCLES):
+    """Signed worst tap error in seconds from a wrdata file of tap0..tap10."""
+    data = read_wrdata(path)
+    time = data["time"]
+    tap_edges = []
+    for k in range(11):
+        name = f"v(tap{k})"
+        if name not in data:
+            raise MeasureError(f"{path}: no vector {name}")
+        tap_edges.append(edges(time, data[name], vdd, "rise"))
+    return tap_error(chain_taps(tap_edges), first=skip)
+
+
+def replica_offset_from_file(path, vdd, skip=SKIP_CYCLES):
+    """Median offset of the data replica's rising edges from tap 0's, in seconds."""
+    data = read_wrdata(path)
+    time = data["time"]
+    for name in ("v(tap0)", "v(data_out)"):
+        if name not in data:
+            raise MeasureError(f"{path}: no vector {name}")
+    tap0 = edges(time, data["v(tap0)"], vdd, "rise")
+    replica = edges(time, data["v(data_out)"], vdd, "rise")
+    if replica.size <= skip:
+        raise MeasureError(f"{path}: only {replica.size} replica edges")
+    return float(np.median(nearest_offsets(tap0, replica[skip:])))
+
+
+def read_mode(path):
+    """Run mode written by the deck: mismatch flag and supply."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 2:
+                values[fields[0]] = float(fields[1])
+    for key in ("mismatch", "vdd"):
+        if key not in values:
+            raise MeasureError(f"{path}: no {key}")
+    return values
+
+
+def main(folder):
+    mode = read_mode(os.path.join(folder, "line_mode.txt"))
+    error_ps = 1e12 * tap_error_from_file(os.path.join(folder, "line_taps.txt"), mode["vdd"])
+    print(f"tap_error_ps = {error_ps:.3f}")
+    offset_ps = 1e12 * replica_offset_from_file(os.path.join(folder, "line_replica.txt"), mode["vdd"])
+    print(f"replica_offset_ps = {offset_ps:.3f}")
+    if mode["mismatch"]:
+        return
+    print(f"tap_error_sys_ps = {error_ps:.3f}")
+    rows = read_sweep(os.path.join(folder, "line_sweep.txt"))
+    shortest, longest = delay_extremes(rows)
+    print(f"delay_min_ns = {shortest:.4f}")
+    print(f"delay_max_ns = {longest:.4f}")
+    print(f"band_overlap_pct = {band_overlap_pct(band_ranges(rows)):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ["SIGNOFF_DIR"])
+    except (MeasureError, OSError, KeyError) as error:
+        print(f"post_line: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,153 @@
+import numpy as np
+import pytest
+
+from etalon import post_line
+from etalon.measure import MeasureError
+
+PERIOD = 2e-9
+
+
+# SWEEP FILES
+
+def write_sweep(path, rows):
+    path.write_text("".join(f"{band} {vctrl} {delay}\n" for band, vctrl, delay in rows))
+    return path
+
+
+def two_band_rows(slow_low=1.5, slow_high=3.0):
+    return [(0, 0.60, 2.0), (0, 0.85, 1.4), (0, 1.05, 1.0),
+            (1, 0.60, slow_high), (1, 0.85, 2.1), (1, 1.05, slow_low)]
+
+
+def test_sweep_ranges_and_extremes(tmp_path):
+    rows = post_line.read_sweep(write_sweep(tmp_path / "s.txt", two_band_rows()))
+    assert post_line.band_ranges(rows) == {0: (1.0, 2.0), 1: (1.5, 3.0)}
+    assert post_line.delay_extremes(rows) == (1.0, 3.0)
+
+
+def test_overlap_is_share_of_narrower_band():
+    # shared 0.5 ns of a 1.0 ns and a 1.5 ns range
+    assert post_line.band_overlap_pct({0: (1.0, 2.0), 1: (1.5, 3.0)}) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("ranges", [
+    {0: (1.0, 2.0), 1: (1.5, 3.0), 2: (2.8, 3.8)},
+    {0: (1.0, 2.0), 1: (1.8, 3.0), 2: (2.5, 4.0)},
+])
+def test_overlap_takes_the_worst_pair_in_either_order(ranges):
+    # pairs give 50% and 20% of the narrower range, in one order and the other
+    assert post_line.band_overlap_pct(ranges) == pytest.approx(20.0)
+
+
+def test_gap_between_bands_is_negative():
+    assert post_line.band_overlap_pct({0: (1.0, 2.0), 1: (2.5, 3.5)}) == pytest.approx(-50.0)
+
+
+def test_failed_window_end_fails(tmp_path):
+    rows = two_band_rows()
+    rows[3] = (1, 0.60, -1)
+    parsed = post_line.read_sweep(write_sweep(tmp_path / "s.txt", rows))
+    with pytest.raises(MeasureError):
+        post_line.band_ranges(parsed)
+
+
+@pytest.mark.parametrize("text", ["", "0 0.6\n", "0 0.6 abc\n"])
+def test_garbled_sweep_fails(tmp_path, text):
+    path = tmp_path / "s.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        post_line.read_sweep(path)
+
+
+# TAP SPACING
+
+def tap_times(errors, cycles=8, first=1e-9, step=0.2e-9):
+    """Rising edges of taps 0..10: tap k at k*step after tap 0, plus errors[k]."""
+    return [first + k * step + errors.get(k, 0.0) + PERIOD * np.arange(cycles) for k in range(11)]
+
+
+def test_chain_ignores_a_start_up_edge_on_one_tap():
+    times = tap_times({})
+    times[5] = np.concatenate(([0.5e-9], times[5]))
+    chained = post_line.chain_taps(times)
+    assert all(np.allclose(a, b) for a, b in zip(chained, tap_times({})))
+
+
+def test_chain_drops_an_edge_lost_inside_the_line():
+    times = tap_times({})
+    times[7] = times[7][1:]
+    chained = post_line.chain_taps(times)
+    assert chained[0].size == 7
+    assert chained[0][0] == pytest.approx(times[0][1])
+
+
+def write_taps(path, times, vdd=1.8, rise=50e-12):
+    grid = np.arange(0, 20e-9, 5e-12)
+    columns = [grid]
+    for edges in times:
+        wave = np.zeros_like(grid)
+        for start in edges:
+            # a 1 ns high pulse with linear edges
+            wave += np.clip((grid - start) / rise + 0.5, 0, 1) - np.clip((grid - start - 1e-9) / rise + 0.5, 0, 1)
+        columns.append(vdd * wave)
+    header = "time " + " ".join(f"v(tap{k})" for k in range(len(times)))
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+    return path
+
+
+@pytest.mark.parametrize("error", [12e-12, -7e-12])
+def test_tap_error_from_file_has_size_and_sign(tmp_path, error):
+    path = write_taps(tmp_path / "taps.txt", tap_times({4: error}))
+    assert post_line.tap_error_from_file(path, 1.8, skip=1) == pytest.approx(error, abs=0.5e-12)
+
+
+def test_missing_tap_fails(tmp_path):
+    path = write_taps(tmp_path / "taps.txt", tap_times({})[:10])
+    with pytest.raises(MeasureError):
+        post_line.tap_error_from_file(path, 1.8)
+
+
+# WHOLE RUN
+
+def write_replica(path, offset, cycles=8, first=1e-9, period=2e-9, vdd=1.8):
+    t = np.arange(0, first + (cycles + 1) * period, 1e-12)
+    tap0 = first + period * np.arange(cycles)
+    columns = {"time": t}
+    for name, rises in (("v(tap0)", tap0), ("v(data_out)", tap0 + offset)):
+        value = np.zeros_like(t)
+        for rise in rises:
+            value[(t >= rise) & (t < rise + period / 2)] = vdd
+        columns[name] = value
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())))
+
+
+def test_main_prints_every_figure(tmp_path, capsys):
+    (tmp_path / "line_mode.txt").write_text("mismatch 0\nvdd 1.8\n")
+    write_taps(tmp_path / "line_taps.txt", tap_times({3: 5e-12}))
+    write_replica(tmp_path / "line_replica.txt", -12e-12)
+    write_sweep(tmp_path / "line_sweep.txt", two_band_rows())
+    post_line.main(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["tap_error_ps"]) == pytest.approx(5.0, abs=0.5)
+    assert float(printed["tap_error_sys_ps"]) == pytest.approx(5.0, abs=0.5)
+    assert float(printed["delay_min_ns"]) == pytest.approx(1.0)
+    assert float(printed["delay_max_ns"]) == pytest.approx(3.0)
+    assert float(printed["band_overlap_pct"]) == pytest.approx(50.0)
+    assert float(printed["replica_offset_ps"]) == pytest.approx(-12.0, abs=1.0)
+
+
+def test_mismatch_run_prints_tap_error_alone(tmp_path, capsys):
+    (tmp_path / "line_mode.txt").write_text("mismatch 1\nvdd 1.8\n")
+    write_taps(tmp_path / "line_taps.txt", tap_times({}))
+    write_replica(tmp_path / "line_replica.txt", 15e-12)
+    post_line.main(str(tmp_path))
+    printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert printed == ["tap_error_ps", "replica_offset_ps"]
+
+
+def test_missing_taps_file_fails(tmp_path):
+    (tmp_path / "line_mode.txt").write_text("mismatch 0\nvdd 1.8\n")
+    with pytest.raises(OSError):
+        post_line.main(str(tmp_path))
