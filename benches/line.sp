@@ -22,7 +22,7 @@ vstart start 0 pwl(0 0 0.05n {vdd})
 * LINE BRANCH: RECEIVER AND SWALLOW GATE
 xrefbuf ref_in en refl vdd vss et_refbuf
 cw_refl refl vss 20f
-xswallow refl start in open vdd vss et_swallow
+xswallow refl start lb0 in open run vdd vss et_swallow
 cw_in in vss 4f
 
 * DATA REPLICA INTO THE TAP-5 LANE FLOP

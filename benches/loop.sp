@@ -79,12 +79,48 @@ alterparam b1 = $&bit1
 echo "band = $&picked"
 
 * RELEASES FROM 0.7 T AND 1.3 T
+* A release that the lock band cannot reach between 0.45 and 1.3 V starts in
+* the next band towards it, and the band used is printed. The reach is
+* positive where the band's end of range stops short of the target delay.
 foreach side 70 130
   let target = $side * tper / 100
-  let vcold = 0.85
-  let dold = dmid
+  let rband = picked
+  let vcx = 1.3
+  let step = -1
+  if target > tper
+    let vcx = 0.45
+    let step = 1
+  end
+  let bit0 = rband - 2 * floor(rband / 2)
+  let bit1 = floor(rband / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam vc0 = $&vcx
+  alterparam pump = 0
+  reset
+  let dnow = 1
+  let tstop = 1.4e-9 + 6 * tper
+  tran 10p $&tstop
+  meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
+  let const.dnow = dline
+  setplot const
+  let reach = (target - dnow) * step
+  if (reach > 0) & (rband + step >= 0) & (rband + step <= 3)
+    let rband = rband + step
+  end
+  let bit0 = rband - 2 * floor(rband / 2)
+  let bit1 = floor(rband / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  echo "release_band = $&rband"
+  let vcold = vcx
+  let dold = dnow
+  if rband = picked
+    let vcold = 0.85
+    let dold = dmid
+  end
   let vcx = 0.75
-  if target < dmid
+  if target < tper
     let vcx = 0.95
   end
   let tries = 0
@@ -113,19 +149,25 @@ foreach side 70 130
       if abs(dnow - dold) > 1e-12
         let vcnext = vcx + (target - dnow) * (vcx - vcold) / (dnow - dold)
       end
+      if vcnext < 0.45
+        let vcnext = 0.45
+      end
+      if vcnext > 1.3
+        let vcnext = 1.3
+      end
       let vcold = vcx
       let dold = dnow
       let vcx = vcnext
     end
   end
   let ratio = dnow / tper
-  echo "loop release $side: vctrl $&vcx V, D/T $&ratio"
+  echo "loop release $side: band $&rband, vctrl $&vcx V, D/T $&ratio"
   alterparam pump = 1
   reset
   let tstop = 1.4e-9 + 120 * tper
   tran 10p $&tstop
   set fname = loop_{$side}.txt
-  wrdata $fname v(tap0) v(tap10) v(vctrl) v(up) v(dn)
+  wrdata $fname v(tap0) v(tap10) v(vctrl)
   setplot const
 end
 .endc

@@ -5,7 +5,7 @@
 * LINE BRANCH AND SWALLOW START
 xrefbuf ref_in bias_en refl vdd vss et_refbuf
 cw_refl refl vss 20f
-xswallow refl start lin open vdd vss et_swallow
+xswallow refl start lb0 lin open run vdd vss et_swallow
 cw_lin lin vss 4f
 
 * LINE
@@ -13,10 +13,9 @@ xline lin band0 band1 pbias nbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 vdd vss et_line
 
-* REFERENCE SIDE: PFD, RELEASE FLOP AND HARMONIC SAMPLERS ON LB0
-* The release flop is clocked from the PFD's own ref net, so the first line
-* edge reaches the PFD while it is still in reset and is swallowed.
-xrelease lb0 open run runb vdd vss et_saff
+* REFERENCE SIDE: PFD AND HARMONIC SAMPLERS ON LB0
+* The swallow's release flop is clocked from the PFD's own ref net (lb0), so
+* the first line edge reaches the PFD while it is still in reset and is swallowed.
 xsample3 lb0 lb3 s3 s3b vdd vss et_saff
 xsample7 lb0 lb7 s7 s7b vdd vss et_saff
 xpfd lb0 lb10 run open ref_ok up upb dn dnb vdd vss et_pfd
@@ -25,7 +24,6 @@ cw_lb0 lb0 vss 10f
 * FEEDBACK SIDE: SAME LOAD ON LB10, CLOCK-INPUT REPLICAS OF THE FLOPS
 xdummy10a lb10 vdd vss et_clkload
 xdummy10b lb10 vdd vss et_clkload
-xdummy10c lb10 vdd vss et_clkload
 cw_lb10 lb10 vss 10f
 
 * SAMPLED LOOP BUFFERS: SAMPLER INPUT PLUS DUMMY CLOCKS

@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - With the release flop clocked at the line input, the first reference edge reaches the PFD about 260 ps after the release, so line edge k is paired with reference edge k. From D = 0.7 T the pump drives the wrong way and vctrl rails; every search trial with D below T reads late.
      - high
-     - The release flop is clocked from the PFD's own REF net (loop buffer 0), and every loop buffer carries the same load.
+     - The release flop is clocked from the PFD's own REF net (loop buffer 0) and cleared while start is low, and every loop buffer carries the same load.
      - ``start`` bench, own row ``start_pairing`` (400 and 600 MHz, fastest and slowest band, D below and above T); ``loop`` from 0.7 T and 1.3 T; planted fault ``release_at_line_input``. Search-trial case in the logic bench: *pending*.
    * - R2
      - ref_in to tap 0 takes 0.45 to 0.65 ns, so with the data edge at ref_in tap 5 samples at 72 to 82% of the bit, past the fall of a 65% pulse.

@@ -69,3 +69,27 @@ def test_no_multiplier_on_own_subcircuits():
         for name, _ in instances(level.read_text()):
             line = next(text for text in level.read_text().splitlines() if text.split()[:1] == [name])
             assert not re.search(r"\bm\s*=", line), f"{level.name}: {name}"
+
+
+def device_sizes(text):
+    """Multiset of (model, W, L) of the kit devices in a netlist."""
+    text = re.sub(r"\n\+", " ", text)
+    sizes = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        sizes.append((model, values.get("w"), values.get("l")))
+    return sorted(sizes, key=str)
+
+
+@pytest.mark.parametrize("cell", ["et_stage", "et_tapbuf", "et_refbuf"])
+def test_data_replica_holds_a_copy_of(cell):
+    replica = device_sizes((BUILT / "et_datarep.spice").read_text())
+    for size in device_sizes((BUILT / f"{cell}.spice").read_text()):
+        assert size in replica, f"{cell} device {size} has no copy in et_datarep"
+        replica.remove(size)

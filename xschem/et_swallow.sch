@@ -7,10 +7,12 @@ S {}
 E {}
 C {devices/ipin.sym} -200 120 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -200 160 0 0 {name=p2 lab=start}
-C {devices/opin.sym} -200 200 0 0 {name=p3 lab=out}
-C {devices/opin.sym} -200 240 0 0 {name=p4 lab=open}
-C {devices/iopin.sym} -200 280 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -200 320 0 0 {name=p6 lab=vss}
+C {devices/ipin.sym} -200 200 0 0 {name=p3 lab=clk}
+C {devices/opin.sym} -200 240 0 0 {name=p4 lab=out}
+C {devices/opin.sym} -200 280 0 0 {name=p5 lab=open}
+C {devices/opin.sym} -200 320 0 0 {name=p6 lab=run}
+C {devices/iopin.sym} -200 360 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -200 400 0 0 {name=p8 lab=vss}
 T {CLOCK AND RESET} 160 20 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=mn_refb
 L=0.15
@@ -769,12 +771,8 @@ C {devices/lab_pin.sym} 1120 1510 2 0 {name=l181 lab=s2}
 C {devices/lab_pin.sym} 1080 1480 0 0 {name=l182 lab=refb}
 C {devices/lab_pin.sym} 1120 1450 2 0 {name=l183 lab=s2f}
 C {devices/lab_pin.sym} 1120 1480 2 0 {name=l184 lab=vdd}
-T {GATE} 160 1560 0 0 0.4 0.4 {}
-C {devices/capa.sym} 200 1700 0 0 {name=cw_open m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1670 2 0 {name=l185 lab=q2}
-C {devices/lab_pin.sym} 200 1730 2 0 {name=l186 lab=vss}
-T {10 um} 245 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1700 0 0 {name=mn_openb
+T {RELEASE FLOP, RISING EDGE OF THE PFD REF NET} 160 1560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=mn_clkb
 L=0.15
 W=0.42
 nf=1
@@ -786,12 +784,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 1670 2 0 {name=l187 lab=openb}
-C {devices/lab_pin.sym} 480 1700 0 0 {name=l188 lab=q2}
-C {devices/lab_pin.sym} 520 1730 2 0 {name=l189 lab=vss}
-C {devices/lab_pin.sym} 520 1700 2 0 {name=l190 lab=vss}
-T {keeps the port load off the flop} 545 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1700 0 0 {name=mp_openb
+C {devices/lab_pin.sym} 220 1670 2 0 {name=l185 lab=clkb}
+C {devices/lab_pin.sym} 180 1700 0 0 {name=l186 lab=clk}
+C {devices/lab_pin.sym} 220 1730 2 0 {name=l187 lab=vss}
+C {devices/lab_pin.sym} 220 1700 2 0 {name=l188 lab=vss}
+T {one gate load on the ref net} 245 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1700 0 0 {name=mp_clkb
 L=0.15
 W=0.84
 nf=1
@@ -803,11 +801,77 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1730 2 0 {name=l191 lab=openb}
-C {devices/lab_pin.sym} 780 1700 0 0 {name=l192 lab=q2}
-C {devices/lab_pin.sym} 820 1670 2 0 {name=l193 lab=vdd}
-C {devices/lab_pin.sym} 820 1700 2 0 {name=l194 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1700 0 0 {name=mn_open
+C {devices/lab_pin.sym} 520 1730 2 0 {name=l189 lab=clkb}
+C {devices/lab_pin.sym} 480 1700 0 0 {name=l190 lab=clk}
+C {devices/lab_pin.sym} 520 1670 2 0 {name=l191 lab=vdd}
+C {devices/lab_pin.sym} 520 1700 2 0 {name=l192 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1700 0 0 {name=mn_clki
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1670 2 0 {name=l193 lab=clki}
+C {devices/lab_pin.sym} 780 1700 0 0 {name=l194 lab=clkb}
+C {devices/lab_pin.sym} 820 1730 2 0 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 820 1700 2 0 {name=l196 lab=vss}
+T {drives four gates} 845 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1700 0 0 {name=mp_clki
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 1730 2 0 {name=l197 lab=clki}
+C {devices/lab_pin.sym} 1080 1700 0 0 {name=l198 lab=clkb}
+C {devices/lab_pin.sym} 1120 1670 2 0 {name=l199 lab=vdd}
+C {devices/lab_pin.sym} 1120 1700 2 0 {name=l200 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1700 0 0 {name=mn_r_in
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 1670 2 0 {name=l201 lab=rm}
+C {devices/lab_pin.sym} 1380 1700 0 0 {name=l202 lab=clkb}
+C {devices/lab_pin.sym} 1420 1730 2 0 {name=l203 lab=q2}
+C {devices/lab_pin.sym} 1420 1700 2 0 {name=l204 lab=vss}
+T {minimum} 1445 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1700 0 0 {name=mp_r_in
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 1730 2 0 {name=l205 lab=rm}
+C {devices/lab_pin.sym} 1680 1700 0 0 {name=l206 lab=clki}
+C {devices/lab_pin.sym} 1720 1670 2 0 {name=l207 lab=q2}
+C {devices/lab_pin.sym} 1720 1700 2 0 {name=l208 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1700 0 0 {name=mn_rm_0
 L=0.15
 W=0.84
 nf=1
@@ -819,12 +883,345 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 1670 2 0 {name=l195 lab=open}
-C {devices/lab_pin.sym} 1080 1700 0 0 {name=l196 lab=openb}
-C {devices/lab_pin.sym} 1120 1730 2 0 {name=l197 lab=vss}
-C {devices/lab_pin.sym} 1120 1700 2 0 {name=l198 lab=vss}
-T {release flop, monitor and wire} 1145 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1700 0 0 {name=mp_open
+C {devices/lab_pin.sym} 2020 1670 2 0 {name=l209 lab=rmb}
+C {devices/lab_pin.sym} 1980 1700 0 0 {name=l210 lab=rm}
+C {devices/lab_pin.sym} 2020 1730 2 0 {name=l211 lab=rm_0}
+C {devices/lab_pin.sym} 2020 1700 2 0 {name=l212 lab=vss}
+T {master, cleared by start} 2045 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1700 0 0 {name=mn_rm_1
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 1670 2 0 {name=l213 lab=rm_0}
+C {devices/lab_pin.sym} 2280 1700 0 0 {name=l214 lab=start}
+C {devices/lab_pin.sym} 2320 1730 2 0 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 2320 1700 2 0 {name=l216 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1920 0 0 {name=mp_rm_0
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1950 2 0 {name=l217 lab=rmb}
+C {devices/lab_pin.sym} 180 1920 0 0 {name=l218 lab=rm}
+C {devices/lab_pin.sym} 220 1890 2 0 {name=l219 lab=vdd}
+C {devices/lab_pin.sym} 220 1920 2 0 {name=l220 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1920 0 0 {name=mp_rm_1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 1950 2 0 {name=l221 lab=rmb}
+C {devices/lab_pin.sym} 480 1920 0 0 {name=l222 lab=start}
+C {devices/lab_pin.sym} 520 1890 2 0 {name=l223 lab=vdd}
+C {devices/lab_pin.sym} 520 1920 2 0 {name=l224 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1920 0 0 {name=mn_rm_fb
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1890 2 0 {name=l225 lab=rmf}
+C {devices/lab_pin.sym} 780 1920 0 0 {name=l226 lab=rmb}
+C {devices/lab_pin.sym} 820 1950 2 0 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 820 1920 2 0 {name=l228 lab=vss}
+T {keeper} 845 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1920 0 0 {name=mp_rm_fb
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 1950 2 0 {name=l229 lab=rmf}
+C {devices/lab_pin.sym} 1080 1920 0 0 {name=l230 lab=rmb}
+C {devices/lab_pin.sym} 1120 1890 2 0 {name=l231 lab=vdd}
+C {devices/lab_pin.sym} 1120 1920 2 0 {name=l232 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1920 0 0 {name=mn_rm_hold
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 1890 2 0 {name=l233 lab=rm}
+C {devices/lab_pin.sym} 1380 1920 0 0 {name=l234 lab=clki}
+C {devices/lab_pin.sym} 1420 1950 2 0 {name=l235 lab=rmf}
+C {devices/lab_pin.sym} 1420 1920 2 0 {name=l236 lab=vss}
+T {minimum} 1445 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1920 0 0 {name=mp_rm_hold
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 1950 2 0 {name=l237 lab=rm}
+C {devices/lab_pin.sym} 1680 1920 0 0 {name=l238 lab=clkb}
+C {devices/lab_pin.sym} 1720 1890 2 0 {name=l239 lab=rmf}
+C {devices/lab_pin.sym} 1720 1920 2 0 {name=l240 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1920 0 0 {name=mn_rs_in
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 1890 2 0 {name=l241 lab=rs}
+C {devices/lab_pin.sym} 1980 1920 0 0 {name=l242 lab=clki}
+C {devices/lab_pin.sym} 2020 1950 2 0 {name=l243 lab=rmb}
+C {devices/lab_pin.sym} 2020 1920 2 0 {name=l244 lab=vss}
+T {minimum} 2045 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1920 0 0 {name=mp_rs_in
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 1950 2 0 {name=l245 lab=rs}
+C {devices/lab_pin.sym} 2280 1920 0 0 {name=l246 lab=clkb}
+C {devices/lab_pin.sym} 2320 1890 2 0 {name=l247 lab=rmb}
+C {devices/lab_pin.sym} 2320 1920 2 0 {name=l248 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2140 0 0 {name=mp_rs_0
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2170 2 0 {name=l249 lab=rs_0}
+C {devices/lab_pin.sym} 180 2140 0 0 {name=l250 lab=rs}
+C {devices/lab_pin.sym} 220 2110 2 0 {name=l251 lab=vdd}
+C {devices/lab_pin.sym} 220 2140 2 0 {name=l252 lab=vdd}
+T {slave, cleared by start} 245 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2140 0 0 {name=mp_rs_1
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 2170 2 0 {name=l253 lab=run}
+C {devices/lab_pin.sym} 480 2140 0 0 {name=l254 lab=reset}
+C {devices/lab_pin.sym} 520 2110 2 0 {name=l255 lab=rs_0}
+C {devices/lab_pin.sym} 520 2140 2 0 {name=l256 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2140 0 0 {name=mn_rs_0
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 2110 2 0 {name=l257 lab=run}
+C {devices/lab_pin.sym} 780 2140 0 0 {name=l258 lab=rs}
+C {devices/lab_pin.sym} 820 2170 2 0 {name=l259 lab=vss}
+C {devices/lab_pin.sym} 820 2140 2 0 {name=l260 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2140 0 0 {name=mn_rs_1
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 2110 2 0 {name=l261 lab=run}
+C {devices/lab_pin.sym} 1080 2140 0 0 {name=l262 lab=reset}
+C {devices/lab_pin.sym} 1120 2170 2 0 {name=l263 lab=vss}
+C {devices/lab_pin.sym} 1120 2140 2 0 {name=l264 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2140 0 0 {name=mn_rs_fb
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 2110 2 0 {name=l265 lab=rsf}
+C {devices/lab_pin.sym} 1380 2140 0 0 {name=l266 lab=run}
+C {devices/lab_pin.sym} 1420 2170 2 0 {name=l267 lab=vss}
+C {devices/lab_pin.sym} 1420 2140 2 0 {name=l268 lab=vss}
+T {keeper} 1445 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 2140 0 0 {name=mp_rs_fb
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 2170 2 0 {name=l269 lab=rsf}
+C {devices/lab_pin.sym} 1680 2140 0 0 {name=l270 lab=run}
+C {devices/lab_pin.sym} 1720 2110 2 0 {name=l271 lab=vdd}
+C {devices/lab_pin.sym} 1720 2140 2 0 {name=l272 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2140 0 0 {name=mn_rs_hold
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 2110 2 0 {name=l273 lab=rs}
+C {devices/lab_pin.sym} 1980 2140 0 0 {name=l274 lab=clkb}
+C {devices/lab_pin.sym} 2020 2170 2 0 {name=l275 lab=rsf}
+C {devices/lab_pin.sym} 2020 2140 2 0 {name=l276 lab=vss}
+T {minimum} 2045 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 2140 0 0 {name=mp_rs_hold
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 2170 2 0 {name=l277 lab=rs}
+C {devices/lab_pin.sym} 2280 2140 0 0 {name=l278 lab=clki}
+C {devices/lab_pin.sym} 2320 2110 2 0 {name=l279 lab=rsf}
+C {devices/lab_pin.sym} 2320 2140 2 0 {name=l280 lab=vdd}
+T {GATE} 160 2220 0 0 0.4 0.4 {}
+C {devices/capa.sym} 200 2360 0 0 {name=cw_open m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 2330 2 0 {name=l281 lab=q2}
+C {devices/lab_pin.sym} 200 2390 2 0 {name=l282 lab=vss}
+T {10 um} 245 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2360 0 0 {name=mn_openb
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 2330 2 0 {name=l283 lab=openb}
+C {devices/lab_pin.sym} 480 2360 0 0 {name=l284 lab=q2}
+C {devices/lab_pin.sym} 520 2390 2 0 {name=l285 lab=vss}
+C {devices/lab_pin.sym} 520 2360 2 0 {name=l286 lab=vss}
+T {keeps the port load off the flop} 545 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2360 0 0 {name=mp_openb
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 2390 2 0 {name=l287 lab=openb}
+C {devices/lab_pin.sym} 780 2360 0 0 {name=l288 lab=q2}
+C {devices/lab_pin.sym} 820 2330 2 0 {name=l289 lab=vdd}
+C {devices/lab_pin.sym} 820 2360 2 0 {name=l290 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2360 0 0 {name=mn_open
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 2330 2 0 {name=l291 lab=open}
+C {devices/lab_pin.sym} 1080 2360 0 0 {name=l292 lab=openb}
+C {devices/lab_pin.sym} 1120 2390 2 0 {name=l293 lab=vss}
+C {devices/lab_pin.sym} 1120 2360 2 0 {name=l294 lab=vss}
+T {release flop, monitor and wire} 1145 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2360 0 0 {name=mp_open
 L=0.15
 W=1.68
 nf=1
@@ -836,11 +1233,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 1730 2 0 {name=l199 lab=open}
-C {devices/lab_pin.sym} 1380 1700 0 0 {name=l200 lab=openb}
-C {devices/lab_pin.sym} 1420 1670 2 0 {name=l201 lab=vdd}
-C {devices/lab_pin.sym} 1420 1700 2 0 {name=l202 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1700 0 0 {name=mn_gate_0
+C {devices/lab_pin.sym} 1420 2390 2 0 {name=l295 lab=open}
+C {devices/lab_pin.sym} 1380 2360 0 0 {name=l296 lab=openb}
+C {devices/lab_pin.sym} 1420 2330 2 0 {name=l297 lab=vdd}
+C {devices/lab_pin.sym} 1420 2360 2 0 {name=l298 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2360 0 0 {name=mn_gate_0
 L=0.15
 W=1.26
 nf=1
@@ -852,12 +1249,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 1670 2 0 {name=l203 lab=gateb}
-C {devices/lab_pin.sym} 1680 1700 0 0 {name=l204 lab=ref}
-C {devices/lab_pin.sym} 1720 1730 2 0 {name=l205 lab=gate_0}
-C {devices/lab_pin.sym} 1720 1700 2 0 {name=l206 lab=vss}
-T {2x stack drives output inverter} 1745 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1700 0 0 {name=mn_gate_1
+C {devices/lab_pin.sym} 1720 2330 2 0 {name=l299 lab=gateb}
+C {devices/lab_pin.sym} 1680 2360 0 0 {name=l300 lab=ref}
+C {devices/lab_pin.sym} 1720 2390 2 0 {name=l301 lab=gate_0}
+C {devices/lab_pin.sym} 1720 2360 2 0 {name=l302 lab=vss}
+T {2x stack drives output inverter} 1745 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2360 0 0 {name=mn_gate_1
 L=0.15
 W=1.26
 nf=1
@@ -869,11 +1266,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 1670 2 0 {name=l207 lab=gate_0}
-C {devices/lab_pin.sym} 1980 1700 0 0 {name=l208 lab=q2}
-C {devices/lab_pin.sym} 2020 1730 2 0 {name=l209 lab=vss}
-C {devices/lab_pin.sym} 2020 1700 2 0 {name=l210 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1700 0 0 {name=mp_gate_0
+C {devices/lab_pin.sym} 2020 2330 2 0 {name=l303 lab=gate_0}
+C {devices/lab_pin.sym} 1980 2360 0 0 {name=l304 lab=q2}
+C {devices/lab_pin.sym} 2020 2390 2 0 {name=l305 lab=vss}
+C {devices/lab_pin.sym} 2020 2360 2 0 {name=l306 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 2360 0 0 {name=mp_gate_0
 L=0.15
 W=1.26
 nf=1
@@ -885,11 +1282,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 1730 2 0 {name=l211 lab=gateb}
-C {devices/lab_pin.sym} 2280 1700 0 0 {name=l212 lab=ref}
-C {devices/lab_pin.sym} 2320 1670 2 0 {name=l213 lab=vdd}
-C {devices/lab_pin.sym} 2320 1700 2 0 {name=l214 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1920 0 0 {name=mp_gate_1
+C {devices/lab_pin.sym} 2320 2390 2 0 {name=l307 lab=gateb}
+C {devices/lab_pin.sym} 2280 2360 0 0 {name=l308 lab=ref}
+C {devices/lab_pin.sym} 2320 2330 2 0 {name=l309 lab=vdd}
+C {devices/lab_pin.sym} 2320 2360 2 0 {name=l310 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2580 0 0 {name=mp_gate_1
 L=0.15
 W=1.26
 nf=1
@@ -901,11 +1298,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1950 2 0 {name=l215 lab=gateb}
-C {devices/lab_pin.sym} 180 1920 0 0 {name=l216 lab=q2}
-C {devices/lab_pin.sym} 220 1890 2 0 {name=l217 lab=vdd}
-C {devices/lab_pin.sym} 220 1920 2 0 {name=l218 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1920 0 0 {name=mn_out
+C {devices/lab_pin.sym} 220 2610 2 0 {name=l311 lab=gateb}
+C {devices/lab_pin.sym} 180 2580 0 0 {name=l312 lab=q2}
+C {devices/lab_pin.sym} 220 2550 2 0 {name=l313 lab=vdd}
+C {devices/lab_pin.sym} 220 2580 2 0 {name=l314 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2580 0 0 {name=mn_out
 L=0.15
 W=1
 nf=1
@@ -917,12 +1314,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 1890 2 0 {name=l219 lab=out}
-C {devices/lab_pin.sym} 480 1920 0 0 {name=l220 lab=gateb}
-C {devices/lab_pin.sym} 520 1950 2 0 {name=l221 lab=vss}
-C {devices/lab_pin.sym} 520 1920 2 0 {name=l222 lab=vss}
-T {drives stage 0 input, 2/0.3 N and 4/0.3 P} 545 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1920 0 0 {name=mp_out
+C {devices/lab_pin.sym} 520 2550 2 0 {name=l315 lab=out}
+C {devices/lab_pin.sym} 480 2580 0 0 {name=l316 lab=gateb}
+C {devices/lab_pin.sym} 520 2610 2 0 {name=l317 lab=vss}
+C {devices/lab_pin.sym} 520 2580 2 0 {name=l318 lab=vss}
+T {drives stage 0 input, 2/0.3 N and 4/0.3 P} 545 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2580 0 0 {name=mp_out
 L=0.15
 W=2
 nf=1
@@ -934,7 +1331,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1950 2 0 {name=l223 lab=out}
-C {devices/lab_pin.sym} 780 1920 0 0 {name=l224 lab=gateb}
-C {devices/lab_pin.sym} 820 1890 2 0 {name=l225 lab=vdd}
-C {devices/lab_pin.sym} 820 1920 2 0 {name=l226 lab=vdd}
+C {devices/lab_pin.sym} 820 2610 2 0 {name=l319 lab=out}
+C {devices/lab_pin.sym} 780 2580 0 0 {name=l320 lab=gateb}
+C {devices/lab_pin.sym} 820 2550 2 0 {name=l321 lab=vdd}
+C {devices/lab_pin.sym} 820 2580 2 0 {name=l322 lab=vdd}

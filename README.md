@@ -2,24 +2,24 @@
 
 etalon-taps is a ten-phase receive-clock DLL for SKY130 at 1.8 V and 500 MHz, designed at transistor level. A forwarded clock of 400 to 600 MHz enters, and eleven taps spaced T/10 leave (tap 0 to tap 10, tap 10 one period after tap 0). It serves four pulse-width-coded receive lanes, each of which samples at the tap at 50% of the bit. Each lane's data passes through a replica of the clock's insertion path, so the sampling tap lands at 50% of the bit as the data reaches the lane flop.
 
-The loop locks the line to exactly one period with a pulse-swallow start: the PFD's release flop is clocked from the PFD's own reference net, so the first line edge is swallowed and line edge k is always compared with reference edge k+1. A tap-pattern check rejects a lock at two periods, and four switched-capacitor bands set the range, so the loop closes where its gain and headroom are best.
+The loop locks the line to exactly one period with a pulse-swallow start. The release flop that lets the PFD out of reset is clocked from the PFD's own reference net and cleared while start is low, so the first line edge is always swallowed and line edge k is compared with reference edge k+1. A tap-pattern check flags a lock at two periods, and four switched-capacitor bands set the range, so the loop closes where its gain and headroom are best.
 
 ```
 ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 … stage 10 ─► stage 11 (load only)
-        │                                  each stage: et_tapbuf ─► tap k (lane flop + 150 um met2)
-        │                                              et_tapbuf ─► loop buffer k
+        │               (sync, gate,      each stage: et_tapbuf ─► tap k (lane flop + 150 um met2)
+        │                release flop)                et_tapbuf ─► loop buffer k
         ├─► et_refdet ─► ref_ok
         ├─► et_div8 ─► clk_logic
         └─► (data_in per lane) et_datarep ─► data_out
  et_pfd (REF = loop buffer 0, FB = loop buffer 10) ─► et_pump ─► vctrl (et_filter) ─► et_bias ─► every stage
- release flop and harmonic samplers (et_saff on loop buffer 0) ─► et_pfd, et_phasemon ─► early, inwin, harmonic
+ harmonic samplers (et_saff on loop buffer 0) ─► et_phasemon ─► early, inwin, harmonic
 ```
 
 ## Results
 
-RESULTS_TABLE
+The first loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet, and the loop model and the logic are not written, so every row that they serve stands in `signoff/pending`. Each figure below names the bench and corner of the `signoff sim` run that made it, on the schematic netlists.
 
-Figures marked *schematic* come from ngspice runs of the xschem netlists with junction areas and estimated wire loads (no layout is drawn yet). Each names the `signoff` bench and corner that made it.
+RESULTS
 
 ## Use
 
@@ -30,18 +30,28 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make` | Builds the netlists from xschem, runs the transistor loop at typical and writes `doc/lock.png` |
 | `make test` | Builds the netlists and runs the tests of the measurement code and netlists |
 | `make tuning` | Runs the line bench at tt, ss and ff and writes `doc/tuning.png` |
-| `signoff run signoff/etalon.toml` | The sign-off, every bench at every corner |
+| `signoff run signoff/etalon.toml` | The sign-off: every bench at every corner, the mismatch samples and the planted fault |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While any item stands in `signoff/pending` the verdict is at best `SIGNOFF OPEN`, which is not a sign-off.
 
-## Layout
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `line` | Line, bias, line branch and one data replica, with every tap and loop buffer loaded; vctrl swept in each band, then held at lock (D = T) | `delay_min_ns`, `delay_max_ns`, `band_overlap_pct`, `tap_error_ps` (also with mismatch, 20 seeds), `tap_error_sys_ps`, `kdl_ns_per_v`, `replica_offset_ps` |
+| `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T | `wrong_pairings` over the first three PFD events of each case |
+| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T for 120 cycles | `locked`, `phase_error_ps` for each release |
+| `power` | The analog top locked at 500 MHz with the four lanes toggling, then standby entered in the plan's order | `analog_mw`, `standby_ua` |
+
+## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf blocks as xschem schematics and symbols |
-| `cells/` | Levels above the leaves in SPICE: `et_line` (stages and buffers), `et_core` (line branch, swallow, line, release flop, samplers, PFD), `et_dll` (the analog top) |
-| `benches/` | ngspice benches run by `signoff` (`line`, `start`, `loop`, `power`), unit benches under `units/`, behavioural views under `behavioural/` |
+| `cells/` | Levels above the leaves in SPICE: `et_line` (stages and buffers), `et_core` (line branch, swallow, line, samplers, PFD, loop-buffer loads), `et_dll` (the analog top) |
+| `benches/` | ngspice benches run by `signoff`, unit benches under `units/`, behavioural views under `behavioural/` |
 | `etalon/` | Measurement code and bench post scripts |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests, planted faults under `faults/` |
+| `tools/schematics/` | Scripts that wrote the leaf schematics |
 | `doc/` | Design review, design failures and plots |

@@ -1,3 +1,40 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix.
+
+## Behavioural stage stalled the simulator
+
+- **Seen:** the first loop runs used a behavioural stage (a switched current into a capacitor, with a tanh output) in place of the transistor stage. The operating point found no solution, and the transient time step collapsed near 11 ns.
+- **Cause:** the switched current sources left the timing node with no DC path, and the steep output function forced femtosecond steps.
+- **Fix:** the behavioural stage and bias stay under `benches/behavioural/` as a record, and the loop was closed on the transistor line once it existed.
+
+## Power-up start left the bias unsettled
+
+- **Seen:** started from zero with `uic` and a supply ramp, the start bench found nbias at 0.1 V after 22 ns and no line edge.
+- **Cause:** the 0.8 pF decoupling capacitors on pbias and nbias charge from a few microamperes, which takes tens of nanoseconds.
+- **Fix:** the benches start from the DC operating point, which converges once every block is transistors, with vctrl set by `.ic`.
+
+## Bench state lost between transients
+
+- **Seen:** in the loop bench's search, a vector set before a transient was gone after it, so a measure read an empty value.
+- **Cause:** ngspice opens a new plot for every transient, and `let` writes into the current plot.
+- **Fix:** the search state lives in the const plot, each vector is created there first, and a measure result is copied there at once.
+
+## Release flop kept a stale state
+
+- **Seen:** in the start bench, three of the seven cases with the line delay above T paired line edge k with reference edge k in the first cycle (a lead of D instead of D - T). The cases below T were right.
+- **Cause:** the release flop was an et_saff clocked by loop buffer 0. It has no reset, and once start falls the line stops, so no clock edge clears it. Its output stayed high from the operating point or from the last start, and the PFD was released as soon as `open` rose, before the first line edge.
+- **Fix:** the release flop moved into `et_swallow` as a rising-edge master-slave flop clocked from loop buffer 0, cleared while start is low like the two synchroniser flops.
+
+## A start case that the line cannot reach
+
+- **Seen:** at 600 MHz the slowest band never brought the line delay below 1.1 T, even with vctrl at 1.6 V, and the start bench stopped.
+- **Cause:** the slowest band's shortest delay at tt is about 2.04 ns, above T = 1.67 ns.
+- **Fix:** such a case is printed as out of reach and left out, since the band search never picks that band at that frequency. The post script still requires a case below and above T for each of the two bands at one of the two frequencies.
+
+## Lock band could not start 0.3 UI early
+
+- **Seen:** the loop bench could not set the line delay to 0.7 T in the band that the search picks at tt (band 1). The delay floored near 1.58 ns even at 1.3 V.
+- **Cause:** the bias input device leaves saturation below 1.05 V, because its small PMOS diode needs a large source-gate voltage. The bias current then stops rising, and the delay stops falling.
+- **Fix, first part:** the loop bench starts a release that the lock band cannot reach between 0.45 and 1.3 V in the next band towards it, and prints the band it used (`release_band`).
+- **Second sizing pass:** shorter starving devices (24/0.35 P, 15/0.3 N), a 16/0.35 PMOS diode, no degeneration and smaller band capacitors. The line bench (schematic) gave a shortest delay of 1.520 ns at ss, which meets row 1 there, but the longest delay at ff fell to 2.311 ns (limit 2.5 ns) and K_DL fell to 1.6 ns/V at ss. The floor of the unstarved line is most of T, so the delay hardly follows the starving current. The first cut was kept, and the fast end at ss stays open in `signoff/pending`.
