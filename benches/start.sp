@@ -62,7 +62,7 @@ foreach pps 2500 1667
         reset
         let dline = 1
         let tstop = 1.4e-9 + 8 * tper
-        tran 10p $&tstop
+        tran 20p $&tstop
         set caseplot = $curplot
         let const.half = v(vdd)[length(v(vdd)) - 1] / 2
         meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n

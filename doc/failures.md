@@ -38,3 +38,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Cause:** the bias input device leaves saturation below 1.05 V, because its small PMOS diode needs a large source-gate voltage. The bias current then stops rising, and the delay stops falling.
 - **Fix, first part:** the loop bench starts a release that the lock band cannot reach between 0.45 and 1.3 V in the next band towards it, and prints the band it used (`release_band`).
 - **Second sizing pass:** shorter starving devices (24/0.35 P, 15/0.3 N), a 16/0.35 PMOS diode, no degeneration and smaller band capacitors. The line bench (schematic) gave a shortest delay of 1.520 ns at ss, which meets row 1 there, but the longest delay at ff fell to 2.311 ns (limit 2.5 ns) and K_DL fell to 1.6 ns/V at ss. The floor of the unstarved line is most of T, so the delay hardly follows the starving current. The first cut was kept, and the fast end at ss stays open in `signoff/pending`.
+
+## Loop bench found no lock band at ss
+
+- **Seen:** at ss every band read a delay above T at vmid in the loop bench (band 0 at 2.157 ns), while the line bench picked band 0 at ss, and the bench stopped without a figure.
+- **Cause:** the loop bench timed the first edge after start, which is about 10% slower than the settled delay because the starved nodes rest at the rails while the line is idle. The line bench times a later edge.
+- **Fix:** the band search times the third edge, as the band search of the logic would, and takes the fastest band where none is early. A release that no band reaches starts from the nearest end of range and prints its ratio.
