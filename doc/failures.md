@@ -44,3 +44,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** at ss every band read a delay above T at vmid in the loop bench (band 0 at 2.157 ns), while the line bench picked band 0 at ss, and the bench stopped without a figure.
 - **Cause:** the loop bench timed the first edge after start, which is about 10% slower than the settled delay because the starved nodes rest at the rails while the line is idle. The line bench times a later edge.
 - **Fix:** the band search times the third edge, as the band search of the logic would, and takes the fastest band where none is early. A release that no band reaches starts from the nearest end of range and prints its ratio.
+
+## Transistor loop does not settle
+
+- **Seen:** in `signoff run` of the loop bench, released from 0.70 T at tt (band 0), vctrl rose from 1.08 V to about 1.27 V at the release, then fell at about 10 mV a cycle, crossed lock near cycle 80 and overshot to +330 ps, ending at +281 ps. At ff (band 3) the error swung between +265 and -136 ps, and at ss it crept from -356 to -233 ps over 117 cycles. An earlier tt run with an intermediate bias (wider PMOS diode, no degeneration) locked from 0.70 T to -19 ps within about 60 cycles.
+- **Cause:** not found yet. The jump at release points at charge sharing in the pump as it is enabled, and the overshoot at a lag between vctrl and the line delay, such as the pole of the bias decoupling capacitors.
+- **Fix:** open, see `signoff/pending`.
