@@ -9,26 +9,19 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from etalon import bench, measure  # noqa: E402
+from etalon.post_line import read_sweep  # noqa: E402
 
 LINE_STYLES = {"tt": "-", "ss": "--", "ff": ":"}
-
-
-def read_sweep(path):
-    """Rows of band, vctrl (V) and delay (s) from a line bench sweep file."""
-    rows = np.loadtxt(path, comments="#", ndmin=2)
-    if rows.shape[1] != 3:
-        raise measure.MeasureError(f"{path}: expected columns band, vctrl, delay")
-    return rows
 
 
 def tuning(out, sweeps):
     """Delay against vctrl per band, one line style per corner."""
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, path in sweeps:
-        rows = read_sweep(path)
+        rows = np.array([row for row in read_sweep(path) if row[2] > 0])
         for band in np.unique(rows[:, 0]).astype(int):
             pick = rows[:, 0] == band
-            axes.plot(rows[pick, 1], rows[pick, 2] * 1e9, LINE_STYLES.get(corner, "-"),
+            axes.plot(rows[pick, 1], rows[pick, 2], LINE_STYLES.get(corner, "-"),
                       color=f"C{band}", label=f"{corner} band {band}")
     axes.axhspan(1 / 0.6, 2.5, color="0.9", zorder=0)
     axes.axvspan(0.60, 1.05, color="0.95", zorder=0)
