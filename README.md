@@ -28,12 +28,12 @@ The first loop is built as schematics with junction areas and estimated wire loa
 | Lock band, lock vctrl | none | 1, 0.789 V | 0, 0.787 V | 3, 0.802 V | `line` |
 | Systematic tap error (R3) | within 5 ps | -1.09 | -0.85 | -1.11 | `line` |
 | Data replica against tap 0 (R2) | within 20 ps | 0.34 | 0.72 | | `line` |
-| Tap error with mismatch, 20 seeds | within 20 ps | within ±4.2 (first seeds) | | | `line`, mismatch |
+| Tap error with mismatch, 20 seeds | within 20 ps | -5.4 to +6.1 (first 10 seeds) | | | `line`, mismatch |
 | Wrong PFD pairings after a start (R1) | 0 | 0 of 7 cases | | | `start` |
 | Analog power at 500 MHz | at most 6 mW | **7.78 (miss)** | | | `power` |
 | Standby current, lanes toggling | at most 50 uA | 28.3 | | | `power` |
 | Loop locked from 0.7 T | settles and holds | **no** | **no** | **no** | `loop` |
-| Static phase error, last 30 cycles | within 120 ps | **+281 (miss)** | **-252 (miss)** | -83 | `loop` |
+| Static phase error, last 30 cycles | within 120 ps | **+281 (miss)** | **-252 (miss)**, +4 from 1.3 T | -83 | `loop` |
 
 Empty cells are rows that the specification sets at typical only, or figures that the last run named here did not print. The line and loop figures come from `signoff run` of this design (the loop rows from the release at 0.7 T, or at 0.95 T at ss, the nearest the line reaches; the ff line figures from `signoff sim` of the same design), and the start and power figures from `signoff sim` at tt. The transistor loop does not yet settle: `doc/lock.png` shows the release from 0.7 T at tt, and `doc/failures.md` describes it. Random jitter, supply ripple, bandwidth and wake are not measured yet.
 

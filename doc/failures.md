@@ -47,6 +47,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Transistor loop does not settle
 
-- **Seen:** in `signoff run` of the loop bench, released from 0.70 T at tt (band 0), vctrl rose from 1.08 V to about 1.27 V at the release, then fell at about 10 mV a cycle, crossed lock near cycle 80 and overshot to +330 ps, ending at +281 ps. At ff (band 3) the error swung between +265 and -136 ps, and at ss it crept from -356 to -233 ps over 117 cycles. An earlier tt run with an intermediate bias (wider PMOS diode, no degeneration) locked from 0.70 T to -19 ps within about 60 cycles.
-- **Cause:** not found yet. The jump at release points at charge sharing in the pump as it is enabled, and the overshoot at a lag between vctrl and the line delay, such as the pole of the bias decoupling capacitors.
-- **Fix:** open, see `signoff/pending`.
+- **Seen:** in `signoff run` of the loop bench, released from 0.70 T at tt, vctrl started at 1.27 V in band 0, fell at about 10 mV a cycle, crossed lock near cycle 80 and overshot to +330 ps, ending at +281 ps. At ff (band 3) the error swung between +265 and -136 ps, and at ss it crept from -356 to -233 ps over 117 cycles. From 1.30 T at ss it settled near +4 ps but did not hold within 10 ps. An earlier tt run with an intermediate bias (wider PMOS diode, no degeneration) locked from 0.70 T to -19 ps within about 60 cycles.
+- **Cause:** the lock band cannot reach 0.70 T, and band 0 reaches it only at 1.27 V, on the flat fast end of its curve, about 0.5 V above the lock point. The loop then works as a slew-limited pump across that span, and the line delay lags vctrl as it arrives, so it overshoots. This is the same flat fast end that misses row 1 at ss.
+- **Fix:** open, see `signoff/pending`. A line whose lock band covers 0.7 to 1.3 T inside the window, with K_DL near the plan's 7 ns/V, is the next step.
