@@ -17,7 +17,7 @@ ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 �
 
 ## Results
 
-The first loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet, and the loop model and the logic are not written, so every row that they serve stands in `signoff/pending`. Each figure below names the bench and corner of the `signoff sim` run that made it, on the schematic netlists.
+The first loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet, and the loop model and the logic are not written, so every row that they serve stands in `signoff/pending`. Every figure below comes from the schematic netlists. The Run column names the bench, and the paragraph under the table names the runs.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
