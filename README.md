@@ -33,7 +33,7 @@ The first loop is built as schematics with junction areas and estimated wire loa
 | Analog power at 500 MHz | at most 6 mW | **7.78 (miss)** | | | `power` |
 | Standby current, lanes toggling | at most 50 uA | 28.3 | | | `power` |
 | Loop locked from 0.7 T | settles and holds | **no** | **no** | **no** | `loop` |
-| Static phase error, last 30 cycles | within 120 ps | **+281 (miss)** | **-252 (miss)**, +4 from 1.3 T | -83 | `loop` |
+| Static phase error, last 30 cycles | within 120 ps | **+281 (miss)**, -183 from 1.3 T | **-252 (miss)**, +4 from 1.3 T | -83 | `loop` |
 
 Empty cells are rows that the specification sets at typical only, or figures that the last run named here did not print. The line and loop figures come from `signoff run` of this design (the loop rows from the release at 0.7 T, or at 0.95 T at ss, the nearest the line reaches; the ff line figures from `signoff sim` of the same design), and the start and power figures from `signoff sim` at tt. The transistor loop does not yet settle: `doc/lock.png` shows the release from 0.7 T at tt, and `doc/failures.md` describes it. Random jitter, supply ripple, bandwidth and wake are not measured yet.
 
