@@ -12,7 +12,7 @@ START = 1e-9    # edges before start rises are not line edges
 
 
 def edges_after_start(t, v, vdd):
-    """Rising edges once the supply is up and the line may run."""
+    """Rising edges after start rises, the only ones that crossed the line."""
     times = measure.edges(t, v, vdd)
     return times[times > START]
 
