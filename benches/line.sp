@@ -169,7 +169,12 @@ while phase < 4
     alter vctrl dc = $&const.vc
 * Tap 0's second rising edge, then the first rising edge of each next tap
 * after the one before, so an edge lost at start-up cannot shift the pairing.
-    tran 20p 13n
+* Below 0.65 V the line is starved to several periods and needs a longer run.
+    let tstop = 13e-9
+    if vc < 0.65
+      let tstop = 45e-9
+    end
+    tran 20p $&tstop
     let r0 = 0
     meas tran r0 when v(tap0)=$&const.half rise=2
     let r1 = 0

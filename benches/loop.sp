@@ -2,7 +2,7 @@ loop: whole transistor loop released from 0.7 T and 1.3 T
 .include $ROOT/cells/et_line.spice
 .include $ROOT/cells/et_core.spice
 .include $ROOT/cells/et_dll.spice
-.param per=2n vc0=0.85 b0=0 b1=0 pump=0
+.param per=2n vc0=0.85 b0=0 b1=0 pump=0 tstart=1.3n
 
 * SUPPLY AND REFERENCE THROUGH 50 OHM
 vdd vdd 0 {vdd}
@@ -12,7 +12,7 @@ rref refsrc ref_in 50
 * LOGIC PINS
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
-vstart start 0 pwl(0 0 1.3n 0 1.4n {vdd})
+vstart start 0 pwl(0 0 {tstart} 0 {tstart+0.1n} {vdd})
 vpreset preset 0 0
 vpump_en pump_en 0 {pump*vdd}
 vbias_en bias_en 0 {vdd}
@@ -82,7 +82,7 @@ alterparam b1 = $&bit1
 echo "band = $&picked"
 
 * RELEASES FROM 0.7 T AND 1.3 T
-* A release that the lock band cannot reach between 0.45 and 1.3 V starts in
+* A release that the lock band cannot reach between 0.65 and 1.3 V starts in
 * the next band towards it, and the band used is printed. The reach is
 * positive where the band's end of range stops short of the target delay.
 * The release delay is within 3% of T of its target.
@@ -92,7 +92,7 @@ foreach side 70 130
   let vcx = 1.3
   let step = -1
   if target > tper
-    let vcx = 0.45
+    let vcx = 0.65
     let step = 1
   end
   let bit0 = rband - 2 * floor(rband / 2)
@@ -103,7 +103,7 @@ foreach side 70 130
   alterparam pump = 0
   reset
   let dnow = 1
-  let tstop = 1.4e-9 + 6 * tper
+  let tstop = 1.4e-9 + 12 * tper
   tran 20p $&tstop
   meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
   let const.dnow = dline
@@ -152,7 +152,7 @@ foreach side 70 130
     alterparam pump = 0
     reset
     let dnow = 1
-    let tstop = 1.4e-9 + 6 * tper
+    let tstop = 1.4e-9 + 12 * tper
     tran 20p $&tstop
     meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
     let const.dnow = dline
@@ -170,8 +170,8 @@ foreach side 70 130
       if abs(dnow - dold) > 1e-12
         let vcnext = vcx + (target - dnow) * (vcx - vcold) / (dnow - dold)
       end
-      if vcnext < 0.45
-        let vcnext = 0.45
+      if vcnext < 0.65
+        let vcnext = 0.65
       end
       if vcnext > 1.3
         let vcnext = 1.3
@@ -184,13 +184,17 @@ foreach side 70 130
   let ratio = dnow / tper
   echo "loop release $side: band $&rband, vctrl $&vcx V, D/T $&ratio"
   echo "release_ratio_$side = $&ratio"
+* The pump's mirrors settle within about 30 ns of ref_ok rising, so the
+* reference runs 40 ns before start.
   alterparam pump = 1
+  alterparam tstart = 41.3n
   reset
-  let tstop = 1.4e-9 + 120 * tper
+  let tstop = 41.4e-9 + 120 * tper
   tran 20p $&tstop
   set fname = loop_{$side}.txt
   wrdata $fname v(tap0) v(tap10) v(vctrl)
   setplot const
+  alterparam tstart = 1.3n
 end
 .endc
 .end

@@ -39,7 +39,7 @@ let half = 0
 let dline = 1
 * Each case holds vctrl where the line delay D lies on the wanted side of T
 * by at least 10%, found by secant steps on the line's own first edge. A case
-* that no control voltage between 0.4 and 1.8 V reaches is reported and left
+* that no control voltage between 0.65 and 1.8 V reaches is reported and left
 * out, since the search never selects that band at that frequency.
 foreach pps 2500 1667
   let tper = $pps * 1e-12
@@ -83,8 +83,8 @@ foreach pps 2500 1667
           if tries > 1 & abs(dline - dold) > 1e-12
             let vcnext = vcx + (target - dline) * (vcx - vcold) / (dline - dold)
           end
-          if vcnext < 0.4
-            let vcnext = 0.4
+          if vcnext < 0.65
+            let vcnext = 0.65
           end
           if vcnext > 1.8
             let vcnext = 1.8

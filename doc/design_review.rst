@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the loop model, the logic or the wake bench, and stand in ``signoff/pending`` until they exist.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, and the first transistor loop showed R16. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the loop model, the logic or the wake bench, and stand in ``signoff/pending`` until they exist.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - Each replica's receiver and gate are closed by bias_en, the enable of the line branch, with the paths kept matched.
      - ``power`` bench toggles all four data_in at 500 MHz in standby, row ``standby_current``.
+   * - R16
+     - pump_en low turned the pump's reference and sources off, so every CLOSE and wake began with the mirrors settling for 70 to 80 ns, during which DN outweighed UP. Released from 1.28 T at tt, the loop drove vctrl down and the line ran out to about 6 T.
+     - high
+     - The reference, the sources and the dump follower follow ref_ok alone, and pump_en only steers the currents between vctrl and the dump. Shorter mirror units settle within about 30 ns of ref_ok.
+     - ``loop`` bench release from 1.3 T, rows ``lock_typical`` and ``lock_corners``. Wake bench: *pending*.

@@ -739,8 +739,8 @@ C {devices/lab_pin.sym} 1420 -950 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -980 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {small logic gate} 1445 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -980 0 0 {name=Mdp_s
-L=0.5
-W=16
+L=0.35
+W=30
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -796,8 +796,8 @@ C {devices/lab_pin.sym} 120 -1170 0 1 {name=l163 sig_type=std_logic lab=dly_n}
 C {devices/lab_pin.sym} 120 -1200 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {copy of the stage switching device} 145 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -1200 0 0 {name=Mdn_s
-L=0.5
-W=8
+L=0.25
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -815,8 +815,8 @@ C {devices/lab_pin.sym} 380 -1170 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 -1200 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {copy of the stage starving device} 405 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -1200 0 0 {name=Cb0
-W=2
-L=2
+W=1.5
+L=1.5
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -844,8 +844,8 @@ C {devices/lab_pin.sym} 900 -1170 0 1 {name=l173 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 -1200 0 1 {name=l174 sig_type=std_logic lab=vss}
 T {band switch held off} 925 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -1200 0 0 {name=Cb1a
-W=2
-L=2
+W=1.5
+L=1.5
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -854,8 +854,8 @@ C {devices/lab_pin.sym} 1140 -1230 0 1 {name=l175 sig_type=std_logic lab=dly}
 C {devices/lab_pin.sym} 1140 -1170 0 1 {name=l176 sig_type=std_logic lab=dly_c1}
 T {band 1 capacitor, switch off} 1185 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -1200 0 0 {name=Cb1b
-W=2
-L=2
+W=1.5
+L=1.5
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -884,7 +884,7 @@ C {devices/lab_pin.sym} 1680 -1200 0 1 {name=l182 sig_type=std_logic lab=vss}
 T {band switch held off} 1705 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 -1200 0 0 {name=Mdl_p
 L=0.15
-W=3
+W=13
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -900,10 +900,10 @@ C {devices/lab_pin.sym} 1940 -1230 0 1 {name=l183 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 -1200 0 0 {name=l184 sig_type=std_logic lab=dly}
 C {devices/lab_pin.sym} 1940 -1170 0 1 {name=l185 sig_type=std_logic lab=dly_load}
 C {devices/lab_pin.sym} 1940 -1200 0 1 {name=l186 sig_type=std_logic lab=vdd}
-T {load trim, sets delta} 1965 -1160 0 0 0.2 0.2 {}
+T {load trim, sets delta above the logic overhead} 1965 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -1420 0 0 {name=Mdl_n
 L=0.15
-W=1.5
+W=6.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -919,7 +919,7 @@ C {devices/lab_pin.sym} 120 -1450 0 1 {name=l187 sig_type=std_logic lab=dly_load
 C {devices/lab_pin.sym} 80 -1420 0 0 {name=l188 sig_type=std_logic lab=dly}
 C {devices/lab_pin.sym} 120 -1390 0 1 {name=l189 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -1420 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {load trim, sets delta} 145 -1380 0 0 0.2 0.2 {}
+T {load trim, sets delta above the logic overhead} 145 -1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -1420 0 0 {name=Mdo1_p
 L=0.15
 W=2

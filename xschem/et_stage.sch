@@ -14,8 +14,8 @@ C {devices/iopin.sym} -200 -340 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -200 -380 0 0 {name=p8 lab=vss}
 T {FIRST STARVED INVERTER} 0 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=M1
-L=0.5
-W=24
+L=0.35
+W=30
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 120 -570 0 1 {name=l1 sig_type=std_logic lab=psrc1}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 120 -630 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -600 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {12 um2 for matching, 12x the pbias diode} 145 -560 0 0 0.2 0.2 {}
+T {10.5 um2 for matching, 4x the pbias diode, strong when fully on} 145 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -450 0 0 {name=M2
 L=0.15
 W=8
@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 120 -270 0 1 {name=l11 sig_type=std_logic lab=nsrc1}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {area of 2/0.3, short for speed at ss} 145 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=M4
-L=0.5
-W=12
+L=0.25
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,17 +88,17 @@ C {devices/lab_pin.sym} 120 -180 0 1 {name=l13 sig_type=std_logic lab=nsrc1}
 C {devices/lab_pin.sym} 80 -150 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 120 -120 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -150 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {6 um2 for matching, 12x the nbias diode} 145 -110 0 0 0.2 0.2 {}
+T {5 um2 for matching, 4x the nbias diode, strong when fully on} 145 -110 0 0 0.2 0.2 {}
 T {BAND CAPACITORS} 400 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=C1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -630 0 1 {name=l17 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 400 -570 0 1 {name=l18 sig_type=std_logic lab=band0_1}
-T {band step, about 9 fF} 445 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {band step, about 6 fF} 445 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=C2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -630 0 1 {name=l19 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 600 -570 0 1 {name=l20 sig_type=std_logic lab=band1_1}
 T {half of the 2C step} 645 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -600 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -600 0 0 {name=C3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 750 -630 0 1 {name=l21 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 750 -570 0 1 {name=l22 sig_type=std_logic lab=band1_1}
 T {half of the 2C step} 795 -560 0 0 0.2 0.2 {}
@@ -142,8 +142,8 @@ C {devices/lab_pin.sym} 620 -400 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {twice the b0 switch for 2C} 645 -360 0 0 0.2 0.2 {}
 T {SECOND STARVED INVERTER} 900 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=M7
-L=0.5
-W=48
+L=0.35
+W=60
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -199,8 +199,8 @@ C {devices/lab_pin.sym} 1020 -270 0 1 {name=l41 sig_type=std_logic lab=nsrc2}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {twice the first, as its load} 1045 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=M10
-L=0.5
-W=24
+L=0.25
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -218,15 +218,15 @@ C {devices/lab_pin.sym} 1020 -120 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -150 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {twice the first, as its load} 1045 -110 0 0 0.2 0.2 {}
 T {BAND CAPACITORS} 1300 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -600 0 0 {name=C4 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -600 0 0 {name=C4 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -630 0 1 {name=l47 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1300 -570 0 1 {name=l48 sig_type=std_logic lab=band0_2}
 T {band step, twice the first} 1345 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -600 0 0 {name=C5 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -600 0 0 {name=C5 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -630 0 1 {name=l49 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1500 -570 0 1 {name=l50 sig_type=std_logic lab=band1_2}
 T {half of the 2C step} 1545 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -600 0 0 {name=C6 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -600 0 0 {name=C6 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 -630 0 1 {name=l51 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1650 -570 0 1 {name=l52 sig_type=std_logic lab=band1_2}
 T {half of the 2C step} 1695 -560 0 0 0.2 0.2 {}

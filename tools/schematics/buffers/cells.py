@@ -1,6 +1,10 @@
+import json
+import os
 import sys
 
 from gen import build
+
+LINE = json.load(open(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'line', 'sizes.json')))
 
 
 def n(name, d, g, s, W, L, why='', b='vss', model='nfet_01v8'):
@@ -90,16 +94,16 @@ def phasemon():
              p('Many_pb', 'any_n', 'dn', 'any_1', 2, 0.15, 'series pull-up'),
              n('Many_na', 'any_n', 'up', 'vss', 0.5, 0.15, 'small logic gate'),
              n('Many_nb', 'any_n', 'dn', 'vss', 0.5, 0.15, 'small logic gate')]
-    devs += [p('Mdp_s', 'dly_p', 'pbias', 'vdd', 16, 0.5, 'copy of the stage starving device', model='pfet_01v8_lvt'),
-             p('Mdp', 'dly', 'any_n', 'dly_p', 8, 0.15, 'copy of the stage switching device'),
-             n('Mdn', 'dly', 'any_n', 'dly_n', 4, 0.15, 'copy of the stage switching device'),
-             n('Mdn_s', 'dly_n', 'nbias', 'vss', 8, 0.5, 'copy of the stage starving device'),
-             dict(kind='cap', name='Cb0', p='dly', n='dly_c0', W=2, L=2, why='band 0 capacitor, switch off'),
+    devs += [p('Mdp_s', 'dly_p', 'pbias', 'vdd', LINE['wsp1'], LINE['lsp'], 'copy of the stage starving device', model=LINE['pmod']),
+             p('Mdp', 'dly', 'any_n', 'dly_p', LINE['wp1'], LINE['lp'], 'copy of the stage switching device'),
+             n('Mdn', 'dly', 'any_n', 'dly_n', LINE['wn1'], LINE['ln'], 'copy of the stage switching device'),
+             n('Mdn_s', 'dly_n', 'nbias', 'vss', LINE['wsn1'], LINE['lsn'], 'copy of the stage starving device', model=LINE['nmod']),
+             dict(kind='cap', name='Cb0', p='dly', n='dly_c0', W=LINE['cw1'], L=LINE['cw1'], why='band 0 capacitor, switch off'),
              n('Msw0', 'dly_c0', 'vss', 'vss', 1, 0.15, 'band switch held off'),
-             dict(kind='cap', name='Cb1a', p='dly', n='dly_c1', W=2, L=2, why='band 1 capacitor, switch off'),
-             dict(kind='cap', name='Cb1b', p='dly', n='dly_c1', W=2, L=2, why='band 1 capacitor, switch off'),
+             dict(kind='cap', name='Cb1a', p='dly', n='dly_c1', W=LINE['cw1'], L=LINE['cw1'], why='band 1 capacitor, switch off'),
+             dict(kind='cap', name='Cb1b', p='dly', n='dly_c1', W=LINE['cw1'], L=LINE['cw1'], why='band 1 capacitor, switch off'),
              n('Msw1', 'dly_c1', 'vss', 'vss', 2, 0.15, 'band switch held off')]
-    devs += inv('Mdl', 'dly_load', 'dly', 3, 1.5, 'load trim, sets delta')
+    devs += inv('Mdl', 'dly_load', 'dly', 13, 6.5, 'load trim, sets delta above the logic overhead')
     devs += inv('Mdo1', 'dly_inv', 'dly', 2, 1, 'sharpens the delayed edge')
     devs.append(dict(kind='sub', name='xwin', sym='et_saff.sym',
                      pins=['both', 'dly_inv', 'hit', 'late', 'vdd', 'vss']))

@@ -80,30 +80,34 @@ def pump():
     c.section("ENABLE")
     c.nand("enb", ["en", "ok"], "enb", 0.42, 0.42, note="static, minimum")
     c.inv("eni", "enb", "eni", 0.42, 0.84, note="static, minimum")
+    c.inv("okb", "ok", "okb", 0.42, 0.84, note="static, minimum")
+    c.inv("oki", "okb", "oki", 0.42, 0.84, note="static, minimum")
     c.section("SWITCH DRIVE")
     c.nand("gup", ["up", "eni"], "gup", 0.84, 0.84, note="matched pair, off when disabled")
     c.nand("gupd", ["upb", "eni"], "gupd", 0.84, 0.84, note="same as gup")
     c.nor("gdn", ["dnb", "enb"], "gdn", 0.42, 1.68, note="matched pair, off when disabled")
     c.nor("gdnd", ["dn", "enb"], "gdnd", 0.42, 1.68, note="same as gdn")
     c.section("REFERENCE, 10 uA")
-    c.p("mp_header", "rtop", "enb", "vdd", 1, 0.5, note="cuts the reference when disabled")
+    c.p("mp_header", "rtop", "okb", "vdd", 1, 0.5, note="cuts the reference without a reference clock")
     c.res("r_ref", "rtop", "nref", R_REF, note="about 70 k, sets 10 uA")
-    c.n("mn_ref", "nref", "nref", "vss", 4, 2, note="unit 4/2, long for output resistance")
-    c.n("mn_refoff", "nref", "enb", "vss", 0.42, 0.15, note="holds the mirror off when disabled")
-    c.n("mn_leg", "pref", "nref", "vss", 4, 2, note="unit")
-    c.p("mp_ref", "pref", "pref", "vdd", PW, 2, note="unit, about 0.2 V overdrive")
-    c.p("mp_refoff", "pref", "eni", "vdd", 0.42, 0.15, note="holds the mirror off when disabled")
+    c.n("mn_ref", "nref", "nref", "vss", NW, UL, note="unit, long for output resistance, short enough to settle in 30 ns")
+    c.n("mn_refoff", "nref", "okb", "vss", 0.42, 0.15, note="holds the mirror off without a reference clock")
+    c.n("mn_leg", "pref", "nref", "vss", NW, UL, note="unit")
+    c.p("mp_ref", "pref", "pref", "vdd", PW, UL, note="unit")
+    c.p("mp_refoff", "pref", "oki", "vdd", 0.42, 0.15, note="holds the mirror off without a reference clock")
     c.section("SOURCES, 30 uA")
     for k in range(3):
-        c.p("mp_up%d" % k, "pup", "pref", "vdd", PW, 2, note="three units, 30 uA" if k == 0 else "")
+        c.p("mp_up%d" % k, "pup", "pref", "vdd", PW, UL, note="three units, 30 uA" if k == 0 else "")
     for k in range(3):
-        c.n("mn_dn%d" % k, "ndn", "nref", "vss", 4, 2, note="three units, 30 uA" if k == 0 else "")
+        c.n("mn_dn%d" % k, "ndn", "nref", "vss", NW, UL, note="three units, 30 uA" if k == 0 else "")
     c.p("mp_upsw", "vctrl", "gup", "pup", 2, 0.3, note="long to cut hold leakage")
     c.p("mp_updump", "dump", "gupd", "pup", 2, 0.3, note="same as mp_upsw")
     c.n("mn_dnsw", "vctrl", "gdn", "ndn", 1, 0.3, note="long to cut hold leakage")
     c.n("mn_dndump", "dump", "gdnd", "ndn", 1, 0.3, note="same as mn_dnsw")
+    c.p("mp_upidle", "dump", "eni", "pup", 2, 0.3, note="keeps the source running while en is low")
+    c.n("mn_dnidle", "dump", "enb", "ndn", 1, 0.3, note="keeps the source running while en is low")
     c.section("DUMP FOLLOWER")
-    c.n("mn_tail", "tail", "nref", "vss", 4, 2, note="one unit, 10 uA")
+    c.n("mn_tail", "tail", "nref", "vss", NW, UL, note="one unit, 10 uA")
     c.n("mn_plus", "fold", "vctrl", "tail", 4, 0.5, model="nfet_01v8_lvt", note="lvt for 0.6 V input")
     c.n("mn_minus", "dump", "dump", "tail", 4, 0.5, model="nfet_01v8_lvt", note="pair with mn_plus")
     c.p("mp_load", "fold", "fold", "vdd", 2, 1, note="mirror load")
@@ -135,7 +139,9 @@ BOTH_P = 3
 Q_N = 0.42
 TG_W = 0.42
 R_REF = 12.5
-PW = 12
+PW = 6
+NW = 2
+UL = 1
 R_TOP = 9.0
 R_BOTTOM = 8.3
 

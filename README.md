@@ -21,21 +21,21 @@ The first loop is built as schematics with junction areas and estimated wire loa
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Line delay, shortest in the window | at most 1.67 ns | 1.283 | **1.682 (miss)** | 0.946 | `line` |
-| Line delay, longest in the window | at least 2.5 ns | 4.460 | 4.978 | 4.050 | `line` |
-| Band overlap | at least 10% | 78.6 | 60.1 | 89.0 | `line` |
-| K_DL at lock (plan 7 to 12 ns/V) | none | 4.03 | 2.86 | 5.27 | `line` |
-| Lock band, lock vctrl | none | 1, 0.789 V | 0, 0.787 V | 3, 0.802 V | `line` |
-| Systematic tap error (R3) | within 5 ps | -1.09 | -0.85 | -1.11 | `line` |
-| Data replica against tap 0 (R2) | within 20 ps | 0.34 | 0.72 | | `line` |
-| Tap error with mismatch, 20 seeds | within 20 ps | -5.4 to +6.1 (first 10 seeds) | | | `line`, mismatch |
-| Wrong PFD pairings after a start (R1) | 0 | 0 of 7 cases | | | `start` |
-| Analog power at 500 MHz | at most 6 mW | **7.78 (miss)** | | | `power` |
-| Standby current, lanes toggling | at most 50 uA | 28.3 | | | `power` |
-| Loop locked from 0.7 T | settles and holds | **no** | **no** | **no** | `loop` |
-| Static phase error, last 30 cycles | within 120 ps | **+281 (miss)**, -183 from 1.3 T | **-252 (miss)**, +4 from 1.3 T | -83 | `loop` |
+| Line delay, shortest in the window | at most 1.67 ns | 1.070 | 1.395 | 0.791 | `line` |
+| Line delay, longest in the window | at least 2.5 ns | 9.42 | 8.47 | 10.06 | `line` |
+| Band overlap | at least 10% | 98.1 | 96.6 | 99.2 | `line` |
+| K_DL at lock (plan 7 to 12 ns/V) | none | 6.13 | 5.06 | 9.24 | `line` |
+| Lock band, lock vctrl | none | 2, 0.821 V | 0, 0.811 V | 3, 0.775 V | `line` |
+| Systematic tap error (R3) | within 5 ps | -2.02 | -1.74 | 3.40 | `line` |
+| Data replica against tap 0 (R2) | within 20 ps | 0.42 | 0.97 | 0.57 | `line` |
+| Tap error with mismatch, 20 seeds | within 20 ps | -7.15 to +6.19 (replica -4.89 to +5.51) | | | `line`, mismatch |
+| Wrong PFD pairings after a start (R1) | 0 | 0 of 8 cases | **2 of 7 cases (miss)** | START_FF | `start` |
+| Analog power at 500 MHz | at most 6 mW | **8.15 (miss)** | | | `power` |
+| Standby current, lanes toggling | at most 50 uA | 15.9 | | | `power` |
+| Loop locked from 0.7 T and from 1.3 T | settles and holds | yes, 37 and 35 cycles | LOOP_SS | LOOP_FF | `loop` |
+| Static phase error, last 30 cycles | within 120 ps | -23.5 | PE_SS | PE_FF | `loop` |
 
-Empty cells are rows that the specification sets at typical only, or figures that the last run named here did not print. The line and loop figures come from `signoff run` of this design (the loop rows from the release at 0.7 T, or at 0.95 T at ss, the nearest the line reaches; the ff line figures from `signoff sim` of the same design), and the start and power figures from `signoff sim` at tt. The transistor loop does not yet settle: `doc/lock.png` shows the release from 0.7 T at tt, and `doc/failures.md` describes it. Random jitter, supply ripple, bandwidth and wake are not measured yet.
+Empty cells are rows that the specification sets at typical only. Every figure comes from `signoff sim` of the committed design at one corner (the line without its mismatch samples, which come from an earlier `signoff sim` of the same line at tt, whose nominal run stopped at the 0.6 V points before they were given 45 ns). At tt the loop was released from 0.686 T and 1.322 T in band 2 and settled to within 5% in 37 and 35 cycles; `doc/lock.png` shows both runs and `doc/tuning.png` the line at each corner. The start case that misses at ss is a start at 600 MHz in band 3 at vmid, with the line delay at 1.59 T, where the PFD's reset swallows the next reference edge (`doc/failures.md`). Random jitter, supply ripple, bandwidth and wake are not measured yet.
 
 ## Use
 

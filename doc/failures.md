@@ -50,3 +50,32 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** in `signoff run` of the loop bench, released from 0.70 T at tt, vctrl started at 1.27 V in band 0, fell at about 10 mV a cycle, crossed lock near cycle 80 and overshot to +330 ps, ending at +281 ps. At ff (band 3) the error swung between +265 and -136 ps, and at ss it crept from -356 to -233 ps over 117 cycles. From 1.30 T at ss it settled near +4 ps but did not hold within 10 ps. An earlier tt run with an intermediate bias (wider PMOS diode, no degeneration) locked from 0.70 T to -19 ps within about 60 cycles.
 - **Cause:** the lock band cannot reach 0.70 T, and band 0 reaches it only at 1.27 V, on the flat fast end of its curve, about 0.5 V above the lock point. The loop then works as a slew-limited pump across that span, and the line delay lags vctrl as it arrives, so it overshoots. This is the same flat fast end that misses row 1 at ss.
 - **Fix:** open, see `signoff/pending`. A line whose lock band covers 0.7 to 1.3 T inside the window, with K_DL near the plan's 7 ns/V, is the next step.
+
+## Bias diode switched by an NMOS device
+
+- **Seen:** the line's delay hardly fell above about 0.9 V, and the fast end stayed flat in every band. An operating point at 0.6 V showed the drain of the pbias diode M1 at 1.799 V.
+- **Cause:** the standby switch M2 in the diode loop of et_bias was an NMOS device with its gate at vdd. It cannot pass the diode voltage (1.1 to 1.5 V), so M1 sat in triode and pbias followed M2 as a source follower instead of the diode. The bias current then stopped following vctrl, which had been read as the input device leaving saturation.
+- **Fix:** M2 is a PMOS device driven by enb. The bias current now follows vctrl by the square law of the input device (3 uA at 0.6 V to 115 uA at 1.05 V in the first trial sizing).
+
+## Bias poles inside the loop bandwidth
+
+- **Seen:** an AC run of et_bias with the line as its load (tt, vctrl 0.8 V) put the poles of pbias and nbias at 6 and 5 MHz, beside the loop's own bandwidth of about 5 MHz. A cycle model with two poles of 16 cycles and a loop gain of 0.06 a cycle rings for more than 300 cycles, as the transistor loop did.
+- **Cause:** 54 um2 of starving gate per stage on 1:12 and 1:24 mirrors, and 0.8 pF of decoupling on each bias net, charged by diodes that carried about 50 uA.
+- **Fix:** no decoupling capacitors, shorter starving devices (30/0.35 um and 60/0.35 um PMOS, 20/0.25 um and 40/0.25 um NMOS, which also lowers the floor of the fast end), 1:4 and 1:8 mirrors, and an lvt input device of 7/1 um without degeneration. The same AC run gives poles of 17 to 21 MHz at tt, 14 to 17 MHz at ss and 19 to 26 MHz at ff between 0.7 and 0.9 V, counting two more stage copies for the data replicas and the monitor. The bias takes about 280 uA at lock at tt.
+
+## Pump sources restarted with every pump_en rise
+
+- **Seen:** released from 1.28 T at tt, the loop drove vctrl down although UP led by 570 ps, and the line delay ran out to about 6 T. While UP was on, vctrl did not rise, and the pump's dump node fell at about 80 mV/ns.
+- **Cause:** pump_en and ref_ok together switched off the 10 uA reference and the mirrors, whose 4/2 um and 12/2 um units then took 70 to 80 ns to settle once the pump came on, the UP mirror last. Until then DN outweighed UP. The release from 0.7 T hid it, since it needed DN anyway.
+- **Fix:** the reference, the sources and the dump follower now follow ref_ok alone, and pump_en only steers the currents between vctrl and the dump, through a second pair of dump switches. The units went to 2/1 um and 6/1 um, so the mirrors settle within about 30 ns of ref_ok. The pump unit bench at tt gives 28.2 uA up and 28.8 to 29.5 uA down between 0.6 and 1.05 V. The loop bench runs the reference for 40 ns before start, as the logic would hold it through PRESET and SEARCH.
+
+## Loop bench search stepped into a stalled line
+
+- **Seen:** with the new bias the release search stepped vctrl to 0.45 V, the line's first edge never reached tap 10 within the transient, and `signoff` rejected the run for a failed measure.
+- **Fix:** the search stays between 0.65 and 1.3 V and each step runs 12 periods. The line bench gives its 0.6 V points 45 ns, since the line takes 7 to 10 ns there.
+
+## PFD loses a reference edge at ss when D is far above T
+
+- **Seen:** start bench at ss, 600 MHz, band 3 at vmid (first-edge D = 1.59 T). The second reference edge reached the PFD while its reset was still active and was lost, so the next events paired line edge k with reference edge k+2 (DN first). Two of the first three events were wrong.
+- **Cause:** at ss the PFD takes about 430 ps from its clock edge to UP or DN and about 250 ps more to reset, so a reference edge less than about 0.8 ns after the feedback edge is lost. At 600 MHz this bounds D at about 1.5 T. The search never tries band 3 there (band 2 is already late at vmid), but a start at that point is a case of the bench.
+- **Fix:** open, listed in `signoff/pending`. A shorter reset path in et_pfd is the next step.
