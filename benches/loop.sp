@@ -85,7 +85,8 @@ echo "band = $&picked"
 * A release that the lock band cannot reach between 0.65 and 1.3 V starts in
 * the next band towards it, and the band used is printed. The reach is
 * positive where the band's end of range stops short of the target delay.
-* The release delay is within 3% of T of its target.
+* The release delay, timed on the settled third edge as in the band search,
+* is within 3% of T of its target.
 foreach side 70 130
   let target = $side * tper / 100
   let rband = picked
@@ -105,7 +106,7 @@ foreach side 70 130
   let dnow = 1
   let tstop = 1.4e-9 + 12 * tper
   tran 20p $&tstop
-  meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
+  meas tran dline trig v(tap0) val=$&const.half rise=3 td=1n targ v(tap10) val=$&const.half rise=3 td=1n
   let const.dnow = dline
   setplot const
   let reach = (target - dnow) * step
@@ -121,7 +122,7 @@ foreach side 70 130
     reset
     let dnow = 1
     tran 20p $&tstop
-    meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
+    meas tran dline trig v(tap0) val=$&const.half rise=3 td=1n targ v(tap10) val=$&const.half rise=3 td=1n
     let const.dnow = dline
     setplot const
     let reach = (target - dnow) * step
@@ -154,7 +155,7 @@ foreach side 70 130
     let dnow = 1
     let tstop = 1.4e-9 + 12 * tper
     tran 20p $&tstop
-    meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
+    meas tran dline trig v(tap0) val=$&const.half rise=3 td=1n targ v(tap10) val=$&const.half rise=3 td=1n
     let const.dnow = dline
     setplot const
     let miss = abs(dnow - target) / tper
@@ -189,7 +190,7 @@ foreach side 70 130
   alterparam pump = 1
   alterparam tstart = 41.3n
   reset
-  let tstop = 41.4e-9 + 120 * tper
+  let tstop = 41.4e-9 + 150 * tper
   tran 20p $&tstop
   set fname = loop_{$side}.txt
   wrdata $fname v(tap0) v(tap10) v(vctrl)

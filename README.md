@@ -29,13 +29,13 @@ The first loop is built as schematics with junction areas and estimated wire loa
 | Systematic tap error (R3) | within 5 ps | -2.02 | -1.74 | 3.40 | `line` |
 | Data replica against tap 0 (R2) | within 20 ps | 0.42 | 0.97 | 0.57 | `line` |
 | Tap error with mismatch, 20 seeds | within 20 ps | -7.15 to +6.19 (replica -4.89 to +5.51) | | | `line`, mismatch |
-| Wrong PFD pairings after a start (R1) | 0 | 0 of 8 cases | **2 of 7 cases (miss)** | START_FF | `start` |
+| Wrong PFD pairings after a start (R1) | 0 | 0 of 8 cases | **2 of 7 cases (miss)** | 0 of 8 cases | `start` |
 | Analog power at 500 MHz | at most 6 mW | **8.15 (miss)** | | | `power` |
 | Standby current, lanes toggling | at most 50 uA | 15.9 | | | `power` |
-| Loop locked from 0.7 T and from 1.3 T | settles and holds | yes, 37 and 35 cycles | LOOP_SS | LOOP_FF | `loop` |
-| Static phase error, last 30 cycles | within 120 ps | -23.5 | PE_SS | PE_FF | `loop` |
+| Loop locked from 0.7 T and from 1.3 T | settles and holds | yes, 35 and 35 cycles | yes, 78 and 27 cycles | yes, 41 and 36 cycles | `loop` |
+| Static phase error, last 30 cycles | within 120 ps | -23.4 | -33.5 and -32.9 | -9.6 | `loop` |
 
-Empty cells are rows that the specification sets at typical only. Every figure comes from `signoff sim` of the committed design at one corner (the line without its mismatch samples, which come from an earlier `signoff sim` of the same line at tt, whose nominal run stopped at the 0.6 V points before they were given 45 ns). At tt the loop was released from 0.686 T and 1.322 T in band 2 and settled to within 5% in 37 and 35 cycles; `doc/lock.png` shows both runs and `doc/tuning.png` the line at each corner. The start case that misses at ss is a start at 600 MHz in band 3 at vmid, with the line delay at 1.59 T, where the PFD's reset swallows the next reference edge (`doc/failures.md`). Random jitter, supply ripple, bandwidth and wake are not measured yet.
+Empty cells are rows that the specification sets at typical only. Every figure comes from `signoff sim` at one corner of the circuits as committed. The tt power run and the ss start run had an earlier load trim inside et_phasemon's window path, which drives none of the nodes they measure. The mismatch figures come from an earlier `signoff sim` of the same line at tt, whose nominal run stopped at the 0.6 V points before they were given 45 ns. The loop is released with the line's settled delay at 0.69 T and 1.32 T (tt, band 2), 0.68 T and 1.31 T (ss, band 0) and 0.69 T and 1.31 T (ff, band 3), and the cycles given are those to settle within 5% of the release error. `doc/lock.png` shows the two tt releases, and `doc/tuning.png` the line at each corner. The start case that misses at ss is a start at 600 MHz in band 3 at vmid, with the line delay at 1.59 T, where the PFD's reset swallows the next reference edge (`doc/failures.md`). Random jitter, supply ripple, bandwidth and wake are not measured yet.
 
 ## Use
 
@@ -56,7 +56,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 |---|---|---|
 | `line` | Line, bias, line branch and one data replica, with every tap and loop buffer loaded; vctrl swept in each band, then held at lock (D = T) | `delay_min_ns`, `delay_max_ns`, `band_overlap_pct`, `tap_error_ps` (also with mismatch, 20 seeds), `tap_error_sys_ps`, `kdl_ns_per_v`, `replica_offset_ps` |
 | `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T | `wrong_pairings` over the first three PFD events of each case |
-| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T for 120 cycles | `locked`, `phase_error_ps` for each release |
+| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles | `locked`, `phase_error_ps` for each release |
 | `power` | The analog top locked at 500 MHz with the four lanes toggling, then standby entered in the plan's order | `analog_mw`, `standby_ua` |
 
 ## Layout of the project

@@ -37,7 +37,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** the loop bench could not set the line delay to 0.7 T in the band that the search picks at tt (band 1). The delay floored near 1.58 ns even at 1.3 V.
 - **Cause:** the bias input device leaves saturation below 1.05 V, because its small PMOS diode needs a large source-gate voltage. The bias current then stops rising, and the delay stops falling.
 - **Fix, first part:** the loop bench starts a release that the lock band cannot reach between 0.45 and 1.3 V in the next band towards it, and prints the band it used (`release_band`).
-- **Second sizing pass:** shorter starving devices (24/0.35 P, 15/0.3 N), a 16/0.35 PMOS diode, no degeneration and smaller band capacitors. The line bench (schematic) gave a shortest delay of 1.520 ns at ss, which meets row 1 there, but the longest delay at ff fell to 2.311 ns (limit 2.5 ns) and K_DL fell to 1.6 ns/V at ss. The floor of the unstarved line is most of T, so the delay hardly follows the starving current. The first cut was kept, and the fast end at ss stays open in `signoff/pending`.
+- **Second sizing pass:** shorter starving devices (24/0.35 P, 15/0.3 N), a 16/0.35 PMOS diode, no degeneration and smaller band capacitors. The line bench (schematic) gave a shortest delay of 1.520 ns at ss, which meets row 1 there, but the longest delay at ff fell to 2.311 ns (limit 2.5 ns) and K_DL fell to 1.6 ns/V at ss. The floor of the unstarved line is most of T, so the delay hardly follows the starving current. The first cut was kept, and the fast end at ss stays open in `signoff/pending`. The flat fast end was later traced to the bias diode switch (below), and the resized line meets row 1 at every corner.
 
 ## Loop bench found no lock band at ss
 
@@ -49,7 +49,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Seen:** in `signoff run` of the loop bench, released from 0.70 T at tt, vctrl started at 1.27 V in band 0, fell at about 10 mV a cycle, crossed lock near cycle 80 and overshot to +330 ps, ending at +281 ps. At ff (band 3) the error swung between +265 and -136 ps, and at ss it crept from -356 to -233 ps over 117 cycles. From 1.30 T at ss it settled near +4 ps but did not hold within 10 ps. An earlier tt run with an intermediate bias (wider PMOS diode, no degeneration) locked from 0.70 T to -19 ps within about 60 cycles.
 - **Cause:** the lock band cannot reach 0.70 T, and band 0 reaches it only at 1.27 V, on the flat fast end of its curve, about 0.5 V above the lock point. The loop then works as a slew-limited pump across that span, and the line delay lags vctrl as it arrives, so it overshoots. This is the same flat fast end that misses row 1 at ss.
-- **Fix:** open, see `signoff/pending`. A line whose lock band covers 0.7 to 1.3 T inside the window, with K_DL near the plan's 7 ns/V, is the next step.
+- **Fix:** the flat fast end came from the bias diode switch, and the ringing from the two bias poles at 5 to 6 MHz (both below). With the bias mended and the line resized, the lock band at tt (band 2) reaches 0.69 T at 1.03 V and 1.32 T at 0.76 V, and the loop settles from both within 37 cycles.
 
 ## Bias diode switched by an NMOS device
 
