@@ -30,12 +30,12 @@ The first loop is built as schematics with junction areas and estimated wire loa
 | Data replica against tap 0 (R2) | within 20 ps | 0.42 | 0.97 | 0.57 | `line` |
 | Tap error with mismatch, 20 seeds | within 20 ps | -7.15 to +6.19 (replica -4.89 to +5.51) | | | `line`, mismatch |
 | Wrong PFD pairings after a start (R1) | 0 | 0 of 8 cases | **2 of 7 cases (miss)** | 0 of 8 cases | `start` |
-| Analog power at 500 MHz | at most 6 mW | **8.15 (miss)** | | | `power` |
+| Analog power at 500 MHz | at most 6 mW | **8.20 (miss)** | | | `power` |
 | Standby current, lanes toggling | at most 50 uA | 15.9 | | | `power` |
 | Loop locked from 0.7 T and from 1.3 T | settles and holds | yes, 35 and 35 cycles | yes, 78 and 27 cycles | yes, 41 and 36 cycles | `loop` |
 | Static phase error, last 30 cycles | within 120 ps | -23.4 | -33.5 and -32.9 | -9.6 | `loop` |
 
-Empty cells are rows that the specification sets at typical only. Every figure comes from `signoff sim` at one corner. The line, loop and ff start runs used the circuits and benches as committed. The tt power run and the ss start run had an earlier load trim inside et_phasemon's window path, which drives none of the nodes they measure, and the tt start run also had the pump before its enable change and the start bench before its search floor moved from 0.4 to 0.65 V. The mismatch figures come from an earlier `signoff sim` of the same line at tt, whose nominal run stopped at the 0.6 V points before they were given 45 ns. The loop is released with the line's settled delay at 0.69 T and 1.32 T (tt, band 2), 0.68 T and 1.31 T (ss, band 0) and 0.69 T and 1.31 T (ff, band 3), and the cycles given are those to settle within 5% of the release error. `doc/lock.png` shows the two tt releases, and `doc/tuning.png` the line at each corner. The start case that misses at ss is a start at 600 MHz in band 3 at vmid, with the line delay at 1.59 T, where the PFD's reset swallows the next reference edge (`doc/failures.md`). Random jitter, supply ripple, bandwidth and wake are not measured yet.
+Empty cells are rows that the specification sets at typical only. Every figure comes from the `signoff run` of CI in a clean clone, on circuits, benches and configuration identical to this commit. The loop is released with the line's settled delay at 0.69 T and 1.32 T (tt, band 2), 0.68 T and 1.31 T (ss, band 0) and 0.69 T and 1.31 T (ff, band 3), and the cycles given are those to settle within 5% of the release error. `doc/lock.png` shows the two tt releases, and `doc/tuning.png` the line at each corner. The start case that misses at ss is a start at 600 MHz in band 3 at vmid, with the line delay at 1.59 T, where the PFD's reset swallows the next reference edge (`doc/failures.md`). Random jitter, supply ripple, bandwidth and wake are not measured yet.
 
 ## Use
 
