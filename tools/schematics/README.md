@@ -11,3 +11,5 @@ The leaf schematics and symbols in `xschem/` were written by these scripts from 
 | `line/cells.py` (sizes in `line/sizes.json`) | et_stage, et_bias |
 
 `support/blocks.py datarep` copies the devices of et_refbuf, the swallow gate, et_stage and et_tapbuf from their netlists in `build/xschem/`, so it must be rerun after any of them changes.
+
+The delay copy in et_phasemon takes its device and capacitor sizes from `line/sizes.json`, so `buffers/cells.py phasemon` must also be rerun after the stage sizes change.
