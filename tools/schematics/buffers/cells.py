@@ -99,10 +99,10 @@ def phasemon():
              n('Mdn', 'dly', 'any_n', 'dly_n', LINE['wn1'], LINE['ln'], 'copy of the stage switching device'),
              n('Mdn_s', 'dly_n', 'nbias', 'vss', LINE['wsn1'], LINE['lsn'], 'copy of the stage starving device', model=LINE['nmod']),
              dict(kind='cap', name='Cb0', p='dly', n='dly_c0', W=LINE['cw1'], L=LINE['cw1'], why='band 0 capacitor, switch off'),
-             n('Msw0', 'dly_c0', 'vss', 'vss', 1, 0.15, 'band switch held off'),
+             n('Msw0', 'dly_c0', 'vss', 'vss', LINE['wsw1'], 0.15, 'band switch held off'),
              dict(kind='cap', name='Cb1a', p='dly', n='dly_c1', W=LINE['cw1'], L=LINE['cw1'], why='band 1 capacitor, switch off'),
              dict(kind='cap', name='Cb1b', p='dly', n='dly_c1', W=LINE['cw1'], L=LINE['cw1'], why='band 1 capacitor, switch off'),
-             n('Msw1', 'dly_c1', 'vss', 'vss', 2, 0.15, 'band switch held off')]
+             n('Msw1', 'dly_c1', 'vss', 'vss', 2 * LINE['wsw1'], 0.15, 'band switch held off')]
     devs += inv('Mdl', 'dly_load', 'dly', 13, 6.5, 'load trim, sets delta above the logic overhead')
     devs += inv('Mdo1', 'dly_inv', 'dly', 2, 1, 'sharpens the delayed edge')
     devs.append(dict(kind='sub', name='xwin', sym='et_saff.sym',
