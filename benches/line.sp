@@ -33,7 +33,7 @@ cw_data data_out vss 30f
 xbias vctrl en pbias nbias vdd vss et_bias
 xline in b0 b1 pbias nbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 vdd vss et_line
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 vdd vdd vdd vss et_line
 
 * TAP LOADS: LANE FLOP CLOCK AND 150 UM OF MET2
 xlane0 tap0 vss lane_q0 lane_qb0 vdd vss et_saff

@@ -21,7 +21,8 @@ vdata data 0 0
 * DLL
 xdut ref_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + data data data data lane_d out1 out2 out3
-+ clk_logic band0 band1 start preset pump_en bias_en early inwin harmonic ref_ok vctrl vdd 0 et_dll
++ clk_logic band0 band1 start preset pump_en bias_en early inwin harmonic ref_ok vctrl
++ vdd vdd vdd vdd vdd vdd vdd vdd 0 et_dll
 .ic v(vctrl)={vc0}
 cw_clk clk_logic 0 20f
 .include $ROOT/benches/tap_loads.inc

@@ -6,7 +6,17 @@ power: analog power locked at 500 MHz and standby current entered from lock
 
 * SUPPLY, REFERENCE AND LANES THROUGH 50 OHM
 * Lanes carry pulse-width-coded data, so each toggles every bit, also in standby.
+* Each rail of the IP has its own source, so each block group's power is read
+* on its own. vdd alone feeds the bench.
 vdd vdd 0 {vdd}
+vline vdd_line 0 {vdd}
+vbranch vdd_branch 0 {vdd}
+vtap vdd_tap 0 {vdd}
+vloop vdd_loop 0 {vdd}
+vrep vdd_rep 0 {vdd}
+vpumprail vdd_pump 0 {vdd}
+vmon vdd_mon 0 {vdd}
+vdiv vdd_div 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per})
 rref refsrc ref_in 50
 vlane0 lanesrc0 0 pulse(0 {vdd} {per/2} 100p 100p {0.35*per-100p} {per})
@@ -30,7 +40,8 @@ vbias_en bias_en 0 pwl(0 {vdd} {tsb+16*per} {vdd} {tsb+16*per+100p} 0)
 * DLL
 xdut ref_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + data_in0 data_in1 data_in2 data_in3 lane_d out1 out2 out3
-+ clk_logic band0 band1 start preset pump_en bias_en early inwin harmonic ref_ok vctrl vdd 0 et_dll
++ clk_logic band0 band1 start preset pump_en bias_en early inwin harmonic ref_ok vctrl
++ vdd_line vdd_branch vdd_tap vdd_loop vdd_rep vdd_pump vdd_mon vdd_div 0 et_dll
 .ic v(vctrl)={vc0}
 cw_clk clk_logic 0 20f
 .include $ROOT/benches/tap_loads.inc
@@ -130,11 +141,29 @@ let to_on = from_on + 32 * tper
 let from_sb = tsb + 24 * tper
 let to_sb = tsb + 64 * tper
 tran 10p $&tstop
-meas tran ion avg i(vdd) from=$&const.from_on to=$&const.to_on
-meas tran isb avg i(vdd) from=$&const.from_sb to=$&const.to_sb
+let ion = 0
+let isb = 0
+foreach rail vline vbranch vtap vloop vrep vpumprail vmon vdiv
+  meas tran i_on_$rail avg i($rail) from=$&const.from_on to=$&const.to_on
+  meas tran i_sb_$rail avg i($rail) from=$&const.from_sb to=$&const.to_sb
+  let ion = ion + i_on_$rail
+  let isb = isb + i_sb_$rail
+  let mw_$rail = -i_on_$rail * const.half * 2e3
+  let const.mw_$rail = mw_$rail
+end
 let const.analog_mw = -ion * const.half * 2e3
 let const.standby_ua = -isb * 1e6
 setplot const
+
+* BREAKDOWN BY RAIL, OWN FIGURES
+echo "line_bias_mw = $&mw_vline"
+echo "branch_mw = $&mw_vbranch"
+echo "tap_buffers_mw = $&mw_vtap"
+echo "loop_buffers_mw = $&mw_vloop"
+echo "replicas_mw = $&mw_vrep"
+echo "pfd_pump_mw = $&mw_vpumprail"
+echo "monitor_mw = $&mw_vmon"
+echo "divider_refdet_mw = $&mw_vdiv"
 if analog_mw > 0 & standby_ua > 0
   echo "analog_mw = $&analog_mw"
   echo "standby_ua = $&standby_ua"

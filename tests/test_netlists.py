@@ -93,3 +93,24 @@ def test_data_replica_holds_a_copy_of(cell):
     for size in device_sizes((BUILT / f"{cell}.spice").read_text()):
         assert size in replica, f"{cell} device {size} has no copy in et_datarep"
         replica.remove(size)
+
+
+def first_inverter_sizes(text):
+    """Sizes of the devices of et_stage's first starved inverter and its band bank."""
+    nets = {"psrc1", "mid", "nsrc1", "band0_1", "band1_1"}
+    text = re.sub(r"\n\+", " ", text)
+    kept = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "xX" and words[1] in nets:
+            kept.append(line)
+    return device_sizes("\n".join(kept))
+
+
+def test_monitor_delay_copy_holds_the_first_inverter():
+    copy = device_sizes((BUILT / "et_phasemon.spice").read_text())
+    first = first_inverter_sizes((BUILT / "et_stage.spice").read_text())
+    assert len(first) == 9
+    for size in first:
+        assert size in copy, f"et_stage first-inverter device {size} has no copy in et_phasemon"
+        copy.remove(size)

@@ -16,7 +16,7 @@ vin in 0 0
 vb0 b0 0 0
 vb1 b1 0 1.8
 xbias vctrl en pbias nbias vdd 0 et_bias
-xline in b0 b1 pbias nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 vdd 0 et_line
+xline in b0 b1 pbias nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 vdd vdd vdd 0 et_line
 xcopy1 in c1 b0 b1 pbias nbias vdd 0 et_stage
 xcopy2 in c2 b0 b1 pbias nbias vdd 0 et_stage
 

@@ -69,5 +69,4 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `etalon/` | Measurement code and bench post scripts |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests, planted faults under `faults/` |
-| `tools/schematics/` | Scripts that wrote the leaf schematics |
 | `doc/` | Design review, design failures and plots |
