@@ -1,0 +1,62 @@
+# Random jitter at tap 10
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so no simulation of the loop shows random jitter. The figure for the specification's random jitter row (at most 6 ps rms at tap 10 from 1 to 250 MHz at the slow corner, stretch 4 ps) is therefore an estimate from simulated sensitivities and device noise, built in `etalon/noise.py` from two kinds of run at the lock point of the corner.
+
+## Method
+
+Each node that switches on the way from `ref_in` to tap 10 is charged by one device path during the edge that leads to a rising tap edge. We take two things for each such node:
+
+- **Device noise.** `benches/noise/sources.sp` holds each node at half the supply through 1 ohm, with the path that drives its edge turned on, and runs `.noise` from 100 kHz to 1 GHz. The voltage across the resistor is the current noise into the node, kept generator by generator. The two sensed stages sit on the real `et_bias` with the idle line as its load, so the noise of the bias reaches them through pbias and nbias with the bias poles. The pump is sensed on vctrl with both currents on and with both steered to the dump.
+- **Sensitivity.** `benches/noise/isf.sp` runs the line branch, `et_bias` and three stages with their tap and loop buffers and loads, at the lock vctrl and the reference period. Stage 1 stands for stages 1 to 10. A first run without kicks gives each node's crossing and ramp. Two further runs kick each node with triangular pulses of 0.5 fC at phases across its ramp, one kick per line edge, each followed by a kick of opposite charge on the next edge at the same phase. Half the difference of the two shifts of the tap (or loop buffer) edge, over the charge, is the sensitivity in s/C against phase. The stage nodes get 8 phases each and the buffer nodes 4.
+
+The delay noise of one edge then follows from the sensitivity h over the kicked window:
+
+| Noise | Delay noise density of one node |
+|---|---|
+| White (channel and resistor thermal) of the node's own devices | T ∫h² · S_i |
+| Flicker of the node's own devices | (∫h)² · S_i(f) |
+| Bias generators, shared by every stage | (Σ over both nodes of \|∫h\| · √S_i)², the same in all 11 stages |
+| Pump charge per cycle on vctrl, both currents on for the PFD reset time τ | (τ T S_white + τ² S_flicker(f)) / Icp², through the loop |
+
+The loop transfers come from the model's linearised loop (`loopmodel.transfer`) at the corner's lock point. With H the closed loop L/(1+L):
+
+| Source | Transfer to tap 10 |
+|---|---|
+| Stages 1 to 10 (10 independent stages) | 1 − H |
+| Receiver, swallow gate and stage 0, ahead of loop buffer 0 | 1 + H (z − 1) |
+| Bias, common to stages 0 to 10 | 10 (1 − H) + 1 + H (z − 1) |
+| Loop buffers 0 and 10 | H each |
+| Tap buffer 10 | 1 |
+| Pump charge | H / Icp |
+
+The densities are added by row and integrated from 1 to 250 MHz. `budget()` in `etalon/noise.py` takes the loop parameters, band and lock vctrl of a corner and includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in these decks, so it runs inside a command bench at that corner. A run fails on any ngspice error, on a generator whose density is negative or not finite, or when the generators do not add up to the total output noise within 2%.
+
+## Results
+
+The figures below are estimates from simulated sensitivities and device noise, on the schematic netlists of commit 88e532a with junction areas and estimated wire loads. Both totals are below the specification's limit and its stretch bound.
+
+| Source (ps rms, 1 to 250 MHz) | ss | tt |
+|---|---|---|
+| line thermal | 0.67 | 0.54 |
+| line flicker | 0.20 | 0.22 |
+| bias and vctrl | 1.68 | 1.65 |
+| pump | 0.40 | 0.44 |
+| reference buffer and loop buffers | 0.19 | 0.14 |
+| tap buffer | 0.13 | 0.10 |
+| **total** | **1.88** | **1.82** |
+
+Both columns come from standalone runs of `python3 -m etalon.noise run PARAMS BAND VCTRL build/noise/CORNER --jobs 2` with the corner's header and the schematic netlist, at 500 MHz. At ss the lock is in band 0 at 0.812 V, from the line bench's sweep at ss. At tt it is in band 2 at 0.823 V, from the line bench's sweep at tt. The pump current, filter capacitance, bias pole and PFD reset time of both runs are the typical values of `Params.typical()`, as no corner measurement of them was at hand for these runs. The figure of record is the one that the `model` bench computes with its own measurements at ss. The loop gain per cycle is then 0.072 at ss (K_DL 5.03 ns/V) and 0.088 at tt (K_DL 6.14 ns/V). A run takes about 4 CPU-minutes, of which ngspice took 271 s at ss and 237 s at tt (two runs at once).
+
+The bias sets most of the total. Its flicker and thermal noise (the nbias diode and the vctrl input device above all) move all eleven stages at once, and the loop removes only the part below its bandwidth. The bias poles, at 15 to 20 MHz, cut it above. `doc/noise.png` shows the density at tap 10 by source at ss. It is generated by `python3 -m etalon.noise plot build/noise/ss/noise_budget.json doc/noise.png` from the run above.
+
+## Check against a random current
+
+The line rows rest on the kicked sensitivity, so we checked the conversion once in transient. `python3 -m etalon.noise check build/noise/ss build/noise/ss_check` drives a seeded uniform random current (±38 µA, held for 10 ps, so 21.9 µA rms) into the falling node of stage 1 in the sensitivity bench and times 61 tap edges against a run without it. The sensitivity predicts an rms shift of √(σ_i² t_s ∫h²). At ss the run gave 1.76 ps against 1.75 ps predicted, well inside the ±18% (95%) spread of an estimate from 61 edges. The check takes about 8 CPU-minutes and is not run in CI.
+
+## Assumptions
+
+- Between edges a node rests at a rail with its driving path in triode and no DC current, so the bias and flicker noise inject nothing there. We count each node only over its kicked window, the ramp with 100 ps on each side, and the run fails if the sensitivity at either end of the window is above a quarter of its peak.
+- Bias generators reach both nodes of a stage and all stages in phase at low frequency. Their parts are added in amplitude, which is an upper bound above the bias poles.
+- Flicker is taken as constant across one edge, and white noise as independent from edge to edge. Device noise above half the reference rate is folded in only for the white part.
+- The two sensed stages also stand for the stage copies of the data replicas and the monitor on the bias.
+- The swallow gate's enable is held at the supply in the noise run, since its flops would not settle to an open gate at a DC point.
