@@ -119,37 +119,47 @@ let supply = op1.supply
 let half = supply/2
 let mismatch = op1.mismatch
 let period = 2
+* 50 steps a period for delays, 400 for the tap spacing run
+let tstep_s = period*1e-9/50
+let fine_s = period*1e-9/400
 echo "mismatch $&mismatch" > line_mode.txt
 echo "vdd $&supply" >> line_mode.txt
 destroy all
 
-* One loop runs every transient. Phase 0 sweeps vctrl in each band (vmid
-* alone in a mismatch run), phase 1 takes secant steps to D = T in the lock
-* band, phases 2 and 3 sit 10 mV either side of the lock for K_DL.
+* One loop runs every transient. Phase 0 sweeps vctrl in each band, phase 1
+* takes secant steps to D = T in the lock band, and phases 2 and 3 sit 10 mV
+* either side of the lock for K_DL. A mismatch sample judges only the lock
+* point, so its phase 0 reads vmid from the slowest band down and stops at the
+* first early band, and it skips phases 2 and 3. The secant stops within 2 ps
+* of T, since trials at 50 steps a period time the delay to about a
+* picosecond and the tap error follows D only in proportion.
 compose vsweep values 0.60 0.70 0.80 0.85 0.95 1.05
 let nsweep = length(vsweep)
+let vmid_point = 3
 let vmid_delay = vector(4)*0
 let lock_band = -1
 let locked = 0
 let phase = 0
 let band = 0
 let point = 0
+if mismatch = 1
+  let band = 3
+  let point = vmid_point
+end
 let step = 0
 let v_old = 0
 let d_old = 0
 let v_new = 0
 let d_low = -1
 let d_high = -1
+let d_last = -1
+let edge0 = 0
+let r0_ns = 0
+let lock_edge = 0
 while phase < 4
   setplot const
-  let run = 1
   if phase = 0
     let vc = vsweep[point]
-    if mismatch = 1
-      if abs(vc - 0.85) > 0.001
-        let run = 0
-      end
-    end
   end
   if phase = 1
     let vc = v_new
@@ -163,91 +173,144 @@ while phase < 4
   let b0 = supply*(band - 2*floor(band/2))
   let b1 = supply*floor(band/2)
   let delay = -1
-  if run = 1
-    alter vband0 dc = $&const.b0
-    alter vband1 dc = $&const.b1
-    alter vctrl dc = $&const.vc
+
+* TRIAL LENGTH
+* A trial lasts until tap 0's second edge plus the longest delay it must see,
+* and an edge that has not reached tap 10 by then reads as a stalled point,
+* slower than the trial. The first sweep point of a band (0.60 V) gets 25 ns,
+* which sees delays up to about 17 ns, against 7 to 14 ns measured there. The
+* sweep rises in vctrl, so each later point is faster than the one before and
+* gets 1.25 times its delay. Lock search trials only need delays up to 2T. Tap 0's
+* second edge comes about 7 ns after the start, past the swallow gate's
+* synchroniser, so the first trial of a mismatch sample gets six periods to
+* time it.
+  let tstop = edge0 + 2*period + 1
+  if edge0 = 0
+    let tstop = 6*period
+  end
+  if phase = 0
+    if mismatch = 0
+      let tstop = 25
+      if point > 0
+        if d_last > 0
+          let tstop = edge0 + 1.25*d_last + 1
+        end
+      end
+    end
+  end
+  let tstop_s = tstop*1e-9
+  alter vband0 dc = $&const.b0
+  alter vband1 dc = $&const.b1
+  alter vctrl dc = $&const.vc
+  tran $&tstep_s $&tstop_s
+
 * Tap 0's second rising edge, then the first rising edge of each next tap
 * after the one before, so an edge lost at start-up cannot shift the pairing.
-* Below 0.65 V the line is starved to several periods and needs a longer run.
-    let tstop = 13e-9
-    if vc < 0.65
-      let tstop = 45e-9
-    end
-    tran 20p $&tstop
-    let r0 = 0
-    meas tran r0 when v(tap0)=$&const.half rise=2
-    let r1 = 0
-    meas tran r1 when v(tap1)=$&const.half rise=1 td=$&r0
-    let r2 = 0
-    meas tran r2 when v(tap2)=$&const.half rise=1 td=$&r1
-    let r3 = 0
-    meas tran r3 when v(tap3)=$&const.half rise=1 td=$&r2
-    let r4 = 0
-    meas tran r4 when v(tap4)=$&const.half rise=1 td=$&r3
-    let r5 = 0
-    meas tran r5 when v(tap5)=$&const.half rise=1 td=$&r4
-    let r6 = 0
-    meas tran r6 when v(tap6)=$&const.half rise=1 td=$&r5
-    let r7 = 0
-    meas tran r7 when v(tap7)=$&const.half rise=1 td=$&r6
-    let r8 = 0
-    meas tran r8 when v(tap8)=$&const.half rise=1 td=$&r7
-    let r9 = 0
-    meas tran r9 when v(tap9)=$&const.half rise=1 td=$&r8
-    let r10 = 0
-    meas tran r10 when v(tap10)=$&const.half rise=1 td=$&r9
-    let valid = (r0 gt 0)*(r1 gt r0)*(r2 gt r1)*(r3 gt r2)*(r4 gt r3)*(r5 gt r4)*(r6 gt r5)*(r7 gt r6)*(r8 gt r7)*(r9 gt r8)*(r10 gt r9)
-    if valid = 1
-      let const.delay = (r10 - r0)*1e9
-    end
-    destroy all
+  let r0 = 0
+  meas tran r0 when v(tap0)=$&const.half rise=2
+  let r1 = 0
+  meas tran r1 when v(tap1)=$&const.half rise=1 td=$&r0
+  let r2 = 0
+  meas tran r2 when v(tap2)=$&const.half rise=1 td=$&r1
+  let r3 = 0
+  meas tran r3 when v(tap3)=$&const.half rise=1 td=$&r2
+  let r4 = 0
+  meas tran r4 when v(tap4)=$&const.half rise=1 td=$&r3
+  let r5 = 0
+  meas tran r5 when v(tap5)=$&const.half rise=1 td=$&r4
+  let r6 = 0
+  meas tran r6 when v(tap6)=$&const.half rise=1 td=$&r5
+  let r7 = 0
+  meas tran r7 when v(tap7)=$&const.half rise=1 td=$&r6
+  let r8 = 0
+  meas tran r8 when v(tap8)=$&const.half rise=1 td=$&r7
+  let r9 = 0
+  meas tran r9 when v(tap9)=$&const.half rise=1 td=$&r8
+  let r10 = 0
+  meas tran r10 when v(tap10)=$&const.half rise=1 td=$&r9
+  let valid = (r0 gt 0)*(r1 gt r0)*(r2 gt r1)*(r3 gt r2)*(r4 gt r3)*(r5 gt r4)*(r6 gt r5)*(r7 gt r6)*(r8 gt r7)*(r9 gt r8)*(r10 gt r9)
+  if r0 > 0
+    let const.r0_ns = r0*1e9
   end
+  if valid = 1
+    let const.delay = (r10 - r0)*1e9
+  end
+  destroy all
   setplot const
+  if r0_ns > edge0
+    let edge0 = r0_ns
+  end
 
   if phase = 0
-    if run = 1
-      if mismatch = 0
+    if mismatch = 0
+      if delay > 0
         echo "$&band $&vc $&delay" >> line_sweep.txt
+      else
+        echo "$&band $&vc stalled" >> line_sweep.txt
       end
-      if abs(vc - 0.85) < 0.001
+      if point = vmid_point
         let vmid_delay[band] = delay
       end
-    end
-    let point = point + 1
-    if point >= nsweep
-      let point = 0
-      let band = band + 1
-    end
-    if band >= 4
+      let d_last = delay
+      let point = point + 1
+      if point >= nsweep
+        let point = 0
+        let d_last = -1
+        let band = band + 1
+      end
+      if band >= 4
 
 * Lock band: the slowest band that is early at vmid.
-      let search = 0
-      while search < 4
-        if vmid_delay[search] > 0
-          if vmid_delay[search] < period
-            let lock_band = search
+        let search = 0
+        while search < 4
+          if vmid_delay[search] > 0
+            if vmid_delay[search] < period
+              let lock_band = search
+            end
           end
+          let search = search + 1
         end
-        let search = search + 1
+        let phase = 4
       end
+    else
+      let vmid_delay[band] = delay
+      if delay > 0
+        if delay < period
+          let lock_band = band
+        end
+      end
+      let band = band - 1
       let phase = 4
-      if lock_band >= 0
-        let band = lock_band
-        let v_old = 0.85
-        let d_old = vmid_delay[lock_band]
-        let v_new = 0.85 - (period - d_old)/5
-        let phase = 1
+      if lock_band < 0
+        if band >= 0
+          let phase = 0
+        end
       end
+    end
+    if lock_band >= 0
+      let band = lock_band
+      let v_old = 0.85
+      let d_old = vmid_delay[lock_band]
+      let v_new = 0.85 - (period - d_old)/5
+      let phase = 1
     end
   else
     if phase = 1
       let step = step + 1
+
+* A stalled trial is too slow: raise vctrl and keep the last good point.
       if delay <= 0
-        let phase = 4
+        let v_new = v_new + 0.05
+        if v_new > 1.15
+          let v_new = 1.15
+        end
+        if step >= 10
+          let phase = 4
+        end
       else
-        if abs(delay - period) < 0.001
+        if abs(delay - period) < 0.002
           let locked = 1
+          let lock_edge = r0_ns
           let phase = 2
           if mismatch = 1
             let phase = 4
@@ -266,7 +329,7 @@ while phase < 4
           if v_new > 1.15
             let v_new = 1.15
           end
-          if step >= 8
+          if step >= 10
             let phase = 4
           end
         end
@@ -315,13 +378,17 @@ if mismatch = 0
 end
 
 * TAP SPACING AT THE LOCK POINT
+* The post script skips two cycles and judges the next three, which the run
+* ends just after. The line is driven by a fixed vctrl and clock, so every
+* settled cycle repeats the same edges.
 if locked = 1
   let b0 = supply*(band - 2*floor(band/2))
   let b1 = supply*floor(band/2)
   alter vband0 dc = $&const.b0
   alter vband1 dc = $&const.b1
   alter vctrl dc = $&const.v_new
-  tran 5p 20n
+  let tstop_s = (lock_edge + 4*period + 0.5)*1e-9
+  tran $&fine_s $&tstop_s
   wrdata line_taps.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10)
   wrdata line_replica.txt v(tap0) v(data_out)
 end

@@ -34,23 +34,31 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* Steps of 20 ps (100 a cycle) hold edge times to a few ps, ample against the
-* 120 ps limit and the 3% release tolerance.
 * Loop state lives in the const plot, since every tran opens a plot of its own, and a
 * vector must exist there before a tran plot can write to it.
 let half = 0
 let dnow = 1
-* A measure that fails leaves the delay at 1 s, which reads as far too slow.
+let edge3 = 0
 let tper = 2e-9
+* 50 steps a cycle hold edge times to a few ps, ample against the 120 ps
+* limit and the 3% release tolerance.
+let tstep = tper / 50
 alterparam per = $&tper
 alterparam pump = 0
 
+* TRIALS
+* A trial times the line's third edge from tap 0 to tap 10, its settled
+* delay as the logic's search reads it. It ends 2T after tap 0's third edge,
+* which covers the 1.3 T release and every early or late reading. A trial
+* whose edge has not reached tap 10 by then reads 1 s, too slow. The first
+* trial runs 8 periods and times tap 0's third edge for the others.
+let tstop = 1.4e-9 + 8 * tper
+
 * BAND: THE SLOWEST WHOSE DELAY AT VMID IS BELOW T
-* The third edge gives the line's settled delay, as the search would read it;
-* where no band is early at vmid the fastest band is taken.
+* Where no band is early at vmid the fastest band is taken.
 let band = 4
 let picked = -1
-let dfast = 1
+let dvmid = 1
 while band > 0
   let band = band - 1
   let bit0 = band - 2 * floor(band / 2)
@@ -60,14 +68,19 @@ while band > 0
   alterparam vc0 = 0.85
   reset
   let dnow = 1
-  let tstop = 1.4e-9 + 8 * tper
-  tran 20p $&tstop
+  tran $&tstep $&tstop
   let const.half = v(vdd)[length(v(vdd)) - 1] / 2
+  if const.edge3 = 0
+    meas tran tedge when v(tap0)=$&const.half rise=3 td=1n
+    let const.edge3 = tedge
+    let const.tstop = tedge + 2 * const.tper + 0.3e-9
+  end
+  let dline = 1
   meas tran dline trig v(tap0) val=$&const.half rise=3 td=1n targ v(tap10) val=$&const.half rise=3 td=1n
   let const.dnow = dline
   setplot const
   echo "loop band $&band: D at vmid $&dnow s"
-  let dfast = dnow
+  let dvmid = dnow
   if dnow < tper
     let picked = band
     let band = 0
@@ -86,8 +99,12 @@ echo "band = $&picked"
 * A release that the lock band cannot reach between 0.65 and 1.3 V starts in
 * the next band towards it, and the band used is printed. The reach is
 * positive where the band's end of range stops short of the target delay.
-* The release delay, timed on the settled third edge as in the band search,
-* is within 3% of T of its target.
+* The release delay is within 3% of T of its target. The search keeps the
+* nearest trials on the slow and the fast side of the target, starting from
+* the band's end of range and, in the lock band, its vmid point, and steps by
+* the Illinois form of regula falsi, since the line's delay flattens towards
+* its fast end and a plain secant overshoots there. A trial that reads too
+* slow is a slow-side point with no delay, and the next step halves the bracket.
 foreach side 70 130
   let target = $side * tper / 100
   let rband = picked
@@ -105,14 +122,33 @@ foreach side 70 130
   alterparam pump = 0
   reset
   let dnow = 1
-  let tstop = 1.4e-9 + 12 * tper
-  tran 20p $&tstop
+  tran $&tstep $&tstop
+  let dline = 1
   meas tran dline trig v(tap0) val=$&const.half rise=3 td=1n targ v(tap10) val=$&const.half rise=3 td=1n
   let const.dnow = dline
   setplot const
   let reach = (target - dnow) * step
   let vend = vcx
   let dend = dnow
+  let hslow = 0
+  let hfast = 0
+  let vslow = 0
+  let rslow = 0
+  let dslow = 1
+  let vfast = 0
+  let rfast = 0
+  let dfast = 0
+  if dvmid > target
+    let hslow = 1
+    let vslow = 0.85
+    let rslow = dvmid - target
+    let dslow = dvmid
+  else
+    let hfast = 1
+    let vfast = 0.85
+    let rfast = dvmid - target
+    let dfast = dvmid
+  end
   if (reach > 0) & (rband + step >= 0) & (rband + step <= 3)
     let rband = rband + step
     let bit0 = rband - 2 * floor(rband / 2)
@@ -122,26 +158,35 @@ foreach side 70 130
     alterparam vc0 = $&vcx
     reset
     let dnow = 1
-    tran 20p $&tstop
+    tran $&tstep $&tstop
+    let dline = 1
     meas tran dline trig v(tap0) val=$&const.half rise=3 td=1n targ v(tap10) val=$&const.half rise=3 td=1n
     let const.dnow = dline
     setplot const
     let reach = (target - dnow) * step
     let dend = dnow
+    let hslow = 0
+    let hfast = 0
+  end
+  if dend > target
+    let hslow = 1
+    let vslow = vend
+    let rslow = dend - target
+    let dslow = dend
+  else
+    let hfast = 1
+    let vfast = vend
+    let rfast = dend - target
+    let dfast = dend
   end
   let bit0 = rband - 2 * floor(rband / 2)
   let bit1 = floor(rband / 2)
   alterparam b0 = $&bit0
   alterparam b1 = $&bit1
   echo "release_band = $&rband"
-  let vcold = vend
-  let dold = dend
-  let vcx = 0.75
-  if target < tper
-    let vcx = 0.95
-  end
   let tries = 0
   let miss = 1
+  let kept = 0
 * Where even the next band stops short, the release starts from its end of range.
   if reach > 0
     let vcx = vend
@@ -149,50 +194,85 @@ foreach side 70 130
     let miss = 0
   end
   while miss > 0.03
+    let vcx = vfast - 0.1
+    if hslow = 1
+      let vcx = vslow + 0.1
+      if hfast = 1
+        let vcx = (vslow + vfast) / 2
+        if dslow < 1e-6
+          let vcx = vslow - rslow * (vfast - vslow) / (rfast - rslow)
+        end
+      end
+    end
+    if vcx < 0.65
+      let vcx = 0.65
+    end
+    if vcx > 1.3
+      let vcx = 1.3
+    end
     let tries = tries + 1
     alterparam vc0 = $&vcx
     alterparam pump = 0
     reset
     let dnow = 1
-    let tstop = 1.4e-9 + 12 * tper
-    tran 20p $&tstop
+    tran $&tstep $&tstop
+    let dline = 1
     meas tran dline trig v(tap0) val=$&const.half rise=3 td=1n targ v(tap10) val=$&const.half rise=3 td=1n
     let const.dnow = dline
     setplot const
     let miss = abs(dnow - target) / tper
-    if tries >= 8
+    if dnow > target
+      let hslow = 1
+      let vslow = vcx
+      let rslow = dnow - target
+      let dslow = dnow
+      if kept = 1
+        let rfast = rfast / 2
+      end
+      let kept = 1
+    else
+      let hfast = 1
+      let vfast = vcx
+      let rfast = dnow - target
+      if kept = -1
+        let rslow = rslow / 2
+      end
+      let kept = -1
+      let dfast = dnow
+    end
+
+* After eight trials the release starts from the nearer side of the bracket.
+    if (tries >= 8) & (miss > 0.03)
+      let useslow = hslow
+      if (hslow = 1) & (hfast = 1)
+        let useslow = (dslow - target) lt (target - dfast)
+      end
+      let vcx = vfast
+      let dnow = dfast
+      if useslow = 1
+        let vcx = vslow
+        let dnow = dslow
+      end
+      let miss = abs(dnow - target) / tper
       echo "loop: release $side% of T taken from the nearest point, D/T off by $&miss"
       let miss = 0
-    end
-    if miss > 0.03
-      let vcnext = vcx + 0.1
-      if dnow < target
-        let vcnext = vcx - 0.1
-      end
-      if abs(dnow - dold) > 1e-12
-        let vcnext = vcx + (target - dnow) * (vcx - vcold) / (dnow - dold)
-      end
-      if vcnext < 0.65
-        let vcnext = 0.65
-      end
-      if vcnext > 1.3
-        let vcnext = 1.3
-      end
-      let vcold = vcx
-      let dold = dnow
-      let vcx = vcnext
     end
   end
   let ratio = dnow / tper
   echo "loop release $side: band $&rband, vctrl $&vcx V, D/T $&ratio"
   echo "release_ratio_$side = $&ratio"
+
+* SETTLING RUN
 * The pump's mirrors settle within about 30 ns of ref_ok rising, so the
-* reference runs 40 ns before start.
+* reference runs 40 ns before start. The run then lasts 150 cycles. At tt
+* the last 30 cycles first pass the lock check at cycle 93 of 147, and ss
+* settles about twice as slowly (78 cycles to 5% from 0.7 T, against 35 at
+* tt), so 150 is the least count that has held lock at every corner.
   alterparam pump = 1
   alterparam tstart = 41.3n
   reset
-  let tstop = 41.4e-9 + 150 * tper
-  tran 20p $&tstop
+  let trun = 41.4e-9 + 150 * tper
+  tran $&tstep $&trun
   set fname = loop_{$side}.txt
   wrdata $fname v(tap0) v(tap10) v(vctrl)
   setplot const

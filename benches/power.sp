@@ -56,6 +56,9 @@ let half = 0
 let dnow = 1
 let analog_mw = -1
 let standby_ua = -1
+foreach rail vline vbranch vtap vloop vrep vpumprail vmon vdiv
+  let mw_$rail = -1
+end
 * A measure that fails leaves the delay at 1 s, which reads as far too slow.
 let tper = 2e-9
 alterparam per = $&tper
@@ -96,9 +99,11 @@ alterparam b0 = $&bit0
 alterparam b1 = $&bit1
 
 * CONTROL VOLTAGE AT LOCK
+* The lock lies at or below vmid, where the curve is steep, so the secant starts
+* below vmid and is held inside the window; from the flat fast end it diverges.
 let vcold = 0.85
 let dold = dmid
-let vcx = 0.95
+let vcx = 0.75
 let miss = 1
 let tries = 0
 while miss > 0.005
@@ -123,6 +128,12 @@ while miss > 0.005
     end
     if abs(dnow - dold) > 1e-12
       let vcnext = vcx + (tper - dnow) * (vcx - vcold) / (dnow - dold)
+    end
+    if vcnext < 0.55
+      let vcnext = 0.55
+    end
+    if vcnext > 1.1
+      let vcnext = 1.1
     end
     let vcold = vcx
     let dold = dnow
@@ -156,6 +167,18 @@ let const.standby_ua = -isb * 1e6
 setplot const
 
 * BREAKDOWN BY RAIL, OWN FIGURES
+let broken = 0
+foreach rail vline vbranch vtap vloop vrep vpumprail vmon vdiv
+  if mw_$rail <= 0
+    let broken = 1
+  end
+end
+if broken = 1
+  echo "power: a rail current was not measured"
+  quit 1
+end
+echo "lock_band = $&picked"
+echo "lock_vctrl_v = $&vcx"
 echo "line_bias_mw = $&mw_vline"
 echo "branch_mw = $&mw_vbranch"
 echo "tap_buffers_mw = $&mw_vtap"

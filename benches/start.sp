@@ -37,34 +37,78 @@ set wr_singlescale
 * vector must exist there before a tran plot can write to it.
 let half = 0
 let dline = 1
+let edge1 = 0
+
 * Each case holds vctrl where the line delay D lies on the wanted side of T
 * by at least 10%, found by secant steps on the line's own first edge. A case
 * that no control voltage between 0.65 and 1.8 V reaches is reported and left
-* out, since the search never selects that band at that frequency.
+* out, since the search never selects that band at that frequency. The two
+* cases of a band share their trials, so the late case starts from the
+* early case's trials, or takes one of them that already lies late.
+* A trial whose edge has not reached tap 10 reads 1 s, too slow, and is left
+* out of the secant.
 foreach pps 2500 1667
   let tper = $pps * 1e-12
+  let tstep = tper / 50
   alterparam per = $&tper
+
+* The first trial at each frequency runs 8 periods and times tap 0's first
+* edge. Later trials end 1 ns after the third PFD event can close, which
+* pairs tap 10's third edge, at most 1.7 T after tap 0's, with tap 0's fourth.
+  let edge1 = 0
+  let tstop = 1.4e-9 + 8 * tper
   foreach band 0 3
     let bit = $band / 3
     alterparam b0 = $&bit
     alterparam b1 = $&bit
+    let points = 0
+    let vlast = 0.85
+    let dlast = 0
+    let vprev = 0
+    let dprev = 0
+    let late = 0
     foreach side 75 125
       let target = $side * tper / 100
       let vcx = 0.85
-      let vcold = 0
-      let dold = 0
+      if points > 0
+        let vcx = vlast + 0.1
+        if dlast < target
+          let vcx = vlast - 0.1
+        end
+        if points > 1 & abs(dlast - dprev) > 1e-12
+          let vcx = vlast + (target - dlast) * (vlast - vprev) / (dlast - dprev)
+        end
+      end
       let tries = 0
       let found = 0
       let stuck = 0
+
+* A trial of the early case that already lies late serves the late case.
+      if $side > 100 & late = 1
+        let found = 1
+        let vcx = vclate
+        let ratio = ratiolate
+        set caseplot = $lateplot
+      end
       while found = 0 & stuck = 0
+        if vcx < 0.65
+          let vcx = 0.65
+        end
+        if vcx > 1.8
+          let vcx = 1.8
+        end
         let tries = tries + 1
         alterparam vc = $&vcx
         reset
-        let dline = 1
-        let tstop = 1.4e-9 + 8 * tper
-        tran 20p $&tstop
+        tran $&tstep $&tstop
         set caseplot = $curplot
         let const.half = v(vdd)[length(v(vdd)) - 1] / 2
+        if const.edge1 = 0
+          meas tran tedge when v(tap0)=$&const.half rise=1 td=1n
+          let const.edge1 = tedge
+          let const.tstop = tedge + 3.7 * const.tper + 1e-9
+        end
+        let dline = 1
         meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
         let const.dline = dline
         setplot const
@@ -72,17 +116,30 @@ foreach pps 2500 1667
         if $side < 100 & ratio > 0.3 & ratio < 0.9
           let found = 1
         end
-        if $side > 100 & ratio > 1.1 & ratio < 1.7
-          let found = 1
+        if ratio > 1.1 & ratio < 1.7
+          if $side > 100
+            let found = 1
+          end
+          let late = 1
+          let vclate = vcx
+          let ratiolate = ratio
+          set lateplot = $caseplot
         end
-        if found = 0
-          let vcnext = vcx + 0.1
+        let vcnext = vcx + 0.1
+        if dline < 1e-6
+          let vprev = vlast
+          let dprev = dlast
+          let vlast = vcx
+          let dlast = dline
+          let points = points + 1
           if dline < target
             let vcnext = vcx - 0.1
           end
-          if tries > 1 & abs(dline - dold) > 1e-12
-            let vcnext = vcx + (target - dline) * (vcx - vcold) / (dline - dold)
+          if points > 1 & abs(dlast - dprev) > 1e-12
+            let vcnext = vcx + (target - dline) * (vlast - vprev) / (dlast - dprev)
           end
+        end
+        if found = 0
           if vcnext < 0.65
             let vcnext = 0.65
           end
@@ -92,8 +149,6 @@ foreach pps 2500 1667
           if abs(vcnext - vcx) < 1e-3 | tries > 5
             let stuck = 1
           end
-          let vcold = vcx
-          let dold = dline
           let vcx = vcnext
         end
       end

@@ -1,5 +1,6 @@
 """Line bench figures: range, band overlap and tap spacing from the deck's files."""
 
+import math
 import os
 import sys
 
@@ -9,6 +10,7 @@ from etalon.measure import MeasureError, edges, nearest_offsets, next_after, rea
 
 WINDOW = (0.60, 1.05)
 SKIP_CYCLES = 2
+STALLED = "stalled"
 
 
 # SWEEP
@@ -16,6 +18,8 @@ SKIP_CYCLES = 2
 def read_sweep(path):
     """Rows of (band, vctrl, delay_ns) from line_sweep.txt.
 
+    The deck writes "stalled" in place of the delay where no edge reached
+    tap 10 within the trial; such a point reads as NaN, since it has no delay.
     A delay of zero or below marks a point whose measurement failed; such a
     row is kept, so that a band missing a window end can be told apart.
     """
@@ -28,9 +32,12 @@ def read_sweep(path):
             if len(fields) != 3:
                 raise MeasureError(f"{path}:{number}: expected band, vctrl and delay")
             try:
-                band, vctrl, delay = int(float(fields[0])), float(fields[1]), float(fields[2])
+                band, vctrl = int(float(fields[0])), float(fields[1])
+                delay = math.nan if fields[2] == STALLED else float(fields[2])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: unparsed number") from None
+            if not math.isfinite(vctrl) or (fields[2] != STALLED and not math.isfinite(delay)):
+                raise MeasureError(f"{path}:{number}: value is not finite")
             rows.append((band, vctrl, delay))
     if not rows:
         raise MeasureError(f"{path}: no sweep rows")
@@ -38,19 +45,30 @@ def read_sweep(path):
 
 
 def band_ranges(rows, window=WINDOW):
-    """Delay at the fast and slow window ends for each band: {band: (low, high)}."""
+    """Delay at the fast and slow window ends for each band.
+
+    Returns {band: (low, high, stalled)}. A band whose slow end stalled has
+    as its high end the longest delay measured in the window, which bounds
+    its range from below. A stalled fast end fails.
+    """
     ranges = {}
     for band in sorted({row[0] for row in rows}):
         ends = []
+        stalled = False
         for vctrl in (window[1], window[0]):
             found = [delay for b, v, delay in rows if b == band and abs(v - vctrl) < 1e-6]
-            if not found or found[0] <= 0:
+            if found and math.isnan(found[0]) and vctrl == window[0]:
+                stalled = True
+                ends.append(max(delay for b, v, delay in rows if b == band and delay > 0
+                                and window[0] - 1e-6 <= v <= window[1] + 1e-6))
+                continue
+            if not found or not found[0] > 0:
                 raise MeasureError(f"band {band}: no delay at vctrl = {vctrl} V")
             ends.append(found[0])
         low, high = ends
         if high <= low:
             raise MeasureError(f"band {band}: delay does not fall as vctrl rises")
-        ranges[band] = (low, high)
+        ranges[band] = (low, high, stalled)
     return ranges
 
 
@@ -66,16 +84,21 @@ def delay_extremes(rows, window=WINDOW):
 def band_overlap_pct(ranges):
     """Least overlap of adjacent bands as a share of the narrower band's range.
 
-    Negative when two adjacent bands leave a gap.
+    Ranges are (low, high) or (low, high, stalled). Negative when two adjacent
+    bands leave a gap. A stalled band's width is unknown, so the narrower
+    range is the other band's and the share is a lower bound. Two adjacent
+    stalled bands leave no bound, which fails.
     """
     bands = sorted(ranges)
     if len(bands) < 2:
         raise MeasureError("need two or more bands")
     worst = None
     for fast, slow in zip(bands, bands[1:]):
-        (low_fast, high_fast), (low_slow, high_slow) = ranges[fast], ranges[slow]
-        shared = min(high_fast, high_slow) - max(low_fast, low_slow)
-        narrower = min(high_fast - low_fast, high_slow - low_slow)
+        pair = [(tuple(ranges[band]) + (False,))[:3] for band in (fast, slow)]
+        if pair[0][2] and pair[1][2]:
+            raise MeasureError(f"bands {fast} and {slow} both stall at the slow end")
+        shared = min(high for _, high, _ in pair) - max(low for low, _, _ in pair)
+        narrower = min(high - low for low, high, stalled in pair if not stalled)
         share = 100.0 * shared / narrower
         worst = share if worst is None else min(worst, share)
     return worst
@@ -157,6 +180,9 @@ def main(folder):
         return
     print(f"tap_error_sys_ps = {error_ps:.3f}")
     rows = read_sweep(os.path.join(folder, "line_sweep.txt"))
+    for band, vctrl, delay in rows:
+        if math.isnan(delay):
+            print(f"band {band} at {vctrl:.2f} V: stalled, no edge reached tap 10 within the trial")
     shortest, longest = delay_extremes(rows)
     print(f"delay_min_ns = {shortest:.4f}")
     print(f"delay_max_ns = {longest:.4f}")

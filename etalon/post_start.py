@@ -17,11 +17,14 @@ def case_pairings(path, vdd):
     t = waves["time"]
     tap0 = bench.edges_after_start(t, waves["v(tap0)"], vdd)
     tap10 = bench.edges_after_start(t, waves["v(tap10)"], vdd)
-    delay = measure.line_delay(tap0, tap10)[0]
+    delays = measure.line_delay(tap0, tap10)
+    if delays.size < CYCLES:
+        raise measure.MeasureError(f"{path.name}: only {delays.size} line edges reach tap 10")
     up = bench.edges_after_start(t, waves["v(up)"], vdd)
     dn = bench.edges_after_start(t, waves["v(dn)"], vdd)
-    wrong = measure.wrong_pairings(up, dn, delay - period, period / 4, CYCLES)
-    return delay / period, wrong
+    # the first edge crosses a line at rest and can be far slower than the next
+    wrong = measure.wrong_pairings(up, dn, delays[:CYCLES] - period, period / 4, CYCLES)
+    return delays[0] / period, wrong
 
 
 def report():

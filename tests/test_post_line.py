@@ -21,7 +21,7 @@ def two_band_rows(slow_low=1.5, slow_high=3.0):
 
 def test_sweep_ranges_and_extremes(tmp_path):
     rows = post_line.read_sweep(write_sweep(tmp_path / "s.txt", two_band_rows()))
-    assert post_line.band_ranges(rows) == {0: (1.0, 2.0), 1: (1.5, 3.0)}
+    assert post_line.band_ranges(rows) == {0: (1.0, 2.0, False), 1: (1.5, 3.0, False)}
     assert post_line.delay_extremes(rows) == (1.0, 3.0)
 
 
@@ -51,7 +51,37 @@ def test_failed_window_end_fails(tmp_path):
         post_line.band_ranges(parsed)
 
 
-@pytest.mark.parametrize("text", ["", "0 0.6\n", "0 0.6 abc\n"])
+def three_band_rows():
+    return [(0, 0.60, 2.0), (0, 0.85, 1.4), (0, 1.05, 1.0),
+            (1, 0.60, "stalled"), (1, 0.70, 3.0), (1, 0.85, 2.1), (1, 1.05, 1.5),
+            (2, 0.60, 6.0), (2, 0.85, 3.0), (2, 1.05, 2.2)]
+
+
+def test_stalled_slow_end_gives_a_lower_bound(tmp_path):
+    rows = post_line.read_sweep(write_sweep(tmp_path / "s.txt", three_band_rows()))
+    ranges = post_line.band_ranges(rows)
+    assert ranges[1] == (1.5, 3.0, True)
+    # band 1 slower than band 0: 0.5 of band 0's 1.0 ns; band 1 faster than
+    # band 2: 0.8 of band 2's 3.8 ns, since band 1's width is unknown
+    assert post_line.band_overlap_pct(ranges) == pytest.approx(100 * 0.8 / 3.8)
+    assert post_line.delay_extremes(rows) == (1.0, 6.0)
+
+
+def test_stalled_fast_end_fails(tmp_path):
+    rows = three_band_rows()
+    rows[6] = (1, 1.05, "stalled")
+    parsed = post_line.read_sweep(write_sweep(tmp_path / "s.txt", rows))
+    with pytest.raises(MeasureError):
+        post_line.band_ranges(parsed)
+
+
+def test_two_stalled_neighbours_fail():
+    with pytest.raises(MeasureError):
+        post_line.band_overlap_pct({0: (1.0, 2.0), 1: (1.5, 3.0, True), 2: (2.2, 4.0, True)})
+
+
+@pytest.mark.parametrize("text", ["", "0 0.6\n", "0 0.6 abc\n", "0 0.6 nan\n", "0 0.6 inf\n",
+                                  "0 0.6 Stalled\n"])
 def test_garbled_sweep_fails(tmp_path, text):
     path = tmp_path / "s.txt"
     path.write_text(text)
@@ -136,6 +166,19 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert float(printed["delay_max_ns"]) == pytest.approx(3.0)
     assert float(printed["band_overlap_pct"]) == pytest.approx(50.0)
     assert float(printed["replica_offset_ps"]) == pytest.approx(-12.0, abs=1.0)
+
+
+def test_stalled_point_is_never_printed_as_a_delay(tmp_path, capsys):
+    (tmp_path / "line_mode.txt").write_text("mismatch 0\nvdd 1.8\n")
+    write_taps(tmp_path / "line_taps.txt", tap_times({}))
+    write_replica(tmp_path / "line_replica.txt", 0.0)
+    write_sweep(tmp_path / "line_sweep.txt", three_band_rows())
+    post_line.main(str(tmp_path))
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(printed["delay_max_ns"]) == pytest.approx(6.0)
+    assert float(printed["band_overlap_pct"]) == pytest.approx(100 * 0.8 / 3.8, abs=0.01)
+    assert "band 1 at 0.60 V: stalled, no edge reached tap 10 within the trial" in lines
 
 
 def test_mismatch_run_prints_tap_error_alone(tmp_path, capsys):

@@ -21,15 +21,19 @@ def write(path, columns):
         np.savetxt(handle, data)
 
 
-def start_case(path, period, delay, lead, events=4):
+def start_case(path, period, delay, lead, events=4, first_extra=0.0):
     t = np.arange(0, 2e-9 + (events + 2) * period, 2e-12)
     tap0 = 2e-9 + period * np.arange(events + 2)
-    up_rise = tap0[1:events + 1] + max(0.0, -lead)
-    dn_rise = tap0[1:events + 1] + max(0.0, lead)
+    tap10 = tap0 + delay
+    tap10[0] += first_extra
+    leads = np.full(events, lead)
+    leads[0] += first_extra
+    up_rise = tap0[1:events + 1] + np.maximum(0.0, -leads)
+    dn_rise = tap0[1:events + 1] + np.maximum(0.0, leads)
     write(path, {
         "time": t,
         "v(tap0)": pulses(t, tap0, period / 2),
-        "v(tap10)": pulses(t, tap0 + delay, period / 2),
+        "v(tap10)": pulses(t, tap10, period / 2),
         "v(up)": pulses(t, up_rise, 0.2e-9),
         "v(dn)": pulses(t, dn_rise, 0.2e-9),
     })
@@ -68,6 +72,23 @@ def test_start_catches_pairing_with_the_same_edge(run_dir, capsys):
     all_start_cases(run_dir, wrong_case=(2500, 3, 125))
     post_start.report()
     assert figures(capsys.readouterr().out)["wrong_pairings"] == 3
+
+
+def test_start_follows_a_slow_first_edge(tmp_path):
+    # first edge 1.11 T, the next ones 0.77 T, each paired with the next reference edge
+    period = 1667e-12
+    path = tmp_path / "start_1667_0_125.txt"
+    start_case(path, period, 0.77 * period, -0.23 * period, first_extra=0.34 * period)
+    ratio, wrong = post_start.case_pairings(path, VDD)
+    assert ratio == pytest.approx(1.11, abs=0.01)
+    assert wrong == 0
+
+
+def test_start_catches_a_slow_first_edge_paired_with_its_own_reference(tmp_path):
+    period = 1667e-12
+    path = tmp_path / "start_1667_0_125.txt"
+    start_case(path, period, 0.77 * period, 0.77 * period, first_extra=0.34 * period)
+    assert post_start.case_pairings(path, VDD)[1] == 3
 
 
 def test_start_fails_when_a_band_side_is_not_covered(run_dir):

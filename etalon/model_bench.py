@@ -1,0 +1,508 @@
+"""Block measurements at the corner, the loop model's figures and the step comparison."""
+
+import dataclasses
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from etalon import loopmodel
+from etalon.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+POINTS = (1.05, 0.87, 0.78, 0.69, 0.60)    # vctrl of the tables over the window, fast end first
+LINE_RUNS = {"line_fast": ((0, 1), True), "line_slow": ((2, 3), False)}   # bands, bias poles
+FREQUENCIES = (400e6, 450e6, 500e6, 550e6, 600e6)
+COLD_START_FREQUENCIES = (400e6, 500e6, 600e6)
+NOMINAL = 500e6
+WAKE_TEMP = 105.0
+JITTER_CORNERS = ("ss",)      # the corners of the random jitter rows, about 4 CPU-minutes each
+FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|unknown subckt|unable to open|"
+                   r"could not find|no such command|undefined parameter|fatal", re.IGNORECASE)
+
+
+class BenchError(MeasureError):
+    """A block run or result that cannot give the parameters asked for."""
+
+
+# DECKS
+
+def compose(name, folder, fields):
+    """Write benches/model/NAME into folder with the corner's files and fields filled in."""
+    text = (DECKS / name).read_text()
+    for key, value in fields.items():
+        text = text.replace("$" + key, str(value))
+    left = re.findall(r"\$(SIGNOFF_\w+|ROOT|BANDS|POINTS|POLES)\b", text)
+    if left:
+        raise BenchError(f"{name}: no value for {', '.join(sorted(set(left)))}")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / name
+    deck.write_text(text)
+    return deck
+
+
+def run_decks(decks, parallel=1):
+    """Run ngspice on the decks, at most parallel at once; a fatal line or exit status fails."""
+    pending = list(decks)
+    running = []
+    failures = []
+    while pending or running:
+        while pending and len(running) < parallel:
+            deck = pending.pop(0)
+            log = open(deck.with_suffix(".log"), "w")
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            running.append((deck, process, log))
+        deck, process, log = running.pop(0)
+        code = process.wait()
+        log.close()
+        text = deck.with_suffix(".log").read_text(errors="replace")
+        found = FATAL.search(text)
+        if code != 0:
+            failures.append(f"{deck}: ngspice exit status {code}")
+        elif found:
+            failures.append(f"{deck}: {found.group(0)}")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+# RESULT FILES
+
+def read_rows(path, columns):
+    """Rows of floats from a file the decks write, columns each."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unparsed number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: a value is not finite")
+        rows.append(values)
+    if not rows:
+        raise BenchError(f"{path}: no rows")
+    return rows
+
+
+def line_tables(rows, points=POINTS, bands=(0, 1, 2, 3)):
+    """{band: (vctrl, delay)} from rows of (band, vctrl, delay), rising vctrl.
+
+    A delay of -2 marks a point that the deck skipped below a band already
+    slower than twice the longest period, and -1 a point where no edge reached
+    tap 10 (a stalled line, read as too slow). Such points are dropped where
+    they lie at the slow end of a band; every band keeps two points or more,
+    and its delay must fall as vctrl rises.
+    """
+    tables = {}
+    for band in bands:
+        found = {round(v, 6): delay for b, v, delay in rows if int(b) == band}
+        missing = [v for v in points if round(v, 6) not in found]
+        if missing:
+            raise BenchError(f"band {band}: no row at vctrl {missing}")
+        vctrl = sorted(points)
+        delay = [found[round(v, 6)] for v in vctrl]
+        for value in delay:
+            if value <= 0 and value not in (-1, -2):
+                raise BenchError(f"band {band}: delay {value} is neither a time nor a mark")
+        valid = [k for k, value in enumerate(delay) if value > 0]
+        if len(valid) < 2:
+            raise BenchError(f"band {band}: fewer than two points reached tap 10")
+        if valid != list(range(valid[0], len(delay))):
+            raise BenchError(f"band {band}: a point above the slow end has no delay ({delay})")
+        vctrl, delay = vctrl[valid[0]:], delay[valid[0]:]
+        if np.any(np.diff(delay) >= 0):
+            raise BenchError(f"band {band}: delay does not fall as vctrl rises ({delay})")
+        tables[band] = (vctrl, delay)
+    return tables
+
+
+def bias_poles(rows):
+    """(vctrl, dominant pole in Hz) from rows of (vctrl, pbias pole, nbias pole)."""
+    rows = sorted(rows)
+    poles = []
+    for vctrl, pbias, nbias in rows:
+        if pbias <= 0 or nbias <= 0:
+            raise BenchError(f"no -3 dB point of the bias at vctrl {vctrl}")
+        poles.append(min(pbias, nbias))
+    return [row[0] for row in rows], poles
+
+
+def pump_tables(rows):
+    rows = sorted(rows)
+    for vctrl, up, dn in rows:
+        if up <= 0 or dn <= 0:
+            raise BenchError(f"pump current of the wrong sign at vctrl {vctrl}: up {up}, dn {dn}")
+    return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
+
+
+def pfd_timing(rows):
+    """Clock to output and reset delay of the PFD, the worse of both input orders."""
+    if len(rows) < 2:
+        raise BenchError("need PFD timing with each input first")
+    for first, second, reset in rows:
+        if min(first, second, reset) <= 0:
+            raise BenchError("a PFD edge was not seen")
+    clock_to_out = max(max(row[0], row[1]) for row in rows)
+    reset_delay = max(row[2] for row in rows)
+    return clock_to_out, reset_delay
+
+
+# MEASUREMENT
+
+@dataclasses.dataclass
+class Measured:
+    bands: dict
+    pole_v: list
+    pole_hz: list
+    pump_v: list
+    pump_up: list
+    pump_dn: list
+    leak_v: list
+    leak: list                    # positive pulls vctrl down
+    cap: float
+    clock_to_out: float
+    reset_delay: float
+
+    def record(self):
+        data = dataclasses.asdict(self)
+        data["bands"] = {str(band): [list(map(float, vctrl)), list(map(float, delay))]
+                         for band, (vctrl, delay) in self.bands.items()}
+        return data
+
+    @classmethod
+    def from_record(cls, data):
+        data = dict(data)
+        data["bands"] = {int(band): (table[0], table[1]) for band, table in data["bands"].items()}
+        return cls(**data)
+
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set: the bench runs under signoff")
+        values[name] = value
+    values["ROOT"] = str(ROOT)
+    return values
+
+
+def measure(workdir, fields):
+    """Run the block decks in workdir and read the corner's parameters."""
+    workdir = Path(workdir)
+    points = " ".join(f"{v:g}" for v in POINTS)
+    decks = []
+    for name, (bands, poles) in LINE_RUNS.items():
+        values = dict(fields, BANDS=" ".join(map(str, bands)), POINTS=points, POLES=int(poles))
+        decks.append(compose("line.sp", workdir / name, values))
+    decks.append(compose("pump.sp", workdir / "pump", dict(fields, POINTS=points)))
+
+    # One deck at a time, since signoff already spreads the corners over the cores.
+    run_decks(decks)
+
+    line_rows = []
+    for name in LINE_RUNS:
+        line_rows += read_rows(workdir / name / "model_line.txt", 3)
+    bands = line_tables(line_rows)
+    pole_v, pole_hz = bias_poles(read_rows(workdir / "line_fast" / "model_poles.txt", 3))
+    pump_v, pump_up, pump_dn = pump_tables(read_rows(workdir / "pump" / "model_pump.txt", 3))
+    leak_rows = sorted(read_rows(workdir / "pump" / "model_leak.txt", 2))
+    cap = read_rows(workdir / "pump" / "model_cap.txt", 1)[0][0]
+    if not 0.1e-12 < cap < 100e-12:
+        raise BenchError(f"capacitance on vctrl of {cap} F is not plausible")
+    clock_to_out, reset_delay = pfd_timing(read_rows(workdir / "pump" / "model_pfd.txt", 3))
+    return Measured(bands=bands, pole_v=pole_v, pole_hz=pole_hz, pump_v=pump_v, pump_up=pump_up,
+                    pump_dn=pump_dn, leak_v=[row[0] for row in leak_rows],
+                    leak=[-row[1] for row in leak_rows], cap=cap, clock_to_out=clock_to_out,
+                    reset_delay=reset_delay)
+
+
+# LOOP AT ONE FREQUENCY
+
+def params_at(measured, frequency, delay_scale=1.0):
+    """Model parameters at a reference frequency, taken at its lock point.
+
+    The bias pole and the hold leakage are read at the lock vctrl of the band
+    that the search picks; where no band reaches the lock, at vmid. The monitor
+    window is not measured here: each edge is set to one starved inverter of
+    the line at lock (T/20), the design value of the monitor's delay copy.
+    """
+    period = 1.0 / frequency
+    bands = {band: (vctrl, [delay_scale * d for d in delays]) for band, (vctrl, delays) in measured.bands.items()}
+    window = period / 20
+    params = loopmodel.Params(
+        period=period, bands=bands, pump_v=measured.pump_v, pump_up=measured.pump_up,
+        pump_dn=measured.pump_dn, cap=measured.cap, bias_pole_hz=float(np.interp(0.85, measured.pole_v,
+                                                                                  measured.pole_hz)),
+        clock_to_out=measured.clock_to_out, reset_delay=measured.reset_delay,
+        leak=float(np.interp(0.85, measured.leak_v, measured.leak)), window_early=window,
+        window_late=window)
+    band = loopmodel.search_band(params)
+    vctrl = loopmodel.lock_point(params, band)
+    if vctrl is None:
+        return params, band, None
+    params = dataclasses.replace(params, bias_pole_hz=float(np.interp(vctrl, measured.pole_v, measured.pole_hz)),
+                                 leak=float(np.interp(vctrl, measured.leak_v, measured.leak)))
+    return params, band, vctrl
+
+
+def loop_rows(measured, frequencies=FREQUENCIES, delay_scale=1.0):
+    """Lock band, lock vctrl, K_DL, loop gain and bandwidth at each frequency.
+
+    A frequency whose lock lies outside the band's table has None for every
+    figure past the band.
+    """
+    rows = []
+    for frequency in frequencies:
+        params, band, vctrl = params_at(measured, frequency, delay_scale)
+        row = {"frequency": frequency, "band": band, "vctrl": vctrl, "kdl": None, "gain": None,
+               "bandwidth": None, "pole": None}
+        if vctrl is not None:
+            linear = loopmodel.transfer(params, band, vctrl)
+            row.update(kdl=linear.kdl, gain=linear.gain, pole=params.bias_pole_hz,
+                       bandwidth=loopmodel.bandwidth_hz(linear))
+        rows.append(row)
+    return rows
+
+
+def bandwidth_extremes(rows):
+    """Lowest and highest bandwidth over the rows; any row without a lock fails."""
+    unlocked = [row["frequency"] for row in rows if row["bandwidth"] is None]
+    if unlocked:
+        raise BenchError("no lock point in the searched band at "
+                         + ", ".join(f"{f / 1e6:.0f} MHz" for f in unlocked))
+    values = [row["bandwidth"] for row in rows]
+    return min(values), max(values)
+
+
+# RANGE
+
+def band_ranges(measured, delay_scale=1.0):
+    """Delay at the fast and slow ends of each band's table: {band: (low, high)}."""
+    ranges = {}
+    for band, (vctrl, delays) in sorted(measured.bands.items()):
+        ranges[band] = (delay_scale * delays[-1], delay_scale * delays[0])
+    return ranges
+
+
+def range_rows(measured, delay_scale=1.0):
+    """Shortest and longest delay of any band, and the least overlap of adjacent bands in %."""
+    ranges = band_ranges(measured, delay_scale)
+    bands = sorted(ranges)
+    if len(bands) < 2:
+        raise BenchError("need two or more bands")
+    overlap = None
+    for fast, slow in zip(bands, bands[1:]):
+        (low_fast, high_fast), (low_slow, high_slow) = ranges[fast], ranges[slow]
+        shared = min(high_fast, high_slow) - max(low_fast, low_slow)
+        narrower = min(high_fast - low_fast, high_slow - low_slow)
+        share = 100.0 * shared / narrower
+        overlap = share if overlap is None else min(overlap, share)
+    shortest = min(low for low, _ in ranges.values())
+    longest = max(high for _, high in ranges.values())
+    return shortest, longest, overlap
+
+
+def whatif(paths, scales=(1.0, 1.25)):
+    """Rows 1 and 6 from recorded corner measurements, with every line delay scaled."""
+    lines = ["| Corner | Line delay | Shortest (ns) | Longest (ns) | Least band overlap (%) "
+             "| Lock band, vctrl at 400, 500, 600 MHz | Bandwidth, 400 to 600 MHz (MHz) |",
+             "|---|---|---|---|---|---|---|"]
+    for path in paths:
+        record = json.loads(Path(path).read_text())
+        measured = Measured.from_record(record["measured"])
+        for scale in scales:
+            shortest, longest, overlap = range_rows(measured, scale)
+            rows = loop_rows(measured, delay_scale=scale)
+            locks = []
+            for row in rows:
+                if row["frequency"] in COLD_START_FREQUENCIES:
+                    vctrl = "none" if row["vctrl"] is None else f"{row['vctrl']:.3f} V"
+                    locks.append(f"{row['band']}, {vctrl}")
+            widths = [row["bandwidth"] for row in rows]
+            if any(width is None for width in widths):
+                missing = [f"{row['frequency'] / 1e6:.0f}" for row in rows if row["bandwidth"] is None]
+                width_text = f"no lock at {', '.join(missing)} MHz"
+            else:
+                width_text = f"{min(widths) / 1e6:.2f} to {max(widths) / 1e6:.2f}"
+            label = "schematic" if scale == 1.0 else f"{scale:g} x schematic"
+            lines.append(f"| {record['corner']} | {label} | {shortest * 1e9:.3f} | {longest * 1e9:.3f} "
+                         f"| {overlap:.1f} | {'; '.join(locks)} | {width_text} |")
+    return "\n".join(lines)
+
+
+# FIGURES
+
+def figure(name, value):
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def block_figures(measured, params, vctrl):
+    up, dn = loopmodel.pump_currents(params, vctrl)
+    figure("pump_up_ua", up * 1e6)
+    figure("pump_dn_ua", dn * 1e6)
+    figure("pump_mismatch_pct", 200 * (up - dn) / (up + dn))
+    figure("filter_cap_pf", measured.cap * 1e12)
+    figure("clock_to_out_ps", measured.clock_to_out * 1e12)
+    figure("reset_delay_ps", measured.reset_delay * 1e12)
+    figure("dead_time_ps", (measured.clock_to_out + measured.reset_delay) * 1e12)
+    figure("hold_leak_pa", params.leak * 1e12)
+    figure("static_error_model_ps", measured.reset_delay * (dn - up) / up * 1e12)
+
+
+def loop_figures(rows):
+    for row in rows:
+        tag = f"{row['frequency'] / 1e6:.0f}"
+        figure(f"lock_band_{tag}", row["band"])
+        if row["vctrl"] is None:
+            continue
+        figure(f"lock_vctrl_{tag}_v", row["vctrl"])
+        figure(f"kdl_{tag}_ns_per_v", row["kdl"] * 1e9)
+        figure(f"loop_gain_{tag}", row["gain"])
+        figure(f"bias_pole_{tag}_mhz", row["pole"] / 1e6)
+        figure(f"bandwidth_{tag}_mhz", row["bandwidth"] / 1e6)
+
+
+def cold_start(measured, workdir):
+    """Worst cycles to lock over the cold-start frequencies, from et_ctrl around the model."""
+    from etalon import logicsim
+
+    worst = 0
+    for frequency in COLD_START_FREQUENCIES:
+        params, _, _ = params_at(measured, frequency)
+        tag = f"{frequency / 1e6:.0f}"
+        result = logicsim.run_case("cold_start", params, Path(workdir) / f"cold_start_{tag}")
+        cycles = result.get("lock_cycles")
+        if cycles is None:
+            raise BenchError(f"cold start at {tag} MHz gave no lock_cycles")
+        if cycles < 0 or result.get("cal_fail"):
+            print(f"cold start at {tag} MHz: no lock (cal_fail {result.get('cal_fail')})", file=sys.stderr)
+            figure(f"cold_start_{tag}_locked", 0)
+            return None
+        figure(f"cold_start_{tag}_cycles", cycles)
+        worst = max(worst, cycles)
+    return worst
+
+
+def wake(measured, workdir):
+    from etalon import logicsim
+
+    params, _, _ = params_at(measured, NOMINAL)
+    result = logicsim.run_case("wake", params, Path(workdir) / "wake")
+    cycles = result.get("lock_cycles")
+    if cycles is None:
+        raise BenchError("wake case gave no lock_cycles")
+    if cycles < 0:
+        print(f"wake: lock never rose (cold start passed {result.get('cold_start_passed')}, "
+              f"cal_fail {result.get('cal_fail')})", file=sys.stderr)
+        figure("wake_locked", 0)
+        return
+    error = result.get("max_abs_error_after_lock")
+    if error is None:
+        raise BenchError("wake case gave no error after lock")
+    figure("wake_lock_cycles", cycles)
+    figure("wake_phase_error_ps", error * 1e12)
+
+
+def condition_run(header):
+    """True for a run that signoff adds at an `at` condition (its header's title names it)."""
+    with open(header) as handle:
+        title = handle.readline()
+    if not title.startswith("*"):
+        raise BenchError(f"{header}: no title line")
+    return "=" in title
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def jitter(params, band, vctrl, workdir):
+    """Random jitter at tap 10, an estimate from simulated sensitivities and device noise."""
+    from etalon import noise
+
+    result = noise.budget(Path(workdir) / "noise", params, band, vctrl)
+    for name, value in sorted(result["rows"].items()):
+        figure(f"jitter_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_ps", value)
+    figure("jitter_rms_ps", result["total_ps"])
+
+
+def main(argv):
+    if len(argv) >= 2 and argv[0] == "whatif":
+        try:
+            print(whatif(argv[1:]))
+        except (MeasureError, OSError, KeyError, TypeError, ValueError) as error:
+            print(f"model_bench: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) != 1 or argv[0] not in ("model", "step"):
+        print("usage: python3 -m etalon.model_bench model|step|whatif RECORD...", file=sys.stderr)
+        return 2
+    mode = argv[0]
+    try:
+        fields = environment()
+        workdir = Path(fields["SIGNOFF_DIR"])
+        measured = measure(workdir, fields)
+        params, band, vctrl = params_at(measured, NOMINAL)
+        record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": os.environ.get("SIGNOFF_TEMP", ""),
+                  "measured": measured.record()}
+        (workdir / "model_record.json").write_text(json.dumps(record, indent=1))
+        if vctrl is None:
+            raise BenchError(f"no lock point at {NOMINAL / 1e6:.0f} MHz in band {band}")
+
+        if mode == "step":
+            from etalon import step
+            for name, value in step.run(params, workdir).items():
+                figure(name, value)
+            return 0
+
+        figure("measure_cpu_s", cpu_seconds())
+        block_figures(measured, params, vctrl)
+
+        # The wake rows are judged on a run of their own at 105 C, which no other row reads.
+        if condition_run(fields["SIGNOFF_HEADER"]):
+            temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+            if abs(temp - WAKE_TEMP) > 0.5:
+                raise BenchError(f"condition run at {temp} C, the wake rows are set at {WAKE_TEMP} C")
+            wake(measured, workdir)
+            figure("total_cpu_s", cpu_seconds())
+            return 0
+        rows = loop_rows(measured)
+        loop_figures(rows)
+        worst = cold_start(measured, workdir)
+        if worst is not None:
+            figure("cold_start_cycles", worst)
+        if os.environ.get("SIGNOFF_CORNER") in JITTER_CORNERS:
+            jitter(params, band, vctrl, workdir)
+        figure("total_cpu_s", cpu_seconds())
+
+        # last, so that a frequency with no lock still leaves every other figure in the log
+        low, high = bandwidth_extremes(rows)
+        figure("bandwidth_min_mhz", low / 1e6)
+        figure("bandwidth_max_mhz", high / 1e6)
+    except (MeasureError, OSError, RuntimeError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,212 @@
+import math
+
+import pytest
+
+from etalon import model_bench
+from etalon.model_bench import (BenchError, Measured, bandwidth_extremes, bias_poles, line_tables, loop_rows,
+                                params_at, pfd_timing, pump_tables, read_rows)
+
+POINTS = (1.05, 0.95, 0.85, 0.75, 0.65)
+
+
+def write(tmp_path, text, name="rows.txt"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def straight_measured(slope=8e-9, center=2e-9, current=30e-6, cap=2e-12, pole=1e12):
+    """Four bands of one straight delay line, 0.85, 0.95, 1.05 and 1.15 times its delay."""
+    vctrl = sorted(POINTS)
+    bands = {band: (vctrl, [(center - slope * (v - 0.85)) * (0.85 + 0.1 * band) for v in vctrl])
+             for band in range(4)}
+    return Measured(bands=bands, pole_v=[0.6, 1.1], pole_hz=[pole, pole], pump_v=[0.6, 1.1],
+                    pump_up=[current, current], pump_dn=[current, current], leak_v=[0.6, 1.1],
+                    leak=[0.0, 0.0], cap=cap, clock_to_out=100e-12, reset_delay=150e-12)
+
+
+# RESULT FILES
+
+def test_read_rows(tmp_path):
+    rows = read_rows(write(tmp_path, "0 1.05 1.44929E-09\n\n1 0.95 2e-9\n"), 3)
+    assert rows == [[0.0, 1.05, 1.44929e-9], [1.0, 0.95, 2e-9]]
+
+
+@pytest.mark.parametrize("text", ["0 1.05\n", "0 1.05 abc\n", "0 1.05 nan\n", "", "0 1.05 1e-9 7\n"])
+def test_garbled_rows_fail(tmp_path, text):
+    with pytest.raises(BenchError):
+        read_rows(write(tmp_path, text), 3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        read_rows(tmp_path / "absent.txt", 3)
+
+
+def test_line_tables_sorted_by_vctrl():
+    rows = [[band, v, 1e-9 * (3 - v) * (1 + band)] for band in range(4) for v in POINTS]
+    tables = line_tables(rows, POINTS)
+    vctrl, delay = tables[2]
+    assert vctrl == sorted(POINTS)
+    assert delay[0] == pytest.approx(1e-9 * (3 - 0.65) * 3)
+    assert delay[-1] == pytest.approx(1e-9 * (3 - 1.05) * 3)
+
+
+def test_line_tables_drop_the_slow_end():
+    rows = [[band, v, 1e-9 * (3 - v)] for band in range(4) for v in POINTS]
+    rows[4][2] = -2
+    rows[3][2] = -1
+    vctrl, delay = line_tables(rows, POINTS)[0]
+    assert vctrl == [0.85, 0.95, 1.05]
+    assert delay[0] == pytest.approx(1e-9 * (3 - 0.85))
+
+
+def test_line_tables_fail_on_missing_or_stalled_point():
+    rows = [[band, v, 1e-9 * (3 - v)] for band in range(4) for v in POINTS]
+    with pytest.raises(BenchError):
+        line_tables(rows[1:], POINTS)
+    stalled = [list(row) for row in rows]
+    stalled[1][2] = -1
+    with pytest.raises(BenchError):
+        line_tables(stalled, POINTS)
+    short = [list(row) for row in rows]
+    for k in range(1, 5):
+        short[k][2] = -2
+    with pytest.raises(BenchError):
+        line_tables(short, POINTS)
+    odd = [list(row) for row in rows]
+    odd[4][2] = -3
+    with pytest.raises(BenchError):
+        line_tables(odd, POINTS)
+    rising = [[band, v, 1e-9 * v] for band in range(4) for v in POINTS]
+    with pytest.raises(BenchError):
+        line_tables(rising, POINTS)
+
+
+def test_bias_pole_is_the_lower_in_both_orders():
+    v, poles = bias_poles([[0.85, 16e6, 15e6], [0.65, 11e6, 12e6]])
+    assert v == [0.65, 0.85]
+    assert poles == [11e6, 15e6]
+    with pytest.raises(BenchError):
+        bias_poles([[0.85, -1, 15e6]])
+
+
+def test_pump_tables_fail_on_sign():
+    assert pump_tables([[0.85, 28e-6, 29e-6], [0.65, 27e-6, 30e-6]])[1] == [27e-6, 28e-6]
+    with pytest.raises(BenchError):
+        pump_tables([[0.85, -28e-6, 29e-6]])
+
+
+def test_pfd_timing_takes_the_worse_order():
+    assert pfd_timing([[290e-12, 300e-12, 200e-12], [295e-12, 310e-12, 220e-12]]) == (310e-12, 220e-12)
+    assert pfd_timing([[295e-12, 310e-12, 220e-12], [290e-12, 300e-12, 200e-12]]) == (310e-12, 220e-12)
+    with pytest.raises(BenchError):
+        pfd_timing([[290e-12, 300e-12, -1], [290e-12, 300e-12, 200e-12]])
+    with pytest.raises(BenchError):
+        pfd_timing([[290e-12, 300e-12, 200e-12]])
+
+
+# LOOP FIGURES
+
+def closed_form_bandwidth(gain, period):
+    cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))
+    return math.acos(cosine) / (2 * math.pi * period)
+
+
+def test_bandwidth_of_a_straight_line_loop():
+    # the tables are interpolated in log delay, which bends a straight line by about 1%
+    measured = straight_measured(slope=8e-9, current=30e-6, cap=2e-12)
+    (row,) = loop_rows(measured, frequencies=(500e6,))
+    assert row["band"] == 1
+    gain = 30e-6 * 8e-9 * 0.95 / 2e-12
+    assert row["gain"] == pytest.approx(gain, rel=0.02)
+    assert row["bandwidth"] == pytest.approx(closed_form_bandwidth(gain, 2e-9), rel=0.02)
+
+
+def test_halved_pump_halves_bandwidth():
+    full = loop_rows(straight_measured(current=30e-6), frequencies=(500e6,))[0]["bandwidth"]
+    half = loop_rows(straight_measured(current=15e-6), frequencies=(500e6,))[0]["bandwidth"]
+    assert half / full == pytest.approx(0.5, rel=0.05)
+
+
+def test_bandwidth_extremes_in_both_orders():
+    rows = [{"frequency": 4e8, "bandwidth": 5e6}, {"frequency": 6e8, "bandwidth": 9e6}]
+    assert bandwidth_extremes(rows) == (5e6, 9e6)
+    assert bandwidth_extremes(rows[::-1]) == (5e6, 9e6)
+    with pytest.raises(BenchError):
+        bandwidth_extremes(rows + [{"frequency": 5e8, "bandwidth": None}])
+
+
+def test_unreachable_lock_gives_no_bandwidth():
+    (row,) = loop_rows(straight_measured(), frequencies=(5e9,))
+    assert row["vctrl"] is None and row["bandwidth"] is None
+
+
+def test_params_at_window_and_scale():
+    measured = straight_measured()
+    params, band, vctrl = params_at(measured, 500e6)
+    assert params.window_early == pytest.approx(100e-12)
+    slow, _, _ = params_at(measured, 500e6, delay_scale=1.25)
+    assert slow.bands[band][1][0] == pytest.approx(1.25 * params.bands[band][1][0])
+
+
+# DECKS
+
+def test_compose_fills_fields(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "DECKS", tmp_path)
+    write(tmp_path, "title\n.include $SIGNOFF_HEADER\nforeach b $BANDS\n", "deck.sp")
+    deck = model_bench.compose("deck.sp", tmp_path / "run", {"SIGNOFF_HEADER": "/h.spice", "BANDS": "0 1"})
+    assert deck.read_text() == "title\n.include /h.spice\nforeach b 0 1\n"
+    with pytest.raises(BenchError):
+        model_bench.compose("deck.sp", tmp_path / "run", {"BANDS": "0 1"})
+
+
+def test_bench_needs_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main(["model"]) == 1
+    assert model_bench.main(["other"]) == 2
+
+
+# RANGE AND WHAT-IF
+
+def test_range_rows_known_answer():
+    measured = straight_measured(slope=8e-9, center=2e-9)
+    shortest, longest, overlap = model_bench.range_rows(measured)
+    assert shortest == pytest.approx((2e-9 - 8e-9 * 0.2) * 0.85)
+    assert longest == pytest.approx((2e-9 + 8e-9 * 0.2) * 1.15)
+    low = [(2e-9 - 8e-9 * 0.2) * (0.85 + 0.1 * band) for band in range(4)]
+    high = [(2e-9 + 8e-9 * 0.2) * (0.85 + 0.1 * band) for band in range(4)]
+    expected = min(100 * (high[b] - low[b + 1]) / (high[b] - low[b]) for b in range(3))
+    assert overlap == pytest.approx(expected)
+    slower = model_bench.range_rows(measured, delay_scale=1.25)
+    assert slower[0] == pytest.approx(1.25 * shortest)
+    assert slower[2] == pytest.approx(overlap)
+
+
+def test_range_overlap_takes_the_worst_pair_in_both_orders():
+    measured = straight_measured()
+    gap = dict(measured.bands)
+    vctrl, delays = gap[3]
+    gap[3] = (vctrl, [10.0 * d for d in delays])
+    wide = model_bench.range_rows(Measured(**{**measured.__dict__, "bands": gap}))[2]
+    assert wide < 0
+    flipped = {3 - band: table for band, table in gap.items()}
+    assert model_bench.range_rows(Measured(**{**measured.__dict__, "bands": flipped}))[2] == pytest.approx(wide)
+
+
+def test_whatif_reads_records_and_fails_on_garbled(tmp_path):
+    import json
+    record = {"corner": "tt", "temp": "25", "measured": straight_measured().record()}
+    good = write(tmp_path, json.dumps(record), "good.json")
+    table = model_bench.whatif([good])
+    assert "| tt |" in table
+    garbled = write(tmp_path, '{"corner": "tt", "measured": {"bands": {}}}', "bad.json")
+    assert model_bench.main(["whatif", str(garbled)]) == 1
+
+
+
+def test_condition_run_from_header_title(tmp_path):
+    assert model_bench.condition_run(write(tmp_path, "* tt temp=105\n.param x=1\n", "a.spice"))
+    assert not model_bench.condition_run(write(tmp_path, "* ss\n.param x=1\n", "b.spice"))
+    with pytest.raises(BenchError):
+        model_bench.condition_run(write(tmp_path, ".param x=1\n", "c.spice"))
