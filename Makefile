@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/et_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists loop tuning test clean
+.PHONY: all netlists loop tuning test logic clean
 
 # TYPICAL LOOP AND ITS PLOT
 all: loop
@@ -28,6 +28,10 @@ tuning: netlists
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
+
+# LOGIC AROUND THE LOOP MODEL
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 # NETLISTS FROM XSCHEM
 netlists: $(NETLISTS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, and the first transistor loop showed R16. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the loop model, the logic or the wake bench, and stand in ``signoff/pending`` until they exist.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, and the logic bench and a trial resizing of the line showed R27 and R28. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With the release flop clocked at the line input, the first reference edge reaches the PFD about 260 ps after the release, so line edge k is paired with reference edge k. From D = 0.7 T the pump drives the wrong way and vctrl rails; every search trial with D below T reads late.
      - high
      - The release flop is clocked from the PFD's own REF net (loop buffer 0) and cleared while start is low, and every loop buffer carries the same load.
-     - ``start`` bench, own row ``start_pairing`` (400 and 600 MHz, fastest and slowest band, D below and above T); ``loop`` from 0.7 T and 1.3 T; planted fault ``release_at_line_input``. Search-trial case in the logic bench: *pending*.
+     - ``start`` bench, own row ``start_pairing`` (400 and 600 MHz, fastest and slowest band, D below and above T); ``loop`` from 0.7 T and 1.3 T; planted fault ``release_at_line_input``; logic case ``search_trials``.
    * - R2
      - ref_in to tap 0 takes 0.45 to 0.65 ns, so with the data edge at ref_in tap 5 samples at 72 to 82% of the bit, past the fall of a 65% pulse.
      - high
      - Each lane's data passes ``et_datarep``, a replica of the insertion path (receiver, open gate, stage copy, tap buffer).
-     - ``line`` bench, own row ``replica_offset`` (within ±20 ps). Mismatch of the replica: *pending*.
+     - ``line`` bench, own row ``replica_offset`` (within ±20 ps). Own row ``replica_offset_mismatch`` (20 fixed seeds).
    * - R3
      - A last stage with no next stage runs 13 to 21 ps fast, and a lightly loaded tap 0 shifts tap 1 by about 27 ps.
      - high
@@ -31,22 +31,22 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Cutting the bias with edges still in the line leaves nodes mid-rail, and every buffer then draws 90 to 120 uA of through current.
      - high
      - Standby order pump, start, one logic cycle, bias; bias off parks the starving devices fully on.
-     - ``power`` bench enters standby from lock in that order. Wake bench and logic order check: *pending*.
+     - ``power`` bench enters standby from lock in that order; logic cases ``standby_order`` and ``standby_during_acquire`` and the order monitor of every logic case. Wake bench: *pending*.
    * - R5
      - After a 0.2 UI reference step the error is the step for one cycle, then decays, so a model with half or twice the gain still agrees within 20%.
      - medium
      - The transistor loop is released from a preset 0.2 UI error of each sign and compared cycle by cycle.
-     - ``step`` bench and its unit test with gains a and 2a: *pending*.
+     - ``step`` bench row ``model_agreement``; ``tests/test_step.py`` shows gains 2a and a/2 missing 20% on one transistor record.
    * - R6
      - The PFD has a stable point at D = 2T. A reference pause of 12 ns or more, or a retry in a band too slow, locks there, and an UP/DN monitor raises lock.
      - high
      - Harmonic samplers on loop buffers 3 and 7, clocked by loop buffer 0, read (0, 1) at T and (1, 0) at 2T; inwin counts only with the right pattern.
-     - Samplers and ``et_phasemon`` are built. Model with the reset dead time, logic cases and the wake-bench pause: *pending*.
+     - The model pairs at 2T after a lost edge; logic case ``harmonic_rejected``. Wake-bench pause: *pending*.
    * - R7
      - The lock detector runs on the reference's own divided clock, so when the reference stops lock stays high, DN stays on and vctrl falls to the floor.
      - high
      - ``et_refdet``, a 20 ns one-shot not clocked by the reference, turns the pump off, resets the PFD and clears lock.
-     - ``et_refdet`` unit bench. Wake-bench pause and logic case: *pending*.
+     - ``et_refdet`` unit bench; logic cases ``pause_longer_than_one_shot`` and ``pause_long``. Wake-bench pause: *pending*.
    * - R8
      - Standby current of 70 to 145 uA: the line branch and the start synchroniser kept switching, and the divider alone took 28 uA.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - lock stayed high through standby and wake with a 240 ps error, and the wake latency left too little time for the bias.
      - medium
      - Lock cleared on leaving LOCKED, start low clears the monitor, first two samples dropped, bias_en from the first synchroniser stage, wake lock count 2.
-     - Model wake rows at 105 °C and logic case: *pending*.
+     - Logic case ``standby_order``. Model wake rows at 105 °C: *pending*.
    * - R10
      - Counting only the starving devices, the switching devices' threshold mismatch dominated on slow ramps, and a 20-sample run failed with 16 to 100% probability.
      - high
@@ -66,22 +66,22 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - K_DL at vmid is 7.5 to 8.8 ns/V, not 12, which puts the bandwidth at ss near 3.3 MHz, and above 1.05 V the input device leaves saturation at ss.
      - medium
      - Icp about 30 uA, window 0.60 to 1.05 V, vmid 0.85 V, and the search picks the slowest band that is early at vmid.
-     - ``line`` bench prints K_DL at lock. Model bandwidth rows: *pending*.
+     - ``line`` bench prints K_DL at lock; ``model`` rows ``bandwidth_low`` and ``bandwidth_high`` at every corner.
    * - R12
      - After a long standby at 105 °C leakage takes vctrl far below the window, so on wake the line delay exceeds 2T, REF edges are lost, and ACQUIRE ends in FAIL instead of relocking.
      - high
      - When ACQUIRE fails after a wake, the sequencer restarts once from PRESET with a full band search before FAIL is allowed.
-     - Logic-bench cases that wake with vctrl at each rail: *pending*.
+     - Logic cases ``wake_vctrl_low``, ``wake_vctrl_high`` and ``wake_override_vctrl_low``.
    * - R13
      - When the reference stops, DN stays high for the whole one-shot time, about 17.5 ns of 30 uA on 2 pF, so vctrl falls by about 260 mV before ref_ok falls and the held voltage is no longer near lock.
      - high
      - After any loss of ref_ok the logic restarts from PRESET, keeping the saved band, rather than from the held vctrl.
-     - Logic-bench pauses shorter and longer than the one-shot, wake-bench pause: *pending*.
+     - Logic cases ``pause_shorter_than_one_shot``, ``pause_longer_than_one_shot`` and ``pause_long``. Wake-bench pause: *pending*.
    * - R14
      - clk_logic stops with the reference, so a pause shorter than a few logic cycles is never seen by the synchroniser; the sequencer stays in LOCKED and the pump restarts on the first returning edge.
      - high
      - ref_ok low is latched asynchronously outside standby; the latch holds the pump off and the PFD in reset until the sequencer has taken start low and clears it.
-     - Logic bench with clk_logic stopped with the reference: *pending*.
+     - Logic cases ``pause_longer_than_one_shot`` and ``pause_long``, with clk_logic stopped.
    * - R15
      - The four lanes keep toggling at 500 MHz in standby, and replicas with their gates held open pass every edge, about 167 uA against the 50 uA limit.
      - high
@@ -92,3 +92,63 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - The reference, the sources and the dump follower follow ref_ok alone, and pump_en only steers the currents between vctrl and the dump. Shorter mirror units settle within about 30 ns of ref_ok.
      - ``loop`` bench release from 1.3 T, rows ``lock_typical`` and ``lock_corners``. Wake bench: *pending*.
+   * - R17
+     - At ss et_pfd took about 430 ps from a clock edge to UP and 250 ps more to reset, so a reference edge that followed the feedback edge by less than that was lost. A start at 600 MHz in band 3 at vmid (D = 1.59 T) paired wrongly in 2 of 7 cases.
+     - high
+     - Each flop is five NAND gates with a set pulse that ends by itself, one AOI gate resets both, and an arm latch holds an edge that arrives during the clear. Dead time 283, 373 and 215 ps at tt, ss and ff and 344 ps at ss -40 °C, against 417 ps (0.25 T at 600 MHz).
+     - PFD unit bench at the three corners and ss cold (run outside CI); ``start`` row ``start_pairing`` at every corner; planted fault ``release_at_line_input``.
+   * - R18
+     - Analog power 8.20 mW against 6 mW at tt. The data replicas take 2.08 mW, the line with its bias 3.08 mW and the 22 buffers 1.97 mW.
+     - high
+     - A resized line (minimum second-inverter switches, band steps large enough to lock in band 0 at tt, smaller buffer outputs, no dummy clocks on unused loop buffers, a pump that follows the bias) reached 5.72 mW, but lost pulses in the slow bands at 0.6 V, broke the band overlap at tt and lost the first pulse after a start at the low end of the window. It was not taken, so the committed sizes stand and the row is open.
+     - ``power`` row ``analog_power`` and its breakdown by rail; ``signoff/pending``.
+   * - R19
+     - The monitor's inwin window spanned -134 to +170 ps at ss, and its window flop kept its last decision near the edge, so the same error read inside or outside by history.
+     - high
+     - The window is a race of UP-and-DN against the delay copy, held in latches and decided by an arbiter, and start clears it. The edges are still 111 to 188 ps in magnitude over the corners, because the copy always carries band 0's load while the line runs in the band that the search picked. The next step is band inputs on et_phasemon that drive the copy's switches.
+     - ``monitor`` bench in the analog top at every corner, rows ``monitor_window_early`` and ``monitor_window_late`` (50 to 110 ps).
+   * - R20
+     - The fast end at ss is 1.395 ns before extraction, and at 600 MHz at ss the loop locks on the flat end of band 0, where the bandwidth is near its 3 MHz floor.
+     - high
+     - Open. The model's what-if run with every delay 25% longer is recorded in ``doc/range_whatif.md``. The resized line of R18 met the fast end with margin but was not taken.
+     - ``doc/range_whatif.md`` (model, not gated); rows 1 and 6 read again on the extracted line.
+   * - R21
+     - The leaf schematics were written by a script from a JSON of sizes, so sizes and their reasons did not live in the schematics.
+     - medium
+     - The script is retired and the ``.sch`` files are the sources, each size's reason beside its device.
+     - Netlist tests hold et_datarep's copies equal to et_stage, et_tapbuf and et_refbuf, and et_phasemon's delay copy equal to et_stage's first inverter.
+   * - R22
+     - CI took 45 to 72 minutes before the step, ripple, model, monitor and logic benches were added.
+     - high
+     - Mismatch samples judge only the lock point, search trials last only as long as their reading needs, settling runs use 50 steps a cycle, and start cases share trials.
+     - The length of the clean-clone CI run, in the README.
+   * - R23
+     - No edge at tap 10 within a search trial at a cold slow corner voided the run.
+     - medium
+     - A trial with no edge reads as too slow (its measure is listed in ``may_fail``), and a stalled sweep point is written as stalled and never printed as a delay.
+     - Loop bench at ss, 1.71 V, -40 °C (three stalled band trials, run kept, outside CI); line bench at tt with stalled points.
+   * - R24
+     - Schematic copies of the stage in the data replicas and the monitor would run about a fifth faster than an extracted line.
+     - high
+     - The drawn block will hold every copy of the stage.
+     - *pending* with the line layout.
+   * - R25
+     - Cold start and wake computed on a Python copy of the sequencer can pass while et_ctrl differs.
+     - high
+     - The model runs et_ctrl itself in Icarus through ``etalon.logicsim``, with each corner's measured parameters.
+     - ``model`` bench row ``cold_start``; ``logic`` bench cases. Wake rows: *pending*.
+   * - R26
+     - A transistor wake run from reset takes 30 to 50 CPU-minutes a corner.
+     - medium
+     - Wake runs start in lock through the band override.
+     - *pending* with the wake bench.
+   * - R27
+     - A reference pause shorter than the one-shot (10 ns at 500 MHz) leaves the error outside ±120 ps for 18 periods while lock stays high, because loss needs 4 consecutive misses at the clk_logic rate and ref_ok never falls.
+     - medium
+     - None in the logic yet. The pause is logged by the logic bench.
+     - ``logic`` case ``pause_shorter_than_one_shot``.
+   * - R28
+     - At low bias the first line pulse after a start can die before tap 10, so the PFD pairs line edge k with reference edge k and vctrl rails. Seen with the resized line of R18 near 0.61 V at tt.
+     - high
+     - The resized line was not taken. The step bench fails with a named cause when the error before the release exceeds T/2.
+     - ``step`` bench; a start case at the low end of the window is still to be added.

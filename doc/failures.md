@@ -78,4 +78,59 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Seen:** start bench at ss, 600 MHz, band 3 at vmid (first-edge D = 1.59 T). The second reference edge reached the PFD while its reset was still active and was lost, so the next events paired line edge k with reference edge k+2 (DN first). Two of the first three events were wrong.
 - **Cause:** at ss the PFD takes about 430 ps from its clock edge to UP or DN and about 250 ps more to reset, so a reference edge less than about 0.8 ns after the feedback edge is lost. At 600 MHz this bounds D at about 1.5 T. The search never tries band 3 there (band 2 is already late at vmid), but a start at that point is a case of the bench.
-- **Fix:** open, listed in `signoff/pending`. A shorter reset path in et_pfd is the next step.
+- **Fix:** et_pfd was redrawn with five-gate NAND flops, a one-gate AOI reset and an arm latch that keeps an edge arriving during the clear (next entry).
+
+## PFD flop too slow for the swallow's pairing
+
+- **Seen:** the PFD unit bench gave a dead time of 535 ps at tt, and a probe at ss gave 442 ps from the clock to UP and 705 ps to the end of the UP pulse, against 417 ps (0.25 T at 600 MHz).
+- **Cause:** each 7474-style flop needed eight gate delays from the clock to the end of its output pulse, with weak PMOS on nodes of six to eight gate loads and a pass-gate output stage, and the reset went through two NOR gates that drove six clear inputs. A clock edge during the clear was lost because the clear also disarmed the flop.
+- **Fix:** a five-gate NAND flop per side whose set pulse ends by itself, a one-gate AOI reset, the output taken from a sized copy of the latch gate, and an arm latch that keeps an edge arriving during the clear. The unit bench (schematic, run outside CI) gives 283, 373 and 215 ps at tt, ss and ff and 344 ps at ss -40 °C. The start bench gave no wrong pairing in 8, 7 and 8 cases at tt, ss and ff. The charge through the pump now crosses zero at an offset of +23 to +41 ps over the corners, inside the static phase error row.
+
+## Monitor window decided by history
+
+- **Seen:** on the monitor bench at tt the same early error of -90 ps read inside after an inside event and outside after an outside event, so sweeps in different orders put the early edge at -65 and at -106 ps.
+- **Cause:** the window flop (an et_saff clocked by UP and DN both high) had only the PFD's reset time, about 185 ps, of clock high, and near the window edge its data moved 25 to 55 ps after the clock. The sense amplifier did not resolve before the clock fell, and its latch kept the previous decision.
+- **Fix:** both-high and the delay copy each set a latch held until the PFD event ends, an arbiter with a metastability filter decides which came first, and an output latch cleared by start holds the result. The window no longer depends on the event before it, but its edges still lie 111 to 188 ps from lock over the corners (R19, open).
+
+## Monitor window follows the band
+
+- **Seen:** on the committed line the window shrank by about 1.6 from ss (band 0) to ff (band 3), and on a trial line with larger band steps inwin never rose at tt.
+- **Cause:** the monitor's delay copy has no band inputs, so its band switches stay off and it always carries band 0's load, while the line runs in the band that the search picked.
+- **Fix:** open. Band inputs on et_phasemon that drive the copy's switches as in et_stage are the next step.
+
+## Resized line lost pulses in the slow bands
+
+- **Seen:** a resizing for power (minimum second-inverter switches, band steps of about 1.9x so that tt locks in band 0, buffer outputs of 1/3 um, a pump that follows the bias) reached 5.72 mW at tt on the power bench. On the line bench it lost edges inside the line in band 2 at 0.6 V at tt (band overlap 6.55% against 10%), bands 2 and 3 lost edges at ff, band 0 lost an edge before D reached T at tt and ss, and the step bench saw the first pulse after a start die before tap 10 near 0.61 V at tt, after which the loop railed vctrl.
+- **Cause:** the out node carries about 2.6 times the capacitance of mid while the second inverter had 2 to 2.5 times the current, and its switching point sat below mid-rail, so the high pulse narrowed by 10 to 21 ps a stage in the starved bands. The larger band steps also put the typical lock at 0.64 V, near the bottom of the window where the line starves.
+- **Fix:** the resizing was not taken and the committed sizes stand. Analog power stays open at 8.20 mW with the three attempts recorded in `signoff/pending`.
+
+## Lost pulses read as delays
+
+- **Seen:** the model bench's first line table at tt gave band 1 at 0.65 V as 6.06 ns against about 4.1 ns, and the line bench read one point one period too long on the trial line.
+- **Cause:** from the operating point the first low pulse shrinks along a starved line and can vanish, so tap 10's first edge belongs to the next period.
+- **Fix:** the model bench checks that the stage steps agree within two to one and re-times such a point on the third edge. The line bench still pairs edges by count, which is safe on the committed sizes but needs the same check before a slower line is taken.
+
+## Pump tables flat in the model bench
+
+- **Seen:** the first pump deck of the model bench gave the same UP and DN current at every vctrl.
+- **Cause:** `reset` after `alter` restored the deck's own source values.
+- **Fix:** sources are changed by `alter` alone, with no `reset`.
+
+## Power bench breakdown empty
+
+- **Seen:** the power bench printed each rail's figure with no value.
+- **Cause:** `let const.NAME` wrote into vectors that did not exist in the const plot.
+- **Fix:** the vectors are made in the const plot before the first transient, and the bench stops if a rail was not measured.
+
+## Reset test blind to a missing reset
+
+- **Seen:** with the reset of one flop removed from a copy of et_seq, the Icarus reset test still counted no unknown output.
+- **Cause:** rst_n was low from time zero, so no edge reached the reset synchronisers, and every flop without a reset took its value through the logic at the first clock edge.
+- **Fix:** the resets start high and fall at 1 ns, before the first clock edge. The same copy then gives one unknown output.
+
+## Noise kicks against an unkicked run
+
+- **Seen:** edge times of the same sensitivity deck at 5 and 10 ps maximum steps differed by 0.6 ps, against kick effects of 1 to 2 ps.
+- **Cause:** each kick's breakpoints change the time steps, so a kicked run against an unkicked one carries that change.
+- **Fix:** kicks in pairs of opposite charge on consecutive edges at the same phase, half the difference taken.
+
