@@ -17,36 +17,108 @@ ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 �
 
 ## Results
 
-The first loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet, and the loop model and the logic are not written, so every row that they serve stands in `signoff/pending`. Every figure below comes from the schematic netlists. The Run column names the bench, and the paragraph under the table names the runs.
+The loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet. Every figure below comes from the clean-clone CI run of `signoff run signoff/etalon.toml` on the circuits and benches of this commit. The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Line delay, shortest in the window | at most 1.67 ns | 1.070 | 1.395 | 0.791 | `line` |
-| Line delay, longest in the window | at least 2.5 ns | 9.42 | 8.47 | 10.06 | `line` |
-| Band overlap | at least 10% | 98.1 | 96.6 | 99.2 | `line` |
-| K_DL at lock (plan 7 to 12 ns/V) | none | 6.13 | 5.06 | 9.24 | `line` |
-| Lock band, lock vctrl | none | 2, 0.821 V | 0, 0.811 V | 3, 0.775 V | `line` |
-| Systematic tap error (R3) | within 5 ps | -2.02 | -1.74 | 3.40 | `line` |
-| Data replica against tap 0 (R2) | within 20 ps | 0.42 | 0.97 | 0.57 | `line` |
-| Tap error with mismatch, 20 seeds | within 20 ps | -7.15 to +6.19 (replica -4.89 to +5.51) | | | `line`, mismatch |
-| Wrong PFD pairings after a start (R1) | 0 | 0 of 8 cases | **2 of 7 cases (miss)** | 0 of 8 cases | `start` |
-| Analog power at 500 MHz | at most 6 mW | **8.20 (miss)** | | | `power` |
-| Standby current, lanes toggling | at most 50 uA | 15.9 | | | `power` |
-| Loop locked from 0.7 T and from 1.3 T | settles and holds | yes, 35 and 35 cycles | yes, 78 and 27 cycles | yes, 41 and 36 cycles | `loop` |
-| Static phase error, last 30 cycles | within 120 ps | -23.4 | -33.5 and -32.9 | -9.6 | `loop` |
+| Line delay, shortest in the window | at most 1.67 ns | 1.076 | 1.407 | 0.793 | schematic, `line` |
+| Line delay, longest in the window | at least 2.5 ns | 9.43 | 8.58 | 10.66 | schematic, `line` |
+| Band overlap | at least 10% | 98.1 | 96.6 | 100.0 | schematic, `line` |
+| Lock band, vctrl and K_DL at 500 MHz | none | 2, 0.823 V, 5.85 ns/V | 0, 0.814 V, 4.97 ns/V | 3, 0.776 V, 9.42 ns/V | schematic, `line` |
+| Static phase error (row 2) | within 120 ps | +28.6, +28.7 | +35.4, +35.6 | +19.9, +19.6 | schematic, `loop` |
+| Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -7.07 to +6.17 | | | schematic, `line` |
+| Systematic tap error (R3) | within 5 ps | -1.97 | -1.67 | +3.31 | schematic, `line` |
+| Data replica against tap 0 (R2) | within 20 ps | +0.42 (mismatch -4.85 to +5.50) | +0.97 | +0.57 | schematic, `line` |
+| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.89 | | model, `model` |
+| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 25.1 | **31.0 (miss)** | 18.0 | schematic, `ripple` |
+| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 8.28 to 11.81 | 3.22 to 5.61 | 17.5 to 23.4 | model, `model` |
+| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 5.2 ps, 58 | 10.4 ps, 58 | 3.4 ps, 58 | model, `model` |
+| Analog power at 500 MHz (row 8) | at most 6 mW | **8.17 (miss)** | | | schematic, `power` |
+| Standby current, lanes toggling (row 8) | at most 50 uA | 16.0 | | | schematic, `power` |
+| Cold start, band search included (stretch) | at most 600 cycles | 286 | 302 | 294 | model with et_ctrl in Icarus, `model` |
+| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 48 and 35 cycles | yes, 71 and 25 cycles | yes, 40 and 36 cycles | schematic, `loop` |
+| Model against transistors, 0.2 UI step | at most 20% | 16.1 | 15.1 | **22.5 (miss)** | model and schematic, `step` |
+| Wrong PFD pairings after a start (R1, R17) | 0 | 0 of 8 | 0 of 7 | 0 of 8 | schematic, `start` |
+| Monitor window edges (R19) | 50 to 110 ps | **hole at +49 ps (miss)** | **-206 and +260 ps (miss)** | **hole at -3 ps (miss)** | schematic, `monitor` |
+| Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic` |
 
-Empty cells are rows that the specification sets at typical only. Every figure comes from the `signoff run` of CI in a clean clone, on circuits, benches and configuration identical to this commit. The loop is released with the line's settled delay at 0.69 T and 1.32 T (tt, band 2), 0.68 T and 1.31 T (ss, band 0) and 0.69 T and 1.31 T (ff, band 3), and the cycles given are those to settle within 5% of the release error. `doc/lock.png` shows the two tt releases, and `doc/tuning.png` the line at each corner. The start case that misses at ss is a start at 600 MHz in band 3 at vmid, with the line delay at 1.59 T, where the PFD's reset swallows the next reference edge (`doc/failures.md`). Random jitter, supply ripple, bandwidth and wake are not measured yet.
+The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage (1.6 pA at ss). `doc/lock.png` shows the two tt releases of that run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
+
+Misses, each in `signoff/pending` with its reason:
+- Analog power is 8.17 mW. By rail: line and bias 3.07, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.56, monitor 0.24, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
+- Supply ripple at ss is 31.0 ps against 30 ps.
+- At ff the model's gap to the transistors after the 1.2 T release is 22.5%. The model settles to +3.7 ps where the transistors settle to +21.4 ps, because it does not carry the PFD and pump offset.
+- The monitor's window flop keeps its last decision near the edge, so the window has holes at tt and ff and spans -206 to +260 ps at ss. Its delay copy also carries band 0's load whatever the band.
+- The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the line layout.
+
+## CI time
+
+The clean-clone CI run took 81.5 minutes on this 8-core machine against the 75 minutes set for this stage, so that bound is missed: the `spec` check took 62 minutes and the planted faults 19 minutes. The table gives the wall time of each run in that CI run, one ngspice thread a run (the `model` and `step` benches run two or three at once), with all eight cores busy.
+
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| `line` | 3 corners, 20 mismatch samples | 12.1, 10.4, 19.4 (tt, ss, ff); samples 2.6 on average |
+| `loop` | 3 | 25.3, 22.0, 44.7 |
+| `step` | 3 | 14.7, 12.2, 31.5 |
+| `model` | 3, and 3 at 105 °C | 6.0, 7.1, 18.1; 5.4, 5.2, 4.5 |
+| `power` | 1 | 20.2 |
+| `monitor` | 3 | 9.8, 10.0, 10.6 |
+| `ripple` | 3 | 8.0, 8.7, 12.0 |
+| `start` | 3 | 5.4, 4.9, 8.8 |
+| `logic` | 1 | 0.5 |
+
+## Logic
+
+et_ctrl (SystemVerilog in `rtl/`, for sky130_fd_sc_hd) runs on clk_logic, the reference divided by 8, with its register block on the APB clock pclk. The sequencer presets vctrl to vmid, picks the band by a two-step binary search for the slowest band that reads early at vmid, closes the loop and counts good samples of inwin (with the right harmonic pattern) until lock. Lock falls after 4 consecutive misses or one wrong harmonic pattern. Every transition keeps the analog order: bias_en, start and pump_en rise in that order, one logic cycle apart, and fall in the reverse order with one whole logic cycle for the line to drain before the bias is cut. A loss of ref_ok is latched asynchronously, holds start and pump_en low at once, and restarts the loop from PRESET in the band it had. A wake that fails to lock gets one restart with a full search before FAIL.
+
+| State | Code | Analog controls | Leaves when |
+|---|---|---|---|
+| RESET | 0 | all low | enable |
+| PRESET | 1 | bias_en, preset | 8 logic cycles with ref_ok; then SEARCH, or CLOSE when the band is kept or overridden |
+| SEARCH | 2 | bias_en, preset, start per trial | two trials (band 2, then 3 or 1), each start low 2 cycles, high 4 cycles, early read |
+| CLOSE | 3 | bias_en, start | start high; pump_en follows in ACQUIRE |
+| ACQUIRE | 4 | bias_en, start, pump_en | lock count good samples after dropping 2; 32 cycles without lock try the adjacent band once, then FAIL |
+| LOCKED | 5 | as ACQUIRE, lock high | unlock count misses or one wrong harmonic |
+| STANDBY | 6 | pump_en, start, bias_en fall in order | the request clears (bias_en rises from its first synchroniser stage) |
+| WAKE | 7 | start rises | next edge, then ACQUIRE with pump_en |
+| FAIL | 8 | all low, cal_fail | enable low |
+
+### Registers
+
+APB3 on pclk with no wait states. pslverr is raised for address 0xC and for a write to STATUS. Fields reach clk_logic through 2-flop synchronisers, so they must be written while the sequencer does not use them, except enable and standby.
+
+| Address | Register | Field | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL | enable | 0 | RW | 0 | Runs the sequencer from PRESET; low returns it to RESET |
+| 0x0 | CTRL | standby | 1 | RW | 0 | Standby request; clearing it wakes the loop |
+| 0x0 | CTRL | auto_relock | 2 | RW | 1 | A loss of lock restarts from PRESET with a full search |
+| 0x0 | CTRL | band_override | 3 | RW | 0 | Use override_band and skip the search |
+| 0x0 | CTRL | override_band | 5:4 | RW | 0 | Band used when band_override is set |
+| 0x4 | STATUS | lock | 0 | RO | 0 | Lock flag, as on the pin |
+| 0x4 | STATUS | cal_fail | 1 | RO | 0 | Calibration failed, as on the pin |
+| 0x4 | STATUS | ref_ok | 2 | RO | pin | Reference detector output |
+| 0x4 | STATUS | state | 7:4 | RO | 0 | Sequencer state, coded as in the table above |
+| 0x4 | STATUS | band | 9:8 | RO | 0 | Band in use |
+| 0x4 | STATUS | loss_count | 23:16 | RO | 0 | Losses of lock since reset, saturating |
+| 0x8 | CONFIG | lock_count | 3:0 | RW | 4 | Consecutive good samples to raise lock (0 acts as 1) |
+| 0x8 | CONFIG | wake_lock_count | 7:4 | RW | 2 | The same after a wake |
+| 0x8 | CONFIG | unlock_count | 11:8 | RW | 4 | Consecutive misses that clear lock (0 acts as 1) |
+
+## Loop model
+
+`etalon/loopmodel.py` steps the loop once a reference period: the PFD with its clock-to-output and reset delays (a reference edge that arrives before the reset has cleared is lost, so the model pairs at 2T as the transistors would), pump currents against vctrl, the filter capacitance, the bias pole, each band's delay table, vctrl leakage, the monitor's window edges and the harmonic samplers. Its bandwidth is the -3 dB point of the sampled closed loop from demanded delay to line delay, with the bias pole. The `model` bench measures these blocks at the corner (decks in `benches/model/`), runs et_ctrl itself in Icarus around the model for the cold start (`etalon/logicsim.py`), and at ss adds the noise budget of `etalon/noise.py` (`doc/noise.md`). The monitor's window edges are not measured by it yet, and the model takes T/20 for each.
 
 ## Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, GNU make and Python 3 with the packages in `requirements.txt`. The SKY130 PDK is found through `PDK_ROOT`.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Icarus Verilog (`iverilog`, `vvp`), GNU make and Python 3 with the packages in `requirements.txt` (cocotb among them). The SKY130 PDK is found through `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the netlists from xschem, runs the transistor loop at typical and writes `doc/lock.png` |
-| `make test` | Builds the netlists and runs the tests of the measurement code and netlists |
+| `make test` | Builds the netlists and runs the tests of the measurement code, the model and the netlists |
 | `make tuning` | Runs the line bench at tt, ss and ff and writes `doc/tuning.png` |
-| `signoff run signoff/etalon.toml` | The sign-off: every bench at every corner, the mismatch samples and the planted fault |
+| `make logic` | Runs the logic bench (cocotb cases and the reset test) |
+| `signoff run signoff/etalon.toml` | The sign-off: every bench at every corner, the mismatch samples and the planted faults |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While any item stands in `signoff/pending` the verdict is at best `SIGNOFF OPEN`, which is not a sign-off.
 
@@ -54,19 +126,27 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `line` | Line, bias, line branch and one data replica, with every tap and loop buffer loaded; vctrl swept in each band, then held at lock (D = T) | `delay_min_ns`, `delay_max_ns`, `band_overlap_pct`, `tap_error_ps` (also with mismatch, 20 seeds), `tap_error_sys_ps`, `kdl_ns_per_v`, `replica_offset_ps` |
+| `line` | Line, bias, line branch and one data replica, with every tap and loop buffer loaded; vctrl swept in each band, then held at lock (D = T). A mismatch sample finds its own lock and reads only the tap spacing and the replica | `delay_min_ns`, `delay_max_ns`, `band_overlap_pct`, `tap_error_ps`, `tap_error_sys_ps`, `kdl_ns_per_v`, `replica_offset_ps` |
 | `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T | `wrong_pairings` over the first three PFD events of each case |
-| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles | `locked`, `phase_error_ps` for each release |
-| `power` | The analog top locked at 500 MHz with the four lanes toggling, then standby entered in the plan's order | `analog_mw`, `standby_ua` |
+| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 50 steps a cycle | `locked`, `phase_error_ps` for each release |
+| `power` | The analog top locked at 500 MHz with the four lanes toggling, each rail on its own source, then standby entered in the plan's order | `analog_mw`, `standby_ua`, power by rail |
+| `monitor` | The analog top held at the 500 MHz lock point with the pump off, then a reference whose period moves each cycle, so that each PFD event has its own error | `window_early_ps`, `window_late_ps`, `harmonic_errors` |
+| `ripple` | The transistor loop started near lock at 500 MHz with 10 mV, 50 MHz on every rail, 200 steps a cycle | `tap10_pp_ps` over the last two ripple periods |
+| `model` | Block decks in `benches/model/` at the corner (line delay per band, bias poles, pump, hold leakage, filter capacitance, PFD timing), then the loop model, et_ctrl around it in Icarus, and at ss the noise budget | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `cold_start_cycles`, `jitter_rms_ps`, `wake_lock_cycles`, `wake_phase_error_ps` |
+| `step` | The same block measurements, then the transistor loop released near lock from 0.8 T and 1.2 T, side by side, compared with the model cycle by cycle | `model_error_pct` |
+| `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
+
+The planted faults are `tests/faults/release_at_line_input.patch` (the release flop clocked at the line input, judged on `start_pairing`), `tests/faults/pump_mirror_halved.patch` (the pump's reference diode drawn twice as wide, judged on `bandwidth_low`) and `tests/faults/lock_after_one_sample.patch` (lock raised after one good sample, judged on `logic_failures`).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf blocks as xschem schematics and symbols |
-| `cells/` | Levels above the leaves in SPICE: `et_line` (stages and buffers), `et_core` (line branch, swallow, line, samplers, PFD, loop-buffer loads), `et_dll` (the analog top) |
-| `benches/` | ngspice benches run by `signoff`, unit benches under `units/`, behavioural views under `behavioural/` |
-| `etalon/` | Measurement code and bench post scripts |
+| `xschem/` | Leaf blocks as xschem schematics and symbols, each size's reason beside its device |
+| `cells/` | Levels above the leaves in SPICE: `et_line` (stages and buffers), `et_core` (line branch, swallow, line, samplers, PFD, loop-buffer loads), `et_dll` (the analog top, one rail for each block group) |
+| `rtl/` | et_ctrl in SystemVerilog |
+| `benches/` | ngspice benches run by `signoff`, model and noise decks, unit benches under `units/`, behavioural views under `behavioural/` |
+| `etalon/` | Loop model, noise budget, logic harness, measurement code and bench post scripts |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests, planted faults under `faults/` |
-| `doc/` | Design review, design failures and plots |
+| `tests/` | Tests, the cocotb cases under `logic/`, test inputs under `cases/`, planted faults under `faults/` |
+| `doc/` | Design review, design failures, noise budget, range what-if, crossings and plots |

@@ -102,7 +102,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Seen:** a resizing for power (minimum second-inverter switches, band steps of about 1.9x so that tt locks in band 0, buffer outputs of 1/3 um, a pump that follows the bias) reached 5.72 mW at tt on the power bench. On the line bench it lost edges inside the line in band 2 at 0.6 V at tt (band overlap 6.55% against 10%), bands 2 and 3 lost edges at ff, band 0 lost an edge before D reached T at tt and ss, and the step bench saw the first pulse after a start die before tap 10 near 0.61 V at tt, after which the loop railed vctrl.
 - **Cause:** the out node carries about 2.6 times the capacitance of mid while the second inverter had 2 to 2.5 times the current, and its switching point sat below mid-rail, so the high pulse narrowed by 10 to 21 ps a stage in the starved bands. The larger band steps also put the typical lock at 0.64 V, near the bottom of the window where the line starves.
-- **Fix:** the resizing was not taken and the committed sizes stand. Analog power stays open at 8.20 mW with the three attempts recorded in `signoff/pending`.
+- **Fix:** the resizing was not taken and the committed sizes stand. Analog power stays open at 8.17 mW with the three attempts recorded in `signoff/pending`.
 
 ## Lost pulses read as delays
 

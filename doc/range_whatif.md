@@ -11,21 +11,24 @@ An extracted line runs at 0.45 to 0.8 of its bare schematic's speed, so the line
 
 ## Results
 
-The run: the model bench's block decks at tt, ss and ff on the schematic netlists of the sizes that followed the power resize (et_stage, et_bias, et_tapbuf, et_datarep and et_pump), then the what-if command above on the records of those runs. Every figure is from the model, fed with the measured tables of that corner.
+The run: the model bench at tt, ss and ff (`signoff sim signoff/etalon.toml model --corner C`) on the schematic netlists of the committed line, bias and pump, then the what-if command on the three `model_record.json` files. Every figure is from the model, fed with the measured tables of that corner.
 
 | Corner | Line delay | Shortest (ns) | Longest (ns) | Least band overlap (%) | Lock band, vctrl at 400, 500, 600 MHz | Bandwidth, 400 to 600 MHz (MHz) |
 |---|---|---|---|---|---|---|
-| tt | schematic | 0.986 | 5.816 | 28.7 | 1, 0.715 V; 0, 0.610 V; 0, 0.643 V | 6.59 to 9.49 |
-| tt | 1.25 x schematic | 1.232 | 7.270 | 28.7 | 0, 0.610 V; 0, 0.651 V; 0, 0.705 V | 6.82 to 9.41 |
-| ss | schematic | 1.265 | 5.357 | -23.4 | 0, none; 0, 0.641 V; 0, 0.711 V | no lock at 400 MHz |
-| ss | 1.25 x schematic | 1.582 | 6.696 | -23.4 | 0, 0.641 V; 0, 0.732 V; 0, 0.931 V | 2.72 to 5.21 |
-| ff | schematic | 0.748 | 4.327 | 47.7 | 2, 0.764 V; 1, 0.707 V; 1, 0.763 V | 9.73 to 14.30 |
-| ff | 1.25 x schematic | 0.935 | 5.409 | 47.7 | 1, 0.707 V; 1, 0.783 V; 0, 0.654 V | 10.64 to 14.20 |
+| tt | schematic | 1.082 | 3.946 | 93.0 | 3, 0.787 V; 2, 0.823 V; 1, 0.849 V | 8.28 to 11.81 |
+| tt | 1.25 x schematic | 1.353 | 4.933 | 93.0 | 2, 0.823 V; 0, 0.824 V; 0, 0.900 V | 5.92 to 10.32 |
+| ss | schematic | 1.417 | 4.401 | 88.9 | 2, 0.831 V; 0, 0.816 V; 0, 0.909 V | 3.22 to 5.61 |
+| ss | 1.25 x schematic | 1.772 | 5.502 | 88.9 | 0, 0.816 V; 0, 0.935 V; 0, none | no lock at 600 MHz |
+| ff | schematic | 0.796 | 3.368 | 95.9 | 3, 0.735 V; 3, 0.776 V; 3, 0.817 V | 17.54 to 23.40 |
+| ff | 1.25 x schematic | 0.995 | 4.211 | 95.9 | 3, 0.776 V; 3, 0.828 V; 1, 0.832 V | 16.05 to 20.15 |
 
 ## Reading
 
-- Row 1 holds at tt and ff on the slower line: the shortest delay stays below 1.67 ns (1.232 and 0.935 ns), the longest above 2.5 ns, and adjacent bands overlap by 28.7% and 47.7%.
-- Row 1 misses at ss on the schematic already. Band 1 stalls at 0.60 V and band 0 ends at 2.31 ns, below band 1's fast end of 2.38 ns, so bands 0 and 1 (and bands 1 and 2) leave gaps. The shortest delay at ss on the slower line is 1.582 ns, within the 1.67 ns limit.
-- Row 6 holds at tt and ff on the slower line (6.82 to 9.41 MHz and 10.64 to 14.20 MHz). At ss the slower line locks in band 0 at every frequency and its bandwidth falls from 5.21 MHz at 400 MHz to 2.72 MHz at 600 MHz, so the low row misses at 600 MHz, where the lock moves up to 0.931 V onto the flat end of band 0.
-- On the schematic at ss, 400 MHz has no lock in the band that the search picks: band 1 is late at vmid (2.63 ns against 2.5 ns), and band 0 cannot reach 2.5 ns inside the window. The sequencer's retry of the adjacent band may still lock there, but the row is read in the searched band.
-- The tables end where a band passed 5 ns or stalled, so the longest delays and the overlaps are lower bounds. The 0.60 V point of several slow bands stalled at ss and ff (-1 in the deck's table).
+- Rows 1 and 6 hold at tt and ff on the slower line. The shortest delay stays below 1.67 ns (1.353 and 0.995 ns), adjacent bands overlap by 93% and 96%, and the bandwidth stays between 5.9 and 20.2 MHz.
+- At ss the slower line misses both rows. Its fastest delay is 1.772 ns, so 600 MHz is out of reach (row 1), and with no lock there the bandwidth row cannot be read at 600 MHz (row 6). On the schematic the ss bandwidth at 600 MHz is already 3.22 MHz, because the lock sits at 0.909 V on the flat end of band 0 (K_DL 2.7 ns/V).
+- The longest delays are lower bounds, because the model's tables end where a band passes 5 ns. The line bench reads the slow end at 8.5 to 10 ns.
+- R20 therefore stays open on the committed sizes. The fast end at ss must move from 1.417 ns to about 1.34 ns, and the pump current must rise with vctrl so that the 600 MHz lock keeps its loop gain.
+
+## A trial sizing that was not taken
+
+A resizing for power (doc/failures.md, "Resized line lost pulses in the slow bands") put the typical lock in band 0 with band steps of about 1.9x and a pump that follows the bias. Its what-if, from the model bench on that trial, held rows 1 and 6 at tt and ff (bandwidth 6.8 to 14.2 MHz with the line 25% slower), but at ss bands 0 and 1 left a gap on the schematic already (band 0 ended at 2.31 ns, band 1 began at 2.38 ns), and with the line 25% slower the bandwidth fell to 2.72 MHz at 600 MHz. The trial also lost pulses in the slow bands, so it was not taken.
