@@ -1,3 +1,4 @@
+import importlib.util
 import math
 from pathlib import Path
 
@@ -8,7 +9,18 @@ from etalon import noise
 from etalon.noise import NoiseError
 
 CASES = Path(__file__).parent / "cases"
-SPECTRUM = CASES / "noise_spectrum.raw"
+
+
+def load_case_writer():
+    spec = importlib.util.spec_from_file_location("make_noise_spectrum", CASES / "make_noise_spectrum.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def spectrum(tmp_path_factory):
+    return load_case_writer().write(tmp_path_factory.mktemp("noise") / "noise_spectrum.raw")
 
 
 # INTEGRATION
@@ -221,15 +233,15 @@ def test_kick_sources_carry_the_charge():
 
 # NOISE FILES
 
-def test_spectrum_case_is_read_by_generator():
-    node = noise.node_noise(SPECTRUM, ("xa",), ("xbias",))
+def test_spectrum_case_is_read_by_generator(spectrum):
+    node = noise.node_noise(spectrum, ("xa",), ("xbias",))
     assert node.thermal == pytest.approx(np.full(5, 9e-24), rel=1e-9)
     assert node.flicker[1] == pytest.approx(1.6e-21, rel=1e-9)
     assert list(node.common) == [("xbias.xm3", "id")]
 
 
-def garble(tmp_path, old, new, count=1):
-    text = SPECTRUM.read_text()
+def garble(spectrum, tmp_path, old, new, count=1):
+    text = spectrum.read_text()
     assert old in text
     path = tmp_path / "garbled.raw"
     path.write_text(text.replace(old, new, count))
@@ -245,14 +257,14 @@ def garble(tmp_path, old, new, count=1):
     ("onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.id", "onoise.q.xa.xm1.id"),
     ("No. Points: 5", "No. Points: 4"),
 ])
-def test_garbled_noise_output_fails(tmp_path, old, new):
+def test_garbled_noise_output_fails(spectrum, tmp_path, old, new):
     with pytest.raises(NoiseError):
-        noise.read_noise(garble(tmp_path, old, new))
+        noise.read_noise(garble(spectrum, tmp_path, old, new))
 
 
-def test_truncated_and_missing_noise_output_fail(tmp_path):
+def test_truncated_and_missing_noise_output_fail(spectrum, tmp_path):
     path = tmp_path / "cut.raw"
-    text = SPECTRUM.read_text()
+    text = spectrum.read_text()
     path.write_text(text[: len(text) // 2 + len(text) // 4])
     with pytest.raises(NoiseError):
         noise.read_noise(path)

@@ -1,4 +1,4 @@
-"""Writes noise_spectrum.raw, a small ngspice noise plot with known generators."""
+"""Writes a small ngspice noise plot with known generators, for the noise tests."""
 
 from pathlib import Path
 
@@ -11,7 +11,7 @@ BIAS = np.full(5, 5e-12)
 SENSE = np.full(5, 1.44e-10)
 
 
-def main():
+def write(path):
     device = np.sqrt(THERMAL ** 2 + FLICKER ** 2)
     total = np.sqrt(THERMAL ** 2 + FLICKER ** 2 + BIAS ** 2 + SENSE ** 2)
     vectors = [
@@ -35,8 +35,10 @@ def main():
     for point in range(FREQUENCY.size):
         lines.append(f" {point}\t{FREQUENCY[point]:.15e}")
         lines += [f"\t{values[point]:.15e}" for _, _, values in vectors[1:]]
-    (Path(__file__).parent / "noise_spectrum.raw").write_text("\n".join(lines) + "\n")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    write(sys.argv[1])
