@@ -1,6 +1,8 @@
 """Shared pieces of the bench post scripts."""
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -45,3 +47,46 @@ def main(body):
     except (MeasureError, OSError) as error:
         print(f"post script failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# NGSPICE RUNS
+
+def run_ngspice(decks, parallel=1, fatal=None, done=None):
+    """Run ngspice in batch on each deck in its own folder, at most parallel at once.
+
+    Each log goes beside its deck with the suffix .log. A non-zero exit status,
+    a log line matching fatal, or a log without a match of done fails the
+    whole set, after every deck has run.
+    """
+    pending = list(decks)
+    running = []
+    failures = []
+    while pending or running:
+        while pending and len(running) < parallel:
+            deck = Path(pending.pop(0))
+            log = open(deck.with_suffix(".log"), "w")
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            running.append((deck, process, log))
+        deck, process, log = running.pop(0)
+        code = process.wait()
+        log.close()
+        problem = ngspice_problem(deck.with_suffix(".log"), code, fatal, done)
+        if problem:
+            failures.append(f"{deck}: {problem}")
+    if failures:
+        raise MeasureError("; ".join(failures))
+
+
+def ngspice_problem(log, code, fatal=None, done=None):
+    """What makes an ngspice run unusable, or None."""
+    text = Path(log).read_text(errors="replace")
+    if code != 0:
+        return f"ngspice exit status {code}"
+    found = fatal.search(text) if fatal else None
+    if found:
+        return found.group(0).strip()
+    if done and not re.search(done, text, re.MULTILINE):
+        return "the run did not finish"
+    return None
+

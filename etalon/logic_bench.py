@@ -13,7 +13,6 @@ from etalon.measure import MeasureError
 CASES_FOLDER = ROOT / "tests" / "logic"
 CASES_MODULE = "cases"
 RESET_BENCH = CASES_FOLDER / "reset_tb.sv"
-RESET_SECONDS = 300
 
 
 def case_names():
@@ -53,8 +52,8 @@ def reset_test(folder):
     image = folder / "reset_tb.vvp"
     compile_command = ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image),
                        *map(str, RTL), str(RESET_BENCH)]
-    subprocess.run(compile_command, check=True, timeout=RESET_SECONDS, cwd=folder)
-    run = subprocess.run(["vvp", "-n", str(image)], check=True, timeout=RESET_SECONDS,
+    subprocess.run(compile_command, check=True, cwd=folder)
+    run = subprocess.run(["vvp", "-n", str(image)], check=True,
                          cwd=folder, capture_output=True, text=True)
     (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
     if read_figure(run.stdout, "reset_checks") < 1:

@@ -6,14 +6,14 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from etalon import loopmodel
+from etalon import bench, loopmodel
 from etalon.measure import MeasureError
+from etalon.post_line import band_overlap_pct
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -49,28 +49,10 @@ def compose(name, folder, fields):
 
 
 def run_decks(decks, parallel=1):
-    """Run ngspice on the decks, at most parallel at once; a fatal line or exit status fails."""
-    pending = list(decks)
-    running = []
-    failures = []
-    while pending or running:
-        while pending and len(running) < parallel:
-            deck = pending.pop(0)
-            log = open(deck.with_suffix(".log"), "w")
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            running.append((deck, process, log))
-        deck, process, log = running.pop(0)
-        code = process.wait()
-        log.close()
-        text = deck.with_suffix(".log").read_text(errors="replace")
-        found = FATAL.search(text)
-        if code != 0:
-            failures.append(f"{deck}: ngspice exit status {code}")
-        elif found:
-            failures.append(f"{deck}: {found.group(0)}")
-    if failures:
-        raise BenchError("; ".join(failures))
+    try:
+        bench.run_ngspice(decks, parallel, FATAL)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 # RESULT FILES
@@ -303,16 +285,9 @@ def band_ranges(measured, delay_scale=1.0):
 def range_rows(measured, delay_scale=1.0):
     """Shortest and longest delay of any band, and the least overlap of adjacent bands in %."""
     ranges = band_ranges(measured, delay_scale)
-    bands = sorted(ranges)
-    if len(bands) < 2:
+    if len(ranges) < 2:
         raise BenchError("need two or more bands")
-    overlap = None
-    for fast, slow in zip(bands, bands[1:]):
-        (low_fast, high_fast), (low_slow, high_slow) = ranges[fast], ranges[slow]
-        shared = min(high_fast, high_slow) - max(low_fast, low_slow)
-        narrower = min(high_fast - low_fast, high_slow - low_slow)
-        share = 100.0 * shared / narrower
-        overlap = share if overlap is None else min(overlap, share)
+    overlap = band_overlap_pct(ranges)
     shortest = min(low for low, _ in ranges.values())
     longest = max(high for _, high in ranges.values())
     return shortest, longest, overlap

@@ -5,13 +5,13 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from etalon import bench
 from etalon.measure import MeasureError, crossings, read_wrdata
 
 
@@ -496,6 +496,7 @@ def jitter_spectra(sensitivity, noise, transfer, window, period):
 
 # RUNS
 
+DONE = r"^\w+_done = 1"
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such command|unable to open|undefined parameter|unknown subckt|singular matrix",
                     re.IGNORECASE | re.MULTILINE)
@@ -523,40 +524,12 @@ def write_point(folder, params, band, vctrl_lock):
         f".param vctrl_lock={vctrl_lock:.6g} band0={band & 1} band1={band >> 1} period={params.period:.6g}\n")
 
 
-def run_decks(decks, jobs=1, minutes=30):
+def run_decks(decks, jobs=1):
     """Run ngspice on the decks, jobs at a time; any error or missing end mark fails."""
-    decks = list(decks)
-    for first in range(0, len(decks), jobs):
-        running = []
-        for deck in decks[first:first + jobs]:
-            log = open(deck.with_suffix(".log"), "w")
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                       stderr=subprocess.STDOUT, env=os.environ.copy())
-            running.append((deck, process, log))
-        codes = []
-        for deck, process, log in running:
-            try:
-                codes.append(process.wait(timeout=minutes * 60))
-            except subprocess.TimeoutExpired:
-                process.kill()
-                process.wait()
-                codes.append(None)
-            log.close()
-        for (deck, _, _), code in zip(running, codes):
-            check_log(deck, code, minutes)
-
-
-def check_log(deck, code, minutes):
-    text = deck.with_suffix(".log").read_text(errors="replace")
-    if code is None:
-        raise NoiseError(f"{deck}: ngspice ran past {minutes} minutes")
-    if code != 0:
-        raise NoiseError(f"{deck}: ngspice exit status {code}")
-    found = ERRORS.search(text)
-    if found:
-        raise NoiseError(f"{deck}: {found.group(0).strip()}")
-    if not re.search(r"^\w+_done = 1", text, re.MULTILINE):
-        raise NoiseError(f"{deck}: the run did not finish")
+    try:
+        bench.run_ngspice(decks, jobs, ERRORS, DONE)
+    except MeasureError as error:
+        raise NoiseError(str(error)) from None
 
 
 def header_vdd(header):

@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +16,7 @@ DECK = ROOT / "benches" / "step" / "release.sp"
 
 STEP = 0.2              # release error, share of T
 SIDES = (80, 120)       # start delay, percent of T
+DECK_ERROR = re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE)
 CYCLES = 60             # cycles after the release
 PRE_CYCLES = 8          # model cycles with the pump off before the release
 SETTLED_CYCLES = 10     # last cycles averaged for the settled error
@@ -207,22 +207,15 @@ def simulate(params, bands, workdir):
     """Both releases side by side, one ngspice process each, in their bands."""
     header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
-    processes = {}
+    decks = []
     for side in SIDES:
         folder = workdir / f"step_{side}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "step.txt").unlink(missing_ok=True)
         (folder / "release.sp").write_text(deck_text(params, bands[side], side, header, netlist))
-        processes[side] = subprocess.Popen(["ngspice", "-b", "-o", "release.log", "release.sp"],
-                                           cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    failed = [side for side, process in processes.items() if process.wait() != 0]
-    for side in SIDES:
-        log = (workdir / f"step_{side}" / "release.log").read_text(errors="replace")
-        if "start_vctrl = " not in log or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-            failed.append(side)
-    if failed:
-        raise MeasureError(f"release deck failed for {sorted(set(failed))}: see step_*/release.log")
+        decks.append(folder / "release.sp")
+    bench.run_ngspice(decks, len(decks), DECK_ERROR, r"start_vctrl = ")
     return {side: workdir / f"step_{side}" / "step.txt" for side in SIDES}
 
 

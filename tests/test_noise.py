@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from etalon import noise
+from etalon import bench, noise
 from etalon.noise import NoiseError
 
 CASES = Path(__file__).parent / "cases"
@@ -347,19 +347,17 @@ def test_deck_points_at_the_corner(tmp_path):
     ("Error: unknown subckt: xsmid\nnoise_done = 1\n", 0),
     ("doAnalyses: TRAN:  Timestep too small\nisf_done = 1\n", 0),
     ("Circuit: deck\n", 0),
-    ("noise_done = 1\n", None),
 ])
 def test_failed_runs_fail(tmp_path, text, code):
-    deck = tmp_path / "sources.sp"
-    deck.with_suffix(".log").write_text(text)
-    with pytest.raises(NoiseError):
-        noise.check_log(deck, code, 30)
+    log = tmp_path / "sources.log"
+    log.write_text(text)
+    assert bench.ngspice_problem(log, code, noise.ERRORS, noise.DONE)
 
 
 def test_clean_run_passes(tmp_path):
-    deck = tmp_path / "isf.sp"
-    deck.with_suffix(".log").write_text("Warning: Dynamic gmin stepping failed\nisf_done = 1\n")
-    noise.check_log(deck, 0, 30)
+    log = tmp_path / "isf.log"
+    log.write_text("Warning: Dynamic gmin stepping failed\nisf_done = 1\n")
+    assert bench.ngspice_problem(log, 0, noise.ERRORS, noise.DONE) is None
 
 
 def test_plot_writes_a_figure_and_refuses_a_broken_result(tmp_path):

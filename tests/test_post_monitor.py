@@ -3,8 +3,8 @@ import pytest
 
 from etalon import post_monitor
 from etalon.measure import MeasureError
+from waves import VDD, figures, write_wrdata
 
-VDD = 1.8
 DELAY = 2.0e-9
 INSERTION = 0.5e-9
 STEP = 2e-12
@@ -56,21 +56,7 @@ def sweep(path, errors, early_edge=70e-12, late_edge=90e-12, hole=None, wrong_ha
         "v(early)": early,
         "v(harmonic)": harmonic,
     }
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[name] for name in names]))
-
-
-@pytest.fixture
-def run_dir(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
-
-
-def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+    write_wrdata(path, columns)
 
 
 def test_known_window(run_dir, capsys):

@@ -3,8 +3,8 @@ import pytest
 
 from etalon import post_ripple
 from etalon.measure import MeasureError
+from waves import VDD, figures, write_wrdata
 
-VDD = 1.8
 PERIOD = 2e-9
 RIPPLE = 20e-9
 RELEASE = 32.5e-9
@@ -38,20 +38,7 @@ def record(path, shift, ripple=10e-3, release=RELEASE, drop=None, lock_error=0.0
         "v(vdd_ip)": VDD + ripple * np.sin(2 * np.pi * t / RIPPLE),
         "v(vctrl)": np.full_like(t, 0.8),
     }
-    with open(path, "w") as handle:
-        handle.write(" ".join(columns) + "\n")
-        np.savetxt(handle, np.column_stack(list(columns.values())))
-
-
-def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
-
-
-@pytest.fixture
-def run_dir(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
+    write_wrdata(path, columns)
 
 
 def sine(peak):

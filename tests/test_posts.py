@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 
 from etalon import measure, post_loop, post_start
-
-VDD = 1.8
+from waves import VDD, figures, write_wrdata
 
 
 def pulses(t, rises, width):
@@ -11,14 +10,6 @@ def pulses(t, rises, width):
     for start in rises:
         value[(t >= start) & (t < start + width)] = VDD
     return value
-
-
-def write(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, data)
 
 
 def start_case(path, period, delay, lead, events=4, first_extra=0.0):
@@ -30,20 +21,13 @@ def start_case(path, period, delay, lead, events=4, first_extra=0.0):
     leads[0] += first_extra
     up_rise = tap0[1:events + 1] + np.maximum(0.0, -leads)
     dn_rise = tap0[1:events + 1] + np.maximum(0.0, leads)
-    write(path, {
+    write_wrdata(path, {
         "time": t,
         "v(tap0)": pulses(t, tap0, period / 2),
         "v(tap10)": pulses(t, tap10, period / 2),
         "v(up)": pulses(t, up_rise, 0.2e-9),
         "v(dn)": pulses(t, dn_rise, 0.2e-9),
     })
-
-
-@pytest.fixture
-def run_dir(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
 
 
 def all_start_cases(folder, wrong_case=None):
@@ -56,10 +40,6 @@ def all_start_cases(folder, wrong_case=None):
                 if (pps, band, side) == wrong_case:
                     lead = delay
                 start_case(folder / f"start_{pps}_{band}_{side}.txt", period, delay, lead)
-
-
-def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
 
 
 def test_start_counts_no_wrong_pairing(run_dir, capsys):
@@ -103,7 +83,7 @@ def loop_run(path, errors, period=2e-9):
     t = np.arange(0, 2e-9 + (len(errors) + 2) * period, 2e-12)
     tap0 = 2e-9 + period * np.arange(len(errors) + 2)
     tap10 = tap0[1:len(errors) + 1] + np.asarray(errors)
-    write(path, {
+    write_wrdata(path, {
         "time": t,
         "v(tap0)": pulses(t, tap0, period / 2),
         "v(tap10)": pulses(t, tap10, period / 2),

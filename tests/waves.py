@@ -1,0 +1,17 @@
+"""Waveform files and printed figures shared by the post-script tests."""
+
+import numpy as np
+
+VDD = 1.8
+
+
+def write_wrdata(path, columns):
+    """A file as wrdata writes it with wr_vecnames and wr_singlescale."""
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())))
+
+
+def figures(text):
+    """The name = number lines of a post script's output."""
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
