@@ -194,8 +194,9 @@ def measure(workdir, fields):
         decks.append(compose("line.sp", workdir / name, values))
     decks.append(compose("pump.sp", workdir / "pump", dict(fields, POINTS=points)))
 
-    # One deck at a time, since signoff already spreads the corners over the cores.
-    run_decks(decks)
+    # Side by side, since the step runs of the slowest corner come last in a
+    # sign-off run and its block runs would otherwise lengthen the whole run.
+    run_decks(decks, parallel=len(decks))
 
     line_rows = []
     for name in LINE_RUNS:
