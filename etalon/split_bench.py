@@ -1,0 +1,113 @@
+"""Run the cases of a bench deck's top-level loop side by side, then its post script."""
+
+import argparse
+import importlib
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+from etalon import bench
+from etalon.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.MULTILINE)
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+FATAL = (r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure\s+({allowed})\b)(?!\s*=)|simulation\(s\) aborted|"
+         r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"
+         r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit")
+
+
+def split(text, variable):
+    """The deck text once for each value of its `foreach VARIABLE ...` line."""
+    loops = re.findall(rf"^foreach {re.escape(variable)} (.+)$", text, re.MULTILINE)
+    if len(loops) != 1:
+        raise MeasureError(f"the deck has {len(loops)} top-level loops over {variable}, not one")
+    values = loops[0].split()
+    if len(values) < 2 or len(set(values)) != len(values):
+        raise MeasureError(f"the loop over {variable} has values {values}, not two or more distinct ones")
+    pattern = re.compile(rf"^foreach {re.escape(variable)} .+$", re.MULTILINE)
+    return {value: pattern.sub(f"foreach {variable} {value}", text) for value in values}
+
+
+def compose(text, header, netlist):
+    """A case's deck with the corner's header and netlist after its title line."""
+    title, _, body = text.partition("\n")
+    if not title.strip() or title.startswith((".", "*")):
+        raise MeasureError("the deck has no title line")
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def fatal_pattern(may_fail):
+    allowed = "|".join(map(re.escape, may_fail)) or "(?!)"
+    return re.compile(FATAL.format(allowed=allowed), re.MULTILINE)
+
+
+def figures(log_text):
+    """The `name = number` lines that the deck echoes, in order."""
+    found = []
+    for name, value in FIGURE.findall(log_text):
+        if not NUMBER.match(value):
+            raise MeasureError(f"{name} = {value} is not a number")
+        found.append((name, value))
+    return found
+
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise MeasureError(f"{name} is not set: the bench runs under signoff")
+        values[name] = value
+    return values
+
+
+def run(deck, variable, post, may_fail):
+    fields = environment()
+    workdir = Path(fields["SIGNOFF_DIR"])
+    cases = split(Path(deck).read_text(), variable)
+
+    decks = []
+    for value, text in cases.items():
+        folder = workdir / f"{variable}_{value}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        path = folder / Path(deck).name
+        path.write_text(compose(text, fields["SIGNOFF_HEADER"], fields["SIGNOFF_NETLIST"]))
+        decks.append(path)
+    bench.run_ngspice(decks, len(decks), fatal_pattern(may_fail))
+
+    # Each case's data files go to the run folder, where the post script reads them.
+    for path in decks:
+        for name, value in figures(path.with_suffix(".log").read_text(errors="replace")):
+            print(f"{name} = {value}")
+        for data in path.parent.glob("*.txt"):
+            target = workdir / data.name
+            if target.exists():
+                raise MeasureError(f"two cases wrote {data.name}")
+            shutil.move(data, target)
+    sys.stdout.flush()
+    importlib.import_module(post).report()
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m etalon.split_bench")
+    parser.add_argument("deck")
+    parser.add_argument("variable", help="the variable of the deck's top-level foreach")
+    parser.add_argument("post", help="the post script's module, with a report() function")
+    parser.add_argument("--may-fail", nargs="*", default=[], help="measures that a search expects to fail")
+    args = parser.parse_args(argv)
+    try:
+        run(args.deck, args.variable, args.post, args.may_fail)
+    except (MeasureError, OSError) as error:
+        print(f"split_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

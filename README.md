@@ -127,12 +127,12 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | Bench | What it runs | Figures |
 |---|---|---|
 | `line` | Line, bias, line branch and one data replica, with every tap and loop buffer loaded; vctrl swept in each band, then held at lock (D = T). A mismatch sample finds its own lock and reads only the tap spacing and the replica | `delay_min_ns`, `delay_max_ns`, `band_overlap_pct`, `tap_error_ps`, `tap_error_sys_ps`, `kdl_ns_per_v`, `replica_offset_ps` |
-| `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T | `wrong_pairings` over the first three PFD events of each case |
-| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 50 steps a cycle | `locked`, `phase_error_ps` for each release |
+| `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T. The two frequencies run side by side | `wrong_pairings` over the first three PFD events of each case |
+| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 50 steps a cycle. The two releases run side by side, each after its own band search | `locked`, `phase_error_ps` for each release |
 | `power` | The analog top locked at 500 MHz with the four lanes toggling, each rail on its own source, then standby entered in the plan's order | `analog_mw`, `standby_ua`, power by rail |
 | `monitor` | The analog top held at the 500 MHz lock point with the pump off, then a reference whose period moves each cycle, so that each PFD event has its own error | `window_early_ps`, `window_late_ps`, `harmonic_errors` |
 | `ripple` | The transistor loop started near lock at 500 MHz with 10 mV, 50 MHz on every rail, 200 steps a cycle | `tap10_pp_ps` over the last two ripple periods |
-| `model` | Block decks in `benches/model/` at the corner (line delay per band, bias poles, pump, hold leakage, filter capacitance, PFD timing), then the loop model, et_ctrl around it in Icarus, and at ss the noise budget | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `cold_start_cycles`, `jitter_rms_ps`, `wake_lock_cycles`, `wake_phase_error_ps` |
+| `model` | Block decks in `benches/model/` at the corner, side by side (line delay, one deck a band, bias poles, pump, hold leakage, filter capacitance, PFD timing), then the loop model, et_ctrl around it in Icarus, and at ss the noise budget | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `cold_start_cycles`, `jitter_rms_ps`, `wake_lock_cycles`, `wake_phase_error_ps` |
 | `step` | The same block measurements, then the transistor loop released near lock from 0.8 T and 1.2 T, side by side, compared with the model cycle by cycle | `model_error_pct` |
 | `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
 
@@ -146,7 +146,7 @@ The planted faults are `tests/faults/release_at_line_input.patch` (the release f
 | `cells/` | Levels above the leaves in SPICE: `et_line` (stages and buffers), `et_core` (line branch, swallow, line, samplers, PFD, loop-buffer loads), `et_dll` (the analog top, one rail for each block group) |
 | `rtl/` | et_ctrl in SystemVerilog |
 | `benches/` | ngspice benches run by `signoff`, model and noise decks, unit benches under `units/`, behavioural views under `behavioural/` |
-| `etalon/` | Loop model, noise budget, logic harness, measurement code and bench post scripts |
+| `etalon/` | Loop model, noise budget, logic harness, measurement code, bench post scripts and the runner that splits a bench deck's cases over the cores |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests, the cocotb cases under `logic/`, test inputs under `cases/`, planted faults under `faults/` |
 | `doc/` | Design review, design failures, noise budget, range what-if, crossings and plots |
