@@ -27,6 +27,17 @@ def run_folder():
     return Path(folder)
 
 
+def signoff_files():
+    """The run folder, corner header and netlist that signoff gives a command bench."""
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise MeasureError(f"{name} is not set: the bench runs under signoff")
+        values[name] = value
+    return values
+
+
 def supply():
     """The corner's supply voltage."""
     value = os.environ.get("SIGNOFF_VDD")

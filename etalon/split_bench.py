@@ -2,7 +2,6 @@
 
 import argparse
 import importlib
-import os
 import re
 import shutil
 import sys
@@ -55,18 +54,8 @@ def figures(log_text):
     return found
 
 
-def environment():
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(name)
-        if not value:
-            raise MeasureError(f"{name} is not set: the bench runs under signoff")
-        values[name] = value
-    return values
-
-
 def run(deck, variable, post, may_fail):
-    fields = environment()
+    fields = bench.signoff_files()
     workdir = Path(fields["SIGNOFF_DIR"])
     cases = split(Path(deck).read_text(), variable)
 
