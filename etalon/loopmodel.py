@@ -29,6 +29,8 @@ class Params:
     leak: float                   # vctrl leakage, A (positive pulls down)
     window_early: float           # inwin edge for D < T, s, magnitude
     window_late: float            # inwin edge for D > T, s, magnitude
+    offset_v: list = field(default_factory=list)   # vctrl points of the offset table, V
+    offset: list = field(default_factory=list)     # FB after REF with no net pump charge, s
     vmid: float = 0.85
     preset_tau: float = 20e-9
     refok_delay: float = 20e-9
@@ -54,6 +56,14 @@ class Params:
             raise ValueError("pump tables must have equal, non-zero lengths")
         if np.any(np.diff(self.pump_v) <= 0):
             raise ValueError("pump vctrl points must rise")
+        self.offset_v = [float(x) for x in self.offset_v]
+        self.offset = [float(x) for x in self.offset]
+        if len(self.offset_v) != len(self.offset):
+            raise ValueError("offset table must have equal lengths")
+        if np.any(np.diff(self.offset_v) <= 0):
+            raise ValueError("offset vctrl points must rise")
+        if not all(math.isfinite(x) for x in self.offset):
+            raise ValueError("offsets must be finite")
         for name in ("period", "cap", "bias_pole_hz"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
@@ -136,6 +146,41 @@ def pump_currents(params, vctrl):
     up = float(np.interp(vctrl, params.pump_v, params.pump_up))
     dn = float(np.interp(vctrl, params.pump_v, params.pump_dn))
     return up, dn
+
+
+def offset_charge(params, vctrl, up, dn):
+    """Charge that each PFD event adds beyond its pulse widths, C.
+
+    The pulses alone cross zero at reset_delay (dn - up) / up. The PFD and
+    pump on transistors cross zero at the measured offset, and the difference
+    is carried as a fixed charge per event, so that the sampled loop settles
+    there. With no offset table the pulses stand alone.
+    """
+    if not params.offset:
+        return 0.0
+    offset = float(np.interp(vctrl, params.offset_v, params.offset))
+    slope = up if offset >= 0 else dn
+    return (dn - up) * params.reset_delay - slope * offset
+
+
+def event_charge(params, vctrl, error):
+    """Net pump charge of one PFD event with FB error after REF, C."""
+    up, dn = pump_currents(params, vctrl)
+    if error >= 0:
+        charge = up * (error + params.reset_delay) - dn * params.reset_delay
+    else:
+        charge = up * params.reset_delay - dn * (params.reset_delay - error)
+    return charge + offset_charge(params, vctrl, up, dn)
+
+
+def static_error(params, vctrl):
+    """Error at which each event replaces the charge that leakage takes in a period, s."""
+    leak = params.leak * params.period
+    span = params.period / 4
+    low, high = event_charge(params, vctrl, -span) - leak, event_charge(params, vctrl, span) - leak
+    if not low < 0 < high:
+        raise ValueError(f"no static error within T/4 at vctrl {vctrl:.3f} V")
+    return brentq(lambda error: event_charge(params, vctrl, error) - leak, -span, span, xtol=1e-15)
 
 
 def lock_point(params, band, target=None):
@@ -360,7 +405,7 @@ class Loop:
         else:
             self.dn_since = when + p.clock_to_out
             ref_time, ref_index, fb_time, fb_index = self.first_time, self.first_index, when, index
-        charge = self._close_pulses(clear, up, dn)
+        charge = self._close_pulses(clear, up, dn) + offset_charge(p, self.vctrl, up, dn)
         self.state = "idle"
         self.busy_until = clear
         self.pairing = ref_index - fb_index

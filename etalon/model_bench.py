@@ -18,7 +18,8 @@ from etalon.post_line import band_overlap_pct
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 POINTS = (1.05, 0.87, 0.78, 0.69, 0.60)    # vctrl of the tables over the window, fast end first
-LINE_RUNS = {"line_fast": ((0, 1), True), "line_slow": ((2, 3), False)}   # bands, bias poles
+OFFSET_POINTS = (0.87, 0.78, 0.69)          # vctrl of the offset table, where the loop locks
+LINE_RUNS = {f"line_{band}": ((band,), band == 0) for band in range(4)}   # bands, bias poles
 FREQUENCIES = (400e6, 450e6, 500e6, 550e6, 600e6)
 COLD_START_FREQUENCIES = (400e6, 500e6, 600e6)
 NOMINAL = 500e6
@@ -39,7 +40,7 @@ def compose(name, folder, fields):
     text = (DECKS / name).read_text()
     for key, value in fields.items():
         text = text.replace("$" + key, str(value))
-    left = re.findall(r"\$(SIGNOFF_\w+|ROOT|BANDS|POINTS|POLES)\b", text)
+    left = re.findall(r"\$(SIGNOFF_\w+|ROOT|BANDS|POINTS|POLES|OFFSET_POINTS)\b", text)
     if left:
         raise BenchError(f"{name}: no value for {', '.join(sorted(set(left)))}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -132,6 +133,39 @@ def pump_tables(rows):
     return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
 
 
+def pfd_offset(rows):
+    """vctrl points and the lead of FB over REF at which the net charge per
+    cycle crosses zero at each, from rows of (vctrl, lead, charge, valid).
+
+    The charge must rise with the lead at every vctrl, and the crossing is
+    interpolated between the two leads that bracket it. A vctrl whose charge
+    keeps one sign over the leads has no offset, and fails.
+    """
+    groups = {}
+    for vctrl, lead, charge, valid in rows:
+        if valid != 1:
+            raise BenchError(f"offset at vctrl {vctrl}: an edge or the charge was not measured")
+        groups.setdefault(round(vctrl, 6), []).append((lead, charge))
+    points, offsets = [], []
+    for vctrl in sorted(groups):
+        curve = sorted(groups[vctrl])
+        if len(curve) < 2:
+            raise BenchError(f"offset at vctrl {vctrl}: need two or more leads")
+        leads = np.array([lead for lead, _ in curve])
+        charges = np.array([charge for _, charge in curve])
+        if np.any(np.diff(leads) <= 0) or np.any(np.diff(charges) <= 0):
+            raise BenchError(f"offset at vctrl {vctrl}: charge does not rise with the lead")
+        if not charges[0] <= 0 <= charges[-1]:
+            raise BenchError(f"offset at vctrl {vctrl}: charge keeps one sign from "
+                             f"{leads[0] * 1e12:.0f} to {leads[-1] * 1e12:.0f} ps")
+        high = max(int(np.argmax(charges >= 0)), 1)
+        low = high - 1
+        offsets.append(float(leads[low] - charges[low] * (leads[high] - leads[low])
+                             / (charges[high] - charges[low])))
+        points.append(float(vctrl))
+    return points, offsets
+
+
 def pfd_timing(rows):
     """Clock to output and reset delay of the PFD, the worse of both input orders."""
     if len(rows) < 2:
@@ -159,6 +193,8 @@ class Measured:
     cap: float
     clock_to_out: float
     reset_delay: float
+    offset_v: list
+    offset: list                  # FB after REF at which the PFD and pump give no net charge
 
     def record(self):
         data = dataclasses.asdict(self)
@@ -174,14 +210,7 @@ class Measured:
 
 
 def environment():
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(name)
-        if not value:
-            raise BenchError(f"{name} is not set: the bench runs under signoff")
-        values[name] = value
-    values["ROOT"] = str(ROOT)
-    return values
+    return bench.signoff_files() | {"ROOT": str(ROOT)}
 
 
 def measure(workdir, fields):
@@ -192,7 +221,8 @@ def measure(workdir, fields):
     for name, (bands, poles) in LINE_RUNS.items():
         values = dict(fields, BANDS=" ".join(map(str, bands)), POINTS=points, POLES=int(poles))
         decks.append(compose("line.sp", workdir / name, values))
-    decks.append(compose("pump.sp", workdir / "pump", dict(fields, POINTS=points)))
+    offset_points = " ".join(f"{v:g}" for v in OFFSET_POINTS)
+    decks.append(compose("pump.sp", workdir / "pump", dict(fields, POINTS=points, OFFSET_POINTS=offset_points)))
 
     # Side by side, since the step runs of the slowest corner come last in a
     # sign-off run and its block runs would otherwise lengthen the whole run.
@@ -202,17 +232,18 @@ def measure(workdir, fields):
     for name in LINE_RUNS:
         line_rows += read_rows(workdir / name / "model_line.txt", 3)
     bands = line_tables(line_rows)
-    pole_v, pole_hz = bias_poles(read_rows(workdir / "line_fast" / "model_poles.txt", 3))
+    pole_v, pole_hz = bias_poles(read_rows(workdir / "line_0" / "model_poles.txt", 3))
     pump_v, pump_up, pump_dn = pump_tables(read_rows(workdir / "pump" / "model_pump.txt", 3))
     leak_rows = sorted(read_rows(workdir / "pump" / "model_leak.txt", 2))
     cap = read_rows(workdir / "pump" / "model_cap.txt", 1)[0][0]
     if not 0.1e-12 < cap < 100e-12:
         raise BenchError(f"capacitance on vctrl of {cap} F is not plausible")
     clock_to_out, reset_delay = pfd_timing(read_rows(workdir / "pump" / "model_pfd.txt", 3))
+    offset_v, offset = pfd_offset(read_rows(workdir / "pump" / "model_offset.txt", 4))
     return Measured(bands=bands, pole_v=pole_v, pole_hz=pole_hz, pump_v=pump_v, pump_up=pump_up,
                     pump_dn=pump_dn, leak_v=[row[0] for row in leak_rows],
                     leak=[-row[1] for row in leak_rows], cap=cap, clock_to_out=clock_to_out,
-                    reset_delay=reset_delay)
+                    reset_delay=reset_delay, offset_v=offset_v, offset=offset)
 
 
 # LOOP AT ONE FREQUENCY
@@ -234,7 +265,7 @@ def params_at(measured, frequency, delay_scale=1.0):
                                                                                   measured.pole_hz)),
         clock_to_out=measured.clock_to_out, reset_delay=measured.reset_delay,
         leak=float(np.interp(0.85, measured.leak_v, measured.leak)), window_early=window,
-        window_late=window)
+        window_late=window, offset_v=measured.offset_v, offset=measured.offset)
     band = loopmodel.search_band(params)
     vctrl = loopmodel.lock_point(params, band)
     if vctrl is None:
@@ -340,7 +371,8 @@ def block_figures(measured, params, vctrl):
     figure("reset_delay_ps", measured.reset_delay * 1e12)
     figure("dead_time_ps", (measured.clock_to_out + measured.reset_delay) * 1e12)
     figure("hold_leak_pa", params.leak * 1e12)
-    figure("static_error_model_ps", measured.reset_delay * (dn - up) / up * 1e12)
+    figure("pfd_offset_ps", float(np.interp(vctrl, measured.offset_v, measured.offset)) * 1e12)
+    figure("static_error_model_ps", loopmodel.static_error(params, vctrl) * 1e12)
 
 
 def loop_figures(rows):
@@ -415,7 +447,7 @@ def jitter(params, band, vctrl, workdir):
     """Random jitter at tap 10, an estimate from simulated sensitivities and device noise."""
     from etalon import noise
 
-    result = noise.budget(Path(workdir) / "noise", params, band, vctrl)
+    result = noise.budget(Path(workdir) / "noise", params, band, vctrl, jobs=2)
     for name, value in sorted(result["rows"].items()):
         figure(f"jitter_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_ps", value)
     figure("jitter_rms_ps", result["total_ps"])

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from etalon.loopmodel import (Inputs, Loop, Params, bandwidth_hz, line_delay, linear_loop, lock_point,
-                              search_band, transfer)
+from etalon.loopmodel import (Inputs, Loop, Params, bandwidth_hz, event_charge, line_delay, linear_loop,
+                              lock_point, search_band, static_error, transfer)
 
 PERIOD = 2e-9
 RUN = Inputs(band=0, start=True, pump_en=True, bias_en=True)
@@ -105,6 +105,7 @@ def test_json_round_trip():
     assert again.period == params.period
     assert np.allclose(again.bands[2][1], params.bands[2][1])
     assert again.pump_dn == params.pump_dn
+    assert again.offset == params.offset and again.offset_v == params.offset_v
 
 
 @pytest.mark.parametrize("text", ["{", '{"period": 2e-9}', '{"unknown": 1}'])
@@ -139,6 +140,44 @@ def test_static_error_from_pump_mismatch(up, dn, sign):
     expected = params.reset_delay * (dn - up) / up
     assert settled == pytest.approx(expected, rel=0.1)
     assert np.sign(settled) == sign
+
+
+@pytest.mark.parametrize("offset", [30e-12, -20e-12])
+def test_loop_settles_to_the_measured_offset(offset):
+    params = straight_line(up=28e-6, dn=30e-6, pole=20e6, offset_v=[0.7, 1.0], offset=[offset, offset])
+    loop = Loop(params, vctrl=0.85 + 0.03)
+    settled = run(loop, 400)[-1].error
+    assert settled == pytest.approx(offset, abs=0.5e-12)
+    assert static_error(params, 0.85) == pytest.approx(offset, abs=1e-15)
+
+
+def test_offset_follows_vctrl():
+    params = straight_line(offset_v=[0.8, 0.9], offset=[10e-12, 40e-12])
+    assert static_error(params, 0.85) == pytest.approx(25e-12, abs=1e-15)
+    assert static_error(params, 0.95) == pytest.approx(40e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("offset", [30e-12, -20e-12])
+def test_offset_keeps_the_pump_slope(offset):
+    params = straight_line(up=28e-6, dn=30e-6, offset_v=[0.7, 1.0], offset=[offset, offset])
+    slope = 28e-6 if offset > 0 else 30e-6
+    shifted = event_charge(params, 0.85, offset + 10e-12) - event_charge(params, 0.85, offset)
+    assert shifted == pytest.approx(slope * 10e-12, rel=1e-6)
+
+
+def test_leak_moves_the_static_error():
+    params = straight_line(up=30e-6, dn=30e-6, leak=1e-6, offset_v=[0.7, 1.0], offset=[20e-12, 20e-12])
+    # 1 uA over 2 ns is 2 fC, which 30 uA replaces in 66.7 ps more of UP
+    assert static_error(params, 0.85) == pytest.approx(20e-12 + 66.67e-12, abs=0.05e-12)
+
+
+def test_bad_offset_table_fails():
+    with pytest.raises(ValueError):
+        straight_line(offset_v=[0.7, 1.0], offset=[20e-12])
+    with pytest.raises(ValueError):
+        straight_line(offset_v=[1.0, 0.7], offset=[20e-12, 20e-12])
+    with pytest.raises(ValueError):
+        straight_line(offset_v=[0.7, 1.0], offset=[20e-12, float("nan")])
 
 
 def test_swallow_start_pairs_with_next_reference_edge():

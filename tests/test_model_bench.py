@@ -2,9 +2,9 @@ import math
 
 import pytest
 
-from etalon import model_bench
+from etalon import loopmodel, model_bench
 from etalon.model_bench import (BenchError, Measured, bandwidth_extremes, bias_poles, line_tables, loop_rows,
-                                params_at, pfd_timing, pump_tables, read_rows)
+                                params_at, pfd_offset, pfd_timing, pump_tables, read_rows)
 
 POINTS = (1.05, 0.95, 0.85, 0.75, 0.65)
 
@@ -15,14 +15,15 @@ def write(tmp_path, text, name="rows.txt"):
     return path
 
 
-def straight_measured(slope=8e-9, center=2e-9, current=30e-6, cap=2e-12, pole=1e12):
+def straight_measured(slope=8e-9, center=2e-9, current=30e-6, cap=2e-12, pole=1e12, offset=25e-12):
     """Four bands of one straight delay line, 0.85, 0.95, 1.05 and 1.15 times its delay."""
     vctrl = sorted(POINTS)
     bands = {band: (vctrl, [(center - slope * (v - 0.85)) * (0.85 + 0.1 * band) for v in vctrl])
              for band in range(4)}
     return Measured(bands=bands, pole_v=[0.6, 1.1], pole_hz=[pole, pole], pump_v=[0.6, 1.1],
                     pump_up=[current, current], pump_dn=[current, current], leak_v=[0.6, 1.1],
-                    leak=[0.0, 0.0], cap=cap, clock_to_out=100e-12, reset_delay=150e-12)
+                    leak=[0.0, 0.0], cap=cap, clock_to_out=100e-12, reset_delay=150e-12,
+                    offset_v=[0.6, 1.1], offset=[offset, offset])
 
 
 # RESULT FILES
@@ -104,6 +105,53 @@ def test_pfd_timing_takes_the_worse_order():
         pfd_timing([[290e-12, 300e-12, -1], [290e-12, 300e-12, 200e-12]])
     with pytest.raises(BenchError):
         pfd_timing([[290e-12, 300e-12, 200e-12]])
+
+
+def charge_rows(offset, vctrl=0.78, leads=(-30e-12, 0.0, 30e-12, 60e-12), current=30e-6):
+    return [[vctrl, lead, current * (lead - offset), 1] for lead in leads]
+
+
+@pytest.mark.parametrize("offset", [23e-12, -12e-12])
+def test_pfd_offset_is_the_zero_crossing(offset):
+    assert pfd_offset(charge_rows(offset)) == ([0.78], [pytest.approx(offset, abs=1e-16)])
+
+
+def test_pfd_offset_on_a_bent_curve_interpolates_the_bracket():
+    rows = [[0.78, 0.0, -1.2e-15, 1], [0.78, 30e-12, -0.2e-15, 1], [0.78, 60e-12, 1.0e-15, 1]]
+    # 30 ps + 0.2 / 1.2 of 30 ps
+    assert pfd_offset(rows)[1] == [pytest.approx(35e-12, abs=1e-16)]
+
+
+def test_pfd_offset_table_in_both_orders():
+    rows = charge_rows(20e-12, vctrl=0.87) + charge_rows(35e-12, vctrl=0.69)
+    for order in (rows, rows[::-1]):
+        points, offsets = pfd_offset(order)
+        assert points == [0.69, 0.87]
+        assert offsets == [pytest.approx(35e-12, abs=1e-16), pytest.approx(20e-12, abs=1e-16)]
+
+
+@pytest.mark.parametrize("offset", [90e-12, -50e-12])
+def test_pfd_offset_without_a_crossing_fails(offset):
+    with pytest.raises(BenchError, match="one sign"):
+        pfd_offset(charge_rows(offset))
+
+
+def test_pfd_offset_fails_on_a_garbled_curve():
+    failed = charge_rows(20e-12)
+    failed[1][3] = 0
+    with pytest.raises(BenchError):
+        pfd_offset(failed)
+    with pytest.raises(BenchError):
+        pfd_offset(charge_rows(20e-12)[:1])
+    falling = [[v, lead, -charge, valid] for v, lead, charge, valid in charge_rows(20e-12)]
+    with pytest.raises(BenchError):
+        pfd_offset(falling)
+
+
+def test_params_carry_the_offset():
+    params, band, vctrl = params_at(straight_measured(offset=25e-12), 500e6)
+    assert params.offset == [25e-12, 25e-12]
+    assert loopmodel.static_error(params, vctrl) == pytest.approx(25e-12, abs=1e-15)
 
 
 # LOOP FIGURES

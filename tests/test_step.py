@@ -137,6 +137,16 @@ def test_model_starts_from_the_step_and_corrects_it(side):
     assert np.all(np.sign(errors[:5]) == np.sign(wanted))
 
 
+@pytest.mark.parametrize("offset", [30e-12, -15e-12])
+def test_model_trajectory_settles_to_the_offset(offset):
+    params = dataclasses.replace(loopmodel.Params.typical(), leak=0.0, offset_v=[0.6, 1.05],
+                                 offset=[offset, offset])
+    band = loopmodel.search_band(params)
+    vctrl = loopmodel.lock_point(params, band, 1.2 * PERIOD)
+    errors = step.model_errors(params, band, vctrl, 200)
+    assert np.mean(errors[-10:]) == pytest.approx(offset, abs=0.5e-12)
+
+
 def test_release_far_from_the_step_fails():
     params = loopmodel.Params.typical()
     with pytest.raises(MeasureError):

@@ -1,4 +1,4 @@
-model pump: pump currents, hold leakage and loop capacitance on vctrl, PFD clock to output and reset
+model pump: pump currents, hold leakage and loop capacitance on vctrl, PFD clock to output and reset, PFD and pump offset
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -36,7 +36,9 @@ xfilter vctrl preset vdd 0 et_filter
 xbias vctrl bias_en pbias nbias vdd 0 et_bias
 vctrl vctrl 0 dc 0.85 ac 1
 
-* PFD BETWEEN LOOP-BUFFER-LIKE DRIVERS, PUMP AS ITS LOAD
+* PFD BETWEEN LOOP-BUFFER-LIKE DRIVERS, PUMP AND MONITOR AS ITS LOAD
+* The monitor's gates on up and dn move the offset by about 20 ps at tt, so
+* it loads the PFD as in et_dll, its samplers reading the pattern of lock.
 vref_source ref_source 0 pulse(0 {vdd} 1n 100p 100p 900p 2n)
 rref_source ref_source ref_drive 50
 xref_driver ref_drive ref vdd 0 driver
@@ -48,6 +50,7 @@ cflops_fb fb 0 10f
 xpfd ref fb vdd vdd vdd pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 et_pfd
 xpfd_load pfd_up pfd_upb pfd_dn pfd_dnb vdd vdd pfd_vctrl vdd 0 et_pump
 vpfd_vctrl pfd_vctrl 0 0.85
+xmonitor pfd_up pfd_dn 0 vdd vdd pbias nbias early inwin harmonic vdd 0 et_phasemon
 
 .control
 set num_threads=1
@@ -130,6 +133,30 @@ foreach delay 1.2n 0.8n
     echo "-1 -1 -1" >> model_pfd.txt
   end
   destroy all
+end
+
+* PFD AND PUMP OFFSET
+* Net charge into the held vctrl over the fourth cycle against the lead of FB
+* over REF at the PFD inputs. The loop settles where the charge crosses zero.
+* A failed measure leaves the row's last field at 0, and the bench stops on it.
+foreach vc $OFFSET_POINTS
+  alter vctrl dc = $vc
+  alter vpfd_vctrl dc = $vc
+  foreach lead 0 30e-12 60e-12
+    let fb_delay = 1e-9 + $lead
+    alter vfb_source pulse = [ 0 $&const.supply $&fb_delay 100p 100p 900p 2n ]
+    tran 5p 8.5n
+    let t_ref = -1
+    let t_fb = -1
+    let charge = 1
+    meas tran t_ref when v(ref)=$&const.half rise=1 td=6.5n
+    meas tran t_fb when v(fb)=$&const.half rise=1 td=6.5n
+    meas tran charge integ i(vpfd_vctrl) from=6.5n to=8.5n
+    let valid = (t_ref gt 0)*(t_fb gt 0)*(abs(charge) lt 1e-9)
+    let edge_lead = t_fb - t_ref
+    echo "$vc $&edge_lead $&charge $&valid" >> model_offset.txt
+    destroy all
+  end
 end
 quit
 .endc
