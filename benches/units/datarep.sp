@@ -42,8 +42,12 @@ cw_ref ref_in 0 20f
 vstart start 0 pwl 0 0 10n 0 10.1n {vdd}
 xrefbuf ref_in en refl vdd vss et_refbuf
 cw_refl refl 0 20f
-xswallow refl start lin open vdd vss et_swallow
+xswallow refl start lb0 lin open run vdd vss et_swallow
 cw_lin lin 0 4f
+* PFD run input and its wire
+xrun_n run_mid run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad='w*0.29' as='w*0.29' pd='2*(w+0.29)' ps='2*(w+0.29)'
+xrun_p run_mid run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad='w*0.29' as='w*0.29' pd='2*(w+0.29)' ps='2*(w+0.29)'
+cw_run run 0 5f
 xstage0 lin s0 b0 b1 pbias nbias vdd vss et_stage
 xstage1 s0 s1 b0 b1 pbias nbias vdd vss et_stage
 xstage2 s1 s2 b0 b1 pbias nbias vdd vss et_stage
@@ -74,6 +78,7 @@ cw_lb1 lb1 0 10f
 .control
 set num_threads=1
 save v(data_in) v(data_out) v(ref_in) v(tap0) v(vdd) i(vdut)
+let failures = 0
 let band = 0
 while band < 4
   if band = 0
@@ -95,6 +100,16 @@ while band < 4
   tran 5p 50n
   meas tran vsup avg v(vdd) from=0 to=10n
   let half = vsup / 2
+  let t_in1 = -1
+  let t_out1 = -1
+  let t_infall1 = -1
+  let t_outfall1 = -1
+  let t_in0 = -1
+  let t_out0 = -1
+  let t_infall0 = -1
+  let t_outfall0 = -1
+  let t_ref = -1
+  let t_tap0 = -1
   meas tran i_standby avg i(vdut) from=5n to=20n
   meas tran i_active avg i(vdut) from=40n to=48n
   meas tran t_in1 when v(data_in)=$&half rise=1 td=40n
@@ -107,6 +122,12 @@ while band < 4
   meas tran t_outfall0 when v(data_out)=$&half fall=1 td=$&t_infall0
   meas tran t_ref when v(ref_in)=$&half rise=1 td=40n
   meas tran t_tap0 when v(tap0)=$&half rise=1 td=$&t_ref
+  if t_in1 < 0 | t_out1 < 0 | t_infall1 < 0 | t_outfall1 < 0 | t_in0 < 0 | t_out0 < 0 | t_infall0 < 0 | t_outfall0 < 0 | t_ref < 0 | t_tap0 < 0
+    echo "measurement failed in band $&band"
+    let failures = failures + 1
+    let band = band + 1
+    continue
+  end
   let path_ps = (t_tap0 - t_ref) * 1e12
   let delay_ps = (t_out1 - t_in1) * 1e12
   let replica_error_ps = delay_ps - path_ps
@@ -127,5 +148,6 @@ while band < 4
   end
   let band = band + 1
 end
+echo "measure_failures = $&failures"
 .endc
 .end

@@ -25,14 +25,21 @@ cw_logic clk_logic 0 20f
 xdut ref_in en out vdd_dut vss et_refbuf
 cw_out out 0 10f
 vstart start 0 0
-xswallow out start line_in open vdd vss et_swallow
+* The gate stays closed and the line stopped, so the release flop's clock (the PFD ref net) rests low.
+xswallow out start vss line_in open run vdd vss et_swallow
 cw_line line_in 0 10f
+cw_run run 0 5f
 
 .control
 set num_threads=1
 tran 2p 60n
 meas tran vsup avg v(vdd) from=0 to=20n
 let half = vsup / 2
+let t_in = -1
+let t_out = -1
+let t_infall = -1
+let t_outfall = -1
+let t_outnext = -1
 meas tran i_standby avg i(vdut) from=4n to=20n
 meas tran i_active avg i(vdut) from=40n to=60n
 meas tran t_in when v(ref_in)=$&half rise=1 td=50n
@@ -40,6 +47,12 @@ meas tran t_out when v(out)=$&half rise=1 td=50n
 meas tran t_infall when v(ref_in)=$&half fall=1 td=50n
 meas tran t_outfall when v(out)=$&half fall=1 td=50n
 meas tran t_outnext when v(out)=$&half rise=2 td=50n
+if t_in < 0 | t_out < 0 | t_infall < 0 | t_outfall < 0 | t_outnext < 0
+  echo "measurement failed"
+  echo "measure_failures = 1"
+  quit
+end
+echo "measure_failures = 0"
 let delay_rise_ps = (t_out - t_in) * 1e12
 let delay_fall_ps = (t_outfall - t_infall) * 1e12
 let duty_pct = 100 * (t_outfall - t_out) / (t_outnext - t_out)

@@ -6,6 +6,7 @@ tapbuf unit bench: delay, edges, input load, power and delay spread under mismat
 .param period=2n
 .param slope=200p
 .temp 25
+.option seed=7
 
 * Each copy has its own 50 ohm feed and its tap load: one flop clock and
 * 150 um of met2. The 200 ps ramp stands in for a starved stage output.

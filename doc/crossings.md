@@ -1,6 +1,6 @@
 # Crossings outside CI
 
-CI judges every bench at three corners: tt (1.8 V, 25 °C), ss (1.71 V, 105 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, resistors and capacitors low). The supply and temperature ranges of the specification also allow the crossings below, which CI never reaches. We ran each block's shortest testbench once at these crossings, outside CI. The runs that could not be made are listed at the end.
+CI judges every bench at three corners: tt (1.8 V, 25 °C), ss (1.71 V, 105 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, resistors and capacitors low). The supply and temperature ranges of the specification also allow the crossings below, which CI never reaches. We ran each block's shortest testbench once at these crossings, outside CI, on the committed sizes. The runs that were not made are listed at the end.
 
 | Crossing | Transistors | Resistors and capacitors | Supply | Temperature |
 |---|---|---|---|---|
@@ -13,63 +13,97 @@ The passive crossings keep the supply and temperature of the CI corner and swap 
 
 ## How the runs were made
 
-- The leaf blocks' unit testbenches (benches/units) were copied, and only the kit call, `.temp` and the supply were changed. Each copy ran as a plain ngspice deck, one thread, at most two at once, between 07:06 and 07:48 UTC.
-- Every unit run used the netlists written by `make netlists` from a trial sizing of et_stage, et_bias, et_tapbuf, et_datarep and et_pump and an arbiter version of et_phasemon. That trial was not taken (doc/failures.md, "Resized line lost pulses in the slow bands" and "Monitor window decided by history"), so the rows of those blocks and of the line below do not describe the committed design and must be run again. et_pfd, et_div8, et_refdet and et_saff were as committed.
-- The line testbench ran once at ss cold without mismatch through `signoff sim signoff/etalon.toml line --corner ss --at temp=-40 --samples 0`, on the same trial sizing.
+- `make netlists` ran at 11:42 UTC on commit 95f9809 and found every netlist up to date with its schematic. The netlists it kept (written between 04:51 and 07:44 UTC) and the SPICE levels in `cells/` were copied into one snapshot, which every unit run below used.
+- The unit testbenches of et_bias, et_tapbuf, et_pump, et_datarep, et_phasemon, et_swallow and et_refbuf were copied, and only the kit call, `.temp` and the supply were changed. et_stage has no unit testbench of its own, and the line testbench covers it. Each copy ran as a plain ngspice deck, one thread, at most two at once, between 11:56 and 13:14 UTC.
+- The testbenches of et_swallow, et_refbuf and et_datarep now give et_swallow its eight ports. The release flop's clock is loop buffer 0 as in et_core (a stage-0 copy and a tap buffer in the swallow testbench, the deck's own loop buffer 0 in the replica testbench, and vss in the reference buffer testbench, whose gate stays closed). run carries the PFD's run input. At tt these three testbenches run to the end with every measure found (first pulse error -0.06 ps, release 262 ps after the first edge, replica +5.0 to +6.2 ps over the bands).
+- The line testbench ran without mismatch through `signoff sim signoff/etalon.toml line --corner ss --at temp=-40 --samples 0` (11:42 to 12:02 UTC) and `--corner ff --at temp=105 --at vdd=1.71` (12:02 to 12:16 UTC). For the two passive crossings we copied the ss cold deck that signoff wrote and changed only the kit's parameter and corner files, `.temp` and the supply. These copies ran as plain ngspice decks (12:16 to 12:46 UTC), and the line's own post script read them.
+- et_pfd, et_div8, et_refdet and et_saff have not changed since commit 6a57699, and their netlists are identical to those of the earlier crossing run (07:06 to 07:48 UTC), so their results stand from that run and are repeated below.
 - Every figure below comes from the schematic netlists (junction areas and estimated wire loads). None comes from the model or from an extracted layout.
 
 ## Results
 
-A block works when it does what the loop needs from it at that crossing. The figures that decide it are given. Limits are the specification's where it sets one, and otherwise the plan's (PFD dead time at most 0.25 T at 600 MHz, that is 417 ps, pump UP and DN within 10% over the vctrl window 0.60 to 1.05 V, monitor window edges between 50 and 110 ps in magnitude, tap buffer sigma under 2 ps).
+A block works when it does what the loop needs from it at that crossing. The figures that decide it are given. Limits are the specification's where it sets one, and otherwise the plan's:
+
+- PFD dead time at most 0.25 T at 600 MHz (417 ps).
+- Pump UP and DN within 10% of each other over the vctrl window 0.60 to 1.05 V.
+- Bias current follows vctrl, with the poles of pbias and nbias well above the loop's bandwidth of 3 to 40 MHz.
+- Tap buffer switches, with a rising-edge sigma under 2 ps.
+- Monitor window edges between 50 and 110 ps in magnitude.
+- Swallow gate passes the first whole pulse after start and nothing before it, and the release follows the first edge on the PFD's reference net.
+- Data replica matches the path to tap 0 within ±20 ps.
+- Line delay covers 1.67 to 2.5 ns with adjacent bands overlapping by 10% or more, systematic tap error within ±5 ps.
+
+### Blocks run again on the committed sizes
 
 | Block | Testbench | Crossing | Figures | Works |
 |---|---|---|---|---|
-| et_pfd | pfd | ss cold | dead time 343.8 ps, no wrong pairing with an edge 0.25 T behind the other, shortest good lag 167 ps, no charge step error, no measure failed | yes |
-| et_pfd | pfd | ff hot, low supply | dead time 280.5 ps, no wrong pairing, shortest good lag 167 ps, no charge step error, no measure failed | yes |
+| et_bias | bias | ss cold | current 18.4 to 723 uA over 0.60 to 1.05 V, rising at every step, lowest pole 10.4 MHz at 0.60 V, 19.6 MHz at vmid | follows vctrl, **pole inside the loop's band** |
+| et_bias | bias | ff hot, low supply | 96.0 to 604 uA, lowest pole 11.0 MHz at 0.60 V, 17.6 MHz at vmid | follows vctrl, **pole inside the loop's band** |
+| et_bias | bias | ss, passives low | 45.9 to 497 uA, lowest pole 10.2 MHz at 0.60 V, 16.4 MHz at vmid | follows vctrl, **pole inside the loop's band** |
+| et_bias | bias | ff, passives high | 45.7 to 890 uA, lowest pole 14.2 MHz at 0.60 V, 25.1 MHz at vmid | follows vctrl, **pole inside the loop's band** |
+| et_pump | pump | ss cold | UP against DN -5.3, -6.6 and -6.8% at 0.60, 0.85 and 1.05 V, currents 21.2 to 22.7 uA, preset to 0.826 V settles in 1410 ns from a rail | yes, preset slow (below) |
+| et_pump | pump | ff hot, low supply | -1.1, -3.1 and -3.9%, currents 30.6 to 31.8 uA, preset 0.806 V in 401 ns | yes |
+| et_pump | pump | ss, passives low | -1.4, -3.2 and -3.9%, currents 28.6 to 29.7 uA, preset 0.803 V in 498 ns | yes |
+| et_pump | pump | ff, passives high | -2.0, -4.1 and -4.8%, currents 27.8 to 29.2 uA, preset 0.896 V in 648 ns | yes |
+| et_tapbuf | tapbuf | ss cold | delay 145.9 ps rising and 229.0 ps falling, sigma over 20 samples 1.15 and 1.62 ps, output edges 64 and 55 ps | yes |
+| et_tapbuf | tapbuf | ff hot, low supply | delay 128.3 and 184.1 ps, sigma 0.75 and 1.02 ps, edges 53 and 55 ps | yes |
+| et_tapbuf | tapbuf | ss, passives low | delay 150.2 and 215.0 ps, sigma 1.06 and 1.12 ps, edges 61 and 68 ps | yes |
+| et_tapbuf | tapbuf | ff, passives high | delay 104.5 and 166.3 ps, sigma 0.79 and 1.28 ps, edges 44 and 41 ps | yes |
+| et_phasemon | phasemon | ss cold | stage at T/10 with vctrl 0.792 V, delay copy 119.9 ps, early flips at -37.9 ps, inwin from **-217.2 to +220.3 ps**, no early, inwin or harmonic error in the sweep | **no**, window far wider than 110 ps |
+| et_phasemon | phasemon | ff hot, low supply | vctrl 0.680 V, copy 104.2 ps, early flips at +34.8 ps, inwin from **-187.5 to +189.1 ps**, no sweep error, open clears both outputs | **no**, window far wider than 110 ps |
+| et_phasemon | phasemon | ss, passives low | vctrl 0.782 V, copy 109.9 ps, early flips at -44.1 ps, inwin from **-173.4 to +209.4 ps**, no sweep error | **no**, window far wider than 110 ps |
+| et_phasemon | phasemon | ff, passives high | vctrl 0.711 V, copy 135.9 ps, early flips at -23.8 ps, inwin from -78.1 to +76.6 ps, no sweep error | yes |
+| et_swallow | swallow | ss cold | first pulse 0.70 ps narrower than the third, first rising edge 41 ps from 0.2 V to mid-rail (no runt), open falls 290 ps after start falls, run rises 361 ps after the first reference-net edge in all 16 cases and never before, static 0.11 nA | yes |
+| et_swallow | swallow | ff hot, low supply | first pulse error -0.03 ps, first edge 33 ps, open falls after 216 ps, run 234 ps after the first edge, static 924 nA | yes |
+| et_swallow | swallow | ss, passives low | first pulse error -0.45 ps, first edge 40 ps, open falls after 294 ps, run 338 ps after the first edge, static 19.4 nA | yes |
+| et_swallow | swallow | ff, passives high | first pulse error -0.01 ps, first edge 31 ps, open falls after 184 ps, run 211 ps after the first edge, static 0.67 nA | yes |
+| et_refbuf | refbuf | ss cold | delay 101.2 ps rising and 136.1 ps falling, duty 51.7%, 52.4 uW, standby 0.009 uA | yes |
+| et_refbuf | refbuf | ff hot, low supply | delay 82.1 and 102.2 ps, duty 51.0%, 55.8 uW, standby 0.30 uA | yes |
+| et_refbuf | refbuf | ss, passives low | delay 104.7 and 126.8 ps, duty 51.1%, 54.9 uW, standby 0.017 uA | yes |
+| et_refbuf | refbuf | ff, passives high | delay 67.4 and 92.6 ps, duty 51.3%, 63.5 uW, standby 0.008 uA | yes |
+| et_datarep | datarep | ss cold | at vctrl 0.85 V, replica against the path to tap 0 +7.1, +6.5, +5.9 and +5.4 ps in bands 0 to 3, high pulse stretched by 90 to 97 ps, standby 0.008 uA | yes, pulse stretch (below) |
+| et_datarep | datarep | ff hot, low supply | replica +5.4 to +4.6 ps over the bands, stretch 62 to 69 ps, standby 1.95 uA | yes |
+| et_datarep | datarep | ss, passives low | replica +6.9 to +5.5 ps, stretch 78 to 86 ps, standby 0.038 uA | yes, pulse stretch (below) |
+| et_datarep | datarep | ff, passives high | replica +5.4 to +4.1 ps, stretch 60 to 65 ps, standby 0.008 uA | yes |
+| line | line (no mismatch) | ss cold | 1.238 to 5.871 ns over 0.70 to 1.05 V, **every band stalled at 0.60 V**, overlap 93.2% over 0.70 to 1.05 V, lock in band 1 at 0.846 V with K_DL 6.98 ns/V, systematic tap error -1.19 ps, replica offset +0.45 ps | yes from 0.70 V, **no at 0.60 V** |
+| line | line (no mismatch) | ff hot, low supply | 1.090 to 3.986 ns, overlap 95.4%, lock in band 3 at 0.786 V with K_DL 4.76 ns/V, systematic tap error -2.18 ps, replica offset +0.17 ps | yes |
+| line | line (no mismatch) | ss, passives low | 1.402 to 6.819 ns, overlap 96.9%, lock in band 1 at 0.849 V with K_DL 4.24 ns/V, systematic tap error -1.37 ps, replica offset +0.59 ps | yes |
+| line | line (no mismatch) | ff, passives high | 0.793 to 3.526 ns over 0.70 to 1.05 V, **pulses lost at 0.60 V** in every band, overlap 92.8% over 0.70 to 1.05 V, lock in band 3 at 0.807 V with K_DL 8.29 ns/V, systematic tap error +2.86 ps, replica offset +0.15 ps | yes from 0.70 V, **no at 0.60 V** |
+
+### Blocks that stand from the earlier run
+
+| Block | Testbench | Crossing | Figures | Works |
+|---|---|---|---|---|
+| et_pfd | pfd | ss cold | dead time 343.8 ps, no wrong pairing with an edge 0.25 T behind the other, shortest good lag 167 ps, no charge step error | yes |
+| et_pfd | pfd | ff hot, low supply | dead time 280.5 ps, no wrong pairing, shortest good lag 167 ps, no charge step error | yes |
 | et_div8 | div8 | all four | divides by 8.000 at 400, 500 and 600 MHz from power-up and from each of the eight forced start states, duty 50.1 to 50.8% | yes |
 | et_refdet | refdet | ss cold | ref_ok held at the rail while the reference runs, falls 29.1 ns after the last edge (stopped low or high), back 0.71 ns after the first returning edge | yes, timeout long (below) |
 | et_refdet | refdet | ff hot, low supply | as above, timeout 15.3 ns | yes |
 | et_refdet | refdet | ss, passives low | as above, timeout 16.3 ns | yes |
 | et_refdet | refdet | ff, passives high | as above, timeout 26.2 ns | yes |
-| et_pump | pump | ss cold | UP against DN mismatch -3.3, -6.0 and **-12.3%** at 0.60, 0.85 and 1.05 V, currents 6.5 to 86.5 uA, preset to 0.828 V settles in 1415 ns from a rail | **no**, mismatch above 10% at 1.05 V |
-| et_pump | pump | ff hot, low supply | mismatch at most -2.6%, currents 18.9 to 90.2 uA, preset 0.806 V in 407 ns | yes |
-| et_pump | pump | ss, passives low | mismatch at most -1.5%, currents 13.5 to 75.1 uA, preset 0.803 V in 505 ns | yes |
-| et_pump | pump | ff, passives high | mismatch at most -6.2%, currents 11.7 to 132.3 uA, preset 0.896 V in 657 ns | yes |
-| et_bias | bias | ss cold | current rises with vctrl from 57 to 1020 uA (0.60 to 1.05 V), lowest bias pole 8.2 MHz at 0.90 V, 10.3 MHz at vmid | follows vctrl, pole low (below) |
-| et_bias | bias | ff hot, low supply | 157 to 1042 uA, lowest pole 10.6 MHz (0.60 V) | yes |
-| et_bias | bias | ss, passives low | 92 to 848 uA, lowest pole 9.6 MHz (0.90 V) | follows vctrl, pole low (below) |
-| et_bias | bias | ff, passives high | 119 to 1636 uA, lowest pole 14.3 MHz (0.60 V) | yes |
-| et_tapbuf | tapbuf | ss cold | delay 180.0 ps rising, 245.3 ps falling, sigma over 20 samples 2.00 ps rising, **3.56 ps** falling, output edges 141 and 113 ps | switches, falling sigma above 2 ps |
-| et_tapbuf | tapbuf | ff hot, low supply | delay 146.1 and 201.1 ps, sigma 1.25 and **2.20 ps** | switches, falling sigma above 2 ps |
-| et_tapbuf | tapbuf | ss, passives low | delay 173.3 and 248.5 ps, sigma 1.20 and **5.36 ps** | switches, falling sigma above 2 ps |
-| et_tapbuf | tapbuf | ff, passives high | delay 124.1 and 176.4 ps, sigma 0.85 and 1.48 ps | yes |
-| et_saff | saff | ss cold | every capture right, clock to q 225 ps rising and 327 ps falling, setup and hold window 68 and 138 ps, **not resolved** within the bench's 2.3 ns from the balance point in either direction | captures, slow to resolve |
+| et_saff | saff | ss cold | every capture right, clock to q 225 ps rising and 327 ps falling, setup and hold window 68 and 138 ps, **not resolved** within the testbench's 2.3 ns from the balance point in either direction | captures, slow to resolve |
 | et_saff | saff | ff hot, low supply | every capture right, clock to q 168 and 253 ps, window 54 and 103 ps, resolved | yes |
 | et_saff | saff | ss, passives low | every capture right, clock to q 224 and 336 ps, window 74 and 132 ps, resolved | yes |
 | et_saff | saff | ff, passives high | every capture right, clock to q 141 and 202 ps, window 42 and 94 ps, resolved | yes |
-| et_phasemon | phasemon | ss cold | early flips at +48.8 ps, inwin from **-196.9 to +206.3 ps**, no early, inwin or harmonic error, cleared by open | **no**, window far wider than 110 ps |
-| et_phasemon | phasemon | ff hot, low supply | early flips at -29.3 ps, inwin edges bisected at -178.1 and +192.2 ps, but inwin is **low at zero lead** (high at -100 and +100 ps), open **does not clear** the outputs, vctrl for T/10 a stage 0.518 V | **no** |
-| et_phasemon | phasemon | ss, passives low | early flips at -44.1 ps, inwin edges bisected at -206.3 and +228.1 ps, inwin **low at zero lead** (high at ±100 and ±200 ps), open **does not clear** the outputs, vctrl 0.614 V | **no** |
-| line | line (no mismatch) | ss cold | shortest delay 1.2545 ns, longest 14.18 ns, lock in band 0 at 0.727 V with K_DL 13.98 ns/V, systematic tap error -1.20 ps, replica offset -2.39 ps, band 3 stalled at every point | bands 0 to 2 yes, **band 3 not measured** (below) |
 
 ## Misses and open points
 
 The following do not do what the loop needs at a crossing, or cannot be shown to. Nothing was changed in the design for them.
 
-- **Phase monitor window at ss cold.** inwin is high from -196.9 to +206.3 ps of lead, against window edges of 50 to 110 ps in magnitude, so lock could be raised with a phase error well outside the ±120 ps of row 2. early flips at +48.8 ps. The testbench biased its band-0 stages at vctrl 0.675 V (stage delay 197.2 ps, copy delay 103.3 ps). This is the unit testbench, not the analog top at its lock point, and the cause was not analysed.
-- **Phase monitor at ff hot and low supply and at ss with passives low.** The sweep reads inwin low at zero lead and high at ±100 ps, so the window has a hole where the loop locks and lock would not be raised there. The bisected edges (-178.1 to +192.2 ps and -206.3 to +228.1 ps) are also far wider than 110 ps, and open falling does not clear the outputs (`open_clears = 0`). The testbench counts this as one inwin error at each crossing.
-- **Pump mismatch at ss cold.** UP is 12.3% below DN at vctrl 1.05 V (76.5 against 86.5 uA), past the 10% that defines the top of the vctrl window. At 0.85 V it is 6.0%. The loop at ss cold locks at 0.727 V (line testbench), where the mismatch lies between the 3.3% at 0.60 V and 6.0%, so the top of the window at ss cold is below 1.05 V.
-- **Line band 3 at ss cold is not measured.** Band 3 stalled at every vctrl point and band 2 at 0.60 and 0.70 V, so the line testbench gives no band overlap and its post script fails the line rows (delay range, overlap, systematic tap error, replica offset) as not measured. After a stalled first point the testbench falls back to a trial of 2T plus 1 ns, which sees delays up to about 5 ns, and band 2 at 0.80 V already takes 4.96 ns. The stalls therefore most likely come from the trial length and not from the line, but the band's delay at ss cold is unknown until the testbench gives a long enough trial after a stall.
-- **Bias poles at ss.** The lowest pole of pbias and nbias is 8.2 MHz at ss cold (0.90 V) and 9.6 MHz at ss with passives low, within a factor of three of the plan's loop bandwidth of 5 to 25 MHz. The loop model must carry these poles before row 6 is read at the slow crossings.
-- **Reference detector timeout.** The one-shot spans 15.3 to 29.1 ns over the crossings (plan: about 20 ns), and it follows the kit resistor and capacitor corner more than the transistors. At ss cold, DN can stay on for 29 ns after the reference stops before ref_ok falls, so vctrl falls further than the plan assumed. The logic restarts from PRESET after a loss of ref_ok, so lock does not rely on the held voltage.
-- **Pump preset at ss cold.** From a rail, vctrl comes within 10 mV of vmid after 1.41 us at ss cold (0.41 to 0.66 us at the other crossings), while the sequencer holds preset for 8 logic cycles before the search and reads the first trial 6 cycles later, about 14 logic cycles (224 ns at 500 MHz) after preset is asserted. A search after a cold start reads early with vctrl far from vmid.
-- **Tap buffer falling-edge spread.** Over 20 mismatch samples the falling delay has a sigma of 3.56 ps at ss cold, 2.20 ps at ff hot and low supply and 5.36 ps at ss with passives low (which for this block is the ss corner), above the plan's 2 ps. The rising edge, which clocks the lane flops, stays at or under 2.00 ps. The testbench sets no seed of its own, so each figure is one draw of 20 samples.
+- **Phase monitor window at ss cold, ff hot with low supply and ss with passives low.** inwin is high from -217.2 to +220.3 ps, -187.5 to +189.1 ps and -173.4 to +209.4 ps of lead, against window edges of 50 to 110 ps in magnitude, so lock could be raised with a phase error well outside the ±120 ps of row 2. Only ff with passives high gives a window inside the limits (-78.1 to +76.6 ps). This is the unit testbench with band-0 stages, not the analog top at its lock point, and the cause was not analysed. The CI monitor bench shows the same at ss (Design review, R19).
+- **Phase monitor early offset.** early flips at -37.9, +34.8, -44.1 and -23.8 ps of lead instead of at zero, so a search trial within about 45 ps of lock can read the wrong sign.
+- **Line at vctrl 0.60 V at ss cold.** At the bottom of the window every band stalls. The first edge takes 1.9 to 2.3 ns a stage, so it cannot reach tap 10 within the 25 ns trial, and in three of the four bands tap 0 gives no second rising edge, so the 500 MHz pulses do not pass the first stages. The line post script then gives no overlap and fails every line row as not measured, although each band is measured from 0.70 to 1.05 V, where the delay covers 1.238 to 5.871 ns with an overlap of 93.2% (computed with the post script's own overlap function on those points). The loop locks at 0.846 V there.
+- **Line at vctrl 0.60 V at ff with passives high.** In every band one to three tap-to-tap steps are 2.0 to 2.5 ns where the others are 0.59 to 0.98 ns, so the testbench pairs edges across lost pulses and reads 10.1 to 11.3 ns, out of band order. This is the failure of "Lost pulses read as delays" (Design failures), now on the committed sizes. The post script's overlap of 98.7% and longest delay of 11.26 ns count these points. Without them the line gives 0.793 to 3.526 ns and 92.8%, which still meets row 1, and the loop locks at 0.807 V.
+- **Bias poles.** The lowest pole of pbias and nbias is 10.2 to 11.0 MHz at 0.60 V at ss cold, ff hot with low supply and ss with passives low, and 14.2 MHz at ff with passives high, rising to 16.4 to 25.1 MHz at vmid. These poles lie inside the 3 to 40 MHz that row 6 allows and only two to three times above the model's 3.2 to 5.6 MHz at ss, so the loop model must carry them before row 6 is read at the crossings.
+- **Data replica pulse stretch.** The replica passes rising edges within 7.1 ps of the path to tap 0, but it stretches every high pulse, by 69 to 75 ps at tt and by up to 97 ps at ss cold (86 ps at ss with passives low). The falling edge of a 35% pulse then lies that much closer to the sampling instant at tap 5, which leaves 300 ps on either side. No budget line of the plan holds this shift, and at ss cold it takes 97 of the 143 ps left for the lane flop and data.
+- **Pump current at ss cold.** UP and DN are 21.2 to 22.7 uA, about 25% below the other crossings, so the loop gain falls by as much. The mismatch stays within 6.8%.
+- **Pump preset.** From a rail, vctrl comes within 10 mV of vmid after 401 to 1410 ns over the crossings, while the sequencer reads the first search trial about 14 logic cycles (224 ns at 500 MHz) after preset is asserted. A search after a cold start reads early with vctrl away from vmid.
+- **Reference detector timeout.** The one-shot spans 15.3 to 29.1 ns over the crossings (plan about 20 ns), and follows the kit resistor and capacitor corner more than the transistors. At ss cold DN can stay on for 29 ns after the reference stops before ref_ok falls. The logic restarts from PRESET after a loss of ref_ok, so lock does not rely on the held voltage.
 - **Flop resolution at ss cold.** et_saff captures correctly, but at its balance point it does not reach clean levels within the testbench's 2.3 ns in either direction. It resolves at the other three crossings.
+- **Monitor clear check.** The testbench drops open at a lead of -20 ps and requires both outputs high before it. At ss cold, ss with passives low and ff with passives high early flips below -20 ps, so it is already low and the check prints `open_clears = 0`, although inwin falls from the rail to 0 V when open falls. At ff hot with low supply both outputs clear.
 
 ## Not run
 
-- **et_swallow, et_refbuf and et_datarep.** Their unit testbenches instantiate et_swallow with six ports, and the netlist now has eight (clk and run were added), so ngspice stops with no simulation at every crossing. The decks would stop the same way at tt, since the instance and the netlist are the same. These blocks have no figure from the crossings.
-- **et_pfd at the passive crossings.** The PFD has no kit resistor or capacitor, so its passive crossings equal the CI ss and ff corners. They were left out because each PFD run took about 11 minutes on the loaded machine.
-- **et_phasemon at ff with passives high.** Each run took about 7.5 minutes, and this one was stopped unfinished at the deadline.
-- **The line at the other three crossings, and the line with mismatch at any crossing.** The line ran at ss cold only, without mismatch, and took 26 minutes of wall time on the loaded machine.
-- No crossing was run on the whole loop, the start testbench or the power testbench.
+- **et_pfd at the passive crossings.** The PFD has no kit resistor or capacitor, so its passive crossings equal the CI ss and ff corners.
+- **The line with mismatch at any crossing.** Each of the 20 samples repeats the whole deck, which did not fit beside the other runs.
+- **The whole loop, the start, monitor and power testbenches.** No crossing was run on them. Each takes 5 to 45 minutes a corner and they were outside this pass.
