@@ -17,6 +17,7 @@ The passive crossings keep the supply and temperature of the CI corner and swap 
 - The unit testbenches of et_bias, et_tapbuf, et_pump, et_datarep, et_phasemon, et_swallow and et_refbuf were copied, and only the kit call, `.temp` and the supply were changed. et_stage has no unit testbench of its own, and the line testbench covers it. Each copy ran as a plain ngspice deck, one thread, at most two at once, between 11:56 and 13:14 UTC.
 - The testbenches of et_swallow, et_refbuf and et_datarep now give et_swallow its eight ports. The release flop's clock is loop buffer 0 as in et_core (a stage-0 copy and a tap buffer in the swallow testbench, the deck's own loop buffer 0 in the replica testbench, and vss in the reference buffer testbench, whose gate stays closed). run carries the PFD's run input. At tt these three testbenches run to the end with every measure found (first pulse error -0.06 ps, release 262 ps after the first edge, replica +5.0 to +6.2 ps over the bands).
 - The line testbench ran without mismatch through `signoff sim signoff/etalon.toml line --corner ss --at temp=-40 --samples 0` (11:42 to 12:02 UTC) and `--corner ff --at temp=105 --at vdd=1.71` (12:02 to 12:16 UTC). For the two passive crossings we copied the ss cold deck that signoff wrote and changed only the kit's parameter and corner files, `.temp` and the supply. These copies ran as plain ngspice decks (12:16 to 12:46 UTC), and the line's own post script read them.
+- The tap buffer testbench set no seed for its 20 mismatch samples when these runs were made, so each of its sigmas is a single unseeded draw. The deck now sets seed 7, and two runs at tt with it gave the same sigmas (0.888 ps rising, 1.505 ps falling).
 - et_pfd, et_div8, et_refdet and et_saff have not changed since commit 6a57699, and their netlists are identical to those of the earlier crossing run (07:06 to 07:48 UTC), so their results stand from that run and are repeated below.
 - Every figure below comes from the schematic netlists (junction areas and estimated wire loads). None comes from the model or from an extracted layout.
 
