@@ -10,7 +10,13 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-DELAY_CAP = 1e-6      # a line starved below its tables is treated as stopped beyond this
+DELAY_CAP = 1e-6      # delay given for a line starved far below its tables
+
+# A line slower than this many periods loses its edges. Each stage then takes
+# about 0.8 T, and the falling edge half a period behind catches the rising one.
+# The line bench passed 500 MHz pulses at 1.40 ns a stage (ss, -40 C) and lost
+# them at 1.87 ns a stage.
+HOLD_PERIODS = 8.0
 
 
 # PARAMETERS
@@ -218,12 +224,13 @@ class Linear:
 def linear_loop(gain, pole, period):
     """Loop gain a per cycle and bias pole factor alpha, sampled at period.
 
-    Each PFD event moves vctrl by -a e / K_DL, the bias follows vctrl through
-    one real pole, and the next line edge takes the new delay:
-    L(z) = a alpha z / ((z - 1) (z - 1 + alpha)).
+    Each PFD event moves vctrl by -a e / K_DL and the bias follows vctrl
+    through one real pole. The event ends after the next line edge has been
+    launched, so the edge after that is the first to take the new delay:
+    L(z) = a alpha / ((z - 1) (z - 1 + alpha)).
     """
     beta = 1.0 - pole
-    open_loop = control.tf([gain * pole, 0.0], np.polymul([1.0, -1.0], [1.0, -beta]), period)
+    open_loop = control.tf([gain * pole], np.polymul([1.0, -1.0], [1.0, -beta]), period)
     closed_loop = control.feedback(open_loop, 1)
     error = control.feedback(control.tf([1.0], [1.0], period), open_loop)
     return open_loop, closed_loop, error
@@ -309,7 +316,9 @@ class Loop:
     reaches the PFD's REF net (loop buffer 0) at n T and its FB net (loop
     buffer 10) one line delay later, so the common insertion delay drops out.
     An edge takes the delay of the bias left by the PFD events that end
-    before it is launched, as the bias moves while the edge is in the line.
+    before it is launched. The event that pairs the previous line edge ends
+    after this launch, so its charge reaches the edge after next. An edge
+    slower than HOLD_PERIODS never reaches FB.
     """
 
     def __init__(self, params, vctrl=None):
@@ -348,11 +357,14 @@ class Loop:
     def delay(self):
         return line_delay(self.params, self.band, self.bias)
 
+    def stalled(self):
+        return self.launch_delay is not None and self.launch_delay > HOLD_PERIODS * self.params.period
+
     # MONITOR SAMPLERS
 
     def _tap_level(self, tap, when):
         """Loop buffer tap's level at time when, for a line of 50% duty."""
-        if self.first_launch is None or self.launch_delay is None:
+        if self.first_launch is None or self.launch_delay is None or self.stalled():
             return 0
         period = self.params.period
         offset = tap * self.launch_delay / 10.0
@@ -488,6 +500,15 @@ class Loop:
             events.append((max(fall, start), 2, "refok", None))
         charge += self._run_events(events, up, dn)
 
+        # this period's line edge, on the bias before this period's event
+        if launch:
+            self.launch_delay = line_delay(p, band, self.bias)
+            if self.first_launch is None:
+                self.first_launch = self.index
+            if not self.stalled():
+                self.in_flight.append((self.index, start + self.launch_delay))
+                self.carry += self._run_events(self._arrivals(end), up, dn)
+
         # filter
         vctrl = self.vctrl
         if inputs.pump_en and self.ref_ok:
@@ -503,14 +524,6 @@ class Loop:
             self.bias += alpha * (self.vctrl - self.bias)
         else:
             self.bias = p.vmin
-
-        # this period's line edge, on the new bias
-        if launch:
-            self.launch_delay = line_delay(p, band, self.bias)
-            if self.first_launch is None:
-                self.first_launch = self.index
-            self.in_flight.append((self.index, start + self.launch_delay))
-            self.carry += self._run_events(self._arrivals(end), up, dn)
 
         # open pulses carry into the next period
         if self.up_since is not None and self.up_since < end:

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from etalon.loopmodel import (Inputs, Loop, Params, bandwidth_hz, event_charge, line_delay, linear_loop,
-                              lock_point, search_band, static_error, transfer)
+from etalon.loopmodel import (HOLD_PERIODS, Inputs, Loop, Params, bandwidth_hz, event_charge, line_delay,
+                              linear_loop, lock_point, search_band, static_error, transfer)
 
 PERIOD = 2e-9
 RUN = Inputs(band=0, start=True, pump_en=True, bias_en=True)
@@ -23,8 +23,10 @@ def straight_line(slope=8e-9, center=2e-9, vctrl=0.85, up=30e-6, dn=30e-6, pole=
 
 
 def closed_form_bandwidth(gain, period):
-    """-3 dB of a z^-1 / (1 - (1 - a) z^-1), from |1 - (1-a) e^-jw|^2 = 2 a^2."""
-    cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))
+    """-3 dB of a / (z^2 - z + a), from |z^2 - z + a|^2 = 2 a^2 on the unit circle."""
+    # 4 a c^2 - 2 (1 + a) c + 2 - 2 a - a^2 = 0 in c = cos(w T), smaller root
+    b = 2 * (1 + gain)
+    cosine = (b - math.sqrt(b * b - 16 * gain * (2 - 2 * gain - gain ** 2))) / (8 * gain)
     return math.acos(cosine) / (2 * math.pi * period)
 
 
@@ -41,8 +43,8 @@ def test_bandwidth_matches_closed_form(gain):
 
 
 def test_bandwidth_doubles_with_gain():
-    low = bandwidth_hz(linear_loop(0.05, 1.0, PERIOD)[1])
-    high = bandwidth_hz(linear_loop(0.10, 1.0, PERIOD)[1])
+    low = bandwidth_hz(linear_loop(0.02, 1.0, PERIOD)[1])
+    high = bandwidth_hz(linear_loop(0.04, 1.0, PERIOD)[1])
     assert 1.9 < high / low < 2.1
 
 
@@ -123,13 +125,20 @@ def test_bad_table_fails():
 
 # SAMPLED LOOP
 
-def test_error_decays_by_one_minus_gain():
+@pytest.mark.parametrize("shift", [0.02, -0.02])
+def test_first_correction_reaches_the_edge_after_next(shift):
     params = straight_line(slope=8e-9, up=25e-6, dn=25e-6, reset_delay=0.0)
     gain = 25e-6 * 8e-9 / 2e-12
-    loop = Loop(params, vctrl=0.85 + 0.02)
-    errors = [out.error for out in run(loop, 12) if out.early or out.error > 0][3:8]
-    ratios = np.array(errors[1:]) / np.array(errors[:-1])
-    assert np.allclose(ratios, 1 - gain, atol=0.01)
+    loop = Loop(params, vctrl=0.85 + shift)
+    run(loop, 8, Inputs(band=0, start=True, pump_en=False, bias_en=True))
+    errors = [out.error for out in run(loop, 5)]
+
+    # e[n+1] = e[n] - a e[n-1] from the first pumped event on
+    first = -8e-9 * shift
+    wanted = [first, first]
+    for _ in range(3):
+        wanted.append(wanted[-1] - gain * wanted[-2])
+    assert errors == pytest.approx(wanted, rel=1e-3)
 
 
 @pytest.mark.parametrize("up, dn, sign", [(28e-6, 30e-6, 1), (30e-6, 28e-6, -1)])
@@ -244,6 +253,34 @@ def test_reference_pause_drops_ref_ok_after_one_shot():
     assert low and low[0] == pytest.approx(20e-9 / PERIOD, abs=1)
     back = loop.cycle(RUN)
     assert back.ref_ok
+
+
+def stalling_line(**changes):
+    return straight_line(bands={0: ([0.3, 0.6, 0.85, 1.0], [30e-9, 12e-9, 2e-9, 1.5e-9])}, **changes)
+
+
+def test_edge_in_a_stalled_line_is_lost():
+    params = stalling_line()
+    assert line_delay(params, 0, 0.3) > HOLD_PERIODS * PERIOD
+    loop = Loop(params, vctrl=0.3)
+    stalled = run(loop, 30, Inputs(band=0, start=True, pump_en=False, bias_en=True))
+    assert not loop.in_flight
+    assert not any(out.inwin or out.harmonic for out in stalled)
+
+    # line back at lock: the PFD's held UP ends on the first edge, and no stalled edge follows
+    loop.vctrl = loop.bias = 0.85
+    after = run(loop, 600, Inputs(band=0, start=True, pump_en=False, bias_en=True))
+    assert after[0].pairing < 0
+    assert all(out.pairing == 1 and abs(out.error) < 1e-15 for out in after[2:])
+
+
+def test_slow_edge_within_the_hold_time_arrives():
+    params = stalling_line()
+    assert line_delay(params, 0, 0.6) < HOLD_PERIODS * PERIOD
+    loop = Loop(params, vctrl=0.6)
+    last = run(loop, 30, Inputs(band=0, start=True, pump_en=False, bias_en=True))[-1]
+    assert last.pairing == 6
+    assert last.error == pytest.approx(0.0, abs=1e-15)
 
 
 def test_bias_off_stops_pump_action():

@@ -157,7 +157,9 @@ def test_params_carry_the_offset():
 # LOOP FIGURES
 
 def closed_form_bandwidth(gain, period):
-    cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))
+    # -3 dB of a / (z^2 - z + a), the smaller root in cos(w T)
+    b = 2 * (1 + gain)
+    cosine = (b - math.sqrt(b * b - 16 * gain * (2 - 2 * gain - gain ** 2))) / (8 * gain)
     return math.acos(cosine) / (2 * math.pi * period)
 
 
@@ -171,10 +173,12 @@ def test_bandwidth_of_a_straight_line_loop():
     assert row["bandwidth"] == pytest.approx(closed_form_bandwidth(gain, 2e-9), rel=0.02)
 
 
-def test_halved_pump_halves_bandwidth():
+def test_halved_pump_lowers_bandwidth():
     full = loop_rows(straight_measured(current=30e-6), frequencies=(500e6,))[0]["bandwidth"]
     half = loop_rows(straight_measured(current=15e-6), frequencies=(500e6,))[0]["bandwidth"]
-    assert half / full == pytest.approx(0.5, rel=0.05)
+    gain = 30e-6 * 8e-9 * 0.95 / 2e-12
+    wanted = closed_form_bandwidth(gain / 2, 2e-9) / closed_form_bandwidth(gain, 2e-9)
+    assert half / full == pytest.approx(wanted, rel=0.02)
 
 
 def test_bandwidth_extremes_in_both_orders():

@@ -137,6 +137,17 @@ def test_model_starts_from_the_step_and_corrects_it(side):
     assert np.all(np.sign(errors[:5]) == np.sign(wanted))
 
 
+@pytest.mark.parametrize("side", [80, 120])
+def test_model_corrects_from_the_second_cycle_after_the_release(side):
+    params = loopmodel.Params.typical()
+    band = loopmodel.search_band(params)
+    vctrl = loopmodel.lock_point(params, band, side / 100 * PERIOD)
+    linear = loopmodel.transfer(params, band, vctrl)
+    errors = step.model_errors(params, band, vctrl, 4)
+    assert errors[1] == pytest.approx(errors[0], abs=0.1e-12)
+    assert errors[1] - errors[2] == pytest.approx(linear.gain * linear.pole * errors[0], rel=0.15)
+
+
 @pytest.mark.parametrize("offset", [30e-12, -15e-12])
 def test_model_trajectory_settles_to_the_offset(offset):
     params = dataclasses.replace(loopmodel.Params.typical(), leak=0.0, offset_v=[0.6, 1.05],
