@@ -23,7 +23,7 @@ xcore ref_in band0 band1 start bias_en ref_ok pbias nbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + up upb dn dnb open s3 s7 vdd vdd vdd vdd vdd vdd 0 et_core
 xpump up upb dn dnb 0 ref_ok vctrl vdd 0 et_pump
-xmon up dn s3 s7 open pbias nbias early inwin harmonic vdd 0 et_phasemon
+xmon up dn s3 s7 open band0 band1 pbias nbias early inwin harmonic vdd 0 et_phasemon
 vlane_d lane_d 0 0
 .include $ROOT/benches/tap_loads.inc
 

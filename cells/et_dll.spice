@@ -24,7 +24,7 @@ xbias vctrl bias_en pbias nbias vdd_line vss et_bias
 cw_vctrl vctrl vss 5f
 
 * MONITORS AND DIVIDER
-xmon up dn s3 s7 open pbias nbias early inwin harmonic vdd_mon vss et_phasemon
+xmon up dn s3 s7 open band0 band1 pbias nbias early inwin harmonic vdd_mon vss et_phasemon
 xrefdet ref_in bias_en ref_ok vdd_div vss et_refdet
 xdiv ref_in clk_logic vdd_div vss et_div8
 

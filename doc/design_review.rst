@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R19
      - The monitor's inwin window spanned -134 to +170 ps at ss, and its window flop kept its last decision near the edge, so the same error read inside or outside by history.
      - high
-     - The window is a race of UP-and-DN against the delay copy, held in latches and decided by an arbiter, and start clears it. The edges are still 111 to 188 ps in magnitude over the corners, because the copy always carries band 0's load while the line runs in the band that the search picked. The next step is band inputs on et_phasemon that drive the copy's switches.
+     - The window is a race of UP-and-DN against the delay copy, held in latches and decided by an arbiter, and start clears it. Band inputs on et_phasemon switch the copy's band capacitors with the line's, the NOR that starts the copy and the latches are fast enough for the PFD's 80 ps pulse, and latch B's switching point on the copy's ramp sets the edges at 63 to 93 ps.
      - ``monitor`` bench in the analog top at every corner, rows ``monitor_window_early`` and ``monitor_window_late`` (50 to 110 ps).
    * - R20
      - The fast end at ss is 1.395 ns before extraction, and at 600 MHz at ss the loop locks on the flat end of band 0, where the bandwidth is near its 3 MHz floor.
@@ -152,3 +152,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - The resized line was not taken. The step bench fails with a named cause when the error before the release exceeds T/2.
      - ``step`` bench; a start case at the low end of the window is still to be added.
+   * - R29
+     - The step bench at ff read 22.5% against 20% after the 1.2 T release. The model settled near zero while the transistors settled at +21 ps, and its first correction reached the edge already in the line.
+     - medium
+     - The model bench measures the PFD and pump offset at the corner, with the PFD loaded by pump and monitor, and the model carries it. Each edge takes the bias from before its period's PFD event, and an edge in a line slower than 8 T is lost.
+     - ``step`` row ``model_agreement`` at every corner; tests of the offset reading, of the model settling to it and of the delayed step response.
+   * - R30
+     - 10 mV at 50 MHz on every rail moved tap 10 by 31.0 ps peak to peak at ss against 30 ps.
+     - medium
+     - Open. Bias decoupling does not help, since pbias follows the shared supply. Wider first-inverter switches with 2 pF on nbias gave 29.16 ps but cost range, power and area, and were not taken before the line is drawn.
+     - ``ripple`` row ``supply_ripple``; ``signoff/pending``.

@@ -114,3 +114,27 @@ def test_monitor_delay_copy_holds_the_first_inverter():
     for size in first:
         assert size in copy, f"et_stage first-inverter device {size} has no copy in et_phasemon"
         copy.remove(size)
+
+
+def switch_gates(text, drains):
+    """Gate and width of each band switch whose drain is in drains."""
+    text = re.sub(r"\n\+", " ", text)
+    gates = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "xX" and words[1] in drains:
+            values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            gates[words[2]] = values.get("w")
+    return gates
+
+
+def test_monitor_delay_copy_switches_with_the_band():
+    stage = switch_gates((BUILT / "et_stage.spice").read_text(), {"band0_1", "band1_1"})
+    copy = switch_gates((BUILT / "et_phasemon.spice").read_text(), {"dly_c0", "dly_c1"})
+    assert copy == stage
+
+    ports = subcircuits((BUILT / "et_phasemon.spice").read_text())["et_phasemon"]
+    top = dict(instances((ROOT / "cells" / "et_dll.spice").read_text()))
+    monitor = top["xmon"]
+    assert monitor[ports.index("b0")] == "band0"
+    assert monitor[ports.index("b1")] == "band1"

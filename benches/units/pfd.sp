@@ -45,7 +45,7 @@ vpfd_supply pfd_supply 0 {vdd}
 xpump up upb dn dnb vdd vdd vctrl vdd 0 et_pump
 vctrl vctrl 0 0.85
 xbias vctrl vdd pbias nbias vdd 0 et_bias
-xmon up dn 0 0 vdd pbias nbias early inwin harmonic vdd 0 et_phasemon
+xmon up dn 0 0 vdd 0 0 pbias nbias early inwin harmonic vdd 0 et_phasemon
 
 .control
 set num_threads=1

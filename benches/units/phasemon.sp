@@ -58,7 +58,7 @@ rs7 s7_src s7 50
 
 * PFD AND MONITOR, OUTPUTS ON THEIR WIRES TO THE LOGIC
 xpfd ref fb vdd open vdd up upb dn dnb vdd 0 et_pfd
-xdut up dn s3 s7 open pbias nbias early inwin harmonic vdd 0 et_phasemon
+xdut up dn s3 s7 open 0 0 pbias nbias early inwin harmonic vdd 0 et_phasemon
 cw_early early 0 20f
 cw_inwin inwin 0 20f
 cw_harmonic harmonic 0 20f

@@ -90,13 +90,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Seen:** on the monitor bench at tt the same early error of -90 ps read inside after an inside event and outside after an outside event, so sweeps in different orders put the early edge at -65 and at -106 ps.
 - **Cause:** the window flop (an et_saff clocked by UP and DN both high) had only the PFD's reset time, about 185 ps, of clock high, and near the window edge its data moved 25 to 55 ps after the clock. The sense amplifier did not resolve before the clock fell, and its latch kept the previous decision.
-- **Fix:** both-high and the delay copy each set a latch held until the PFD event ends, an arbiter with a metastability filter decides which came first, and an output latch cleared by start holds the result. The window no longer depends on the event before it, but its edges still lie 111 to 188 ps from lock over the corners (R19, open).
+- **Fix:** both-high and the delay copy each set a latch held until the PFD event ends, an arbiter with a metastability filter decides which came first, and an output latch cleared by start holds the result. The window no longer depends on the event before it, but its edges still lay 111 to 188 ps from lock over the corners until the copy followed the band and its latches were made faster (below).
 
 ## Monitor window follows the band
 
 - **Seen:** on the committed line the window shrank by about 1.6 from ss (band 0) to ff (band 3), and on a trial line with larger band steps inwin never rose at tt.
 - **Cause:** the monitor's delay copy has no band inputs, so its band switches stay off and it always carries band 0's load, while the line runs in the band that the search picked.
-- **Fix:** open. Band inputs on et_phasemon that drive the copy's switches as in et_stage are the next step.
+- **Fix:** ports b0 and b1 on et_phasemon, driven from band0 and band1 in the top, switch the copy's band capacitors as in et_stage. With them the edges lay within about 15 ps of each other over the corners (-109/+114, -99/+123 and -96/+111 ps at tt, ss and ff on a shortened monitor deck), and the window was then set by the two failures below.
 
 ## Resized line lost pulses in the slow bands
 
@@ -133,4 +133,47 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** edge times of the same sensitivity deck at 5 and 10 ps maximum steps differed by 0.6 ps, against kick effects of 1 to 2 ps.
 - **Cause:** each kick's breakpoints change the time steps, so a kicked run against an unkicked one carries that change.
 - **Fix:** kicks in pairs of opposite charge on consecutive edges at the same phase, half the difference taken.
+
+
+## Model settled near zero phase error
+
+- **Seen:** at ff the step bench's model settled to +3.7 ps after the 1.2 T release while the transistors settled to +21.4 ps, and model_agreement read 22.5%.
+- **Cause:** the model carried the PFD's dead time and the pump's DC currents but no offset, so it settled where the reset pulses' charge cancels, about 4 to 10 ps.
+- **Fix:** the model bench's pump deck finds the lead at which the net charge of a cycle is zero at three vctrl points, and the model adds a fixed charge to each PFD event so that it settles there (23.8 ps at tt, 17.8 ps at ff at 0.78 V).
+
+## Offset deck without the monitor's load
+
+- **Seen:** the first offset deck read 47 ps at tt and 35 ps at ff, against static errors of 29 and 20 ps on the loop bench.
+- **Cause:** the PFD in the deck drove only the pump, while in et_dll UP and DN also drive et_phasemon, which moves the offset by about 23 ps at tt.
+- **Fix:** et_phasemon loads the PFD in the pump deck.
+
+## Model corrected the edge already in the line
+
+- **Seen:** with the offset in, the step bench at ff still gave 21.8% after the 1.2 T release. In the first two cycles the model's error moved by -22 and -37 ps and the transistors' by -7 and -17 ps.
+- **Cause:** the model launched the line edge of a period on the bias that already held that period's PFD charge, but the PFD event ends 0.35 to 0.55 T after the edge is launched.
+- **Fix:** the edge takes the bias from before its period's event, and the linear loop carries the same extra period. The step bench at ff then gives 8.1% and 10.3%.
+
+## Model held edges of a stalled line for a microsecond
+
+- **Seen:** with the extra period of latency, two logic cases that wake with vctrl at the bottom rail failed with a phase error of 1106 ps after relock.
+- **Cause:** an edge launched on a bias at the rail was kept in flight up to the model's 1 us delay cap and paired long after the line had recovered.
+- **Fix:** an edge launched where the line is slower than 8 T is lost, as in the line bench at ss and -40 °C, where pulses passed at 7.0 T and were lost at 9.4 T.
+
+## Supply ripple at ss through the stage's switches
+
+- **Seen:** the ripple bench at ss gave 31.0 ps against 30 ps. Ideal 5 pF capacitors on both bias nets raised it to 33.6 ps, and 2 pF of MIM on nbias alone gave 31.7 ps.
+- **Cause:** with every rail on one source, pbias already follows the supply within 0.2 mV. At ss in band 0 the stage is only partly starved, and its 8/0.15 and 4/0.15 switches speed up with the supply (static line delay -7.7 ps per 10 mV, -7.9 ps with an ideal bias). The ripple bench also reads 3 to 8 ps of the loop's settling drift in its window.
+- **Fix:** open. First-inverter switches twice as wide with 2 pF of MIM from nbias to vss gave 29.16 ps at ss, 19.3 ps at tt and 15.4 ps at ff, but slow the fast end at ss to an estimated 1.49 ns, add about 0.3 mW and 970 um2, and were not run on the line, power, monitor, start or step benches, so the committed stage stands.
+
+## Monitor latches too slow for the PFD's pulse
+
+- **Seen:** with band inputs on the arbiter cell and a faster NOR, inwin never rose at tt or ss.
+- **Cause:** the window is decided inside the PFD's reset time. UP and DN reach only about 1.4 V for about 80 ps at lock, and latch A, sized as small logic with 1 um pull-downs in series, did not set before both-high fell. The old NOR had hidden this by making the copy late.
+- **Fix:** NOR and NAND pull-downs 2 um, both-high inverter 2/1 um, latch pull-downs 2 um. Latch A then sets about 80 ps after both-high at tt and 104 ps at ss. That margin was not checked at the temperature ends or under mismatch.
+
+## Monitor window set by a slow gate
+
+- **Seen:** with band inputs alone the edges lay at about 140 to 175 ps on both sides at tt and ff, and the NOR's output fell in about 90 ps.
+- **Cause:** the copy's input came from a NOR with 0.5 um pull-downs driving 15 um of gate, so a fixed gate delay made up most of the window.
+- **Fix:** the faster NOR, the copy's output trimmed to the load of the stage's mid node, and latch B's input widened to 3 um with a 1 um hold pair, so that it sets lower on the copy's ramp. The monitor bench gives -77.6/+87.6, -62.8/+80.8 and -80.6/+92.9 ps at tt, ss and ff.
 
