@@ -156,9 +156,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The step bench at ff read 22.5% against 20% after the 1.2 T release. The model settled near zero while the transistors settled at +21 ps, and its first correction reached the edge already in the line.
      - medium
      - The model bench measures the PFD and pump offset at the corner, with the PFD loaded by pump and monitor, and the model carries it. Each edge takes the bias from before its period's PFD event, and an edge in a line slower than 8 T is lost.
-     - ``step`` row ``model_agreement`` at every corner; tests of the offset reading, of the model settling to it and of the delayed step response.
+     - ``step`` row ``model_agreement`` at every corner (open again at tt after the monitor's new load, ``signoff/pending``); tests of the offset reading, of the model settling to it and of the delayed step response.
    * - R30
      - 10 mV at 50 MHz on every rail moved tap 10 by 31.0 ps peak to peak at ss against 30 ps.
      - medium
-     - Open. Bias decoupling does not help, since pbias follows the shared supply. Wider first-inverter switches with 2 pF on nbias gave 29.16 ps but cost range, power and area, and were not taken before the line is drawn.
-     - ``ripple`` row ``supply_ripple``; ``signoff/pending``.
+     - Bias decoupling does not help, since pbias follows the shared supply. Wider first-inverter switches with 2 pF on nbias gave 29.16 ps but cost range, power and area, and were not taken. With the monitor's new cell the bench reads 27.9 ps at ss on the committed stage, a small margin that partly comes from the loop's settling in the window.
+     - ``ripple`` row ``supply_ripple`` at every corner.

@@ -18,6 +18,7 @@ The passive crossings keep the supply and temperature of the CI corner and swap 
 - The testbenches of et_swallow, et_refbuf and et_datarep now give et_swallow its eight ports. The release flop's clock is loop buffer 0 as in et_core (a stage-0 copy and a tap buffer in the swallow testbench, the deck's own loop buffer 0 in the replica testbench, and vss in the reference buffer testbench, whose gate stays closed). run carries the PFD's run input. At tt these three testbenches run to the end with every measure found (first pulse error -0.06 ps, release 262 ps after the first edge, replica +5.0 to +6.2 ps over the bands).
 - The line testbench ran without mismatch through `signoff sim signoff/etalon.toml line --corner ss --at temp=-40 --samples 0` (11:42 to 12:02 UTC) and `--corner ff --at temp=105 --at vdd=1.71` (12:02 to 12:16 UTC). For the two passive crossings we copied the ss cold deck that signoff wrote and changed only the kit's parameter and corner files, `.temp` and the supply. These copies ran as plain ngspice decks (12:16 to 12:46 UTC), and the line's own post script read them.
 - The tap buffer testbench set no seed for its 20 mismatch samples when these runs were made, so each of its sigmas is a single unseeded draw. The deck now sets seed 7, and two runs at tt with it gave the same sigmas (0.888 ps rising, 1.505 ps falling).
+- et_phasemon changed after these runs (band inputs on its delay copy, a faster NOR and latches, the window decided by an arbiter). Its testbench ran again on the new cell at the four crossings (14:10 to 14:32 UTC, netlist of 14:04 UTC, plain ngspice), and its rows below are from that run. The testbench stages run in band 0.
 - et_pfd, et_div8, et_refdet and et_saff have not changed since commit 6a57699, and their netlists are identical to those of the earlier crossing run (07:06 to 07:48 UTC), so their results stand from that run and are repeated below.
 - Every figure below comes from the schematic netlists (junction areas and estimated wire loads). None comes from the model or from an extracted layout.
 
@@ -50,10 +51,10 @@ A block works when it does what the loop needs from it at that crossing. The fig
 | et_tapbuf | tapbuf | ff hot, low supply | delay 128.3 and 184.1 ps, sigma 0.75 and 1.02 ps, edges 53 and 55 ps | yes |
 | et_tapbuf | tapbuf | ss, passives low | delay 150.2 and 215.0 ps, sigma 1.06 and 1.12 ps, edges 61 and 68 ps | yes |
 | et_tapbuf | tapbuf | ff, passives high | delay 104.5 and 166.3 ps, sigma 0.79 and 1.28 ps, edges 44 and 41 ps | yes |
-| et_phasemon | phasemon | ss cold | stage at T/10 with vctrl 0.792 V, delay copy 119.9 ps, early flips at -37.9 ps, inwin from **-217.2 to +220.3 ps**, no early, inwin or harmonic error in the sweep | **no**, window far wider than 110 ps |
-| et_phasemon | phasemon | ff hot, low supply | vctrl 0.680 V, copy 104.2 ps, early flips at +34.8 ps, inwin from **-187.5 to +189.1 ps**, no sweep error, open clears both outputs | **no**, window far wider than 110 ps |
-| et_phasemon | phasemon | ss, passives low | vctrl 0.782 V, copy 109.9 ps, early flips at -44.1 ps, inwin from **-173.4 to +209.4 ps**, no sweep error | **no**, window far wider than 110 ps |
-| et_phasemon | phasemon | ff, passives high | vctrl 0.711 V, copy 135.9 ps, early flips at -23.8 ps, inwin from -78.1 to +76.6 ps, no sweep error | yes |
+| et_phasemon | phasemon | ss cold | vctrl 0.792 V, delay copy 109.4 ps, early flips at -42.6 ps, inwin from -89.1 to +89.1 ps, no early, inwin or harmonic error in the sweep | yes |
+| et_phasemon | phasemon | ff hot, low supply | vctrl 0.680 V, copy 101.8 ps, early flips at -33.2 ps, inwin from -82.8 to +81.3 ps, no sweep error | yes |
+| et_phasemon | phasemon | ss, passives low | vctrl 0.787 V, copy 96.5 ps, early flips at -48.8 ps, inwin from -67.2 to +70.3 ps, no sweep error | yes |
+| et_phasemon | phasemon | ff, passives high | vctrl 0.711 V, copy 119.8 ps, early flips at -27.7 ps, inwin from -95.3 to +92.2 ps, no sweep error | yes |
 | et_swallow | swallow | ss cold | first pulse 0.70 ps narrower than the third, first rising edge 41 ps from 0.2 V to mid-rail (no runt), open falls 290 ps after start falls, run rises 361 ps after the first reference-net edge in all 16 cases and never before, static 0.11 nA | yes |
 | et_swallow | swallow | ff hot, low supply | first pulse error -0.03 ps, first edge 33 ps, open falls after 216 ps, run 234 ps after the first edge, static 924 nA | yes |
 | et_swallow | swallow | ss, passives low | first pulse error -0.45 ps, first edge 40 ps, open falls after 294 ps, run 338 ps after the first edge, static 19.4 nA | yes |
@@ -91,8 +92,7 @@ A block works when it does what the loop needs from it at that crossing. The fig
 
 The following do not do what the loop needs at a crossing, or cannot be shown to. Nothing was changed in the design for them.
 
-- **Phase monitor window at ss cold, ff hot with low supply and ss with passives low.** inwin is high from -217.2 to +220.3 ps, -187.5 to +189.1 ps and -173.4 to +209.4 ps of lead, against window edges of 50 to 110 ps in magnitude, so lock could be raised with a phase error well outside the ±120 ps of row 2. Only ff with passives high gives a window inside the limits (-78.1 to +76.6 ps). This is the unit testbench with band-0 stages, not the analog top at its lock point, and the cause was not analysed. The CI monitor bench shows the same at ss (Design review, R19).
-- **Phase monitor early offset.** early flips at -37.9, +34.8, -44.1 and -23.8 ps of lead instead of at zero, so a search trial within about 45 ps of lock can read the wrong sign.
+- **Phase monitor early offset.** early flips at -42.6, -33.2, -48.8 and -27.7 ps of lead instead of at zero, so a search trial within about 45 ps of lock can read the wrong sign.
 - **Line at vctrl 0.60 V at ss cold.** At the bottom of the window every band stalls. The first edge takes 1.9 to 2.3 ns a stage, so it cannot reach tap 10 within the 25 ns trial, and in three of the four bands tap 0 gives no second rising edge, so the 500 MHz pulses do not pass the first stages. The line post script then gives no overlap and fails every line row as not measured, although each band is measured from 0.70 to 1.05 V, where the delay covers 1.238 to 5.871 ns with an overlap of 93.2% (computed with the post script's own overlap function on those points). The loop locks at 0.846 V there.
 - **Line at vctrl 0.60 V at ff with passives high.** In every band one to three tap-to-tap steps are 2.0 to 2.5 ns where the others are 0.59 to 0.98 ns, so the testbench pairs edges across lost pulses and reads 10.1 to 11.3 ns, out of band order. This is the failure of "Lost pulses read as delays" (Design failures), now on the committed sizes. The post script's overlap of 98.7% and longest delay of 11.26 ns count these points. Without them the line gives 0.793 to 3.526 ns and 92.8%, which still meets row 1, and the loop locks at 0.807 V.
 - **Bias poles.** The lowest pole of pbias and nbias is 10.2 to 11.0 MHz at 0.60 V at ss cold, ff hot with low supply and ss with passives low, and 14.2 MHz at ff with passives high, rising to 16.4 to 25.1 MHz at vmid. These poles lie inside the 3 to 40 MHz that row 6 allows and only two to three times above the model's 3.2 to 5.6 MHz at ss, so the loop model must carry them before row 6 is read at the crossings.

@@ -163,7 +163,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Seen:** the ripple bench at ss gave 31.0 ps against 30 ps. Ideal 5 pF capacitors on both bias nets raised it to 33.6 ps, and 2 pF of MIM on nbias alone gave 31.7 ps.
 - **Cause:** with every rail on one source, pbias already follows the supply within 0.2 mV. At ss in band 0 the stage is only partly starved, and its 8/0.15 and 4/0.15 switches speed up with the supply (static line delay -7.7 ps per 10 mV, -7.9 ps with an ideal bias). The ripple bench also reads 3 to 8 ps of the loop's settling drift in its window.
-- **Fix:** open. First-inverter switches twice as wide with 2 pF of MIM from nbias to vss gave 29.16 ps at ss, 19.3 ps at tt and 15.4 ps at ff, but slow the fast end at ss to an estimated 1.49 ns, add about 0.3 mW and 970 um2, and were not run on the line, power, monitor, start or step benches, so the committed stage stands.
+- **Fix:** first-inverter switches twice as wide with 2 pF of MIM from nbias to vss gave 29.16 ps at ss, 19.3 ps at tt and 15.4 ps at ff, but slow the fast end at ss to an estimated 1.49 ns, add about 0.3 mW and 970 um2, and were not run on the line, power, monitor, start or step benches, so the committed stage stands. After the monitor's new cell (R19) loaded UP and DN more, the ripple bench read 27.9 ps at ss and 25.3 ps at tt on the committed stage. The stage's own sensitivity did not change, so the margin comes from the loop's settling in the window and is small.
 
 ## Monitor latches too slow for the PFD's pulse
 
@@ -176,4 +176,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** with band inputs alone the edges lay at about 140 to 175 ps on both sides at tt and ff, and the NOR's output fell in about 90 ps.
 - **Cause:** the copy's input came from a NOR with 0.5 um pull-downs driving 15 um of gate, so a fixed gate delay made up most of the window.
 - **Fix:** the faster NOR, the copy's output trimmed to the load of the stage's mid node, and latch B's input widened to 3 um with a 1 um hold pair, so that it sets lower on the copy's ramp. The monitor bench gives -77.6/+87.6, -62.8/+80.8 and -80.6/+92.9 ps at tt, ss and ff.
+
+## Model agreement lost with the monitor's load
+
+- **Seen:** after the monitor's new cell, the step bench gave 20.6% at tt, 18.8% at ss and 19.4% at ff after the 0.8 T release, against about 10% before. The 1.2 T releases stayed near 10%.
+- **Cause:** the new NOR and NAND load UP and DN with about three times the gate. The model's PFD timing and offset are measured with that load, but the pump's charge per event is taken from its DC currents and the pulse widths, and near lock the measured charge per ps of lead is 25 to 33% above that.
+- **Fix:** open. The pump deck already measures the charge against the lead, so the model can take its slope near lock.
 
