@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R19
      - The monitor's inwin window spanned -134 to +170 ps at ss, and its window flop kept its last decision near the edge, so the same error read inside or outside by history.
      - high
-     - The window is a race of UP-and-DN against the delay copy, held in latches and decided by an arbiter, and start clears it. Band inputs on et_phasemon switch the copy's band capacitors with the line's, the NOR that starts the copy and the latches are fast enough for the PFD's 80 ps pulse, and latch B's switching point on the copy's ramp sets the edges at 63 to 93 ps.
+     - The window is a race of UP-and-DN against the delay copy, held in latches and decided by an arbiter, and start clears it. Band inputs on et_phasemon switch the copy's band capacitors with the line's, the NOR that starts the copy and the latches are fast enough for the PFD's 80 ps pulse, and latch B's switching point on the copy's ramp sets the edges at 63 to 93 ps. Its heavier load on UP and DN came with a wander of 12 ps at ff in the loop bench, which is open (``signoff/pending``).
      - ``monitor`` bench in the analog top at every corner, rows ``monitor_window_early`` and ``monitor_window_late`` (50 to 110 ps).
    * - R20
      - The fast end at ss is 1.395 ns before extraction, and at 600 MHz at ss the loop locks on the flat end of band 0, where the bandwidth is near its 3 MHz floor.

@@ -17,43 +17,41 @@ ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 �
 
 ## Results
 
-The loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet. Every figure below comes from the clean-clone CI run of `signoff run signoff/etalon.toml` on the circuits and benches of this commit. The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
+The loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet. The figures below come from the clean-clone CI run of commit 97281b4 (`CI`), except where the run column names a `signoff sim` run of one bench at one corner on the same circuits (`sim`), made because that CI run had not reached the bench when this table was written. The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Line delay, shortest in the window | at most 1.67 ns | 1.076 | 1.407 | 0.793 | schematic, `line` |
-| Line delay, longest in the window | at least 2.5 ns | 9.43 | 8.58 | 10.66 | schematic, `line` |
-| Band overlap | at least 10% | 98.1 | 96.6 | 100.0 | schematic, `line` |
-| Lock band, vctrl and K_DL at 500 MHz | none | 2, 0.823 V, 5.85 ns/V | 0, 0.814 V, 4.97 ns/V | 3, 0.776 V, 9.42 ns/V | schematic, `line` |
-| Static phase error (row 2) | within 120 ps | +28.6, +28.7 | +35.4, +35.6 | +19.9, +19.6 | schematic, `loop` |
-| Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -7.07 to +6.17 | | | schematic, `line` |
-| Systematic tap error (R3) | within 5 ps | -1.97 | -1.67 | +3.31 | schematic, `line` |
-| Data replica against tap 0 (R2) | within 20 ps | +0.42 (mismatch -4.85 to +5.50) | +0.97 | +0.57 | schematic, `line` |
-| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.89 | | model, `model` |
-| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 25.1 | **31.0 (miss)** | 18.0 | schematic, `ripple` |
-| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 8.28 to 11.81 | 3.22 to 5.61 | 17.5 to 23.4 | model, `model` |
-| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 5.2 ps, 58 | 10.4 ps, 58 | 3.4 ps, 58 | model, `model` |
-| Analog power at 500 MHz (row 8) | at most 6 mW | **8.17 (miss)** | | | schematic, `power` |
-| Standby current, lanes toggling (row 8) | at most 50 uA | 16.0 | | | schematic, `power` |
-| Cold start, band search included (stretch) | at most 600 cycles | 286 | 302 | 294 | model with et_ctrl in Icarus, `model` |
-| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 48 and 35 cycles | yes, 71 and 25 cycles | yes, 40 and 36 cycles | schematic, `loop` |
-| Model against transistors, 0.2 UI step | at most 20% | 16.1 | 15.1 | **22.5 (miss)** | model and schematic, `step` |
-| Wrong PFD pairings after a start (R1, R17) | 0 | 0 of 8 | 0 of 7 | 0 of 8 | schematic, `start` |
-| Monitor window edges (R19) | 50 to 110 ps | **hole at +49 ps (miss)** | **-206 and +260 ps (miss)** | **hole at -3 ps (miss)** | schematic, `monitor` |
-| Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic` |
+| Line delay, shortest in the window | at most 1.67 ns | 1.076 | 1.407 | 0.793 | schematic, `line`, CI (ff from the run of feea52b, same line) |
+| Line delay, longest in the window | at least 2.5 ns | 9.43 | 8.58 | 10.66 | schematic, `line`, as above |
+| Band overlap | at least 10% | 98.1 | 96.6 | 100.0 | schematic, `line`, as above |
+| Static phase error (row 2) | within 120 ps | +18.1, +18.0 | +24.4, +24.1 | +15.0, +15.5 | schematic, `loop`, CI |
+| Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -7.07 to +6.17 | | | schematic, `line`, CI |
+| Systematic tap error (R3) | within 5 ps | -1.97 | -1.67 | +3.31 | schematic, `line`, CI (ff from feea52b) |
+| Data replica against tap 0 (R2) | within 20 ps | +0.42 (mismatch -4.85 to +5.50) | +0.97 | +0.57 | schematic, `line`, CI (ff from feea52b) |
+| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.90 | | model, `model`, CI |
+| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 25.3 | 27.9 | 21.9 | schematic, `ripple`, tt CI, ss and ff sim |
+| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 8.94 to 13.04 | 3.35 to 6.05 | 19.0 to 25.0 | model, `model`, CI |
+| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 17.9 ps, 58 | 18.9 ps, 58 | 19.3 ps, 58 | model, `model`, CI |
+| Analog power at 500 MHz (row 8) | at most 6 mW | **8.17 (miss)** | | | schematic, `power`, run of feea52b |
+| Standby current, lanes toggling (row 8) | at most 50 uA | 16.0 | | | schematic, `power`, run of feea52b |
+| Cold start, band search included (stretch) | at most 600 cycles | 286 | 310 | 302 | model with et_ctrl in Icarus, `model`, CI |
+| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 46 and 31 cycles | yes, 62 and 24 cycles | **no, wanders 12.0 and 10.1 ps** | schematic, `loop`, CI |
+| Model against transistors, 0.2 UI step | at most 20% | **20.6 (miss)** | 18.8 | 19.4 | model and schematic, `step`, sim |
+| Wrong PFD pairings after a start (R1, R17) | 0 | 0 of 8 | 0 of 7 | 0 of 8 | schematic, `start`, sim |
+| Monitor window edges (R19) | 50 to 110 ps | -77.6, +87.6 | -62.8, +80.8 | -80.6, +92.9 | schematic, `monitor`, sim |
+| Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, CI |
 
-The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage (1.6 pA at ss). `doc/lock.png` shows the two tt releases of that run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
+The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage. `doc/lock.png` shows the two tt releases of an earlier run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
 - Analog power is 8.17 mW. By rail: line and bias 3.07, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.56, monitor 0.24, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
-- Supply ripple at ss is 31.0 ps against 30 ps.
-- At ff the model's gap to the transistors after the 1.2 T release is 22.5%. The model settles to +3.7 ps where the transistors settle to +21.4 ps, because it does not carry the PFD and pump offset.
-- The monitor's window flop keeps its last decision near the edge, so the window has holes at tt and ff and spans -206 to +260 ps at ss. Its delay copy also carries band 0's load whatever the band.
+- At ff the loop settles to +15 ps but then wanders 12 ps peak to peak, above the bench's 10 ps hold limit. This came with the monitor's new cell and its heavier load on UP and DN.
+- After the 0.8 T step the model's gap to the transistors is 20.6% at tt. The model takes the pump's charge from its DC currents, which near lock is 25 to 33% below the measured charge per ps of lead.
 - The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the line layout.
 
 ## CI time
 
-The clean-clone CI run took 81.5 minutes on this 8-core machine against the 75 minutes set for this stage, so that bound is missed: the `spec` check took 62 minutes and the planted faults 19 minutes. The table gives the wall time of each run in that CI run, one ngspice thread a run (the `model` and `step` benches run two or three at once), with all eight cores busy.
+CI is bounded at 75 minutes on this 8-core machine, and the clean-clone run of 97281b4 took longer (`signoff/pending`, ci_time). The loop bench's two releases, the start bench's two frequencies and the model and step benches' block decks run side by side within a run (`etalon/split_bench.py`), so the slowest corner's runs no longer come last in series. More ngspice processes than cores then run at once, and a two-process start run shared the machine for the first 27 minutes of that CI run. The table gives the wall time of each run in the earlier clean-clone run of feea52b, one ngspice thread a run, with all eight cores busy.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
@@ -106,7 +104,7 @@ APB3 on pclk with no wait states. pslverr is raised for address 0xC and for a wr
 
 ## Loop model
 
-`etalon/loopmodel.py` steps the loop once a reference period: the PFD with its clock-to-output and reset delays (a reference edge that arrives before the reset has cleared is lost, so the model pairs at 2T as the transistors would), the PFD and pump offset (the lead at which the pump's net charge in a cycle is zero, with the PFD loaded by the pump and the monitor as in the top), pump currents against vctrl, the filter capacitance, the bias pole, each band's delay table, vctrl leakage, the monitor's window edges and the harmonic samplers. Its bandwidth is the -3 dB point of the sampled closed loop from demanded delay to line delay, with the bias pole. The `model` bench measures these blocks at the corner (decks in `benches/model/`), runs et_ctrl itself in Icarus around the model for the cold start (`etalon/logicsim.py`), and at ss adds the noise budget of `etalon/noise.py` (`doc/noise.md`). The monitor's window edges are not measured by it yet, and the model takes T/20 for each.
+`etalon/loopmodel.py` steps the loop once a reference period: the PFD with its clock-to-output and reset delays (a reference edge that arrives before the reset has cleared is lost, so the model pairs at 2T as the transistors would), the PFD and pump offset (the lead at which the pump's net charge in a cycle is zero, with the PFD loaded by the pump and the monitor as in the top), pump currents against vctrl, the filter capacitance, the bias pole, each band's delay table, vctrl leakage, the monitor's window edges and the harmonic samplers. A line edge takes the bias from before its period's PFD event, since that event ends after the edge has been launched, and an edge in a line slower than 8 T is lost. Its bandwidth is the -3 dB point of the sampled closed loop from demanded delay to line delay, with the bias pole. The `model` bench measures these blocks at the corner (decks in `benches/model/`), runs et_ctrl itself in Icarus around the model for the cold start (`etalon/logicsim.py`), and at ss adds the noise budget of `etalon/noise.py` (`doc/noise.md`). The monitor's window edges are not measured by it yet, and the model takes T/20 for each.
 
 ## Use
 

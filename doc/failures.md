@@ -183,3 +183,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Cause:** the new NOR and NAND load UP and DN with about three times the gate. The model's PFD timing and offset are measured with that load, but the pump's charge per event is taken from its DC currents and the pulse widths, and near lock the measured charge per ps of lead is 25 to 33% above that.
 - **Fix:** open. The pump deck already measures the charge against the lead, so the model can take its slope near lock.
 
+
+## Loop wanders at ff with the monitor's load
+
+- **Seen:** in the clean-clone run of 97281b4 the loop bench at ff settled both releases to +15.0 and +15.5 ps, and then the error wandered 12.0 and 10.1 ps peak to peak over the last 30 cycles with a period of about 15 cycles, so the bench's 10 ps hold check read the loop as not locked. tt and ss held.
+- **Cause:** not yet shown. The monitor's new cell loads UP and DN with about three times the gate, and near lock they reach only about 1.4 V, which likely leaves the pump a dead zone in which the loop drifts.
+- **Fix:** open. A buffer at the monitor's UP and DN inputs would restore the PFD's load of the committed cell.
