@@ -36,9 +36,9 @@ The loop is built as schematics with junction areas and estimated wire loads. No
 | Standby current, lanes toggling (row 8) | at most 50 uA | 16.0 | | | schematic, `power`, run of feea52b |
 | Cold start, band search included (stretch) | at most 600 cycles | 286 | 310 | 302 | model with et_ctrl in Icarus, `model`, CI |
 | Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 46 and 31 cycles | yes, 62 and 24 cycles | **no, wanders 12.0 and 10.1 ps** | schematic, `loop`, CI |
-| Model against transistors, 0.2 UI step | at most 20% | **20.6 (miss)** | 18.8 | 19.4 | model and schematic, `step`, sim |
-| Wrong PFD pairings after a start (R1, R17) | 0 | 0 of 8 | 0 of 7 | 0 of 8 | schematic, `start`, sim |
-| Monitor window edges (R19) | 50 to 110 ps | -77.6, +87.6 | -62.8, +80.8 | -80.6, +92.9 | schematic, `monitor`, sim |
+| Model against transistors, 0.2 UI step | at most 20% | **20.6 (miss)** | 18.8 | 19.4 | model and schematic, `step`, tt and ss CI, ff sim |
+| Wrong PFD pairings after a start (R1, R17) | 0 | 0 of 8 | 0 of 7 | 0 of 8 | schematic, `start`, CI |
+| Monitor window edges (R19) | 50 to 110 ps | -77.6, +87.6 | -62.8, +80.8 | -80.6, +92.9 | schematic, `monitor`, tt and ss CI, ff sim |
 | Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, CI |
 
 The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage. `doc/lock.png` shows the two tt releases of an earlier run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
