@@ -29,22 +29,22 @@ The loop is built as schematics with junction areas and estimated wire loads. No
 | Systematic tap error (R3) | within 5 ps | -1.97 | -1.67 | +3.31 | schematic, `line`, CI (ff from feea52b) |
 | Data replica against tap 0 (R2) | within 20 ps | +0.42 (mismatch -4.85 to +5.50) | +0.97 | +0.57 | schematic, `line`, CI (ff from feea52b) |
 | Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.90 | | model, `model`, CI |
-| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 25.3 | 27.9 | 21.9 | schematic, `ripple`, tt CI, ss and ff sim |
+| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 25.3 | 27.9 | 21.9 | schematic, `ripple`, CI |
 | Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 8.94 to 13.04 | 3.35 to 6.05 | 19.0 to 25.0 | model, `model`, CI |
 | Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 17.9 ps, 58 | 18.9 ps, 58 | 19.3 ps, 58 | model, `model`, CI |
-| Analog power at 500 MHz (row 8) | at most 6 mW | **8.17 (miss)** | | | schematic, `power`, run of feea52b |
-| Standby current, lanes toggling (row 8) | at most 50 uA | 16.0 | | | schematic, `power`, run of feea52b |
+| Analog power at 500 MHz (row 8) | at most 6 mW | **8.28 (miss)** | | | schematic, `power`, CI |
+| Standby current, lanes toggling (row 8) | at most 50 uA | 16.0 | | | schematic, `power`, CI |
 | Cold start, band search included (stretch) | at most 600 cycles | 286 | 310 | 302 | model with et_ctrl in Icarus, `model`, CI |
 | Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 46 and 31 cycles | yes, 62 and 24 cycles | **no, wanders 12.0 and 10.1 ps** | schematic, `loop`, CI |
-| Model against transistors, 0.2 UI step | at most 20% | **20.6 (miss)** | 18.8 | 19.4 | model and schematic, `step`, tt and ss CI, ff sim |
+| Model against transistors, 0.2 UI step | at most 20% | **20.6 (miss)** | 18.8 | 19.4 | model and schematic, `step`, CI |
 | Wrong PFD pairings after a start (R1, R17) | 0 | 0 of 8 | 0 of 7 | 0 of 8 | schematic, `start`, CI |
-| Monitor window edges (R19) | 50 to 110 ps | -77.6, +87.6 | -62.8, +80.8 | -80.6, +92.9 | schematic, `monitor`, tt and ss CI, ff sim |
+| Monitor window edges (R19) | 50 to 110 ps | -77.6, +87.6 | -62.8, +80.8 | -80.6, +92.9 | schematic, `monitor`, CI |
 | Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, CI |
 
 The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage. `doc/lock.png` shows the two tt releases of an earlier run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
-- Analog power is 8.17 mW. By rail: line and bias 3.07, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.56, monitor 0.24, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
+- Analog power is 8.28 mW (8.17 mW before the monitor's new cell, whose breakdown follows). By rail: line and bias 3.07, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.56, monitor 0.24, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
 - At ff the loop settles to +15 ps but then wanders 12 ps peak to peak, above the bench's 10 ps hold limit. This came with the monitor's new cell and its heavier load on UP and DN.
 - After the 0.8 T step the model's gap to the transistors is 20.6% at tt. The model takes the pump's charge from its DC currents, which near lock is 25 to 33% below the measured charge per ps of lead.
 - The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the line layout.
