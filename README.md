@@ -51,7 +51,7 @@ Misses, each in `signoff/pending` with its reason:
 
 ## CI time
 
-CI is bounded at 75 minutes on this 8-core machine, and the clean-clone run of 97281b4 took longer: its spec check alone took 79 minutes, and its line run at ff stopped at the bench's 40-minute limit, which is now 60 (`signoff/pending`, ci_time). The loop bench's two releases, the start bench's two frequencies and the model and step benches' block decks run side by side within a run (`etalon/split_bench.py`), so the slowest corner's runs no longer come last in series. More ngspice processes than cores then run at once, and a two-process start run shared the machine for the first 27 minutes of that CI run. The table gives the wall time of each run in the earlier clean-clone run of feea52b, one ngspice thread a run, with all eight cores busy.
+CI is bounded at 75 minutes on this 8-core machine, and the clean-clone run of 97281b4 took longer: 90 minutes 53 seconds, of which the spec check took 79 and the planted faults 11, and its line run at ff stopped at the bench's 40-minute limit, which is now 60 (`signoff/pending`, ci_time). The loop bench's two releases, the start bench's two frequencies and the model and step benches' block decks run side by side within a run (`etalon/split_bench.py`), so the slowest corner's runs no longer come last in series. More ngspice processes than cores then run at once, and a two-process start run shared the machine for the first 27 minutes of that CI run. The table gives the wall time of each run in the earlier clean-clone run of feea52b, one ngspice thread a run, with all eight cores busy.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
