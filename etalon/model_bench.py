@@ -134,33 +134,33 @@ def pump_tables(rows):
 
 
 def pfd_offset(rows):
-    """vctrl points and the lead of FB over REF at which the net charge per
-    cycle crosses zero at each, from rows of (vctrl, lead, charge, valid).
+    """vctrl points and the lag of FB behind REF at which the net charge per
+    cycle crosses zero at each, from rows of (vctrl, lag, charge, valid).
 
-    The charge must rise with the lead at every vctrl, and the crossing is
-    interpolated between the two leads that bracket it. A vctrl whose charge
-    keeps one sign over the leads has no offset, and fails.
+    The charge must rise with the lag at every vctrl, and the crossing is
+    interpolated between the two lags that bracket it. A vctrl whose charge
+    keeps one sign over the lags has no offset, and fails.
     """
     groups = {}
-    for vctrl, lead, charge, valid in rows:
+    for vctrl, lag, charge, valid in rows:
         if valid != 1:
             raise BenchError(f"offset at vctrl {vctrl}: an edge or the charge was not measured")
-        groups.setdefault(round(vctrl, 6), []).append((lead, charge))
+        groups.setdefault(round(vctrl, 6), []).append((lag, charge))
     points, offsets = [], []
     for vctrl in sorted(groups):
         curve = sorted(groups[vctrl])
         if len(curve) < 2:
-            raise BenchError(f"offset at vctrl {vctrl}: need two or more leads")
-        leads = np.array([lead for lead, _ in curve])
+            raise BenchError(f"offset at vctrl {vctrl}: need two or more lags")
+        lags = np.array([lag for lag, _ in curve])
         charges = np.array([charge for _, charge in curve])
-        if np.any(np.diff(leads) <= 0) or np.any(np.diff(charges) <= 0):
-            raise BenchError(f"offset at vctrl {vctrl}: charge does not rise with the lead")
+        if np.any(np.diff(lags) <= 0) or np.any(np.diff(charges) <= 0):
+            raise BenchError(f"offset at vctrl {vctrl}: charge does not rise with the lag")
         if not charges[0] <= 0 <= charges[-1]:
             raise BenchError(f"offset at vctrl {vctrl}: charge keeps one sign from "
-                             f"{leads[0] * 1e12:.0f} to {leads[-1] * 1e12:.0f} ps")
+                             f"{lags[0] * 1e12:.0f} to {lags[-1] * 1e12:.0f} ps")
         high = max(int(np.argmax(charges >= 0)), 1)
         low = high - 1
-        offsets.append(float(leads[low] - charges[low] * (leads[high] - leads[low])
+        offsets.append(float(lags[low] - charges[low] * (lags[high] - lags[low])
                              / (charges[high] - charges[low])))
         points.append(float(vctrl))
     return points, offsets
@@ -371,7 +371,7 @@ def block_figures(measured, params, vctrl):
     figure("reset_delay_ps", measured.reset_delay * 1e12)
     figure("dead_time_ps", (measured.clock_to_out + measured.reset_delay) * 1e12)
     figure("hold_leak_pa", params.leak * 1e12)
-    figure("pfd_offset_ps", float(np.interp(vctrl, measured.offset_v, measured.offset)) * 1e12)
+    figure("pfd_offset_ps", loopmodel.offset_at(params, vctrl) * 1e12)
     figure("static_error_model_ps", loopmodel.static_error(params, vctrl) * 1e12)
 
 

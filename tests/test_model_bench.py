@@ -107,8 +107,8 @@ def test_pfd_timing_takes_the_worse_order():
         pfd_timing([[290e-12, 300e-12, 200e-12]])
 
 
-def charge_rows(offset, vctrl=0.78, leads=(-30e-12, 0.0, 30e-12, 60e-12), current=30e-6):
-    return [[vctrl, lead, current * (lead - offset), 1] for lead in leads]
+def charge_rows(offset, vctrl=0.78, lags=(-30e-12, 0.0, 30e-12, 60e-12), current=30e-6):
+    return [[vctrl, lag, current * (lag - offset), 1] for lag in lags]
 
 
 @pytest.mark.parametrize("offset", [23e-12, -12e-12])
@@ -143,7 +143,7 @@ def test_pfd_offset_fails_on_a_garbled_curve():
         pfd_offset(failed)
     with pytest.raises(BenchError):
         pfd_offset(charge_rows(20e-12)[:1])
-    falling = [[v, lead, -charge, valid] for v, lead, charge, valid in charge_rows(20e-12)]
+    falling = [[v, lag, -charge, valid] for v, lag, charge, valid in charge_rows(20e-12)]
     with pytest.raises(BenchError):
         pfd_offset(falling)
 

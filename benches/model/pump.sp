@@ -136,14 +136,14 @@ foreach delay 1.2n 0.8n
 end
 
 * PFD AND PUMP OFFSET
-* Net charge into the held vctrl over the fourth cycle against the lead of FB
-* over REF at the PFD inputs. The loop settles where the charge crosses zero.
+* Net charge into the held vctrl over the fourth cycle against the lag of FB
+* behind REF at the PFD inputs. The loop settles where the charge crosses zero.
 * A failed measure leaves the row's last field at 0, and the bench stops on it.
 foreach vc $OFFSET_POINTS
   alter vctrl dc = $vc
   alter vpfd_vctrl dc = $vc
-  foreach lead 0 30e-12 60e-12
-    let fb_delay = 1e-9 + $lead
+  foreach lag 0 30e-12 60e-12
+    let fb_delay = 1e-9 + $lag
     alter vfb_source pulse = [ 0 $&const.supply $&fb_delay 100p 100p 900p 2n ]
     tran 5p 8.5n
     let t_ref = -1
@@ -153,8 +153,8 @@ foreach vc $OFFSET_POINTS
     meas tran t_fb when v(fb)=$&const.half rise=1 td=6.5n
     meas tran charge integ i(vpfd_vctrl) from=6.5n to=8.5n
     let valid = (t_ref gt 0)*(t_fb gt 0)*(abs(charge) lt 1e-9)
-    let edge_lead = t_fb - t_ref
-    echo "$vc $&edge_lead $&charge $&valid" >> model_offset.txt
+    let edge_lag = t_fb - t_ref
+    echo "$vc $&edge_lag $&charge $&valid" >> model_offset.txt
     destroy all
   end
 end

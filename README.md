@@ -46,7 +46,7 @@ The cycles of the loop rows count the reference cycles until the error stays wit
 Misses, each in `signoff/pending` with its reason:
 - Analog power is 8.28 mW (8.17 mW before the monitor's new cell, whose breakdown follows). By rail: line and bias 3.07, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.56, monitor 0.24, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
 - At ff the loop settles to +15 ps but then wanders 12 ps peak to peak, above the bench's 10 ps hold limit. This came with the monitor's new cell and its heavier load on UP and DN.
-- After the 0.8 T step the model's gap to the transistors is 20.6% at tt. The model takes the pump's charge from its DC currents, which near lock is 25 to 33% below the measured charge per ps of lead.
+- After the 0.8 T step the model's gap to the transistors is 20.6% at tt. The model takes the pump's charge from its DC currents, which near lock is 25 to 33% below the measured charge per ps of phase error.
 - The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the line layout.
 
 ## CI time
@@ -104,7 +104,7 @@ APB3 on pclk with no wait states. pslverr is raised for address 0xC and for a wr
 
 ## Loop model
 
-`etalon/loopmodel.py` steps the loop once a reference period: the PFD with its clock-to-output and reset delays (a reference edge that arrives before the reset has cleared is lost, so the model pairs at 2T as the transistors would), the PFD and pump offset (the lead at which the pump's net charge in a cycle is zero, with the PFD loaded by the pump and the monitor as in the top), pump currents against vctrl, the filter capacitance, the bias pole, each band's delay table, vctrl leakage, the monitor's window edges and the harmonic samplers. A line edge takes the bias from before its period's PFD event, since that event ends after the edge has been launched, and an edge in a line slower than 8 T is lost. Its bandwidth is the -3 dB point of the sampled closed loop from demanded delay to line delay, with the bias pole. The `model` bench measures these blocks at the corner (decks in `benches/model/`), runs et_ctrl itself in Icarus around the model for the cold start (`etalon/logicsim.py`), and at ss adds the noise budget of `etalon/noise.py` (`doc/noise.md`). The monitor's window edges are not measured by it yet, and the model takes T/20 for each.
+`etalon/loopmodel.py` steps the loop once a reference period: the PFD with its clock-to-output and reset delays (a reference edge that arrives before the reset has cleared is lost, so the model pairs at 2T as the transistors would), the PFD and pump offset (the lag of FB behind REF at which the pump's net charge in a cycle is zero, with the PFD loaded by the pump and the monitor as in the top), pump currents against vctrl, the filter capacitance, the bias pole, each band's delay table, vctrl leakage, the monitor's window edges and the harmonic samplers. A line edge takes the bias from before its period's PFD event, since that event ends after the edge has been launched, and an edge in a line slower than 8 T is lost. Its bandwidth is the -3 dB point of the sampled closed loop from demanded delay to line delay, with the bias pole. The `model` bench measures these blocks at the corner (decks in `benches/model/`), runs et_ctrl itself in Icarus around the model for the cold start (`etalon/logicsim.py`), and at ss adds the noise budget of `etalon/noise.py` (`doc/noise.md`). The monitor's window edges are not measured by it yet, and the model takes T/20 for each.
 
 ## Use
 

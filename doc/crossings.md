@@ -92,7 +92,7 @@ A block works when it does what the loop needs from it at that crossing. The fig
 
 The following do not do what the loop needs at a crossing, or cannot be shown to. Nothing was changed in the design for them.
 
-- **Phase monitor early offset.** early flips at -42.6, -33.2, -48.8 and -27.7 ps of lead instead of at zero, so a search trial within about 45 ps of lock can read the wrong sign.
+- **Phase monitor early offset.** early flips at -42.6, -33.2, -48.8 and -27.7 ps of phase error instead of at zero, so a search trial within about 45 ps of lock can read the wrong sign.
 - **Line at vctrl 0.60 V at ss cold.** At the bottom of the window every band stalls. The first edge takes 1.9 to 2.3 ns a stage, so it cannot reach tap 10 within the 25 ns trial, and in three of the four bands tap 0 gives no second rising edge, so the 500 MHz pulses do not pass the first stages. The line post script then gives no overlap and fails every line row as not measured, although each band is measured from 0.70 to 1.05 V, where the delay covers 1.238 to 5.871 ns with an overlap of 93.2% (computed with the post script's own overlap function on those points). The loop locks at 0.846 V there.
 - **Line at vctrl 0.60 V at ff with passives high.** In every band one to three tap-to-tap steps are 2.0 to 2.5 ns where the others are 0.59 to 0.98 ns, so the testbench pairs edges across lost pulses and reads 10.1 to 11.3 ns, out of band order. This is the failure of "Lost pulses read as delays" (Design failures), now on the committed sizes. The post script's overlap of 98.7% and longest delay of 11.26 ns count these points. Without them the line gives 0.793 to 3.526 ns and 92.8%, which still meets row 1, and the loop locks at 0.807 V.
 - **Bias poles.** The lowest pole of pbias and nbias is 10.2 to 11.0 MHz at 0.60 V at ss cold, ff hot with low supply and ss with passives low, and 14.2 MHz at ff with passives high, rising to 16.4 to 25.1 MHz at vmid. These poles lie inside the 3 to 40 MHz that row 6 allows and only two to three times above the model's 3.2 to 5.6 MHz at ss, so the loop model must carry them before row 6 is read at the crossings.
@@ -101,7 +101,7 @@ The following do not do what the loop needs at a crossing, or cannot be shown to
 - **Pump preset.** From a rail, vctrl comes within 10 mV of vmid after 401 to 1410 ns over the crossings, while the sequencer reads the first search trial about 14 logic cycles (224 ns at 500 MHz) after preset is asserted. A search after a cold start reads early with vctrl away from vmid.
 - **Reference detector timeout.** The one-shot spans 15.3 to 29.1 ns over the crossings (plan about 20 ns), and follows the kit resistor and capacitor corner more than the transistors. At ss cold DN can stay on for 29 ns after the reference stops before ref_ok falls. The logic restarts from PRESET after a loss of ref_ok, so lock does not rely on the held voltage.
 - **Flop resolution at ss cold.** et_saff captures correctly, but at its balance point it does not reach clean levels within the testbench's 2.3 ns in either direction. It resolves at the other three crossings.
-- **Monitor clear check.** The testbench drops open at a lead of -20 ps and requires both outputs high before it. At ss cold, ss with passives low and ff with passives high early flips below -20 ps, so it is already low and the check prints `open_clears = 0`, although inwin falls from the rail to 0 V when open falls. At ff hot with low supply both outputs clear.
+- **Monitor clear check.** The testbench drops open at a phase error of -20 ps and requires both outputs high before it. At ss cold, ss with passives low and ff with passives high early flips below -20 ps, so it is already low and the check prints `open_clears = 0`, although inwin falls from the rail to 0 V when open falls. At ff hot with low supply both outputs clear.
 
 ## Not run
 

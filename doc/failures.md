@@ -22,7 +22,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Release flop kept a stale state
 
-- **Seen:** in the start bench, three of the seven cases with the line delay above T paired line edge k with reference edge k in the first cycle (a lead of D instead of D - T). The cases below T were right.
+- **Seen:** in the start bench, three of the seven cases with the line delay above T paired line edge k with reference edge k in the first cycle (a phase error of D instead of D - T). The cases below T were right.
 - **Cause:** the release flop was an et_saff clocked by loop buffer 0. It has no reset, and once start falls the line stops, so no clock edge clears it. Its output stayed high from the operating point or from the last start, and the PFD was released as soon as `open` rose, before the first line edge.
 - **Fix:** the release flop moved into `et_swallow` as a rising-edge master-slave flop clocked from loop buffer 0, cleared while start is low like the two synchroniser flops.
 
@@ -139,7 +139,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Seen:** at ff the step bench's model settled to +3.7 ps after the 1.2 T release while the transistors settled to +21.4 ps, and model_agreement read 22.5%.
 - **Cause:** the model carried the PFD's dead time and the pump's DC currents but no offset, so it settled where the reset pulses' charge cancels, about 4 to 10 ps.
-- **Fix:** the model bench's pump deck finds the lead at which the net charge of a cycle is zero at three vctrl points, and the model adds a fixed charge to each PFD event so that it settles there (23.8 ps at tt, 17.8 ps at ff at 0.78 V).
+- **Fix:** the model bench's pump deck finds the lag of FB behind REF at which the net charge of a cycle is zero at three vctrl points, and the model adds a fixed charge to each PFD event so that it settles there (23.8 ps at tt, 17.8 ps at ff at 0.78 V).
 
 ## Offset deck without the monitor's load
 
@@ -180,8 +180,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 ## Model agreement lost with the monitor's load
 
 - **Seen:** after the monitor's new cell, the step bench gave 20.6% at tt, 18.8% at ss and 19.4% at ff after the 0.8 T release, against about 10% before. The 1.2 T releases stayed near 10%.
-- **Cause:** the new NOR and NAND load UP and DN with about three times the gate. The model's PFD timing and offset are measured with that load, but the pump's charge per event is taken from its DC currents and the pulse widths, and near lock the measured charge per ps of lead is 25 to 33% above that.
-- **Fix:** open. The pump deck already measures the charge against the lead, so the model can take its slope near lock.
+- **Cause:** the new NOR and NAND load UP and DN with about three times the gate. The model's PFD timing and offset are measured with that load, but the pump's charge per event is taken from its DC currents and the pulse widths, and near lock the measured charge per ps of phase error is 25 to 33% above that.
+- **Fix:** open. The pump deck already measures the charge against the phase error, so the model can take its slope near lock.
 
 
 ## Loop wanders at ff with the monitor's load

@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Method
 
-Each node that switches on the way from `ref_in` to tap 10 is charged by one device path during the edge that leads to a rising tap edge. We take two things for each such node:
+Each node that switches on the way from `ref_in` to tap 10 is charged by one device path during the edge that ends in a rising tap edge. We take two things for each such node:
 
 - **Device noise.** `benches/noise/sources.sp` holds each node at half the supply through 1 ohm, with the path that drives its edge turned on, and runs `.noise` from 100 kHz to 1 GHz. The voltage across the resistor is the current noise into the node, kept generator by generator. The two sensed stages sit on the real `et_bias` with the idle line as its load, so the noise of the bias reaches them through pbias and nbias with the bias poles. The pump is sensed on vctrl with both currents on and with both steered to the dump.
 - **Sensitivity.** `benches/noise/isf.sp` runs the line branch, `et_bias` and three stages with their tap and loop buffers and loads, at the lock vctrl and the reference period. Stage 1 stands for stages 1 to 10. A first run without kicks gives each node's crossing and ramp. Two further runs kick each node with triangular pulses of 0.5 fC at phases across its ramp, one kick per line edge, each followed by a kick of opposite charge on the next edge at the same phase. Half the difference of the two shifts of the tap (or loop buffer) edge, over the charge, is the sensitivity in s/C against phase. The stage nodes get 8 phases each and the buffer nodes 4.
