@@ -154,6 +154,13 @@ def pump_currents(params, vctrl):
     return up, dn
 
 
+def offset_at(params, vctrl):
+    """Measured PFD and pump offset at vctrl, s, or None with no offset table."""
+    if not params.offset:
+        return None
+    return float(np.interp(vctrl, params.offset_v, params.offset))
+
+
 def offset_charge(params, vctrl, up, dn):
     """Charge that each PFD event adds beyond its pulse widths, C.
 
@@ -162,9 +169,9 @@ def offset_charge(params, vctrl, up, dn):
     is carried as a fixed charge per event, so that the sampled loop settles
     there. With no offset table the pulses stand alone.
     """
-    if not params.offset:
+    offset = offset_at(params, vctrl)
+    if offset is None:
         return 0.0
-    offset = float(np.interp(vctrl, params.offset_v, params.offset))
     slope = up if offset >= 0 else dn
     return (dn - up) * params.reset_delay - slope * offset
 

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from etalon.loopmodel import (HOLD_PERIODS, Inputs, Loop, Params, bandwidth_hz, event_charge, line_delay,
+from etalon.loopmodel import (HOLD_PERIODS, Inputs, Loop, Params, bandwidth_hz, event_charge, line_delay, offset_at,
                               linear_loop, lock_point, search_band, static_error, transfer)
 
 PERIOD = 2e-9
@@ -292,3 +292,10 @@ def test_bias_off_stops_pump_action():
 def test_unknown_band_fails():
     with pytest.raises(ValueError):
         Loop(straight_line()).cycle(Inputs(band=3))
+
+
+def test_offset_at_interpolates_and_is_none_without_a_table():
+    params = straight_line(offset_v=[0.8, 0.9], offset=[10e-12, 40e-12])
+    assert offset_at(params, 0.85) == pytest.approx(25e-12)
+    assert offset_at(params, 0.95) == pytest.approx(40e-12)
+    assert offset_at(straight_line(), 0.85) is None
