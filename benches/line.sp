@@ -131,8 +131,10 @@ destroy all
 * either side of the lock for K_DL. A mismatch sample judges only the lock
 * point, so its phase 0 reads vmid from the slowest band down and stops at the
 * first early band, and it skips phases 2 and 3. The secant stops within 2 ps
-* of T, since trials at 50 steps a period time the delay to about a
-* picosecond and the tap error follows D only in proportion.
+* of T as the trials read it. At 50 steps a period a trial's delay carries a
+* numerical error of a few ps (in the whole top at ff, 4.4 ps from cycle to
+* cycle and 8 ps in the mean, doc/failures.md), and a tap's error follows D
+* only in proportion, k tenths of it at tap k.
 compose vsweep values 0.60 0.70 0.80 0.85 0.95 1.05
 let nsweep = length(vsweep)
 let vmid_point = 3

@@ -40,9 +40,11 @@ let half = 0
 let dnow = 1
 let edge3 = 0
 let tper = 2e-9
-* 50 steps a cycle hold edge times to a few ps, ample against the 120 ps
-* limit and the 3% release tolerance.
-let tstep = tper / 50
+* 100 steps a cycle. At 50, the whole top at ff with vctrl held gave a line
+* delay that moved 4.4 ps peak to peak from cycle to cycle, a numerical
+* error that takes half of the 10 ps hold check; at 100 it moved 0.09 ps, in
+* no more CPU time, since fewer steps are rejected at the edges.
+let tstep = tper / 100
 alterparam per = $&tper
 alterparam pump = 0
 

@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R19
      - The monitor's inwin window spanned -134 to +170 ps at ss, and its window flop kept its last decision near the edge, so the same error read inside or outside by history.
      - high
-     - The window is a race of UP-and-DN against the delay copy, held in latches and decided by an arbiter, and start clears it. Band inputs on et_phasemon switch the copy's band capacitors with the line's, the NOR that starts the copy and the latches are fast enough for the PFD's 80 ps pulse, and latch B's switching point on the copy's ramp sets the edges at 63 to 93 ps. Its heavier load on UP and DN came with a wander of 12 ps at ff in the loop bench, which is open (``signoff/pending``).
+     - The window is a race of UP-and-DN against the delay copy, held in latches and decided by an arbiter, and start clears it. Band inputs on et_phasemon switch the copy's band capacitors with the line's, the NOR that starts the copy and the latches are fast enough for the PFD's 80 ps pulse, and latch B's switching point on the copy's ramp sets the edges. Its gates load UP and DN with 11 um each, so the cell takes UP and DN through its own two-inverter buffers, and the PFD sees 1.26 um of gate from it.
      - ``monitor`` bench in the analog top at every corner, rows ``monitor_window_early`` and ``monitor_window_late`` (50 to 110 ps).
    * - R20
      - The fast end at ss is 1.395 ns before extraction, and at 600 MHz at ss the loop locks on the flat end of band 0, where the bandwidth is near its 3 MHz floor.
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R22
      - CI took 45 to 72 minutes before the step, ripple, model, monitor and logic benches were added.
      - high
-     - Mismatch samples judge only the lock point, search trials last only as long as their reading needs, settling runs use 50 steps a cycle, and start cases share trials. The slowest corner's step run came last in the queue and took 31.5 minutes, so the loop's releases, the start bench's frequencies and the model's block decks (one a band) now run side by side within a run.
+     - Mismatch samples judge only the lock point, search trials last only as long as their reading needs, settling runs use 100 steps a cycle (at 50, numerical error moved the line's delay 4.4 ps from cycle to cycle at ff, at no saving in CPU time), and start cases share trials. The slowest corner's step run came last in the queue and took 31.5 minutes, so the loop's releases, the start bench's frequencies and the model's block decks (one a band) now run side by side within a run.
      - The length of the clean-clone CI run, in the README.
    * - R23
      - No edge at tap 10 within a search trial at a cold slow corner voided the run.
@@ -156,7 +156,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The step bench at ff read 22.5% against 20% after the 1.2 T release. The model settled near zero while the transistors settled at +21 ps, and its first correction reached the edge already in the line.
      - medium
      - The model bench measures the PFD and pump offset at the corner, with the PFD loaded by pump and monitor, and the model carries it. Each edge takes the bias from before its period's PFD event, and an edge in a line slower than 8 T is lost.
-     - ``step`` row ``model_agreement`` at every corner (open again at tt after the monitor's new load, ``signoff/pending``); tests of the offset reading, of the model settling to it and of the delayed step response.
+     - ``step`` row ``model_agreement`` at every corner; tests of the offset reading, of the model settling to it and of the delayed step response.
    * - R30
      - 10 mV at 50 MHz on every rail moved tap 10 by 31.0 ps peak to peak at ss against 30 ps.
      - medium

@@ -480,6 +480,7 @@ def main(argv):
             from etalon import step
             for name, value in step.run(params, workdir).items():
                 figure(name, value)
+            figure("total_cpu_s", cpu_seconds())
             return 0
 
         figure("measure_cpu_s", cpu_seconds())

@@ -3,6 +3,7 @@
 import argparse
 import importlib
 import re
+import resource
 import shutil
 import sys
 from pathlib import Path
@@ -79,6 +80,8 @@ def run(deck, variable, post, may_fail):
             if target.exists():
                 raise MeasureError(f"two cases wrote {data.name}")
             shutil.move(data, target)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     sys.stdout.flush()
     importlib.import_module(post).report()
 

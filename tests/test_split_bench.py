@@ -1,3 +1,4 @@
+import re
 import sys
 import types
 
@@ -103,7 +104,8 @@ def test_cases_run_side_by_side_and_feed_the_post_script(tmp_path, corner, post,
     split_bench.run(deck, "case", "fake_post", [])
     assert post == [["out_3.txt", "out_7.txt"]]
     printed = capsys.readouterr().out.splitlines()
-    assert printed == ["case_3 = 3", "case_7 = 7"]
+    assert printed[:2] == ["case_3 = 3", "case_7 = 7"]
+    assert len(printed) == 3 and re.fullmatch(r"cpu_s = \d+\.\d", printed[2])
 
 
 def test_failed_measure_voids_the_run_unless_listed(tmp_path, corner, post):

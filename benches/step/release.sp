@@ -46,7 +46,9 @@ let tnext = 0
 let tper = @PERIOD@
 let target = @TARGET@
 let kdl = @KDL@
-let tstep = tper / 50
+* 100 steps a cycle, as in the loop bench: at 50 the line's delay moves a few
+* ps from cycle to cycle by numerical error alone.
+let tstep = tper / 100
 let vcx = @VCTRL@
 let vcold = 0
 let dold = 0

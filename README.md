@@ -17,14 +17,14 @@ ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 �
 
 ## Results
 
-The loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet. The figures below come from the clean-clone CI run of commit 97281b4 (`CI`), except where the run column names a `signoff sim` run of one bench at one corner on the same circuits (`sim`), made because that CI run had not reached the bench when this table was written. The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
+The loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet. The figures below come from the clean-clone CI run of commit 97281b4 (`CI`), except where the run column names a `signoff sim` run of one bench at one corner (`sim`), made on the circuits that followed it: the monitor with input buffers on UP and DN, and the loop and step benches at 100 steps a cycle. The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Line delay, shortest in the window | at most 1.67 ns | 1.076 | 1.407 | 0.793 | schematic, `line`, CI (ff from the run of feea52b, same line) |
 | Line delay, longest in the window | at least 2.5 ns | 9.43 | 8.58 | 10.66 | schematic, `line`, as above |
 | Band overlap | at least 10% | 98.1 | 96.6 | 100.0 | schematic, `line`, as above |
-| Static phase error (row 2) | within 120 ps | +18.1, +18.0 | +24.4, +24.1 | +15.0, +15.5 | schematic, `loop`, CI |
+| Static phase error (row 2) | within 120 ps | +42.6, +42.6 | +55.7, +56.0 | +30.1, +30.1 | schematic, `loop`, sim with the monitor's input buffers |
 | Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -7.07 to +6.17 | | | schematic, `line`, CI |
 | Systematic tap error (R3) | within 5 ps | -1.97 | -1.67 | +3.31 | schematic, `line`, CI (ff from feea52b) |
 | Data replica against tap 0 (R2) | within 20 ps | +0.42 (mismatch -4.85 to +5.50) | +0.97 | +0.57 | schematic, `line`, CI (ff from feea52b) |
@@ -32,21 +32,19 @@ The loop is built as schematics with junction areas and estimated wire loads. No
 | Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 25.3 | 27.9 | 21.9 | schematic, `ripple`, CI |
 | Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 8.94 to 13.04 | 3.35 to 6.05 | 19.0 to 25.0 | model, `model`, CI |
 | Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 17.9 ps, 58 | 18.9 ps, 58 | 19.3 ps, 58 | model, `model`, CI |
-| Analog power at 500 MHz (row 8) | at most 6 mW | **8.28 (miss)** | | | schematic, `power`, CI |
-| Standby current, lanes toggling (row 8) | at most 50 uA | 16.0 | | | schematic, `power`, CI |
+| Analog power at 500 MHz (row 8) | at most 6 mW | **8.35 (miss)** | | | schematic, `power`, sim with the monitor's input buffers |
+| Standby current, lanes toggling (row 8) | at most 50 uA | 16.1 | | | schematic, `power`, sim as above |
 | Cold start, band search included (stretch) | at most 600 cycles | 286 | 310 | 302 | model with et_ctrl in Icarus, `model`, CI |
-| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 46 and 31 cycles | yes, 62 and 24 cycles | **no, wanders 12.0 and 10.1 ps** | schematic, `loop`, CI |
-| Model against transistors, 0.2 UI step | at most 20% | **20.6 (miss)** | 18.8 | 19.4 | model and schematic, `step`, CI |
+| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 49 and 35 cycles | yes, 68 and 25 cycles | yes, 40 and 37 cycles | schematic, `loop`, sim as above |
+| Model against transistors, 0.2 UI step | at most 20% | 9.22 | 7.38 | 10.75 | model and schematic, `step`, sim as above |
 | Wrong PFD pairings after a start (R1, R17) | 0 | 0 of 8 | 0 of 7 | 0 of 8 | schematic, `start`, CI |
-| Monitor window edges (R19) | 50 to 110 ps | -77.6, +87.6 | -62.8, +80.8 | -80.6, +92.9 | schematic, `monitor`, CI |
+| Monitor window edges (R19) | 50 to 110 ps | -77.6, +87.6 | -69.9, +87.1 | -88.1, +94.1 | schematic, `monitor`, ss and ff sim as above, tt CI before the buffers |
 | Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, CI |
 
 The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage. `doc/lock.png` shows the two tt releases of an earlier run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
-- Analog power is 8.28 mW (8.17 mW before the monitor's new cell, whose breakdown follows). By rail: line and bias 3.07, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.56, monitor 0.24, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
-- At ff the loop settles to +15 ps but then wanders 12 ps peak to peak, above the bench's 10 ps hold limit. This came with the monitor's new cell and its heavier load on UP and DN.
-- After the 0.8 T step the model's gap to the transistors is 20.6% at tt. The model takes the pump's charge from its DC currents, which near lock is 25 to 33% below the measured charge per ps of phase error.
+- Analog power is 8.35 mW. By rail: line and bias 3.06, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.55, monitor 0.44, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
 - The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the line layout.
 
 ## CI time
@@ -126,7 +124,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 |---|---|---|
 | `line` | Line, bias, line branch and one data replica, with every tap and loop buffer loaded; vctrl swept in each band, then held at lock (D = T). A mismatch sample finds its own lock and reads only the tap spacing and the replica | `delay_min_ns`, `delay_max_ns`, `band_overlap_pct`, `tap_error_ps`, `tap_error_sys_ps`, `kdl_ns_per_v`, `replica_offset_ps` |
 | `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T. The two frequencies run side by side | `wrong_pairings` over the first three PFD events of each case |
-| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 50 steps a cycle. The two releases run side by side, each after its own band search | `locked`, `phase_error_ps` for each release |
+| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 100 steps a cycle. The two releases run side by side, each after its own band search | `locked`, `phase_error_ps` for each release |
 | `power` | The analog top locked at 500 MHz with the four lanes toggling, each rail on its own source, then standby entered in the plan's order | `analog_mw`, `standby_ua`, power by rail |
 | `monitor` | The analog top held at the 500 MHz lock point with the pump off, then a reference whose period moves each cycle, so that each PFD event has its own error | `window_early_ps`, `window_late_ps`, `harmonic_errors` |
 | `ripple` | The transistor loop started near lock at 500 MHz with 10 mV, 50 MHz on every rail, 200 steps a cycle | `tap10_pp_ps` over the last two ripple periods |

@@ -180,12 +180,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 ## Model agreement lost with the monitor's load
 
 - **Seen:** after the monitor's new cell, the step bench gave 20.6% at tt, 18.8% at ss and 19.4% at ff after the 0.8 T release, against about 10% before. The 1.2 T releases stayed near 10%.
-- **Cause:** the new NOR and NAND load UP and DN with about three times the gate. The model's PFD timing and offset are measured with that load, but the pump's charge per event is taken from its DC currents and the pulse widths, and near lock the measured charge per ps of phase error is 25 to 33% above that.
-- **Fix:** open. The pump deck already measures the charge against the phase error, so the model can take its slope near lock.
+- **Cause:** the new NOR, NAND and both-high gates loaded UP and DN with 11 um of gate each, against the pump's 1.7 um on UP and 2.1 um on DN. The PFD's small output stages then shaped the pulses that the pump sees, and the model, which takes the pump's charge from its DC currents and the pulse widths, no longer followed the transistors' first corrections.
+- **Fix:** et_phasemon takes UP and DN through its own two-inverter buffers (0.42/0.84 um, then 1.5/3 um), so the PFD sees 1.26 um of gate from the monitor. `signoff sim` of the step bench at one corner each (schematic, 100 steps a cycle): 9.22% at tt, 7.38% at ss, 10.75% at ff, all after the 1.2 T release.
 
+## Loop scatter at ff
 
-## Loop wanders at ff with the monitor's load
-
-- **Seen:** in the clean-clone run of 97281b4 the loop bench at ff settled both releases to +15.0 and +15.5 ps, and then the error wandered 12.0 and 10.1 ps peak to peak over the last 30 cycles with a period of about 15 cycles, so the bench's 10 ps hold check read the loop as not locked. tt and ss held.
-- **Cause:** not yet shown. The monitor's new cell loads UP and DN with about three times the gate, and near lock they reach only about 1.4 V, which likely leaves the pump a dead zone in which the loop drifts.
-- **Fix:** open. A buffer at the monitor's UP and DN inputs would restore the PFD's load of the committed cell.
+- **Seen:** in the clean-clone run of 97281b4 the loop bench at ff settled both releases to +15.0 and +15.5 ps, and then the error moved 12.0 and 10.1 ps peak to peak over the last 30 cycles, so the bench's 10 ps hold check read the loop as not locked. tt and ss held.
+- **Cause:** two parts. The monitor's load on UP and DN (above) came first. With the buffer alone, a `signoff sim` of the loop bench at ff still read 9.1 and 10.2 ps peak to peak around +36 ps, a scatter from one cycle to the next rather than a slow wander. A run of the whole top at ff with vctrl held and the pump off then gave a line delay that moved 4.4 ps peak to peak from cycle to cycle at 50 steps a cycle, 0.09 ps at 100, 0.08 at 200 and 0.07 at 400: numerical error of the 40 ps largest step, which the loop follows. The mean delay also moved by 8 ps from 50 to 400 steps, and by 4.7 ps from 100 to 400.
+- **Fix:** the loop and step benches run at 100 steps a cycle. The held run took 7.2 minutes at 100 steps and 8.8 at 50, each beside other runs on the machine, so at 100 steps it cost no more, likely because fewer steps are rejected at the edges. `signoff sim` of the loop bench with the buffer and 100 steps, one corner at a time: both releases lock at tt, ss and ff, with 0.02 to 0.56 ps peak to peak over the last 30 cycles. The static phase error is now +42.6 ps at tt, +55.8 at ss and +30.1 at ff, against +18, +24 and +15 ps before: the monitor's heavy load had narrowed both pump pulses, and with it gone the pump's UP and DN mismatch acts over the full reset overlap (the model bench's PFD and pump offset at ff went from 15.7 to 29.4 ps). The row's limit is 120 ps.
