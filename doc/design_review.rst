@@ -160,5 +160,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R30
      - 10 mV at 50 MHz on every rail moved tap 10 by 31.0 ps peak to peak at ss against 30 ps.
      - medium
-     - Bias decoupling does not help, since pbias follows the shared supply. Wider first-inverter switches with 2 pF on nbias gave 29.16 ps but cost range, power and area, and were not taken. With the monitor's new cell the bench reads 27.9 ps at ss on the committed stage, a small margin that partly comes from the loop's settling in the window.
+     - Bias decoupling does not help, since pbias follows the shared supply. Wider first-inverter switches with 2 pF on nbias gave 29.16 ps but cost range, power and area, and were not taken. With the monitor's first new cell the bench read 27.9 ps at ss. After the monitor's input buffers, the larger PFD and pump offset gives 40.4 ps at ss (clean-clone run of bdfe1ae), and the row is open again (``signoff/pending``).
      - ``ripple`` row ``supply_ripple`` at every corner.

@@ -71,7 +71,10 @@ set errors_inwin = 0
 
 * Task 0 sets vctrl so that stage 1 takes T/10, as at lock in band 0. Tasks
 * 2 to 4 bisect the early flip and the two inwin edges, task 1 then sweeps the
-* lead against them, and task 5 drops open after three cycles.
+* lead against them, and task 5 drops open after three cycles, at the lead
+* halfway between the window's early edge and the early flip, where both
+* outputs must be high before open falls (a fixed -20 ps lay past the flip at
+* some crossings).
 foreach task 0 2 3 4 1 5
   set count = 1
   set lo = 0
@@ -100,8 +103,10 @@ foreach task 0 2 3 4 1 5
     set count = 8
   end
   if $task = 5
-    set lo = -20
-    set hi = -20
+    let clear_lead = (($inwin_low_ps) + ($early_flip_ps)) / 2
+    set clear_lead_ps = "$&clear_lead"
+    set lo = $clear_lead_ps
+    set hi = $clear_lead_ps
     alterparam tclear = 7n
   end
 
@@ -243,6 +248,7 @@ echo "delta_ps = $&delta_ps"
 echo "early_errors = $errors_early"
 echo "inwin_errors = $errors_inwin"
 echo "harmonic_errors = $harmonic_errors"
+echo "clear_lead_ps = $clear_lead_ps"
 echo "open_clears = $open_clears"
 .endc
 .end

@@ -17,51 +17,52 @@ ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 �
 
 ## Results
 
-The loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet. The figures below come from the clean-clone CI run of commit 97281b4 (`CI`), except where the run column names a `signoff sim` run of one bench at one corner (`sim`), made on the circuits that followed it: the monitor with input buffers on UP and DN, and the loop and step benches at 100 steps a cycle. The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
+The loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet. The figures below come from the clean-clone CI run of commit bdfe1ae (`CI`). The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Line delay, shortest in the window | at most 1.67 ns | 1.076 | 1.407 | 0.793 | schematic, `line`, CI (ff from the run of feea52b, same line) |
-| Line delay, longest in the window | at least 2.5 ns | 9.43 | 8.58 | 10.66 | schematic, `line`, as above |
-| Band overlap | at least 10% | 98.1 | 96.6 | 100.0 | schematic, `line`, as above |
-| Static phase error (row 2) | within 120 ps | +42.6, +42.6 | +55.7, +56.0 | +30.1, +30.1 | schematic, `loop`, sim with the monitor's input buffers |
+| Line delay, shortest in the window | at most 1.67 ns | 1.076 | 1.407 | 0.793 | schematic, `line`, CI |
+| Line delay, longest in the window | at least 2.5 ns | 9.43 | 8.58 | 10.66 | schematic, `line`, CI |
+| Band overlap | at least 10% | 98.1 | 96.6 | 100.0 | schematic, `line`, CI |
+| Static phase error (row 2) | within 120 ps | +42.6, +42.6 | +55.7, +56.0 | +30.1, +30.1 | schematic, `loop`, CI |
 | Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -7.07 to +6.17 | | | schematic, `line`, CI |
-| Systematic tap error (R3) | within 5 ps | -1.97 | -1.67 | +3.31 | schematic, `line`, CI (ff from feea52b) |
-| Data replica against tap 0 (R2) | within 20 ps | +0.42 (mismatch -4.85 to +5.50) | +0.97 | +0.57 | schematic, `line`, CI (ff from feea52b) |
-| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.90 | | model, `model`, CI |
-| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 25.3 | 27.9 | 21.9 | schematic, `ripple`, CI |
-| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 8.94 to 13.04 | 3.35 to 6.05 | 19.0 to 25.0 | model, `model`, CI |
-| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 17.9 ps, 58 | 18.9 ps, 58 | 19.3 ps, 58 | model, `model`, CI |
-| Analog power at 500 MHz (row 8) | at most 6 mW | **8.35 (miss)** | | | schematic, `power`, sim with the monitor's input buffers |
-| Standby current, lanes toggling (row 8) | at most 50 uA | 16.1 | | | schematic, `power`, sim as above |
-| Cold start, band search included (stretch) | at most 600 cycles | 286 | 310 | 302 | model with et_ctrl in Icarus, `model`, CI |
-| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 49 and 35 cycles | yes, 68 and 25 cycles | yes, 40 and 37 cycles | schematic, `loop`, sim as above |
-| Model against transistors, 0.2 UI step | at most 20% | 9.22 | 7.38 | 10.75 | model and schematic, `step`, sim as above |
+| Systematic tap error (R3) | within 5 ps | -1.97 | -1.67 | +3.31 | schematic, `line`, CI |
+| Data replica against tap 0 (R2) | within 20 ps | +0.42 (mismatch -4.85 to +5.50) | +0.97 | +0.57 | schematic, `line`, CI |
+| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.92 | | model, `model`, CI |
+| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 25.6 | **40.4 (miss)** | 17.1 | schematic, `ripple`, CI |
+| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 8.94 to 13.04 | 3.35 to 6.05 | 18.99 to 25.03 | model, `model`, CI |
+| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 41.6 ps, 58 | 53.8 ps, 58 | 33.1 ps, 58 | model, `model`, CI |
+| Analog power at 500 MHz (row 8) | at most 6 mW | **8.35 (miss)** | | | schematic, `power`, CI |
+| Standby current, lanes toggling (row 8) | at most 50 uA | 16.1 | | | schematic, `power`, CI |
+| Cold start, band search included (stretch) | at most 600 cycles | 286 | 318 | 302 | model with et_ctrl in Icarus, `model`, CI |
+| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 49 and 35 cycles | yes, 68 and 25 cycles | yes, 40 and 37 cycles | schematic, `loop`, CI |
+| Model against transistors, 0.2 UI step | at most 20% | 9.22 | 7.38 | 10.75 | model and schematic, `step`, CI |
 | Wrong PFD pairings after a start (R1, R17) | 0 | 0 of 8 | 0 of 7 | 0 of 8 | schematic, `start`, CI |
-| Monitor window edges (R19) | 50 to 110 ps | -77.6, +87.6 | -69.9, +87.1 | -88.1, +94.1 | schematic, `monitor`, ss and ff sim as above, tt CI before the buffers |
+| Monitor window edges (R19) | 50 to 110 ps | -84.3, +88.4 | -69.9, +87.1 | -88.1, +94.1 | schematic, `monitor`, CI |
 | Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, CI |
 
 The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage. `doc/lock.png` shows the two tt releases of an earlier run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
+- Supply ripple at ss is 40.4 ps. It was 27.9 ps before the monitor took UP and DN through its own buffers. Without the monitor's load the PFD and pump offset grew (static phase error +55.8 ps at ss), so in the bench's window the loop still drifts towards it, and each ripple period moves tap 10 by 30 to 34 ps.
 - Analog power is 8.35 mW. By rail: line and bias 3.06, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.55, monitor 0.44, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
 - The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the line layout.
 
 ## CI time
 
-CI is bounded at 75 minutes on this 8-core machine, and the clean-clone run of 97281b4 took longer: 90 minutes 53 seconds, of which the spec check took 79 and the planted faults 11, and its line run at ff stopped at the bench's 40-minute limit, which is now 60 (`signoff/pending`, ci_time). The loop bench's two releases, the start bench's two frequencies and the model and step benches' block decks run side by side within a run (`etalon/split_bench.py`), so the slowest corner's runs no longer come last in series. More ngspice processes than cores then run at once, and a two-process start run shared the machine for the first 27 minutes of that CI run. The table gives the wall time of each run in the earlier clean-clone run of feea52b, one ngspice thread a run, with all eight cores busy.
+CI is bounded at 75 minutes on this 8-core machine, and the clean-clone run of bdfe1ae took 102 minutes 36 seconds: the spec check 90 minutes, and the planted faults 12 (`signoff/pending`, ci_time). signoff spreads runs over the cores, and in that run it started them in the order of the locked rows, so the step, start and monitor runs came last. The loop bench's two releases, the start bench's two frequencies and the model and step benches' block decks run side by side within a run (`etalon/split_bench.py`), so more ngspice processes than cores run at once, and each run's wall time in that CI run is longer than its CPU time. The command benches print the CPU time of their simulations (`cpu_s`, `total_cpu_s`). The deck benches print none, so for them the table gives only the wall time, read from the times of each run's files.
 
-| Bench | Runs | Minutes a run |
-|---|---|---|
-| `line` | 3 corners, 20 mismatch samples | 12.1, 10.4, 19.4 (tt, ss, ff); samples 2.6 on average |
-| `loop` | 3 | 25.3, 22.0, 44.7 |
-| `step` | 3 | 14.7, 12.2, 31.5 |
-| `model` | 3, and 3 at 105 °C | 6.0, 7.1, 18.1; 5.4, 5.2, 4.5 |
-| `power` | 1 | 20.2 |
-| `monitor` | 3 | 9.8, 10.0, 10.6 |
-| `ripple` | 3 | 8.0, 8.7, 12.0 |
-| `start` | 3 | 5.4, 4.9, 8.8 |
-| `logic` | 1 | 0.5 |
+| Bench | Runs | CPU minutes a run (command benches) | Wall minutes a run in the CI run |
+|---|---|---|---|
+| `line` | 3 corners, 20 mismatch samples | not printed | 25.0, 22.0, 41.8 (tt, ss, ff); samples 4.9 on average |
+| `loop` | 3 | 39.6, 41.9, 49.0 | 27.7, 28.8, 34.5 |
+| `step` | 3 | 34.4, 33.3, 66.2 | 25.8, 24.4, 33.8 |
+| `model` | 3, and 3 at 105 °C | 13.2, 15.4, 30.4; 11.3, 11.0, 10.1 | 10.2, 13.6, 16.2; 9.3, 8.6, 7.8 |
+| `power` | 1 | not printed | 40.7 |
+| `monitor` | 3 | not printed | 19.3, 19.6, 18.8 |
+| `ripple` | 3 | not printed | 22.7, 24.5, 37.5 |
+| `start` | 3 | 6.7, 6.5, 11.6 | 7.3, 6.7, 12.8 |
+| `logic` | 1 | not printed | 0.8 |
 
 ## Logic
 

@@ -188,3 +188,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** in the clean-clone run of 97281b4 the loop bench at ff settled both releases to +15.0 and +15.5 ps, and then the error moved 12.0 and 10.1 ps peak to peak over the last 30 cycles, so the bench's 10 ps hold check read the loop as not locked. tt and ss held.
 - **Cause:** two parts. The monitor's load on UP and DN (above) came first. With the buffer alone, a `signoff sim` of the loop bench at ff still read 9.1 and 10.2 ps peak to peak around +36 ps, a scatter from one cycle to the next rather than a slow wander. A run of the whole top at ff with vctrl held and the pump off then gave a line delay that moved 4.4 ps peak to peak from cycle to cycle at 50 steps a cycle, 0.09 ps at 100, 0.08 at 200 and 0.07 at 400: numerical error of the 40 ps largest step, which the loop follows. The mean delay also moved by 8 ps from 50 to 400 steps, and by 4.7 ps from 100 to 400.
 - **Fix:** the loop and step benches run at 100 steps a cycle. The held run took 7.2 minutes at 100 steps and 8.8 at 50, each beside other runs on the machine, so at 100 steps it cost no more, likely because fewer steps are rejected at the edges. `signoff sim` of the loop bench with the buffer and 100 steps, one corner at a time: both releases lock at tt, ss and ff, with 0.02 to 0.56 ps peak to peak over the last 30 cycles. The static phase error is now +42.6 ps at tt, +55.8 at ss and +30.1 at ff, against +18, +24 and +15 ps before: the monitor's heavy load had narrowed both pump pulses, and with it gone the pump's UP and DN mismatch acts over the full reset overlap (the model bench's PFD and pump offset at ff went from 15.7 to 29.4 ps). The row's limit is 120 ps.
+
+## Supply ripple at ss after the monitor's input buffers
+
+- **Seen:** in the clean-clone run of bdfe1ae the ripple bench gave 40.4 ps at ss against 30 ps (tt 25.6, ff 17.1), where the run of 97281b4 had given 27.9 ps. The ripple bench had not been run on the buffered monitor before that CI run.
+- **Cause:** with the monitor's load off UP and DN, the PFD and pump offset grew: the static phase error is now +55.8 ps at ss. In the bench's window, tap 10 rises from 629 to 694 ps after the reference edge, because the loop started at D = T about 20 cycles earlier still drifts towards that offset (8.6 ps between the two ripple periods). Each ripple period also moves tap 10 by 30 to 34 ps. A likely cause is that UP and DN pulses that differ by the offset make the pump's net charge follow the supply, but no run has shown this yet.
+- **Fix:** open (`signoff/pending`). Trim the pump's UP and DN mismatch so that the offset falls back, and start the ripple run at the loop's settled point.
