@@ -44,7 +44,7 @@ The loop is built as schematics with junction areas and estimated wire loads. No
 The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage. `doc/lock.png` shows the two tt releases of an earlier run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
-- Supply ripple at ss is 40.4 ps. It was 27.9 ps before the monitor took UP and DN through its own buffers. Without the monitor's load the PFD and pump offset grew (static phase error +55.8 ps at ss), so in the bench's window the loop still drifts towards it, and each ripple period moves tap 10 by 30 to 34 ps.
+- Supply ripple at ss is 40.4 ps. It was 27.9 ps before the monitor took UP and DN through its own buffers. Without the monitor's load the PFD and pump offset grew (static phase error +55.8 ps at ss), so in the bench's window the loop still drifts towards it. A scratch copy of the bench that starts at the settled point read 28.7 ps at ss (`signoff sim`).
 - Analog power is 8.35 mW. By rail: line and bias 3.06, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.55, monitor 0.44, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
 - The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the line layout.
 

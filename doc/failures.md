@@ -192,5 +192,5 @@ Each entry is a failure met while designing, with its cause and the fix.
 ## Supply ripple at ss after the monitor's input buffers
 
 - **Seen:** in the clean-clone run of bdfe1ae the ripple bench gave 40.4 ps at ss against 30 ps (tt 25.6, ff 17.1), where the run of 97281b4 had given 27.9 ps. The ripple bench had not been run on the buffered monitor before that CI run.
-- **Cause:** with the monitor's load off UP and DN, the PFD and pump offset grew: the static phase error is now +55.8 ps at ss. In the bench's window, tap 10 rises from 629 to 694 ps after the reference edge, because the loop started at D = T about 20 cycles earlier still drifts towards that offset (8.6 ps between the two ripple periods). Each ripple period also moves tap 10 by 30 to 34 ps. A likely cause is that UP and DN pulses that differ by the offset make the pump's net charge follow the supply, but no run has shown this yet.
-- **Fix:** open (`signoff/pending`). Trim the pump's UP and DN mismatch so that the offset falls back, and start the ripple run at the loop's settled point.
+- **Cause:** with the monitor's load off UP and DN, the PFD and pump offset grew: the static phase error is now +55.8 ps at ss. In the bench's window, tap 10 rises from 629 to 694 ps after the reference edge, because the loop started at D = T about 20 cycles earlier still drifts towards that offset (8.6 ps between the two ripple periods). Each ripple period also moves tap 10 by 30 to 34 ps. A scratch copy of the bench whose search aims at D = T + 56 ps, the settled point at ss, read 28.7 ps with 2.7 ps of drift (`signoff sim` at ss). Most of the rise is therefore the drift, and the ripple itself leaves 1.3 ps of margin.
+- **Fix:** open (`signoff/pending`). The bench should find the loop's settled point itself and start the ripple run there. The scratch deck held the offset as a number and was not committed. Trimming the pump's UP and DN mismatch would bring the offset back.
