@@ -204,7 +204,7 @@ end
 * SWEEP CLOCK
 * Reference edge j + 1 follows edge j by dlock - plan[j - 2], so the line
 * edge of reference edge j reaches tap 10 that error after the next tap 0.
-* Two cycles lead in, through start and the swallowed edge, and four trail.
+* Two cycles run in, through start and the swallowed edge, and four trail.
 let cycles = count + 6
 let points = vector(2 + 8 * cycles) * 0
 let rise_at = 1.05e-9

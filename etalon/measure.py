@@ -161,8 +161,8 @@ def locked(tap0, tap10, hold_cycles, window, spread):
 
 # START PAIRING
 
-def pfd_leads(up, dn):
-    """Lead of UP over DN in each PFD event (DN rise minus UP rise).
+def pfd_skews(up, dn):
+    """Skew of DN behind UP in each PFD event (DN rise minus UP rise).
 
     In a three-state PFD both outputs rise once between resets, so the k-th
     rising edges of UP and DN belong to the same event.
@@ -171,13 +171,13 @@ def pfd_leads(up, dn):
     return dn - up
 
 
-def wrong_pairings(up, dn, expected_lead, tolerance, cycles):
-    """PFD events among the first cycles whose lead misses the expected one.
+def wrong_pairings(up, dn, expected_skew, tolerance, cycles):
+    """PFD events among the first cycles whose skew misses the expected one.
 
-    With line edge k paired with reference edge k+1, UP leads DN by D - T.
+    With line edge k paired with reference edge k+1, DN rises D - T after UP.
     A pairing with edge k gives D, and one with edge k+2 gives D - 2T.
     """
-    leads = pfd_leads(up, dn)
-    if leads.size < cycles:
-        raise MeasureError(f"only {leads.size} PFD events, need {cycles}")
-    return int(np.sum(np.abs(leads[:cycles] - expected_lead) > tolerance))
+    skews = pfd_skews(up, dn)
+    if skews.size < cycles:
+        raise MeasureError(f"only {skews.size} PFD events, need {cycles}")
+    return int(np.sum(np.abs(skews[:cycles] - expected_skew) > tolerance))

@@ -180,7 +180,7 @@ def node_noise(path, own, common=()):
 class Node:
     name: str
     vector: str          # node kicked, as ngspice names it in benches/noise/isf.sp
-    edge: str            # its transition that leads to a rising tap edge
+    edge: str            # its transition that gives a rising tap edge
     output: str          # tap or loop buffer output that is timed
     kicks: int
     run: int             # which of the two kick runs

@@ -109,7 +109,7 @@ def test_tap_error_needs_eleven_taps():
         measure.tap_error(taps(2e-9)[:10])
 
 
-def test_tap_error_fails_when_tap_ten_leads():
+def test_tap_error_fails_when_tap_ten_is_early():
     spacing = taps(2e-9)
     spacing[10] = spacing[0] - 1e-12
     with pytest.raises(measure.MeasureError):
@@ -161,18 +161,18 @@ def test_locked_needs_settled_and_held():
 
 # START PAIRING
 
-def pfd_events(leads, period=2e-9):
+def pfd_events(skews, period=2e-9):
     up, dn = [], []
-    for cycle, lead in enumerate(leads):
+    for cycle, skew in enumerate(skews):
         start = 1e-9 + cycle * period
-        up.append(start + max(0.0, -lead))
-        dn.append(start + max(0.0, lead))
+        up.append(start + max(0.0, -skew))
+        dn.append(start + max(0.0, skew))
     return up, dn
 
 
-def test_pfd_leads_sign():
+def test_pfd_skews_sign():
     up, dn = pfd_events([-0.5e-9, 0.3e-9])
-    assert measure.pfd_leads(up, dn) == pytest.approx([-0.5e-9, 0.3e-9])
+    assert measure.pfd_skews(up, dn) == pytest.approx([-0.5e-9, 0.3e-9])
 
 
 def test_right_pairing_below_and_above_one_period():

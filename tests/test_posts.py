@@ -12,15 +12,15 @@ def pulses(t, rises, width):
     return value
 
 
-def start_case(path, period, delay, lead, events=4, first_extra=0.0):
+def start_case(path, period, delay, skew, events=4, first_extra=0.0):
     t = np.arange(0, 2e-9 + (events + 2) * period, 2e-12)
     tap0 = 2e-9 + period * np.arange(events + 2)
     tap10 = tap0 + delay
     tap10[0] += first_extra
-    leads = np.full(events, lead)
-    leads[0] += first_extra
-    up_rise = tap0[1:events + 1] + np.maximum(0.0, -leads)
-    dn_rise = tap0[1:events + 1] + np.maximum(0.0, leads)
+    skews = np.full(events, skew)
+    skews[0] += first_extra
+    up_rise = tap0[1:events + 1] + np.maximum(0.0, -skews)
+    dn_rise = tap0[1:events + 1] + np.maximum(0.0, skews)
     write_wrdata(path, {
         "time": t,
         "v(tap0)": pulses(t, tap0, period / 2),
@@ -36,10 +36,10 @@ def all_start_cases(folder, wrong_case=None):
         for band in (0, 3):
             for side in (75, 125):
                 delay = side / 100 * period
-                lead = delay - period
+                skew = delay - period
                 if (pps, band, side) == wrong_case:
-                    lead = delay
-                start_case(folder / f"start_{pps}_{band}_{side}.txt", period, delay, lead)
+                    skew = delay
+                start_case(folder / f"start_{pps}_{band}_{side}.txt", period, delay, skew)
 
 
 def test_start_counts_no_wrong_pairing(run_dir, capsys):

@@ -1,4 +1,4 @@
-phasemon unit bench: early, inwin and harmonic against the UP/DN lead, clear by open
+phasemon unit bench: early, inwin and harmonic against the lag of FB behind REF, clear by open
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/et_tapbuf.spice
 .include ../../build/xschem/et_saff.spice
@@ -9,9 +9,9 @@ phasemon unit bench: early, inwin and harmonic against the UP/DN lead, clear by 
 .param vdd=1.8
 .temp 25
 
-* lead is the FB edge minus the REF edge in ps, so a negative lead gives DN
+* lag is the FB edge minus the REF edge in ps, so a negative lag gives DN
 * first (line too fast). open falls at tclear.
-.param lead=0 tclear=100n vctrl=0.85
+.param lag=0 tclear=100n vctrl=0.85
 .param period=2n first=0.5n
 
 * SUPPLIES AND LINE BIAS
@@ -44,7 +44,7 @@ xl1d loop1 0 l1d l1db vdd 0 et_saff
 vref ref_src 0 pulse 0 {vdd} {first-50p} 100p 100p {period/2-100p} {period}
 rref ref_src ref_in 50
 xlb0 ref_in ref vdd 0 et_tapbuf
-vfb fb_src 0 pulse 0 {vdd} {first+lead*1p-50p} 100p 100p {period/2-100p} {period}
+vfb fb_src 0 pulse 0 {vdd} {first+lag*1p-50p} 100p 100p {period/2-100p} {period}
 rfb fb_src fb_in 50
 xlb10 fb_in fb vdd 0 et_tapbuf
 
@@ -71,7 +71,7 @@ set errors_inwin = 0
 
 * Task 0 sets vctrl so that stage 1 takes T/10, as at lock in band 0. Tasks
 * 2 to 4 bisect the early flip and the two inwin edges, task 1 then sweeps the
-* lead against them, and task 5 drops open after three cycles, at the lead
+* lag against them, and task 5 drops open after three cycles, at the lag
 * halfway between the window's early edge and the early flip, where both
 * outputs must be high before open falls (a fixed -20 ps lay past the flip at
 * some crossings).
@@ -103,16 +103,16 @@ foreach task 0 2 3 4 1 5
     set count = 8
   end
   if $task = 5
-    let clear_lead = (($inwin_low_ps) + ($early_flip_ps)) / 2
-    set clear_lead_ps = "$&clear_lead"
-    set lo = $clear_lead_ps
-    set hi = $clear_lead_ps
+    let clear_lag = (($inwin_low_ps) + ($early_flip_ps)) / 2
+    set clear_lag_ps = "$&clear_lag"
+    set lo = $clear_lag_ps
+    set hi = $clear_lag_ps
     alterparam tclear = 7n
   end
 
   set step = 0
   while $step < $count
-    * RUN ONE LEAD
+    * RUN ONE LAG
     if $task = 1
       let mid = -400 + 100 * $step
     else
@@ -121,9 +121,9 @@ foreach task 0 2 3 4 1 5
     set mid = "$&mid"
     if $task = 0
       alterparam vctrl = $mid
-      alterparam lead = -50
+      alterparam lag = -50
     else
-      alterparam lead = $mid
+      alterparam lag = $mid
     end
     reset
     if $task = 5
@@ -160,7 +160,7 @@ foreach task 0 2 3 4 1 5
         let sum = $errors_early + 1
         set errors_early = "$&sum"
       end
-      echo "sweep lead $mid ps early $&is_early inwin $&is_inwin"
+      echo "sweep lag $mid ps early $&is_early inwin $&is_inwin"
       let inside = ($mid gt $inwin_low_ps + 5) and ($mid lt $inwin_high_ps - 5)
       let outside = ($mid lt $inwin_low_ps - 5) or ($mid gt $inwin_high_ps + 5)
       if (inside and not is_inwin) or (outside and is_inwin)
@@ -248,7 +248,7 @@ echo "delta_ps = $&delta_ps"
 echo "early_errors = $errors_early"
 echo "inwin_errors = $errors_inwin"
 echo "harmonic_errors = $harmonic_errors"
-echo "clear_lead_ps = $clear_lead_ps"
+echo "clear_lag_ps = $clear_lag_ps"
 echo "open_clears = $open_clears"
 .endc
 .end
