@@ -43,7 +43,8 @@ let tper = 2e-9
 * 100 steps a cycle. At 50, the whole top at ff with vctrl held gave a line
 * delay that moved 4.4 ps peak to peak from cycle to cycle, a numerical
 * error that takes half of the 10 ps hold check; at 100 it moved 0.09 ps, in
-* no more CPU time, since fewer steps are rejected at the edges.
+* no more CPU time in one comparison beside other runs (likely fewer steps
+* rejected at the edges).
 let tstep = tper / 100
 alterparam per = $&tper
 alterparam pump = 0

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -101,3 +102,8 @@ def ngspice_problem(log, code, fatal=None, done=None):
         return "the run did not finish"
     return None
 
+
+def cpu_seconds():
+    """CPU seconds used so far by this process's finished children (the simulators)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime

@@ -5,7 +5,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -438,11 +437,6 @@ def condition_run(header):
     return "=" in title
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def jitter(params, band, vctrl, workdir):
     """Random jitter at tap 10, an estimate from simulated sensitivities and device noise."""
     from etalon import noise
@@ -480,10 +474,10 @@ def main(argv):
             from etalon import step
             for name, value in step.run(params, workdir).items():
                 figure(name, value)
-            figure("total_cpu_s", cpu_seconds())
+            figure("total_cpu_s", bench.cpu_seconds())
             return 0
 
-        figure("measure_cpu_s", cpu_seconds())
+        figure("measure_cpu_s", bench.cpu_seconds())
         block_figures(measured, params, vctrl)
 
         # The wake rows are judged on a run of their own at 105 C, which no other row reads.
@@ -492,7 +486,7 @@ def main(argv):
             if abs(temp - WAKE_TEMP) > 0.5:
                 raise BenchError(f"condition run at {temp} C, the wake rows are set at {WAKE_TEMP} C")
             wake(measured, workdir)
-            figure("total_cpu_s", cpu_seconds())
+            figure("total_cpu_s", bench.cpu_seconds())
             return 0
         rows = loop_rows(measured)
         loop_figures(rows)
@@ -501,7 +495,7 @@ def main(argv):
             figure("cold_start_cycles", worst)
         if os.environ.get("SIGNOFF_CORNER") in JITTER_CORNERS:
             jitter(params, band, vctrl, workdir)
-        figure("total_cpu_s", cpu_seconds())
+        figure("total_cpu_s", bench.cpu_seconds())
 
         # last, so that a frequency with no lock still leaves every other figure in the log
         low, high = bandwidth_extremes(rows)

@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -563,8 +562,7 @@ def budget(workdir, params, band, vctrl_lock, header=None, netlist=None, jobs=1)
         raise NoiseError(f"no band {band} in the parameters")
     vdd = header_vdd(header)
     workdir = Path(workdir)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_before = before.ru_utime + before.ru_stime
+    cpu_before = bench.cpu_seconds()
 
     # DEVICE NOISE AND THE UNKICKED LINE
     folders = {name: workdir / name for name in ("sources", "base", "kick_stage", "kick_buffers")}
@@ -613,8 +611,7 @@ def budget(workdir, params, band, vctrl_lock, header=None, netlist=None, jobs=1)
                         for name, item in sensitivity.items()},
         "header": str(header),
     }
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_s"] = used.ru_utime + used.ru_stime - cpu_before
+    result["cpu_s"] = bench.cpu_seconds() - cpu_before
     (workdir / "noise_budget.json").write_text(json.dumps(result, indent=1))
     return result
 

@@ -3,7 +3,6 @@
 import argparse
 import importlib
 import re
-import resource
 import shutil
 import sys
 from pathlib import Path
@@ -80,8 +79,7 @@ def run(deck, variable, post, may_fail):
             if target.exists():
                 raise MeasureError(f"two cases wrote {data.name}")
             shutil.move(data, target)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"cpu_s = {bench.cpu_seconds():.1f}")
     sys.stdout.flush()
     importlib.import_module(post).report()
 
