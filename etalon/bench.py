@@ -103,6 +103,22 @@ def ngspice_problem(log, code, fatal=None, done=None):
     return None
 
 
+def cores():
+    """Cores that signoff gave the bench, so its ngspice runs never outnumber them.
+
+    signoff takes one core from its pool for each command it runs and tells
+    the command through OMP_NUM_THREADS; each ngspice run here uses one thread.
+    """
+    value = os.environ.get("OMP_NUM_THREADS", "1")
+    try:
+        count = int(value)
+    except ValueError:
+        raise MeasureError(f"OMP_NUM_THREADS = {value} is not a whole number") from None
+    if count < 1:
+        raise MeasureError(f"OMP_NUM_THREADS = {value} gives no core")
+    return count
+
+
 def cpu_seconds():
     """CPU seconds used so far by this process's finished children (the simulators)."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -223,9 +223,7 @@ def measure(workdir, fields):
     offset_points = " ".join(f"{v:g}" for v in OFFSET_POINTS)
     decks.append(compose("pump.sp", workdir / "pump", dict(fields, POINTS=points, OFFSET_POINTS=offset_points)))
 
-    # Side by side, since the step runs of the slowest corner come last in a
-    # sign-off run and its block runs would otherwise lengthen the whole run.
-    run_decks(decks, parallel=len(decks))
+    run_decks(decks, parallel=bench.cores())
 
     line_rows = []
     for name in LINE_RUNS:
@@ -441,7 +439,7 @@ def jitter(params, band, vctrl, workdir):
     """Random jitter at tap 10, an estimate from simulated sensitivities and device noise."""
     from etalon import noise
 
-    result = noise.budget(Path(workdir) / "noise", params, band, vctrl, jobs=2)
+    result = noise.budget(Path(workdir) / "noise", params, band, vctrl, jobs=bench.cores())
     for name, value in sorted(result["rows"].items()):
         figure(f"jitter_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_ps", value)
     figure("jitter_rms_ps", result["total_ps"])

@@ -1,4 +1,4 @@
-"""Run the cases of a bench deck's top-level loop side by side, then its post script."""
+"""Run the cases of a bench deck's top-level loop on the cores that signoff gave the bench, then its post script."""
 
 import argparse
 import importlib
@@ -68,7 +68,7 @@ def run(deck, variable, post, may_fail):
         path = folder / Path(deck).name
         path.write_text(compose(text, fields["SIGNOFF_HEADER"], fields["SIGNOFF_NETLIST"]))
         decks.append(path)
-    bench.run_ngspice(decks, len(decks), fatal_pattern(may_fail))
+    bench.run_ngspice(decks, bench.cores(), fatal_pattern(may_fail))
 
     # Each case's data files go to the run folder, where the post script reads them.
     for path in decks:
