@@ -324,7 +324,8 @@ async def model_case(dut):
     """One case of CASES, named and fed through the environment by run_case()."""
     name = os.environ["ETALON_CASE"]
     params = Params.from_json(Path(os.environ["ETALON_PARAMS"]).read_text())
-    harness = Harness(dut, params)
+    vctrl = os.environ.get("ETALON_VCTRL")
+    harness = Harness(dut, params, float(vctrl) if vctrl else None)
     result = await CASES[name](harness)
     Path(os.environ["ETALON_RESULT"]).write_text(json.dumps(result, indent=1) + "\n")
 
@@ -360,8 +361,10 @@ def failed_tests(results):
     return passed, failed
 
 
-def run_case(case, params, workdir):
+def run_case(case, params, workdir, vctrl=None):
     """Run one case of CASES with the given Params; returns its result dict.
+
+    vctrl is the control voltage that the loop starts from, vmid when None.
 
     lock_cycles counts reference cycles from the release of reset (cold_start)
     or from the end of the standby request (wake) to the rise of lock, -1 if
@@ -384,7 +387,8 @@ def run_case(case, params, workdir):
     runner.test(test_module="etalon.logicsim", hdl_toplevel=TOP, testcase="model_case",
                 build_dir=workdir / "build", test_dir=workdir, results_xml=str(results_xml),
                 extra_env={"ETALON_CASE": case, "ETALON_PARAMS": str(params_file),
-                           "ETALON_RESULT": str(result_file)},
+                           "ETALON_RESULT": str(result_file),
+                           "ETALON_VCTRL": "" if vctrl is None else repr(float(vctrl))},
                 seed=1, log_file=workdir / f"{case}.log")
     passed, failed = failed_tests(results_xml)
     if failed or not passed or not result_file.exists():

@@ -19,6 +19,9 @@ DECKS = ROOT / "benches" / "model"
 POINTS = (1.05, 0.87, 0.78, 0.69, 0.60)    # vctrl of the tables over the window, fast end first
 OFFSET_POINTS = (0.87, 0.78, 0.69)          # vctrl of the offset table, where the loop locks
 LINE_RUNS = {f"line_{band}": ((band,), band == 0) for band in range(4)}   # bands, bias poles
+SEARCH_POINTS = (0.87, 0.78)                # step bench: every band about vmid, for the search
+PRESET_BAND = 0.01          # preset settles within 10 mV of its final value
+PRESET_TIME = 8 * 8 / 600e6                 # sequencer's 8 logic cycles at the fastest reference
 FREQUENCIES = (400e6, 450e6, 500e6, 550e6, 600e6)
 COLD_START_FREQUENCIES = (400e6, 500e6, 600e6)
 NOMINAL = 500e6
@@ -39,7 +42,7 @@ def compose(name, folder, fields):
     text = (DECKS / name).read_text()
     for key, value in fields.items():
         text = text.replace("$" + key, str(value))
-    left = re.findall(r"\$(SIGNOFF_\w+|ROOT|BANDS|POINTS|POLES|OFFSET_POINTS)\b", text)
+    left = re.findall(r"\$(SIGNOFF_\w+|ROOT|BANDS|POINTS|POLES|OFFSET_POINTS|VCTRL|BAND0|BAND1)\b", text)
     if left:
         raise BenchError(f"{name}: no value for {', '.join(sorted(set(left)))}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,6 +87,8 @@ def read_rows(path, columns):
 def line_tables(rows, points=POINTS, bands=(0, 1, 2, 3)):
     """{band: (vctrl, delay)} from rows of (band, vctrl, delay), rising vctrl.
 
+    points lists the vctrl that every band must have, or maps each band to its own.
+
     A delay of -2 marks a point that the deck skipped below a band already
     slower than twice the longest period, and -1 a point where no edge reached
     tap 10 (a stalled line, read as too slow). Such points are dropped where
@@ -93,10 +98,11 @@ def line_tables(rows, points=POINTS, bands=(0, 1, 2, 3)):
     tables = {}
     for band in bands:
         found = {round(v, 6): delay for b, v, delay in rows if int(b) == band}
-        missing = [v for v in points if round(v, 6) not in found]
+        wanted = points[band] if isinstance(points, dict) else points
+        missing = [v for v in wanted if round(v, 6) not in found]
         if missing:
             raise BenchError(f"band {band}: no row at vctrl {missing}")
-        vctrl = sorted(points)
+        vctrl = sorted(wanted)
         delay = [found[round(v, 6)] for v in vctrl]
         for value in delay:
             if value <= 0 and value not in (-1, -2):
@@ -177,6 +183,45 @@ def pfd_timing(rows):
     return clock_to_out, reset_delay
 
 
+def preset_settling(rows, band=PRESET_BAND):
+    """Slowest settling time, its time constant and the preset level, from rows of (start, settle, final).
+
+    Each row is a start from one rail. The time constant is the one of an
+    exponential that comes within band of the final value in the settling time
+    from that start, and the slower start sets both figures. Both rails must
+    have settled, to one level.
+    """
+    if len(rows) < 2:
+        raise BenchError("need the preset from both rails")
+    finals = [final for _, _, final in rows]
+    if max(finals) - min(finals) > band:
+        raise BenchError(f"the preset ends at {min(finals):.4f} to {max(finals):.4f} V from the two rails")
+    level = float(np.mean(finals))
+    if not any(start < level for start, _, _ in rows) or not any(start > level for start, _, _ in rows):
+        raise BenchError("need one start below and one above the preset level")
+    settle, tau = 0.0, 0.0
+    for start, time, final in rows:
+        if time <= 0:
+            raise BenchError(f"the preset from {start:.3f} V never came within {band * 1e3:.0f} mV of {final:.4f} V")
+        span = abs(start - final)
+        if span <= band * math.e:
+            raise BenchError(f"a start at {start:.3f} V is too near the preset level {final:.4f} V")
+        settle = max(settle, time)
+        tau = max(tau, time / math.log(span / band))
+    return settle, tau, level
+
+
+def window_edges(rows, period=1 / NOMINAL):
+    """Early and late edge of the monitor's inwin window, magnitudes, from one row (early, late)."""
+    if len(rows) != 1:
+        raise BenchError(f"{len(rows)} rows of window edges, expected one")
+    early, late = rows[0]
+    for name, value in (("early", early), ("late", late)):
+        if not 0 < value < period / 2:
+            raise BenchError(f"the window's {name} edge was not found ({value})")
+    return early, late
+
+
 # MEASUREMENT
 
 @dataclasses.dataclass
@@ -194,6 +239,11 @@ class Measured:
     reset_delay: float
     offset_v: list
     offset: list                  # FB after REF at which the PFD and pump give no net charge
+    preset_settle: float = None   # slower rail to within 10 mV of the preset level
+    preset_tau: float = None
+    vmid: float = None            # preset level
+    window_early: float = None    # monitor window at the 500 MHz lock, magnitudes
+    window_late: float = None
 
     def record(self):
         data = dataclasses.asdict(self)
@@ -212,35 +262,107 @@ def environment():
     return bench.signoff_files() | {"ROOT": str(ROOT)}
 
 
-def measure(workdir, fields):
-    """Run the block decks in workdir and read the corner's parameters."""
-    workdir = Path(workdir)
-    points = " ".join(f"{v:g}" for v in POINTS)
-    decks = []
-    for name, (bands, poles) in LINE_RUNS.items():
-        values = dict(fields, BANDS=" ".join(map(str, bands)), POINTS=points, POLES=int(poles))
-        decks.append(compose("line.sp", workdir / name, values))
-    offset_points = " ".join(f"{v:g}" for v in OFFSET_POINTS)
-    decks.append(compose("pump.sp", workdir / "pump", dict(fields, POINTS=points, OFFSET_POINTS=offset_points)))
+def points_text(points):
+    return " ".join(f"{v:g}" for v in points)
 
+
+def line_deck(workdir, fields, name, bands, points, poles):
+    values = dict(fields, BANDS=" ".join(map(str, bands)), POINTS=points_text(points), POLES=int(poles))
+    return compose("line.sp", workdir / name, values)
+
+
+def pump_deck(workdir, fields, offset_points):
+    values = dict(fields, POINTS=points_text(POINTS), OFFSET_POINTS=points_text(offset_points))
+    return compose("pump.sp", workdir / "pump", values)
+
+
+def pump_figures(folder):
+    """Pump, hold leakage, capacitance, PFD timing and offset from the pump deck's files."""
+    pump_v, pump_up, pump_dn = pump_tables(read_rows(folder / "model_pump.txt", 3))
+    leak_rows = sorted(read_rows(folder / "model_leak.txt", 2))
+    cap = read_rows(folder / "model_cap.txt", 1)[0][0]
+    if not 0.1e-12 < cap < 100e-12:
+        raise BenchError(f"capacitance on vctrl of {cap} F is not plausible")
+    clock_to_out, reset_delay = pfd_timing(read_rows(folder / "model_pfd.txt", 3))
+    offset_v, offset = pfd_offset(read_rows(folder / "model_offset.txt", 4))
+    return dict(pump_v=pump_v, pump_up=pump_up, pump_dn=pump_dn, leak_v=[row[0] for row in leak_rows],
+                leak=[-row[1] for row in leak_rows], cap=cap, clock_to_out=clock_to_out,
+                reset_delay=reset_delay, offset_v=offset_v, offset=offset)
+
+
+def measure(workdir, fields):
+    """Run every block deck in workdir and read the corner's parameters.
+
+    The monitor's window depends on the line's bias at the 500 MHz lock, so its
+    deck runs after the others, at the lock point that they give.
+    """
+    workdir = Path(workdir)
+    decks = [line_deck(workdir, fields, name, bands, POINTS, poles) for name, (bands, poles) in LINE_RUNS.items()]
+    decks.append(pump_deck(workdir, fields, OFFSET_POINTS))
+    decks.append(compose("preset.sp", workdir / "preset", fields))
     run_decks(decks, parallel=bench.cores())
 
     line_rows = []
     for name in LINE_RUNS:
         line_rows += read_rows(workdir / name / "model_line.txt", 3)
-    bands = line_tables(line_rows)
     pole_v, pole_hz = bias_poles(read_rows(workdir / "line_0" / "model_poles.txt", 3))
-    pump_v, pump_up, pump_dn = pump_tables(read_rows(workdir / "pump" / "model_pump.txt", 3))
-    leak_rows = sorted(read_rows(workdir / "pump" / "model_leak.txt", 2))
-    cap = read_rows(workdir / "pump" / "model_cap.txt", 1)[0][0]
-    if not 0.1e-12 < cap < 100e-12:
-        raise BenchError(f"capacitance on vctrl of {cap} F is not plausible")
-    clock_to_out, reset_delay = pfd_timing(read_rows(workdir / "pump" / "model_pfd.txt", 3))
-    offset_v, offset = pfd_offset(read_rows(workdir / "pump" / "model_offset.txt", 4))
-    return Measured(bands=bands, pole_v=pole_v, pole_hz=pole_hz, pump_v=pump_v, pump_up=pump_up,
-                    pump_dn=pump_dn, leak_v=[row[0] for row in leak_rows],
-                    leak=[-row[1] for row in leak_rows], cap=cap, clock_to_out=clock_to_out,
-                    reset_delay=reset_delay, offset_v=offset_v, offset=offset)
+    settle, tau, vmid = preset_settling(read_rows(workdir / "preset" / "model_preset.txt", 3))
+    measured = Measured(bands=line_tables(line_rows), pole_v=pole_v, pole_hz=pole_hz,
+                        preset_settle=settle, preset_tau=tau, vmid=vmid, **pump_figures(workdir / "pump"))
+
+    _, band, vctrl = params_at(measured, NOMINAL)
+    if vctrl is None:
+        raise BenchError(f"no lock point at {NOMINAL / 1e6:.0f} MHz in band {band}, so no bias for the monitor")
+    values = dict(fields, VCTRL=f"{vctrl:.4f}", BAND0=band % 2, BAND1=band // 2)
+    run_decks([compose("monitor.sp", workdir / "monitor", values)])
+    early, late = window_edges(read_rows(workdir / "monitor" / "model_window.txt", 2))
+    return dataclasses.replace(measured, window_early=early, window_late=late)
+
+
+def search_guess(tables, period=1 / NOMINAL, vmid=0.85):
+    """Band that the search picks and a guess of its lock vctrl, from two-point tables about vmid.
+
+    Log-delay is taken as straight in vctrl between and beyond the points; the
+    guess only places the second runs, and the model picks the band again on
+    the finished tables.
+    """
+    early = {}
+    for band, (vctrl, delay) in tables.items():
+        slope = (math.log(delay[-1]) - math.log(delay[0])) / (vctrl[-1] - vctrl[0])
+        early[band] = (vctrl[0], math.log(delay[0]), slope)
+    picked = [band for band, (v0, d0, slope) in early.items() if d0 + slope * (vmid - v0) < math.log(period)]
+    band = max(picked) if picked else min(early)
+    v0, d0, slope = early[band]
+    guess = v0 + (math.log(period) - d0) / slope
+    return band, min(max(guess, min(POINTS)), max(POINTS))
+
+
+def measure_step(workdir, fields):
+    """The parameters that the step comparison reads, and no more.
+
+    Every band is run at two points about vmid for the search; then the band
+    that it picks runs over the rest of the window, and the pump deck reads
+    the offset at its lock point. The bias poles are read at all five points
+    as in the model bench, since they peak inside the window.
+    """
+    workdir = Path(workdir)
+    decks = [line_deck(workdir, fields, f"search_{band}", (band,), SEARCH_POINTS, band == 0) for band in range(4)]
+    run_decks(decks, parallel=bench.cores())
+    rows = []
+    for band in range(4):
+        rows += read_rows(workdir / f"search_{band}" / "model_line.txt", 3)
+    band, guess = search_guess(line_tables(rows, SEARCH_POINTS))
+
+    others = tuple(v for v in POINTS if v not in SEARCH_POINTS)
+    decks = [line_deck(workdir, fields, "lock_band", (band,), others, True),
+             pump_deck(workdir, fields, (round(guess, 2),))]
+    run_decks(decks, parallel=bench.cores())
+    rows += read_rows(workdir / "lock_band" / "model_line.txt", 3)
+    points = {other: SEARCH_POINTS for other in range(4)} | {band: POINTS}
+    pole_v, pole_hz = bias_poles(read_rows(workdir / "search_0" / "model_poles.txt", 3)
+                                 + read_rows(workdir / "lock_band" / "model_poles.txt", 3))
+    return Measured(bands=line_tables(rows, points), pole_v=pole_v, pole_hz=pole_hz,
+                    **pump_figures(workdir / "pump"))
 
 
 # LOOP AT ONE FREQUENCY
@@ -249,20 +371,31 @@ def params_at(measured, frequency, delay_scale=1.0):
     """Model parameters at a reference frequency, taken at its lock point.
 
     The bias pole and the hold leakage are read at the lock vctrl of the band
-    that the search picks; where no band reaches the lock, at vmid. The monitor
-    window is not measured here: each edge is set to one starved inverter of
-    the line at lock (T/20), the design value of the monitor's delay copy.
+    that the search picks; where no band reaches the lock, at vmid. The
+    monitor's window edges are measured at the 500 MHz lock and taken to scale
+    with the period, since its delay copy runs on the line's bias, which sets
+    one stage to T/10 at lock. The preset level and time constant are the
+    measured ones. The step bench reads neither: its runs keep the design
+    values (each edge one starved inverter, T/20; vmid 0.85 V).
     """
     period = 1.0 / frequency
     bands = {band: (vctrl, [delay_scale * d for d in delays]) for band, (vctrl, delays) in measured.bands.items()}
-    window = period / 20
+    if measured.window_early is None:
+        early = late = period / 20
+    else:
+        early = measured.window_early * period * NOMINAL
+        late = measured.window_late * period * NOMINAL
+    preset = {}
+    if measured.vmid is not None:
+        preset = dict(vmid=measured.vmid, preset_tau=measured.preset_tau)
+    vmid = preset.get("vmid", 0.85)
     params = loopmodel.Params(
         period=period, bands=bands, pump_v=measured.pump_v, pump_up=measured.pump_up,
-        pump_dn=measured.pump_dn, cap=measured.cap, bias_pole_hz=float(np.interp(0.85, measured.pole_v,
+        pump_dn=measured.pump_dn, cap=measured.cap, bias_pole_hz=float(np.interp(vmid, measured.pole_v,
                                                                                   measured.pole_hz)),
         clock_to_out=measured.clock_to_out, reset_delay=measured.reset_delay,
-        leak=float(np.interp(0.85, measured.leak_v, measured.leak)), window_early=window,
-        window_late=window, offset_v=measured.offset_v, offset=measured.offset)
+        leak=float(np.interp(vmid, measured.leak_v, measured.leak)), window_early=early,
+        window_late=late, offset_v=measured.offset_v, offset=measured.offset, **preset)
     band = loopmodel.search_band(params)
     vctrl = loopmodel.lock_point(params, band)
     if vctrl is None:
@@ -370,6 +503,12 @@ def block_figures(measured, params, vctrl):
     figure("hold_leak_pa", params.leak * 1e12)
     figure("pfd_offset_ps", loopmodel.offset_at(params, vctrl) * 1e12)
     figure("static_error_model_ps", loopmodel.static_error(params, vctrl) * 1e12)
+    figure("preset_settle_ns", measured.preset_settle * 1e9)
+    figure("preset_tau_ns", measured.preset_tau * 1e9)
+    figure("preset_time_ns", PRESET_TIME * 1e9)
+    figure("vmid_v", measured.vmid)
+    figure("window_early_ps", measured.window_early * 1e12)
+    figure("window_late_ps", measured.window_late * 1e12)
 
 
 def loop_figures(rows):
@@ -386,23 +525,28 @@ def loop_figures(rows):
 
 
 def cold_start(measured, workdir):
-    """Worst cycles to lock over the cold-start frequencies, from et_ctrl around the model."""
+    """Worst cycles to lock over the cold-start frequencies and both rails, from et_ctrl around the model.
+
+    Each start finds vctrl at a rail, so the search waits on the measured preset.
+    """
     from etalon import logicsim
 
     worst = 0
     for frequency in COLD_START_FREQUENCIES:
         params, _, _ = params_at(measured, frequency)
-        tag = f"{frequency / 1e6:.0f}"
-        result = logicsim.run_case("cold_start", params, Path(workdir) / f"cold_start_{tag}")
-        cycles = result.get("lock_cycles")
-        if cycles is None:
-            raise BenchError(f"cold start at {tag} MHz gave no lock_cycles")
-        if cycles < 0 or result.get("cal_fail"):
-            print(f"cold start at {tag} MHz: no lock (cal_fail {result.get('cal_fail')})", file=sys.stderr)
-            figure(f"cold_start_{tag}_locked", 0)
-            return None
-        figure(f"cold_start_{tag}_cycles", cycles)
-        worst = max(worst, cycles)
+        for rail, vctrl in (("low", 0.0), ("high", bench.supply())):
+            tag = f"{frequency / 1e6:.0f}_{rail}"
+            result = logicsim.run_case("cold_start", params, Path(workdir) / f"cold_start_{tag}", vctrl)
+            cycles = result.get("lock_cycles")
+            if cycles is None:
+                raise BenchError(f"cold start at {tag} gave no lock_cycles")
+            if cycles < 0 or result.get("cal_fail"):
+                print(f"cold start at {tag}: no lock (cal_fail {result.get('cal_fail')})", file=sys.stderr)
+                figure(f"cold_start_{tag}_locked", 0)
+                return None
+            figure(f"cold_start_{tag}_cycles", cycles)
+            figure(f"cold_start_{tag}_band", result["band"])
+            worst = max(worst, cycles)
     return worst
 
 
@@ -460,7 +604,7 @@ def main(argv):
     try:
         fields = environment()
         workdir = Path(fields["SIGNOFF_DIR"])
-        measured = measure(workdir, fields)
+        measured = measure_step(workdir, fields) if mode == "step" else measure(workdir, fields)
         params, band, vctrl = params_at(measured, NOMINAL)
         record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": os.environ.get("SIGNOFF_TEMP", ""),
                   "measured": measured.record()}

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from etalon import bench
 from etalon.measure import MeasureError, edges, nearest_offsets, next_after, read_wrdata, tap_error
 
 WINDOW = (0.60, 1.05)
@@ -189,9 +190,13 @@ def main(folder):
     print(f"band_overlap_pct = {band_overlap_pct(band_ranges(rows)):.2f}")
 
 
+def report():
+    main(str(bench.run_folder()))
+
+
 if __name__ == "__main__":
     try:
-        main(os.environ["SIGNOFF_DIR"])
-    except (MeasureError, OSError, KeyError) as error:
+        report()
+    except (MeasureError, OSError) as error:
         print(f"post_line: {error}", file=sys.stderr)
         sys.exit(1)

@@ -18,8 +18,13 @@ FATAL = (r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure\s+({allowed})\b)(?!\s*=)|
          r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit")
 
 
+WHOLE = "-"     # the variable that runs the deck as one case
+
+
 def split(text, variable):
-    """The deck text once for each value of its `foreach VARIABLE ...` line."""
+    """The deck text once for each value of its `foreach VARIABLE ...` line, or whole for WHOLE."""
+    if variable == WHOLE:
+        return {"whole": text}
     loops = re.findall(rf"^foreach {re.escape(variable)} (.+)$", text, re.MULTILINE)
     if len(loops) != 1:
         raise MeasureError(f"the deck has {len(loops)} top-level loops over {variable}, not one")
@@ -61,7 +66,7 @@ def run(deck, variable, post, may_fail):
 
     decks = []
     for value, text in cases.items():
-        folder = workdir / f"{variable}_{value}"
+        folder = workdir / (value if variable == WHOLE else f"{variable}_{value}")
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
@@ -81,14 +86,15 @@ def run(deck, variable, post, may_fail):
             shutil.move(data, target)
     print(f"cpu_s = {bench.cpu_seconds():.1f}")
     sys.stdout.flush()
-    importlib.import_module(post).report()
+    if post != WHOLE:
+        importlib.import_module(post).report()
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m etalon.split_bench")
     parser.add_argument("deck")
-    parser.add_argument("variable", help="the variable of the deck's top-level foreach")
-    parser.add_argument("post", help="the post script's module, with a report() function")
+    parser.add_argument("variable", help=f"the variable of the deck's top-level foreach, {WHOLE} for one case")
+    parser.add_argument("post", help=f"the post script's module, with a report() function, {WHOLE} for none")
     parser.add_argument("--may-fail", nargs="*", default=[], help="measures that a search expects to fail")
     args = parser.parse_args(argv)
     try:

@@ -204,7 +204,7 @@ def environment_file(name):
 
 
 def simulate(params, bands, workdir):
-    """Both releases side by side, one ngspice process each, in their bands."""
+    """Both releases in their bands, one ngspice process each, on the cores that signoff gave the bench."""
     header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
     decks = []
@@ -215,7 +215,7 @@ def simulate(params, bands, workdir):
         (folder / "step.txt").unlink(missing_ok=True)
         (folder / "release.sp").write_text(deck_text(params, bands[side], side, header, netlist))
         decks.append(folder / "release.sp")
-    bench.run_ngspice(decks, len(decks), DECK_ERROR, r"start_vctrl = ")
+    bench.run_ngspice(decks, bench.cores(), DECK_ERROR, r"start_vctrl = ")
     return {side: workdir / f"step_{side}" / "step.txt" for side in SIDES}
 
 

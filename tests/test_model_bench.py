@@ -262,3 +262,89 @@ def test_condition_run_from_header_title(tmp_path):
     assert not model_bench.condition_run(write(tmp_path, "* ss\n.param x=1\n", "b.spice"))
     with pytest.raises(BenchError):
         model_bench.condition_run(write(tmp_path, ".param x=1\n", "c.spice"))
+
+
+# PRESET AND WINDOW
+
+def exponential_rows(tau, level=0.85, supply=1.8, band=0.01):
+    """Preset from each rail as an exponential of time constant tau."""
+    return [[start, tau * math.log(abs(start - level) / band), level] for start in (0.0, supply)]
+
+
+def test_preset_settling_of_an_exponential():
+    settle, tau, level = model_bench.preset_settling(exponential_rows(30e-9))
+    assert tau == pytest.approx(30e-9)
+    assert settle == pytest.approx(30e-9 * math.log(0.95 / 0.01))
+    assert level == pytest.approx(0.85)
+
+
+def test_preset_settling_takes_the_slower_rail_in_both_orders():
+    rows = [[0.0, 100e-9, 0.85], [1.8, 40e-9, 0.85]]
+    for order in (rows, rows[::-1]):
+        settle, tau, _ = model_bench.preset_settling(order)
+        assert settle == pytest.approx(100e-9)
+        assert tau == pytest.approx(100e-9 / math.log(85))
+
+
+@pytest.mark.parametrize("rows", [
+    [[0.0, -1, 0.85], [1.8, 40e-9, 0.85]],           # one rail never settled
+    [[0.0, 50e-9, 0.85]],                            # one rail only
+    [[0.0, 50e-9, 0.85], [0.1, 50e-9, 0.85]],         # both starts below the level
+    [[0.0, 50e-9, 0.82], [1.8, 50e-9, 0.85]],         # two levels
+    [[0.845, 50e-9, 0.85], [1.8, 50e-9, 0.85]],       # a start at the level
+])
+def test_preset_settling_fails_on_an_unusable_run(rows):
+    with pytest.raises(BenchError):
+        model_bench.preset_settling(rows)
+
+
+def test_window_edges_keep_their_order():
+    assert model_bench.window_edges([[70e-12, 90e-12]]) == (70e-12, 90e-12)
+    assert model_bench.window_edges([[90e-12, 70e-12]]) == (90e-12, 70e-12)
+
+
+@pytest.mark.parametrize("rows", [[[-1, 90e-12]], [[70e-12, -1]], [[70e-12, 2e-9]], [], [[1, 2], [3, 4]]])
+def test_window_edges_fail_when_not_found(rows):
+    with pytest.raises(BenchError):
+        model_bench.window_edges(rows)
+
+
+def test_params_use_the_measured_window_and_preset():
+    measured = straight_measured()
+    measured = Measured(**{**measured.__dict__, "window_early": 70e-12, "window_late": 90e-12,
+                           "vmid": 0.86, "preset_tau": 15e-9, "preset_settle": 70e-9})
+    params, _, _ = params_at(measured, 500e6)
+    assert (params.window_early, params.window_late) == (pytest.approx(70e-12), pytest.approx(90e-12))
+    assert (params.vmid, params.preset_tau) == (0.86, 15e-9)
+    slow, _, _ = params_at(measured, 400e6)
+    assert (slow.window_early, slow.window_late) == (pytest.approx(87.5e-12), pytest.approx(112.5e-12))
+
+
+def test_params_without_a_measured_window_keep_the_design_values():
+    params, _, _ = params_at(straight_measured(), 500e6)
+    assert params.window_early == params.window_late == pytest.approx(100e-12)
+    assert params.vmid == 0.85
+
+
+# STEP BENCH SEARCH
+
+def test_line_tables_with_points_for_each_band():
+    rows = [[0, 0.87, 1.8e-9], [0, 0.78, 2.2e-9], [1, 1.05, 1.5e-9], [1, 0.87, 2.0e-9], [1, 0.78, 2.4e-9]]
+    tables = line_tables(rows, {0: (0.87, 0.78), 1: (1.05, 0.87, 0.78)}, bands=(0, 1))
+    assert list(tables[0][0]) == [0.78, 0.87]
+    assert list(tables[1][0]) == [0.78, 0.87, 1.05]
+    with pytest.raises(BenchError):
+        line_tables(rows, {0: (0.87, 0.78), 1: (1.05, 0.87, 0.78, 0.69)}, bands=(0, 1))
+
+
+def test_search_guess_picks_the_slowest_early_band_and_its_lock():
+    # delay = d0 * exp(-4 (v - 0.85)) in band b, with d0 = 1.6, 1.9, 2.2 and 2.5 ns
+    tables = {band: ([0.78, 0.87], [d0 * math.exp(-4 * (v - 0.85)) for v in (0.78, 0.87)])
+              for band, d0 in enumerate((1.6e-9, 1.9e-9, 2.2e-9, 2.5e-9))}
+    band, guess = model_bench.search_guess(tables, period=2e-9)
+    assert band == 1
+    assert guess == pytest.approx(0.85 + math.log(1.9 / 2.0) / 4)
+    band, guess = model_bench.search_guess(tables, period=1.5e-9)
+    assert band == 0
+    assert guess == pytest.approx(0.85 + math.log(1.6 / 1.5) / 4)
+    assert model_bench.search_guess(tables, period=0.5e-9) == (0, max(model_bench.POINTS))

@@ -47,6 +47,10 @@ def test_split_refuses_a_loop_it_cannot_cut(text, problem):
         split_bench.split(text, "side")
 
 
+def test_whole_deck_is_one_case():
+    assert split_bench.split(DECK, split_bench.WHOLE) == {"whole": DECK}
+
+
 def test_compose_puts_corner_files_after_the_title():
     text = split_bench.compose("bench title\n.include $ROOT/cells/x.spice\n", "/h.spice", "/n.spice")
     lines = text.splitlines()
@@ -98,7 +102,20 @@ def post(monkeypatch):
     return seen
 
 
-def test_cases_run_side_by_side_and_feed_the_post_script(tmp_path, corner, post, capsys):
+def test_whole_deck_runs_once_with_or_without_a_post_script(tmp_path, corner, post, capsys):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(DECK.replace("{extra}", ""))
+    split_bench.run(deck, split_bench.WHOLE, "fake_post", [])
+    assert post == [["out_3.txt", "out_7.txt"]]
+    assert capsys.readouterr().out.splitlines()[:2] == ["case_3 = 3", "case_7 = 7"]
+    for data in corner.glob("*.txt"):
+        data.unlink()
+    split_bench.run(deck, split_bench.WHOLE, split_bench.WHOLE, [])
+    assert len(post) == 1
+    assert re.search(r"^cpu_s = \d+\.\d$", capsys.readouterr().out, re.MULTILINE)
+
+
+def test_cases_run_and_feed_the_post_script(tmp_path, corner, post, capsys):
     deck = tmp_path / "deck.sp"
     deck.write_text(DECK.replace("{extra}", ""))
     split_bench.run(deck, "case", "fake_post", [])
