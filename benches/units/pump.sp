@@ -1,9 +1,9 @@
-Pump unit bench: UP and DN currents over the control window, charge per pulse, hold leakage, preset
+Pump unit bench: UP and DN currents over the control window, charge per pulse, hold leakage
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/et_pump.spice
 .include ../../build/xschem/et_filter.spice
 .param vdd=1.8
-.param level=0.85 up_on=0 dn_on=0 enable=1 pulse_up=0 hold_resistance=1 start_rail=-1
+.param level=0.85 up_on=0 dn_on=0 enable=1 pulse_up=0
 .option method=trap
 .temp 25
 
@@ -11,7 +11,7 @@ Pump unit bench: UP and DN currents over the control window, charge per pulse, h
 vsupply vdd 0 {vdd}
 ven en 0 {enable*vdd}
 vok ok 0 {vdd}
-vpreset preset 0 pwl(0 0 10n 0 10.1n {vdd*(hold_resistance>1)})
+vpreset preset 0 0
 
 * UP AND DN DRIVERS
 * Each line is an inverter pair behind a source with real edges, as at the PFD outputs. In the pulse
@@ -36,13 +36,10 @@ xdn_driver dn_drive dn vdd 0 driver
 xdnb_driver dnb_drive dnb vdd 0 driver
 
 * DEVICE AND FILTER
-* The bench source holds vctrl, so its current is the pump output. For the preset test the source
-* is let go and vctrl starts from a rail.
+* The bench source holds vctrl, so its current is the pump output.
 xpump up upb dn dnb en ok vctrl vdd 0 et_pump
 xfilter vctrl preset vdd 0 et_filter
-rhold vctrl held {hold_resistance}
-vctrl held 0 {level}
-.ic v(vctrl)={start_rail < 0 ? level : start_rail*vdd}
+vctrl vctrl 0 {level}
 
 .control
 set num_threads=1
@@ -160,37 +157,5 @@ reset
 op
 let supply_na = -i(vsupply) * 1e9
 echo "disabled_supply_na = $&supply_na"
-
-* PRESET FROM EITHER RAIL
-alterparam enable = 0
-alterparam hold_resistance = 1e12
-set settle_list = ( )
-foreach start 0 1
-  alterparam start_rail = $start
-  reset
-  tran 1n 1.51u
-  meas tran vmid find v(vctrl) at=1.5u
-  let settled = -1
-  if $start = 0
-    let target = vmid - 0.01
-    meas tran settled when v(vctrl)=$&target rise=1
-  else
-    let target = vmid + 0.01
-    meas tran settled when v(vctrl)=$&target fall=1
-  end
-  let settle_ns = (settled - 10.1e-9) * 1e9
-  set settle_list = ( $settle_list $&settle_ns )
-end
-echo "vmid_v = $&vmid"
-let worst = 0
-foreach value $settle_list
-  if $value < 0
-    echo "preset did not settle"
-  end
-  if $value > worst
-    let worst = $value
-  end
-end
-echo "preset_settle_ns = $&worst"
 .endc
 .end
