@@ -80,6 +80,31 @@ def window_edges(error, inwin):
     return tuple(edges)
 
 
+def early_flip(error, early):
+    """Phase error at which early changes sign, in seconds.
+
+    early must read high below the flip (line fast) and low above it. The
+    flip lies halfway between the highest event that reads early and the
+    lowest that reads late. Events within BLUR of each other may read either
+    way, since the latch keeps its last state for errors too small to set it,
+    so early and late may interleave that far and no farther.
+    """
+    error = np.asarray(error, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    if error.shape != early.shape or error.size == 0:
+        raise MeasureError("error and early must be equal, non-empty arrays")
+    if early.all() or not early.any():
+        raise MeasureError(f"early reads {'high' if early.all() else 'low'} at every event, so it never flips")
+    highest_early = error[early].max()
+    lowest_late = error[~early].min()
+    if error[early].min() > error[~early].max():
+        raise MeasureError("early reads high only where the line is later than where it reads low")
+    if highest_early - lowest_late > BLUR:
+        raise MeasureError(f"early and late interleave from {lowest_late * 1e12:.1f} to "
+                           f"{highest_early * 1e12:.1f} ps")
+    return (highest_early + lowest_late) / 2.0
+
+
 def pattern_errors(error, early, harmonic):
     """Events near lock with the wrong harmonic pattern, and events with early of the wrong sign."""
     error = np.asarray(error, dtype=float)
@@ -102,6 +127,7 @@ def report():
     bench.figure("sweep_events", error.size)
     bench.figure("harmonic_errors", wrong_harmonic)
     bench.figure("early_errors", wrong_early)
+    bench.figure("early_flip_ps", early_flip(error, early) * 1e12)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ def plan_errors(low=40, high=160, step=12, far=300):
 
 
 def sweep(path, errors, early_edge=70e-12, late_edge=90e-12, hole=None, wrong_harmonic=(), wrong_early=(),
-          inwin_level=None):
+          inwin_level=None, flip=0.0):
     """A sweep file whose monitor follows a window of known edges."""
     periods = [DELAY, DELAY] + [DELAY - error for error in errors] + [DELAY] * 4
     rises = 1.05e-9 + np.concatenate(([0.0], np.cumsum(periods)))
@@ -37,12 +37,13 @@ def sweep(path, errors, early_edge=70e-12, late_edge=90e-12, hole=None, wrong_ha
     inwin = np.zeros_like(t)
     early = np.zeros_like(t)
     harmonic = np.full_like(t, VDD)
-    for k, error in enumerate(errors):
+    # The two trailing events lie at lock and are read like the others
+    for k, error in enumerate(list(errors) + [0.0, 0.0]):
         settled = max(tap10[k], tap0[k + 1]) + 0.3e-9
         later = t >= settled
         inside = -early_edge < error < late_edge and k != hole
         inwin[later] = VDD if inside else 0.0
-        early[later] = VDD if (error < 0) != (k in wrong_early) else 0.0
+        early[later] = VDD if (error < flip) != (k in wrong_early) else 0.0
         harmonic[later] = VDD if k in wrong_harmonic else 0.0
     if inwin_level is not None:
         k, value = inwin_level
@@ -127,11 +128,62 @@ def test_sweep_without_far_events_fails(run_dir):
 def test_pattern_errors_are_counted(run_dir, capsys):
     errors = plan_errors()
     near = lambda value: int(np.argmin(np.abs(np.array(errors) - value)))
-    sweep(run_dir / "sweep.txt", errors, wrong_harmonic=(0, near(-100e-12)), wrong_early=(near(64e-12),))
+    sweep(run_dir / "sweep.txt", errors, wrong_harmonic=(0, near(-100e-12)), flip=-45e-12)
     post_monitor.report()
     found = figures(capsys.readouterr().out)
     assert found["harmonic_errors"] == 2
     assert found["early_errors"] == 1
+    assert found["early_flip_ps"] == pytest.approx(-46, abs=0.5)
+
+
+@pytest.mark.parametrize("flip", [-12e-12, 8e-12])
+def test_known_flip(run_dir, capsys, flip):
+    sweep(run_dir / "sweep.txt", plan_errors(low=2, step=4), flip=flip)
+    post_monitor.report()
+    found = figures(capsys.readouterr().out)
+    assert found["early_flip_ps"] == pytest.approx(flip * 1e12, abs=0.5)
+    assert found["early_errors"] == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_in_either_order(order):
+    error = np.array([-300, -40, -14, -10, -6, 2, 30, 300])[::order] * 1e-12
+    assert post_monitor.early_flip(error, error < -12e-12) == pytest.approx(-12e-12)
+    assert post_monitor.early_flip(error, error < 0) == pytest.approx(-2e-12)
+
+
+def test_flip_takes_a_narrow_interleave():
+    error = np.array([-30, -10, -2, -1, 1, 10, 30]) * 1e-12
+    early = np.array([True, True, False, True, False, False, False])
+    assert post_monitor.early_flip(error, early) == pytest.approx(-1.5e-12)
+
+
+def test_flip_fails_on_several_sign_changes(run_dir):
+    errors = plan_errors(low=2, step=4)
+    near = lambda value: int(np.argmin(np.abs(np.array(errors) - value)))
+    sweep(run_dir / "sweep.txt", errors, wrong_early=(near(34e-12),))
+    with pytest.raises(MeasureError, match="interleave"):
+        post_monitor.report()
+
+
+@pytest.mark.parametrize("level", [True, False])
+def test_flip_fails_without_a_sign_change(level):
+    error = np.array([-300, -50, 50, 300]) * 1e-12
+    with pytest.raises(MeasureError, match="never flips"):
+        post_monitor.early_flip(error, np.full(4, level))
+
+
+def test_flip_fails_on_early_of_the_wrong_sense():
+    error = np.array([-300, -50, 50, 300]) * 1e-12
+    with pytest.raises(MeasureError, match="later"):
+        post_monitor.early_flip(error, error > 0)
+
+
+def test_flip_fails_on_unequal_input():
+    with pytest.raises(MeasureError, match="equal"):
+        post_monitor.early_flip(np.array([-50e-12, 50e-12]), np.array([True]))
+    with pytest.raises(MeasureError, match="equal"):
+        post_monitor.early_flip(np.array([]), np.array([], dtype=bool))
 
 
 def test_harmonic_is_judged_only_near_lock():
@@ -154,6 +206,16 @@ def test_missing_column_fails(run_dir):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
     with pytest.raises(MeasureError, match="v\\(harmonic\\)"):
+        post_monitor.report()
+
+
+def test_missing_early_fails(run_dir):
+    path = run_dir / "sweep.txt"
+    sweep(path, plan_errors())
+    lines = [line.split() for line in path.read_text().splitlines()]
+    column = lines[0].index("v(early)")
+    path.write_text("\n".join(" ".join(line[:column] + line[column + 1:]) for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="v\\(early\\)"):
         post_monitor.report()
 
 
