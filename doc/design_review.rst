@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, and the logic bench and a trial resizing of the line showed R27 and R28. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31, R32 and R34 to R36 are mended in the circuits and benches below; R33 and R37 to R40 come with the resized line and stand in ``signoff/pending``. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,23 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - Bias decoupling does not help, since pbias follows the shared supply. Wider first-inverter switches with 2 pF on nbias gave 29.16 ps but cost range, power and area, and were not taken. With the monitor's first new cell the bench read 27.9 ps at ss. After the monitor's input buffers, the larger PFD and pump offset gives 40.4 ps at ss (clean-clone run of bdfe1ae), and the row is open again (``signoff/pending``).
      - ``ripple`` row ``supply_ripple`` at every corner.
+   * - R32
+     - The preset brought vctrl within 10 mV of vmid in 0.40 to 1.41 us from a rail over the crossings, while PRESET lasts 8 logic cycles (106.7 ns at 600 MHz) before the first search trial. A cold start searched off vmid, and the model, with a fixed 20 ns time constant and every cold start at vmid, could not see it.
+     - high
+     - The preset divider (about 5.2 kΩ) sits on vctrl and is switched at both rails, so its switches get the whole supply as gate drive. The model bench measures the settling from both rails, the model takes the measured level and time constant, and each cold start begins at a rail, once at each.
+     - ``model`` own row ``preset_settling`` (within the 106 ns of PRESET) at every corner; ``cold_start`` from et_ctrl around the model from both rails; unit testbench ``preset`` at the four crossings (``doc/crossings.md``).
+   * - R34
+     - The monitor's ``early`` flipped at -25 to -49 ps of phase error, so a search trial within about 45 ps of T at vmid read the wrong side (3 events at tt and 8 at ss on the monitor bench).
+     - medium
+     - A faster arbiter and filter, and the early latch rebuilt as a symmetric inverter pair with equal loads on both nodes. The window edges stay between 50 and 110 ps.
+     - ``monitor`` own row ``monitor_early_flip`` (within ±20 ps) at every corner; unit testbench ``phasemon`` at the four crossings.
+   * - R35
+     - The loop model took T/20 for each edge of the monitor's window, where the analog top measures 70 to 94 ps, so the wake and cold-start rows ran on a window that the circuit does not have.
+     - medium
+     - A block deck of the model bench measures both edges at the 500 MHz lock point that the line decks give, and the model uses them, scaled with the period at other rates.
+     - ``model`` rows ``wake_lock``, ``wake_phase_error`` and ``cold_start``, with the measured edges printed beside them.
+   * - R36
+     - The CI time in the README was measured beside other simulations, and benches that split their cases ran more ngspice processes than cores, so the run's length depended on the machine. The step bench measured every block deck of the model bench again.
+     - medium
+     - Every bench runs its ngspice cases on the cores that signoff gives it, one at a time under ``signoff run``. The line, power, monitor and ripple decks run through the same runner, so every bench prints the CPU time of its simulations. The step bench measures only the search points, its lock band, the bias poles and the pump with the offset at the lock point. CI is timed only on an idle machine.
+     - The clean-clone CI run's length and the table of CPU minutes by bench in the README.

@@ -142,7 +142,7 @@ end
 foreach vc $OFFSET_POINTS
   alter vctrl dc = $vc
   alter vpfd_vctrl dc = $vc
-  foreach lag 0 30e-12 60e-12
+  foreach lag -40e-12 0 40e-12
     let fb_delay = 1e-9 + $lag
     alter vfb_source pulse = [ 0 $&const.supply $&fb_delay 100p 100p 900p 2n ]
     tran 5p 8.5n

@@ -103,7 +103,7 @@ APB3 on pclk with no wait states. pslverr is raised for address 0xC and for a wr
 
 ## Loop model
 
-`etalon/loopmodel.py` steps the loop once a reference period: the PFD with its clock-to-output and reset delays (a reference edge that arrives before the reset has cleared is lost, so the model pairs at 2T as the transistors would), the PFD and pump offset (the lag of FB behind REF at which the pump's net charge in a cycle is zero, with the PFD loaded by the pump and the monitor as in the top), pump currents against vctrl, the filter capacitance, the bias pole, each band's delay table, vctrl leakage, the monitor's window edges and the harmonic samplers. A line edge takes the bias from before its period's PFD event, since that event ends after the edge has been launched, and an edge in a line slower than 8 T is lost. Its bandwidth is the -3 dB point of the sampled closed loop from demanded delay to line delay, with the bias pole. The `model` bench measures these blocks at the corner (decks in `benches/model/`), runs et_ctrl itself in Icarus around the model for the cold start (`etalon/logicsim.py`), and at ss adds the noise budget of `etalon/noise.py` (`doc/noise.md`). The monitor's window edges are not measured by it yet, and the model takes T/20 for each.
+`etalon/loopmodel.py` steps the loop once a reference period: the PFD with its clock-to-output and reset delays (a reference edge that arrives before the reset has cleared is lost, so the model pairs at 2T as the transistors would), the PFD and pump offset (the lag of FB behind REF at which the pump's net charge in a cycle is zero, with the PFD loaded by the pump and the monitor as in the top), pump currents against vctrl, the filter capacitance, the bias pole, each band's delay table, vctrl leakage, the monitor's window edges and the harmonic samplers. A line edge takes the bias from before its period's PFD event, since that event ends after the edge has been launched, and an edge in a line slower than 8 T is lost. Its bandwidth is the -3 dB point of the sampled closed loop from demanded delay to line delay, with the bias pole. The `model` bench measures these blocks at the corner (decks in `benches/model/`), runs et_ctrl itself in Icarus around the model for the cold start (`etalon/logicsim.py`), and at ss adds the noise budget of `etalon/noise.py` (`doc/noise.md`). It also measures the preset from either rail (`preset.sp`: the filter with the disabled pump and the bias on vctrl) and the monitor's window edges at the 500 MHz lock point (`monitor.sp`, run after the line decks have given that point). The model takes the preset level and a time constant that reproduces the slower rail's settling to 10 mV, and the two window edges, scaled with the period at 400 and 600 MHz. Every cold start begins with vctrl at a rail, once at each, so the search waits on the measured preset.
 
 ## Use
 
@@ -127,10 +127,10 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T. The two frequencies run side by side | `wrong_pairings` over the first three PFD events of each case |
 | `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 100 steps a cycle. The two releases run side by side, each after its own band search | `locked`, `phase_error_ps` for each release |
 | `power` | The analog top locked at 500 MHz with the four lanes toggling, each rail on its own source, then standby entered in the plan's order | `analog_mw`, `standby_ua`, power by rail |
-| `monitor` | The analog top held at the 500 MHz lock point with the pump off, then a reference whose period moves each cycle, so that each PFD event has its own error | `window_early_ps`, `window_late_ps`, `harmonic_errors` |
+| `monitor` | The analog top held at the 500 MHz lock point with the pump off, then a reference whose period moves each cycle, so that each PFD event has its own error | `window_early_ps`, `window_late_ps`, `early_flip_ps`, `harmonic_errors` |
 | `ripple` | The transistor loop started near lock at 500 MHz with 10 mV, 50 MHz on every rail, 200 steps a cycle | `tap10_pp_ps` over the last two ripple periods |
-| `model` | Block decks in `benches/model/` at the corner, side by side (line delay, one deck a band, bias poles, pump, hold leakage, filter capacitance, PFD timing), then the loop model, et_ctrl around it in Icarus, and at ss the noise budget | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `cold_start_cycles`, `jitter_rms_ps`, `wake_lock_cycles`, `wake_phase_error_ps` |
-| `step` | The same block measurements, then the transistor loop released near lock from 0.8 T and 1.2 T, side by side, compared with the model cycle by cycle | `model_error_pct` |
+| `model` | Block decks in `benches/model/` at the corner (line delay, one deck a band, bias poles, pump, hold leakage, filter capacitance, PFD timing and offset, preset from either rail, then the monitor's window at the 500 MHz lock point), the loop model, et_ctrl around it in Icarus from each rail, and at ss the noise budget | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `cold_start_cycles`, `jitter_rms_ps`, `wake_lock_cycles`, `wake_phase_error_ps`, `preset_settle_ns` |
+| `step` | Only what the comparison reads: every band at 0.78 and 0.87 V for the search, the band it picks over the whole window, the bias poles, and the pump with the PFD offset at the lock point. Then the transistor loop released near lock from 0.8 T and 1.2 T, compared with the model cycle by cycle | `model_error_pct` |
 | `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
 
 The planted faults are `tests/faults/release_at_line_input.patch` (the release flop clocked at the line input, judged on `start_pairing`), `tests/faults/pump_mirror_halved.patch` (the pump's reference diode drawn twice as wide, judged on `bandwidth_low`) and `tests/faults/lock_after_one_sample.patch` (lock raised after one good sample, judged on `logic_failures`).

@@ -194,3 +194,15 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** in the clean-clone run of bdfe1ae the ripple bench gave 40.4 ps at ss against 30 ps (tt 25.6, ff 17.1), where the run of 97281b4 had given 27.9 ps. The ripple bench had not been run on the buffered monitor before that CI run.
 - **Cause:** with the monitor's load off UP and DN, the PFD and pump offset grew: the static phase error is now +55.8 ps at ss. In the bench's window, tap 10 rises from 629 to 694 ps after the reference edge, because the loop started at D = T about 20 cycles earlier still drifts towards that offset (8.6 ps between the two ripple periods). Each ripple period also moves tap 10 by 30 to 34 ps. A scratch copy of the bench whose search aims at D = T + 56 ps, the settled point at ss, read 28.7 ps with 2.7 ps of drift (`signoff sim` at ss). Most of the rise is therefore the drift, and the ripple itself leaves 1.3 ps of margin.
 - **Fix:** open (`signoff/pending`). The bench should find the loop's settled point itself and start the ripple run there. The scratch deck held the offset as a number and was not committed. Trimming the pump's UP and DN mismatch would bring the offset back.
+
+## Preset slower than the sequencer's preset time
+
+- **Seen:** the pump unit testbench brought vctrl within 10 mV of vmid in 0.40 to 1.41 us from a rail over the crossings, while PRESET lasts 8 logic cycles (106.7 ns at 600 MHz) before the first search trial. A cold start therefore searched with vctrl away from vmid, and the loop model, which took a fixed 20 ns time constant and started every cold start at vmid, could not show it.
+- **Cause:** vmid reached vctrl through a transmission gate sitting at mid-rail, fed by an xhigh_po divider of about 32 kΩ seen from vctrl. At 1.71 V neither device of the gate had 0.9 V of gate drive against a threshold raised by body effect, and vctrl carries 2 pF.
+- **Fix:** the divider (res_high_po, about 10 k and 9 k) now sits on vctrl itself and is switched at both rails, where the header (12/0.35) and the footer (3/0.5) see the whole supply as gate drive: about 5.2 kΩ on vctrl, a time constant near 11 ns. The unit testbench `benches/units/preset.sp` gives 36 to 64 ns from either rail at tt, ss, ff and the four crossings. Two trials were not taken. A 16/0.5 header left an 18 mV step on vctrl when preset fell, from its channel charge and a slow gate edge, and a 0.15 um header leaked about 1 nA at 105 °C. The header's gate now comes from a faster inverter and the footer's one stage later, which keeps the step within ±1.1 mV. The model bench measures the settling from both rails (`benches/model/preset.sp`), the model takes its level and time constant, and every cold start begins at a rail.
+
+## Early flip away from zero phase error
+
+- **Seen:** the monitor bench counted 3 early errors at tt and 8 at ss in the clean-clone run of bdfe1ae, and the phasemon unit testbench put the flip of `early` at -25.4 ps at tt and at -27.7 to -48.8 ps at the crossings. A search trial whose line lies within about 45 ps of T at vmid then read late.
+- **Cause:** the arbiter on the buffered UP and DN, with 1 um devices that also feed the metastability filter, needed about 100 ps to decide a lead of 10 to 15 ps, while the PFD resets about 130 ps after the later edge, so the filter gave only a weak, late pulse. The latch that holds `early` was cleared to late and set early only through three PFETs in series, so between -26 and +33 ps it kept its last state, which after a start is late.
+- **Fix:** arbiter NFETs of 3 um and PFETs of 2 um, the filter at 2 and 1 um, and the latch rebuilt as a cross-coupled pair of 0.42 um inverters with 1 um set devices and equal loads on both nodes. The unit testbench puts the flip within -7.4 to -0.4 ps at tt, ss, ff and the four crossings, and the monitor bench prints it as `early_flip_ps` (own row within ±20 ps). Set devices gated by the other input were tried first and widened the band to ±55 ps. The old latch with the faster arbiter still flipped between -10.8 and +15.3 ps, so both parts are needed.
