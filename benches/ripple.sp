@@ -49,6 +49,10 @@ let tper = 2e-9
 alterparam per = $&tper
 alterparam pump = 0
 alterparam ripple = 0
+let kick = 0
+let mean1 = 0
+let mean2 = 0
+let mean3 = 0
 
 * BAND: THE SLOWEST WHOSE DELAY AT VMID IS BELOW T
 * A binary search as in the logic, band 2 first. Where no band is early, band
@@ -73,6 +77,8 @@ while late - early > 1
   let tstop = 1.4e-9 + 6 * tper
   tran 40p $&tstop
   let const.half = v(vdd)[length(v(vdd)) - 1] / 2
+  meas tran vfloat avg v(vctrl) from=9.4n to=13.4n
+  let const.kick = 0.85 - vfloat
   let tedge = -1
   meas tran tedge when v(tap0)=$&const.half rise=3 td=1n
   let const.tq = tedge
@@ -109,8 +115,8 @@ alterparam b0 = $&bit0
 alterparam b1 = $&bit1
 echo "band = $&picked"
 
-* CONTROL VOLTAGE AT LOCK
-* Secant steps to D = T within 1%, which leaves the loop a few ps to settle.
+* CONTROL VOLTAGE FOR D = T
+* Secant steps to D = T within 1%, with the pump off.
 * The first step takes K_DL as 6 ns/V. Steps are held to 60 mV, since the
 * line's curve is flat near vmid and steep near its stall at ss, and a trial
 * with a stalled line steps back halfway to the last good point.
@@ -159,6 +165,8 @@ while miss > 0.01
   let dnow = 1
   let tstop = 1.4e-9 + 6 * tper
   tran 40p $&tstop
+  meas tran vfloat avg v(vctrl) from=9.4n to=13.4n
+  let const.kick = const.vcx - vfloat
   let tedge = -1
   meas tran tedge when v(tap0)=$&const.half rise=3 td=1n
   let const.tq = tedge
@@ -177,15 +185,57 @@ while miss > 0.01
   let miss = abs(dnow - tper) / tper
   echo "ripple trial: vctrl $&vcx V, D $&dnow s"
 end
+
+* SETTLED CONTROL VOLTAGE
+* The loop settles where the pump's net charge over a ripple period is zero,
+* at D = T plus the PFD and pump offset, moved by the ripple itself since
+* neither the line nor the pump is linear in the supply. A free run as the
+* locked one starts at D = T and is released at trelease. vctrl is averaged
+* over each of its last three ripple periods, and the settled point is taken
+* by Aitken's extrapolation of the three means where they close in
+* geometrically, and as the last mean otherwise. The free run takes 100 steps
+* a cycle to halve its cost. Its settled vctrl at ss lies about 1.7 mV above
+* that of the 200-step run, which leaves about 1 ps of drift in the window.
+let vstart = vcx + kick
+alterparam vc0 = $&vstart
+alterparam pump = 1
+alterparam ripple = 10m
+reset
+let tstop = 122.6e-9
+tran 20p $&tstop
+let tedge = -1
+meas tran tedge when v(tap10)=$&const.half rise=1 td=120n
+meas tran average1 avg v(vctrl) from=62.5n to=82.5n
+meas tran average2 avg v(vctrl) from=82.5n to=102.5n
+meas tran average3 avg v(vctrl) from=102.5n to=122.5n
+let const.tq = tedge
+let const.mean1 = average1
+let const.mean2 = average2
+let const.mean3 = average3
+setplot const
+if tq < 0
+  echo "ripple: the line stalls in the free run"
+  quit 1
+end
+let first_step = mean2 - mean1
+let last_step = mean3 - mean2
+let vcx = mean3
+if (first_step * last_step > 0) & (abs(last_step) < abs(first_step))
+  let vcx = mean3 + last_step * last_step / (first_step - last_step)
+end
+let free_drift_mv = (mean3 - mean1) * 1e3
+echo "free_drift_mv = $&free_drift_mv"
 echo "lock_vctrl_v = $&vcx"
 
 * LOCKED WITH RIPPLE
 * 200 steps a cycle. The pump is released at 40.5 ns, in a quiet part of the
 * cycle on a running line, and the post script judges the last two whole
-* ripple periods (80 to 120 ns), which begin about 20 cycles after the release.
-alterparam vc0 = $&vcx
-alterparam pump = 1
-alterparam ripple = 10m
+* ripple periods (80 to 120 ns), which begin about 20 cycles after the
+* release. vctrl starts above the settled point by the step that it takes
+* when the line starts (1 to 2 mV down), as read at the end of the last
+* search trial.
+let vstart = vcx + kick
+alterparam vc0 = $&vstart
 reset
 let tstop = 121e-9
 tran 10p $&tstop

@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 520 380 2 0 {name=l40 lab=vdd}
 T {SWITCH DRIVE} 160 460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=mn_gup_0
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -196,10 +196,10 @@ C {devices/lab_pin.sym} 220 570 2 0 {name=l41 lab=gup}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l42 lab=up}
 C {devices/lab_pin.sym} 220 630 2 0 {name=l43 lab=gup_0}
 C {devices/lab_pin.sym} 220 600 2 0 {name=l44 lab=vss}
-T {matched pair, off when disabled} 245 640 0 0 0.2 0.2 {}
+T {short edges hold the switch window steady against vctrl, off when disabled} 245 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=mn_gup_1
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 520 630 2 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 520 600 2 0 {name=l48 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=mp_gup_0
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 820 570 2 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 820 600 2 0 {name=l52 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=mp_gup_1
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 1120 630 2 0 {name=l53 lab=gup}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l54 lab=eni}
 C {devices/lab_pin.sym} 1120 570 2 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 1120 600 2 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=mn_gupd_0
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=mn_gupd
 L=0.15
 W=0.84
 nf=1
@@ -258,13 +258,29 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 570 2 0 {name=l57 lab=gupd}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l58 lab=upb}
-C {devices/lab_pin.sym} 1420 630 2 0 {name=l59 lab=gupd_0}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l58 lab=gup}
+C {devices/lab_pin.sym} 1420 630 2 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1420 600 2 0 {name=l60 lab=vss}
-T {same as gup} 1445 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=mn_gupd_1
+T {The dump switch follows its own vctrl switch one inverter late on both sides, so UP and DN steer alike.} 1445 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=mp_gupd
 L=0.15
-W=0.84
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 630 2 0 {name=l61 lab=gupd}
+C {devices/lab_pin.sym} 1680 600 0 0 {name=l62 lab=gup}
+C {devices/lab_pin.sym} 1720 570 2 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 1720 600 2 0 {name=l64 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=mn_dnload_0
+L=0.15
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -274,45 +290,62 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 570 2 0 {name=l61 lab=gupd_0}
-C {devices/lab_pin.sym} 1680 600 0 0 {name=l62 lab=eni}
-C {devices/lab_pin.sym} 1720 630 2 0 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1720 600 2 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=mp_gupd_0
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2020 630 2 0 {name=l65 lab=gupd}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l66 lab=upb}
-C {devices/lab_pin.sym} 2020 570 2 0 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 2020 600 2 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 600 0 0 {name=mp_gupd_1
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2320 630 2 0 {name=l69 lab=gupd}
-C {devices/lab_pin.sym} 2280 600 0 0 {name=l70 lab=eni}
-C {devices/lab_pin.sym} 2320 570 2 0 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 2320 600 2 0 {name=l72 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 820 0 0 {name=mp_gdn_0
+C {devices/lab_pin.sym} 2020 570 2 0 {name=l65 lab=dnload}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l66 lab=dn}
+C {devices/lab_pin.sym} 2020 630 2 0 {name=l67 lab=dnload_0}
+C {devices/lab_pin.sym} 2020 600 2 0 {name=l68 lab=vss}
+T {copy of the gup gate, loads dn as up is loaded} 2045 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 600 0 0 {name=mn_dnload_1
 L=0.15
 W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 570 2 0 {name=l69 lab=dnload_0}
+C {devices/lab_pin.sym} 2280 600 0 0 {name=l70 lab=eni}
+C {devices/lab_pin.sym} 2320 630 2 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 2320 600 2 0 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 600 0 0 {name=mp_dnload_0
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 630 2 0 {name=l301 lab=dnload}
+C {devices/lab_pin.sym} 2580 600 0 0 {name=l302 lab=dn}
+C {devices/lab_pin.sym} 2620 570 2 0 {name=l303 lab=vdd}
+C {devices/lab_pin.sym} 2620 600 2 0 {name=l304 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 600 0 0 {name=mp_dnload_1
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 630 2 0 {name=l305 lab=dnload}
+C {devices/lab_pin.sym} 2880 600 0 0 {name=l306 lab=eni}
+C {devices/lab_pin.sym} 2920 570 2 0 {name=l307 lab=vdd}
+C {devices/lab_pin.sym} 2920 600 2 0 {name=l308 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 820 0 0 {name=mp_gdn_0
+L=0.15
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -326,10 +359,10 @@ C {devices/lab_pin.sym} 220 850 2 0 {name=l73 lab=gdn_0}
 C {devices/lab_pin.sym} 180 820 0 0 {name=l74 lab=dnb}
 C {devices/lab_pin.sym} 220 790 2 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 220 820 2 0 {name=l76 lab=vdd}
-T {matched pair, off when disabled} 245 860 0 0 0.2 0.2 {}
+T {edges matched to gup, off when disabled} 245 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 820 0 0 {name=mp_gdn_1
 L=0.15
-W=1.68
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -345,7 +378,7 @@ C {devices/lab_pin.sym} 520 790 2 0 {name=l79 lab=gdn_0}
 C {devices/lab_pin.sym} 520 820 2 0 {name=l80 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 820 0 0 {name=mn_gdn_0
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -361,7 +394,7 @@ C {devices/lab_pin.sym} 820 850 2 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 820 820 2 0 {name=l84 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 820 0 0 {name=mn_gdn_1
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -375,7 +408,7 @@ C {devices/lab_pin.sym} 1120 790 2 0 {name=l85 lab=gdn}
 C {devices/lab_pin.sym} 1080 820 0 0 {name=l86 lab=enb}
 C {devices/lab_pin.sym} 1120 850 2 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1120 820 2 0 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 820 0 0 {name=mp_gdnd_0
+C {sky130_fd_pr/pfet_01v8.sym} 1400 820 0 0 {name=mp_gdnd
 L=0.15
 W=1.68
 nf=1
@@ -387,14 +420,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 850 2 0 {name=l89 lab=gdnd_0}
-C {devices/lab_pin.sym} 1380 820 0 0 {name=l90 lab=dn}
+C {devices/lab_pin.sym} 1420 850 2 0 {name=l89 lab=gdnd}
+C {devices/lab_pin.sym} 1380 820 0 0 {name=l90 lab=gdn}
 C {devices/lab_pin.sym} 1420 790 2 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1420 820 2 0 {name=l92 lab=vdd}
-T {same as gdn} 1445 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 820 0 0 {name=mp_gdnd_1
+T {same as gupd} 1445 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 820 0 0 {name=mn_gdnd
 L=0.15
-W=1.68
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 790 2 0 {name=l93 lab=gdnd}
+C {devices/lab_pin.sym} 1680 820 0 0 {name=l94 lab=gdn}
+C {devices/lab_pin.sym} 1720 850 2 0 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 1720 820 2 0 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 820 0 0 {name=mp_upbload_0
+L=0.15
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -404,42 +453,59 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 850 2 0 {name=l93 lab=gdnd}
-C {devices/lab_pin.sym} 1680 820 0 0 {name=l94 lab=enb}
-C {devices/lab_pin.sym} 1720 790 2 0 {name=l95 lab=gdnd_0}
-C {devices/lab_pin.sym} 1720 820 2 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 820 0 0 {name=mn_gdnd_0
+C {devices/lab_pin.sym} 2020 850 2 0 {name=l97 lab=upbload_0}
+C {devices/lab_pin.sym} 1980 820 0 0 {name=l98 lab=upb}
+C {devices/lab_pin.sym} 2020 790 2 0 {name=l99 lab=vdd}
+C {devices/lab_pin.sym} 2020 820 2 0 {name=l100 lab=vdd}
+T {copy of the gdn gate, loads upb as dnb is loaded} 2045 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 820 0 0 {name=mp_upbload_1
 L=0.15
-W=0.42
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 790 2 0 {name=l97 lab=gdnd}
-C {devices/lab_pin.sym} 1980 820 0 0 {name=l98 lab=dn}
-C {devices/lab_pin.sym} 2020 850 2 0 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 2020 820 2 0 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 820 0 0 {name=mn_gdnd_1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2320 790 2 0 {name=l101 lab=gdnd}
+C {devices/lab_pin.sym} 2320 850 2 0 {name=l101 lab=upbload}
 C {devices/lab_pin.sym} 2280 820 0 0 {name=l102 lab=enb}
-C {devices/lab_pin.sym} 2320 850 2 0 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 2320 820 2 0 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 2320 790 2 0 {name=l103 lab=upbload_0}
+C {devices/lab_pin.sym} 2320 820 2 0 {name=l104 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 820 0 0 {name=mn_upbload_0
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 790 2 0 {name=l309 lab=upbload}
+C {devices/lab_pin.sym} 2580 820 0 0 {name=l310 lab=upb}
+C {devices/lab_pin.sym} 2620 850 2 0 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 2620 820 2 0 {name=l312 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 820 0 0 {name=mn_upbload_1
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 790 2 0 {name=l313 lab=upbload}
+C {devices/lab_pin.sym} 2880 820 0 0 {name=l314 lab=enb}
+C {devices/lab_pin.sym} 2920 850 2 0 {name=l315 lab=vss}
+C {devices/lab_pin.sym} 2920 820 2 0 {name=l316 lab=vss}
 T {REFERENCE, 10 uA} 160 900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1040 0 0 {name=mp_header
 L=0.5

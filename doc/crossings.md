@@ -51,10 +51,6 @@ A block works when it does what the loop needs from it at that crossing. The fig
 | et_tapbuf | tapbuf | ff hot, low supply | delay 128.3 and 184.1 ps, sigma 0.75 and 1.02 ps, edges 53 and 55 ps | yes |
 | et_tapbuf | tapbuf | ss, passives low | delay 150.2 and 215.0 ps, sigma 1.06 and 1.12 ps, edges 61 and 68 ps | yes |
 | et_tapbuf | tapbuf | ff, passives high | delay 104.5 and 166.3 ps, sigma 0.79 and 1.28 ps, edges 44 and 41 ps | yes |
-| et_phasemon | phasemon | ss cold | vctrl 0.792 V, delay copy 109.4 ps, early flips at -42.6 ps, inwin from -89.1 to +89.1 ps, no early, inwin or harmonic error in the sweep | yes |
-| et_phasemon | phasemon | ff hot, low supply | vctrl 0.680 V, copy 101.8 ps, early flips at -33.2 ps, inwin from -82.8 to +81.3 ps, no sweep error | yes |
-| et_phasemon | phasemon | ss, passives low | vctrl 0.787 V, copy 96.5 ps, early flips at -48.8 ps, inwin from -67.2 to +70.3 ps, no sweep error | yes |
-| et_phasemon | phasemon | ff, passives high | vctrl 0.711 V, copy 119.8 ps, early flips at -27.7 ps, inwin from -95.3 to +92.2 ps, no sweep error | yes |
 | et_swallow | swallow | ss cold | first pulse 0.70 ps narrower than the third, first rising edge 41 ps from 0.2 V to mid-rail (no runt), open falls 290 ps after start falls, run rises 361 ps after the first reference-net edge in all 16 cases and never before, static 0.11 nA | yes |
 | et_swallow | swallow | ff hot, low supply | first pulse error -0.03 ps, first edge 33 ps, open falls after 216 ps, run 234 ps after the first edge, static 924 nA | yes |
 | et_swallow | swallow | ss, passives low | first pulse error -0.45 ps, first edge 40 ps, open falls after 294 ps, run 338 ps after the first edge, static 19.4 nA | yes |
@@ -71,6 +67,29 @@ A block works when it does what the loop needs from it at that crossing. The fig
 | line | line (no mismatch) | ff hot, low supply | 1.090 to 3.986 ns, overlap 95.4%, lock in band 3 at 0.786 V with K_DL 4.76 ns/V, systematic tap error -2.18 ps, replica offset +0.17 ps | yes |
 | line | line (no mismatch) | ss, passives low | 1.402 to 6.819 ns, overlap 96.9%, lock in band 1 at 0.849 V with K_DL 4.24 ns/V, systematic tap error -1.37 ps, replica offset +0.59 ps | yes |
 | line | line (no mismatch) | ff, passives high | 0.793 to 3.526 ns over 0.70 to 1.05 V, **pulses lost at 0.60 V** in every band, overlap 92.8% over 0.70 to 1.05 V, lock in band 3 at 0.807 V with K_DL 8.29 ns/V, systematic tap error +2.86 ps, replica offset +0.15 ps | yes from 0.70 V, **no at 0.60 V** |
+
+### Preset and monitor, run again on their mended cells
+
+The preset (et_filter) and the monitor (et_phasemon) were mended after the runs above, and their testbenches ran again at every corner and crossing on the final netlists (et_filter built 02:14 UTC, et_phasemon 02:24 UTC, on the day of this entry), as plain ngspice decks, one thread, with only the kit files, `.temp` and the supply changed in each copy. The preset testbench `benches/units/preset.sp` is new. It starts vctrl at each rail with the disabled pump and the bias on the node, and reports the time to come within 10 mV of the final level, the level, the step that the release of preset leaves on vctrl, and the filter's leakage with preset low (positive charges vctrl up). The sequencer's preset lasts 8 logic cycles, 106.7 ns at 600 MHz.
+
+| Block | Testbench | Case | Figures | Works |
+|---|---|---|---|---|
+| et_filter | preset | tt | 47.6 ns from 0 V and 49.1 ns from the supply, level 0.850 V, release step +0.28 mV, leakage +0.43, -0.07 and -0.48 pA at 0.60, 0.85 and 1.05 V, 86 uA while preset is high | yes |
+| et_filter | preset | ss | 61.8 and 63.5 ns, 0.816 V, +0.19 mV, +2.17 to +0.57 pA, 68 uA | yes |
+| et_filter | preset | ff | 36.2 and 37.4 ns, 0.886 V, +0.31 mV, +0.69 to -0.21 pA, 110 uA | yes |
+| et_filter | preset | ss cold | 56.2 and 58.2 ns, 0.799 V, -0.81 mV, +0.51 to -0.39 pA | yes |
+| et_filter | preset | ff hot, low supply | 39.4 and 40.5 ns, 0.818 V, 0.00 mV, -10.5 to -13.1 pA | yes |
+| et_filter | preset | ss, passives low | 37.7 and 38.6 ns, 0.822 V, -0.94 mV, +2.17 to +0.57 pA | yes |
+| et_filter | preset | ff, passives high | 60.3 and 62.4 ns, 0.885 V, +1.05 mV, +0.69 to -0.21 pA | yes |
+| et_phasemon | phasemon | tt | early flips at -0.4 ps (the testbench steps 0.8 ps), inwin from -95.3 to +98.4 ps, no early, inwin or harmonic error, open clears | yes |
+| et_phasemon | phasemon | ss | flip -0.4 ps, inwin -76.6 to +79.7 ps, no error, open clears | yes |
+| et_phasemon | phasemon | ff | flip -0.4 ps, inwin -103.1 to +106.3 ps, no error, open clears | yes |
+| et_phasemon | phasemon | ss cold | flip -7.4 ps, inwin -90.6 to +92.2 ps, no error, open clears | yes |
+| et_phasemon | phasemon | ff hot, low supply | flip -0.4 ps, inwin -85.9 to +89.1 ps, no error, open clears | yes |
+| et_phasemon | phasemon | ss, passives low | flip -0.4 ps, inwin -78.1 to +81.3 ps, no error, open clears | yes |
+| et_phasemon | phasemon | ff, passives high | flip -0.4 ps, inwin -103.1 to +106.3 ps, no error, open clears | yes |
+
+Before the mend the same preset took 265 to 426 ns from one rail and did not settle within 780 ns from the other at every corner, and the monitor's early output flipped at -42.6, -33.2, -48.8 and -27.7 ps at the four crossings.
 
 ### Blocks that stand from the earlier run
 
@@ -92,16 +111,16 @@ A block works when it does what the loop needs from it at that crossing. The fig
 
 The following do not do what the loop needs at a crossing, or cannot be shown to. Nothing was changed in the design for them.
 
-- **Phase monitor early offset.** early flips at -42.6, -33.2, -48.8 and -27.7 ps of phase error instead of at zero, so a search trial within about 45 ps of lock can read the wrong sign.
+- **Phase monitor early offset (mended).** early flipped at -42.6, -33.2, -48.8 and -27.7 ps of phase error instead of at zero. The mended cell flips within -7.4 to -0.4 ps (table above).
 - **Line at vctrl 0.60 V at ss cold.** At the bottom of the window every band stalls. The first edge takes 1.9 to 2.3 ns a stage, so it cannot reach tap 10 within the 25 ns trial, and in three of the four bands tap 0 gives no second rising edge, so the 500 MHz pulses do not pass the first stages. The line post script then gives no overlap and fails every line row as not measured, although each band is measured from 0.70 to 1.05 V, where the delay covers 1.238 to 5.871 ns with an overlap of 93.2% (computed with the post script's own overlap function on those points). The loop locks at 0.846 V there.
 - **Line at vctrl 0.60 V at ff with passives high.** In every band one to three tap-to-tap steps are 2.0 to 2.5 ns where the others are 0.59 to 0.98 ns, so the testbench pairs edges across lost pulses and reads 10.1 to 11.3 ns, out of band order. This is the failure of "Lost pulses read as delays" (Design failures), now on the committed sizes. The post script's overlap of 98.7% and longest delay of 11.26 ns count these points. Without them the line gives 0.793 to 3.526 ns and 92.8%, which still meets row 1, and the loop locks at 0.807 V.
 - **Bias poles.** The lowest pole of pbias and nbias is 10.2 to 11.0 MHz at 0.60 V at ss cold, ff hot with low supply and ss with passives low, and 14.2 MHz at ff with passives high, rising to 16.4 to 25.1 MHz at vmid. These poles lie inside the 3 to 40 MHz that row 6 allows and only two to three times above the model's 3.2 to 5.6 MHz at ss, so the loop model must carry them before row 6 is read at the crossings.
 - **Data replica pulse stretch.** The replica passes rising edges within 7.1 ps of the path to tap 0, but it stretches every high pulse, by 69 to 75 ps at tt and by up to 97 ps at ss cold (86 ps at ss with passives low). The falling edge of a 35% pulse then lies that much closer to the sampling instant at tap 5, which leaves 300 ps on either side. No budget line of the plan holds this shift, and at ss cold it takes 97 of the 143 ps left for the lane flop and data.
 - **Pump current at ss cold.** UP and DN are 21.2 to 22.7 uA, about 25% below the other crossings, so the loop gain falls by as much. The mismatch stays within 6.8%.
-- **Pump preset.** From a rail, vctrl comes within 10 mV of vmid after 401 to 1410 ns over the crossings, while the sequencer reads the first search trial about 14 logic cycles (224 ns at 500 MHz) after preset is asserted. A search after a cold start reads early with vctrl away from vmid.
+- **Pump preset (mended).** From a rail, vctrl came within 10 mV of vmid after 401 to 1410 ns over the crossings, against the sequencer's 8 logic cycles of preset. The preset now sits in et_filter as a divider switched at both rails and settles in 36 to 64 ns (table above).
 - **Reference detector timeout.** The one-shot spans 15.3 to 29.1 ns over the crossings (plan about 20 ns), and follows the kit resistor and capacitor corner more than the transistors. At ss cold DN can stay on for 29 ns after the reference stops before ref_ok falls. The logic restarts from PRESET after a loss of ref_ok, so lock does not rely on the held voltage.
 - **Flop resolution at ss cold.** et_saff captures correctly, but at its balance point it does not reach clean levels within the testbench's 2.3 ns in either direction. It resolves at the other three crossings.
-- **Monitor clear check.** The testbench drops open at a phase error of -20 ps and requires both outputs high before it. At ss cold, ss with passives low and ff with passives high early flips below -20 ps, so it is already low and the check prints `open_clears = 0`, although inwin falls from the rail to 0 V when open falls. At ff hot with low supply both outputs clear.
+- **Monitor clear check (mended).** The testbench dropped open at a phase error of -20 ps, past the early flip at three crossings, so it printed `open_clears = 0` while inwin cleared. It now drops open halfway between the window's early edge and the early flip, and with the mended cell open clears at every corner and crossing.
 
 ## Not run
 
