@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31, R32 and R34 to R36 are mended in the circuits and benches below; R33 and R37 to R40 come with the resized line and stand in ``signoff/pending``. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31, R32 and R34 to R36 are mended in the circuits and benches below; R33 and R37 to R40 are left for the resize of the line and are not in the table yet. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R30
      - 10 mV at 50 MHz on every rail moved tap 10 by 31.0 ps peak to peak at ss against 30 ps.
      - medium
-     - Bias decoupling does not help, since pbias follows the shared supply. Wider first-inverter switches with 2 pF on nbias gave 29.16 ps but cost range, power and area, and were not taken. With the monitor's first new cell the bench read 27.9 ps at ss. After the monitor's input buffers, the larger PFD and pump offset gives 40.4 ps at ss (clean-clone run of bdfe1ae), and the row is open again (``signoff/pending``).
+     - Bias decoupling does not help, since pbias follows the shared supply. Wider first-inverter switches with 2 pF on nbias gave 29.16 ps but cost range, power and area, and were not taken. With the monitor's first new cell the bench read 27.9 ps at ss. After the monitor's input buffers, the larger PFD and pump offset gave 40.4 ps at ss (clean-clone run of bdfe1ae), which R31 mends.
      - ``ripple`` row ``supply_ripple`` at every corner.
+   * - R31
+     - supply_ripple read 40.4 ps at ss against 30 ps. The loop, started at D = T about 20 cycles before the judged window, still drifted towards its +56 ps PFD and pump offset while the ripple was read.
+     - high
+     - Each dump switch of the pump follows its own vctrl switch through an inverter, on both sides, so the offset is -16 to +8 ps. The ripple bench starts its judged run at the settled point that its own free run under ripple finds.
+     - ``ripple`` row ``supply_ripple`` at every corner; ``loop`` row ``static_phase_error``.
    * - R32
      - The preset brought vctrl within 10 mV of vmid in 0.40 to 1.41 us from a rail over the crossings, while PRESET lasts 8 logic cycles (106.7 ns at 600 MHz) before the first search trial. A cold start searched off vmid, and the model, with a fixed 20 ns time constant and every cold start at vmid, could not see it.
      - high

@@ -341,26 +341,25 @@ def measure_step(workdir, fields):
     """The parameters that the step comparison reads, and no more.
 
     Every band is run at two points about vmid for the search; then the band
-    that it picks runs over the rest of the window, and the pump deck reads
-    the offset at its lock point. The bias poles are read at all five points
-    as in the model bench, since they peak inside the window.
+    that it picks runs over the whole window with the bias poles, and the
+    pump deck reads the offset at its lock point.
     """
     workdir = Path(workdir)
-    decks = [line_deck(workdir, fields, f"search_{band}", (band,), SEARCH_POINTS, band == 0) for band in range(4)]
+    decks = [line_deck(workdir, fields, f"search_{band}", (band,), SEARCH_POINTS, False) for band in range(4)]
     run_decks(decks, parallel=bench.cores())
     rows = []
     for band in range(4):
         rows += read_rows(workdir / f"search_{band}" / "model_line.txt", 3)
     band, guess = search_guess(line_tables(rows, SEARCH_POINTS))
 
-    others = tuple(v for v in POINTS if v not in SEARCH_POINTS)
-    decks = [line_deck(workdir, fields, "lock_band", (band,), others, True),
+    # The lock band runs again over every point, fast end first, since each
+    # point's trial is sized from the delay of the point before it.
+    decks = [line_deck(workdir, fields, "lock_band", (band,), POINTS, True),
              pump_deck(workdir, fields, (round(guess, 2),))]
     run_decks(decks, parallel=bench.cores())
-    rows += read_rows(workdir / "lock_band" / "model_line.txt", 3)
+    rows = [row for row in rows if int(row[0]) != band] + read_rows(workdir / "lock_band" / "model_line.txt", 3)
     points = {other: SEARCH_POINTS for other in range(4)} | {band: POINTS}
-    pole_v, pole_hz = bias_poles(read_rows(workdir / "search_0" / "model_poles.txt", 3)
-                                 + read_rows(workdir / "lock_band" / "model_poles.txt", 3))
+    pole_v, pole_hz = bias_poles(read_rows(workdir / "lock_band" / "model_poles.txt", 3))
     return Measured(bands=line_tables(rows, points), pole_v=pole_v, pole_hz=pole_hz,
                     **pump_figures(workdir / "pump"))
 

@@ -19,7 +19,7 @@ The passive crossings keep the supply and temperature of the CI corner and swap 
 - The line testbench ran without mismatch through `signoff sim signoff/etalon.toml line --corner ss --at temp=-40 --samples 0` (11:42 to 12:02 UTC) and `--corner ff --at temp=105 --at vdd=1.71` (12:02 to 12:16 UTC). For the two passive crossings we copied the ss cold deck that signoff wrote and changed only the kit's parameter and corner files, `.temp` and the supply. These copies ran as plain ngspice decks (12:16 to 12:46 UTC), and the line's own post script read them.
 - The tap buffer testbench set no seed for its 20 mismatch samples when these runs were made, so each of its sigmas is a single unseeded draw. The deck now sets seed 7, and two runs at tt with it gave the same sigmas (0.888 ps rising, 1.505 ps falling).
 - et_phasemon changed after these runs (band inputs on its delay copy, a faster NOR and latches, the window decided by an arbiter). Its testbench ran again on the new cell at the four crossings (14:10 to 14:32 UTC, netlist of 14:04 UTC, plain ngspice), and its rows below are from that run. The testbench stages run in band 0.
-- et_pfd, et_div8, et_refdet and et_saff have not changed since commit 6a57699, and their netlists are identical to those of the earlier crossing run (07:06 to 07:48 UTC), so their results stand from that run and are repeated below.
+- et_div8, et_refdet and et_saff have not changed since commit 6a57699, and their netlists are identical to those of the earlier crossing run (07:06 to 07:48 UTC), so their results stand from that run and are repeated below. et_pfd ran again with the mended pump (below).
 - Every figure below comes from the schematic netlists (junction areas and estimated wire loads). None comes from the model or from an extracted layout.
 
 ## Results
@@ -43,10 +43,6 @@ A block works when it does what the loop needs from it at that crossing. The fig
 | et_bias | bias | ff hot, low supply | 96.0 to 604 uA, lowest pole 11.0 MHz at 0.60 V, 17.6 MHz at vmid | follows vctrl, **pole inside the loop's band** |
 | et_bias | bias | ss, passives low | 45.9 to 497 uA, lowest pole 10.2 MHz at 0.60 V, 16.4 MHz at vmid | follows vctrl, **pole inside the loop's band** |
 | et_bias | bias | ff, passives high | 45.7 to 890 uA, lowest pole 14.2 MHz at 0.60 V, 25.1 MHz at vmid | follows vctrl, **pole inside the loop's band** |
-| et_pump | pump | ss cold | UP against DN -5.3, -6.6 and -6.8% at 0.60, 0.85 and 1.05 V, currents 21.2 to 22.7 uA, preset to 0.826 V settles in 1410 ns from a rail | yes, preset slow (below) |
-| et_pump | pump | ff hot, low supply | -1.1, -3.1 and -3.9%, currents 30.6 to 31.8 uA, preset 0.806 V in 401 ns | yes |
-| et_pump | pump | ss, passives low | -1.4, -3.2 and -3.9%, currents 28.6 to 29.7 uA, preset 0.803 V in 498 ns | yes |
-| et_pump | pump | ff, passives high | -2.0, -4.1 and -4.8%, currents 27.8 to 29.2 uA, preset 0.896 V in 648 ns | yes |
 | et_tapbuf | tapbuf | ss cold | delay 145.9 ps rising and 229.0 ps falling, sigma over 20 samples 1.15 and 1.62 ps, output edges 64 and 55 ps | yes |
 | et_tapbuf | tapbuf | ff hot, low supply | delay 128.3 and 184.1 ps, sigma 0.75 and 1.02 ps, edges 53 and 55 ps | yes |
 | et_tapbuf | tapbuf | ss, passives low | delay 150.2 and 215.0 ps, sigma 1.06 and 1.12 ps, edges 61 and 68 ps | yes |
@@ -68,7 +64,7 @@ A block works when it does what the loop needs from it at that crossing. The fig
 | line | line (no mismatch) | ss, passives low | 1.402 to 6.819 ns, overlap 96.9%, lock in band 1 at 0.849 V with K_DL 4.24 ns/V, systematic tap error -1.37 ps, replica offset +0.59 ps | yes |
 | line | line (no mismatch) | ff, passives high | 0.793 to 3.526 ns over 0.70 to 1.05 V, **pulses lost at 0.60 V** in every band, overlap 92.8% over 0.70 to 1.05 V, lock in band 3 at 0.807 V with K_DL 8.29 ns/V, systematic tap error +2.86 ps, replica offset +0.15 ps | yes from 0.70 V, **no at 0.60 V** |
 
-### Preset and monitor, run again on their mended cells
+### Preset, monitor, pump and PFD, run again on the mended cells
 
 The preset (et_filter) and the monitor (et_phasemon) were mended after the runs above, and their testbenches ran again at every corner and crossing on the final netlists (et_filter built 02:14 UTC, et_phasemon 02:24 UTC, on the day of this entry), as plain ngspice decks, one thread, with only the kit files, `.temp` and the supply changed in each copy. The preset testbench `benches/units/preset.sp` is new. It starts vctrl at each rail with the disabled pump and the bias on the node, and reports the time to come within 10 mV of the final level, the level, the step that the release of preset leaves on vctrl, and the filter's leakage with preset low (positive charges vctrl up). The sequencer's preset lasts 8 logic cycles, 106.7 ns at 600 MHz.
 
@@ -89,14 +85,31 @@ The preset (et_filter) and the monitor (et_phasemon) were mended after the runs 
 | et_phasemon | phasemon | ss, passives low | flip -0.4 ps, inwin -78.1 to +81.3 ps, no error, open clears | yes |
 | et_phasemon | phasemon | ff, passives high | flip -0.4 ps, inwin -103.1 to +106.3 ps, no error, open clears | yes |
 
+The pump's steering was mended at the same time (each dump switch now follows its own vctrl switch through an inverter). Its testbench and the PFD's ran again at every corner and crossing on the final et_pump netlist, between 03:00 and 03:50 UTC, as plain ngspice copies changed in the same way. The PFD itself is unchanged, but the pump loads it differently now. The preset section of the pump testbench moved to the preset testbench above.
+
+| Block | Testbench | Case | Figures | Works |
+|---|---|---|---|---|
+| et_pump | pump | tt | UP against DN -4.3% at worst over 0.60 to 1.05 V, currents 28.2 to 29.5 uA, hold leakage 0.001 nA | yes |
+| et_pump | pump | ss | -3.3%, 23.0 to 23.7 uA, 0.004 nA | yes |
+| et_pump | pump | ff | -5.1%, 35.6 to 37.4 uA, 0.001 nA | yes |
+| et_pump | pump | ss cold | -6.8%, 21.2 to 22.7 uA, 0.001 nA | yes, current low (below) |
+| et_pump | pump | ff hot, low supply | -3.9%, 30.6 to 31.8 uA, -0.012 nA | yes |
+| et_pump | pump | ss, passives low | -3.9%, 28.6 to 29.7 uA, 0.004 nA | yes |
+| et_pump | pump | ff, passives high | -4.8%, 27.8 to 29.2 uA, 0.001 nA | yes |
+| et_pfd | pfd | tt | dead time 281.5 ps, clock to UP and to DN within 0.1 ps, no wrong pairing with an edge 0.25 T behind the other, zero-charge offset -8.4 ps | yes |
+| et_pfd | pfd | ss | 370.0 ps, no wrong pairing, offset -15.9 ps | yes |
+| et_pfd | pfd | ff | 215.5 ps, no wrong pairing, offset -0.3 ps | yes |
+| et_pfd | pfd | ss cold | 344.0 ps, no wrong pairing, offset -23.0 ps | yes |
+| et_pfd | pfd | ff hot, low supply | 278.5 ps, no wrong pairing, offset +1.5 ps | yes |
+| et_pfd | pfd | ss, passives low | 370.0 ps, no wrong pairing, offset -14.1 ps | yes |
+| et_pfd | pfd | ff, passives high | 215.5 ps, no wrong pairing, offset +0.6 ps | yes |
+
 Before the mend the same preset took 265 to 426 ns from one rail and did not settle within 780 ns from the other at every corner, and the monitor's early output flipped at -42.6, -33.2, -48.8 and -27.7 ps at the four crossings.
 
 ### Blocks that stand from the earlier run
 
 | Block | Testbench | Crossing | Figures | Works |
 |---|---|---|---|---|
-| et_pfd | pfd | ss cold | dead time 343.8 ps, no wrong pairing with an edge 0.25 T behind the other, shortest good lag 167 ps, no charge step error | yes |
-| et_pfd | pfd | ff hot, low supply | dead time 280.5 ps, no wrong pairing, shortest good lag 167 ps, no charge step error | yes |
 | et_div8 | div8 | all four | divides by 8.000 at 400, 500 and 600 MHz from power-up and from each of the eight forced start states, duty 50.1 to 50.8% | yes |
 | et_refdet | refdet | ss cold | ref_ok held at the rail while the reference runs, falls 29.1 ns after the last edge (stopped low or high), back 0.71 ns after the first returning edge | yes, timeout long (below) |
 | et_refdet | refdet | ff hot, low supply | as above, timeout 15.3 ns | yes |
@@ -124,6 +137,5 @@ The following do not do what the loop needs at a crossing, or cannot be shown to
 
 ## Not run
 
-- **et_pfd at the passive crossings.** The PFD has no kit resistor or capacitor, so its passive crossings equal the CI ss and ff corners.
 - **The line with mismatch at any crossing.** Each of the 20 samples repeats the whole deck, which did not fit beside the other runs.
 - **The whole loop, the start, monitor and power testbenches.** No crossing was run on them. Each takes 5 to 45 minutes a corner and they were outside this pass.

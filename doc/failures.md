@@ -193,7 +193,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Seen:** in the clean-clone run of bdfe1ae the ripple bench gave 40.4 ps at ss against 30 ps (tt 25.6, ff 17.1), where the run of 97281b4 had given 27.9 ps. The ripple bench had not been run on the buffered monitor before that CI run.
 - **Cause:** with the monitor's load off UP and DN, the PFD and pump offset grew: the static phase error is now +55.8 ps at ss. In the bench's window, tap 10 rises from 629 to 694 ps after the reference edge, because the loop started at D = T about 20 cycles earlier still drifts towards that offset (8.6 ps between the two ripple periods). Each ripple period also moves tap 10 by 30 to 34 ps. A scratch copy of the bench whose search aims at D = T + 56 ps, the settled point at ss, read 28.7 ps with 2.7 ps of drift (`signoff sim` at ss). Most of the rise is therefore the drift, and the ripple itself leaves 1.3 ps of margin.
-- **Fix:** open (`signoff/pending`). The bench should find the loop's settled point itself and start the ripple run there. The scratch deck held the offset as a number and was not committed. Trimming the pump's UP and DN mismatch would bring the offset back.
+- **Fix:** the offset came from the pump's steering order (next entry) and is now -16 to +8 ps. The ripple bench finds the loop's settled point itself: a free run of the loop under ripple at 100 steps a cycle, started at D = T, whose vctrl means over its last three ripple periods are extrapolated (Aitken) to the settled point, and the judged run at 200 steps a cycle starts there. `signoff sim` gave 23.75, 29.02 and 16.82 ps at tt, ss and ff. Three forms of the search were tried first. Reading the settled point from the net charge of the pump with vctrl held gave 29.25 and 29.82 ps at ss, then 31.03 ps once the step that vctrl takes when the line starts was corrected for, and 33.05 ps with the trials under ripple: at ss the free loop under ripple settles about 3 mV below the point that the held trials find. About 1 ps of drift is left at ss, because the settled point depends on the time step (D reads 1976.9, 1964.7 and 1960.9 ps at 40, 20 and 10 ps steps with vctrl held). At ss the ripple moves tap 10 by 14.0 ps in amplitude through the line's supply sensitivity, and vctrl's own ripple adds about 0.4 ps, so more margin there must come from the line and its bias.
 
 ## Preset slower than the sequencer's preset time
 
@@ -206,3 +206,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** the monitor bench counted 3 early errors at tt and 8 at ss in the clean-clone run of bdfe1ae, and the phasemon unit testbench put the flip of `early` at -25.4 ps at tt and at -27.7 to -48.8 ps at the crossings. A search trial whose line lies within about 45 ps of T at vmid then read late.
 - **Cause:** the arbiter on the buffered UP and DN, with 1 um devices that also feed the metastability filter, needed about 100 ps to decide a lead of 10 to 15 ps, while the PFD resets about 130 ps after the later edge, so the filter gave only a weak, late pulse. The latch that holds `early` was cleared to late and set early only through three PFETs in series, so between -26 and +33 ps it kept its last state, which after a start is late.
 - **Fix:** arbiter NFETs of 3 um and PFETs of 2 um, the filter at 2 and 1 um, and the latch rebuilt as a cross-coupled pair of 0.42 um inverters with 1 um set devices and equal loads on both nodes. The unit testbench puts the flip within -7.4 to -0.4 ps at tt, ss, ff and the four crossings, and the monitor bench prints it as `early_flip_ps` (own row within ±20 ps). Set devices gated by the other input were tried first and widened the band to ±55 ps. The old latch with the faster arbiter still flipped between -10.8 and +15.3 ps, so both parts are needed.
+
+## PFD and pump offset from the pump's steering order
+
+- **Seen:** static phase error of +42.6, +55.8 and +30.1 ps at tt, ss and ff on the loop bench, and the ripple bench at ss reading 40.4 ps while its loop drifted towards that offset.
+- **Cause:** each dump switch was driven from the opposite PFD output to its vctrl switch, one gate apart, and in the opposite order on the two sides. UP's current split with the dump as it turned on and piled up on its source node as it turned off, so UP lost charge. DN's sink node was pulled from 0.63 to 0.40 V with both of its switches off and refilled from vctrl when DN turned on, so DN gained charge. With the edges together at tt and 0.78 V, UP gave 3.38 fC and DN 4.56 fC, about 40 ps of offset, while the DC currents differ by only 2 to 7%, worth at most about 6 ps.
+- **Fix:** each dump switch follows its own vctrl switch through an inverter, both switch gates have twice the drive, and copies of the two gates load `dn` and `upb` as `up` and `dnb` are loaded, so the PFD's four outputs carry equal pairs. The offset deck gives -16 to +8 ps over the corners and the vctrl window, and the loop bench -8.2, -13.9 and +6.4 ps at tt, ss and ff. Wider or low-Vt UP switches, stronger gate drive alone and wider NOR pull-downs were tried first and left 31 to 46 ps at tt.
