@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R22
      - CI took 45 to 72 minutes before the step, ripple, model, monitor and logic benches were added.
      - high
-     - Mismatch samples judge only the lock point, search trials last only as long as their reading needs, settling runs use 100 steps a cycle (at 50, numerical error moved the line's delay 4.4 ps from cycle to cycle at ff, at no saving in CPU time), and start cases share trials. The slowest corner's step run came last in the queue and took 31.5 minutes, so the loop's releases, the start bench's frequencies and the model's block decks (one a band) now run side by side within a run.
+     - Mismatch samples judge only the lock point, search trials last only as long as their reading needs, settling runs use 100 steps a cycle (at 50, numerical error moved the line's delay 4.4 ps from cycle to cycle at ff, at no saving in CPU time), and start cases share trials. The slowest corner's step run came last in the queue and took 31.5 minutes, so the loop's releases, the start bench's frequencies and the model's block decks (one a band) were split into separate ngspice runs. R36 holds them to the cores that signoff gives each bench.
      - The length of the clean-clone CI run, in the README.
    * - R23
      - No edge at tap 10 within a search trial at a cold slow corner voided the run.

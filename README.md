@@ -17,52 +17,56 @@ ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 �
 
 ## Results
 
-The loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet. The figures below come from the clean-clone CI run of commit bdfe1ae (`CI`). The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
+The loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet. The figures below come from the clean-clone CI run of commit cba187d on an idle machine (`CI`). The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Line delay, shortest in the window | at most 1.67 ns | 1.076 | 1.407 | 0.793 | schematic, `line`, CI |
 | Line delay, longest in the window | at least 2.5 ns | 9.43 | 8.58 | 10.66 | schematic, `line`, CI |
 | Band overlap | at least 10% | 98.1 | 96.6 | 100.0 | schematic, `line`, CI |
-| Static phase error (row 2) | within 120 ps | +42.6, +42.6 | +55.7, +56.0 | +30.1, +30.1 | schematic, `loop`, CI |
+| Static phase error (row 2) | within 120 ps | -8.2, -8.2 | -12.5, -13.9 | +6.4, +6.4 | schematic, `loop`, CI |
 | Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -7.07 to +6.17 | | | schematic, `line`, CI |
 | Systematic tap error (R3) | within 5 ps | -1.97 | -1.67 | +3.31 | schematic, `line`, CI |
 | Data replica against tap 0 (R2) | within 20 ps | +0.42 (mismatch -4.85 to +5.50) | +0.97 | +0.57 | schematic, `line`, CI |
 | Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.92 | | model, `model`, CI |
-| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 25.6 | **40.4 (miss)** | 17.1 | schematic, `ripple`, CI |
-| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 8.94 to 13.04 | 3.35 to 6.05 | 18.99 to 25.03 | model, `model`, CI |
-| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 41.6 ps, 58 | 53.8 ps, 58 | 33.1 ps, 58 | model, `model`, CI |
-| Analog power at 500 MHz (row 8) | at most 6 mW | **8.35 (miss)** | | | schematic, `power`, CI |
-| Standby current, lanes toggling (row 8) | at most 50 uA | 16.1 | | | schematic, `power`, CI |
-| Cold start, band search included (stretch) | at most 600 cycles | 286 | 318 | 302 | model with et_ctrl in Icarus, `model`, CI |
-| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 49 and 35 cycles | yes, 68 and 25 cycles | yes, 40 and 37 cycles | schematic, `loop`, CI |
-| Model against transistors, 0.2 UI step | at most 20% | 9.22 | 7.38 | 10.75 | model and schematic, `step`, CI |
+| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 23.8 | 29.0 | 16.8 | schematic, `ripple`, CI |
+| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 8.91 to 13.00 | 3.33 to 7.18 | 18.94 to 24.98 | model, `model`, CI |
+| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 13.0 ps, 58 | 30.5 ps, 58 | 13.8 ps, 64 | model, `model`, CI |
+| Analog power at 500 MHz (row 8) | at most 6 mW | **8.42 (miss)** | | | schematic, `power`, CI |
+| Standby current, lanes toggling (row 8) | at most 50 uA | 16.0 | | | schematic, `power`, CI |
+| Cold start from either rail, band search included (stretch) | at most 600 cycles | 286 | 310 | 310 | model with et_ctrl in Icarus, `model`, CI |
+| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 52 and 30 cycles | yes, 69 and 29 cycles | yes, 40 and 37 cycles | schematic, `loop`, CI |
+| Model against transistors, 0.2 UI step | at most 20% | 9.64 | 8.17 | 11.22 | model and schematic, `step`, CI |
 | Wrong PFD pairings after a start (R1, R17) | 0 | 0 of 8 | 0 of 7 | 0 of 8 | schematic, `start`, CI |
-| Monitor window edges (R19) | 50 to 110 ps | -84.3, +88.4 | -69.9, +87.1 | -88.1, +94.1 | schematic, `monitor`, CI |
+| Monitor window edges (R19) | 50 to 110 ps | -77.7, +93.5 | -62.5, +93.8 | -88.0, +100.7 | schematic, `monitor`, CI |
+| Monitor early flip (R34) | within 20 ps | -4.9 | -4.4 | +0.7 | schematic, `monitor`, CI |
+| Preset from either rail to 10 mV (R32) | at most 106 ns | 49.1 | 63.5 | 37.4 | schematic, `model`, CI |
 | Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, CI |
 
-The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage. `doc/lock.png` shows the two tt releases of an earlier run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
+The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -80.6/+91.7, -66.1/+93.2 and -87.8/+101.2 ps at tt, ss and ff, within 4 ps of the monitor bench. Supply ripple at ss is met with 1.0 ps to spare: 14.0 ps of amplitude there comes from the line's own supply sensitivity, so more margin must come from the line and its bias. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of an earlier run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
-- Supply ripple at ss is 40.4 ps. It was 27.9 ps before the monitor took UP and DN through its own buffers. Without the monitor's load the PFD and pump offset grew (static phase error +55.8 ps at ss), so in the bench's window the loop still drifts towards it. A scratch copy of the bench that starts at the settled point read 28.7 ps at ss (`signoff sim`).
-- Analog power is 8.35 mW. By rail: line and bias 3.06, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.55, monitor 0.44, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
+- Analog power is 8.42 mW. By rail: line and bias 3.08, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.59, monitor 0.45, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
 - The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the line layout.
 
 ## CI time
 
-CI is bounded at 75 minutes on this 8-core machine, and the clean-clone run of bdfe1ae took 102 minutes 36 seconds: the spec check 90 minutes, and the planted faults 12 (`signoff/pending`, ci_time). signoff spreads runs over the cores, and in that run it started them in the order of the locked rows, so the step, start and monitor runs came last. The loop bench's two releases, the start bench's two frequencies and the model and step benches' block decks run side by side within a run (`etalon/split_bench.py`), so more ngspice processes than cores run at once, and each run's wall time in that CI run is longer than its CPU time. The command benches print the CPU time of their simulations (`cpu_s`, `total_cpu_s`). The deck benches print none, so for them the table gives only the wall time, read from the times of each run's files.
+CI is bounded at 60 minutes on this 8-core machine. The clean-clone run of cba187d, with an empty HOME on an otherwise idle machine, took 49 minutes 55 seconds: build and tests about 1 minute, the spec check 30.3 minutes and the planted faults 19.3 minutes, all three caught. signoff takes one core from its pool for each run and starts runs in the order of the locked rows. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), so no more simulators than cores run at once. The line, power, monitor and ripple decks run through the same runner as one case each, so every bench prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches). The logic bench runs Icarus and prints none, so its wall time is given. On the idle machine each run's wall time came within 0.1 minutes of its CPU time.
 
-| Bench | Runs | CPU minutes a run (command benches) | Wall minutes a run in the CI run |
+| Bench | Runs | CPU minutes a run in the CI run | Total |
 |---|---|---|---|
-| `line` | 3 corners, 20 mismatch samples | not printed | 25.0, 22.0, 41.8 (tt, ss, ff); samples 4.9 on average |
-| `loop` | 3 | 39.6, 41.9, 49.0 | 27.7, 28.8, 34.5 |
-| `step` | 3 | 34.4, 33.3, 66.2 | 25.8, 24.4, 33.8 |
-| `model` | 3, and 3 at 105 °C | 13.2, 15.4, 30.4; 11.3, 11.0, 10.1 | 10.2, 13.6, 16.2; 9.3, 8.6, 7.8 |
-| `power` | 1 | not printed | 40.7 |
-| `monitor` | 3 | not printed | 19.3, 19.6, 18.8 |
-| `ripple` | 3 | not printed | 22.7, 24.5, 37.5 |
-| `start` | 3 | 6.7, 6.5, 11.6 | 7.3, 6.7, 12.8 |
-| `logic` | 1 | not printed | 0.8 |
+| `line` | 3 corners, 20 mismatch samples | 5.1, 4.7, 7.5 (tt, ss, ff); samples 0.8 to 1.3 | 38.5 |
+| `loop` | 3 | 16.6, 17.4, 18.2 | 52.2 |
+| `model` | 3, and 3 at 105 °C | 9.1, 10.0, 11.3; 5.8, 5.8, 6.0 | 47.9 |
+| `step` | 3 | 7.5, 7.7, 11.9 | 27.2 |
+| `ripple` | 3 | 7.8, 8.2, 9.8 | 25.8 |
+| `monitor` | 3 | 3.5, 3.6, 3.8 | 10.9 |
+| `power` | 1 | 8.0 | 8.0 |
+| `start` | 3 | 2.0, 1.9, 3.1 | 6.9 |
+| `logic` | 1 | none printed, 0.2 minutes of wall time | 0.2 |
+| planted faults | `model` 3, `start` 3, `logic` 1 | model 7.5, 8.3, 11.7; start 2.2, 2.1, 3.1 | 35.2 |
+
+The spec check uses about 218 CPU-minutes. The faults take longer than their CPU time suggests, because signoff gives each of the three faults two cores: the pump fault's three model runs go two and then one, so its run at ff (11.7 minutes) starts 7.5 minutes in and ends the whole run. The loop bench's runs are the longest single runs (up to 18.2 minutes). The model bench's window deck costs about 2.5 CPU-minutes in each of its nine runs.
 
 ## Logic
 
@@ -124,8 +128,8 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | Bench | What it runs | Figures |
 |---|---|---|
 | `line` | Line, bias, line branch and one data replica, with every tap and loop buffer loaded; vctrl swept in each band, then held at lock (D = T). A mismatch sample finds its own lock and reads only the tap spacing and the replica | `delay_min_ns`, `delay_max_ns`, `band_overlap_pct`, `tap_error_ps`, `tap_error_sys_ps`, `kdl_ns_per_v`, `replica_offset_ps` |
-| `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T. The two frequencies run side by side | `wrong_pairings` over the first three PFD events of each case |
-| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 100 steps a cycle. The two releases run side by side, each after its own band search | `locked`, `phase_error_ps` for each release |
+| `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T. The two frequencies run one after the other | `wrong_pairings` over the first three PFD events of each case |
+| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 100 steps a cycle. The two releases run one after the other, each after its own band search | `locked`, `phase_error_ps` for each release |
 | `power` | The analog top locked at 500 MHz with the four lanes toggling, each rail on its own source, then standby entered in the plan's order | `analog_mw`, `standby_ua`, power by rail |
 | `monitor` | The analog top held at the 500 MHz lock point with the pump off, then a reference whose period moves each cycle, so that each PFD event has its own error | `window_early_ps`, `window_late_ps`, `early_flip_ps`, `harmonic_errors` |
 | `ripple` | The transistor loop at 500 MHz with 10 mV, 50 MHz on every rail. A free run under ripple at 100 steps a cycle, started at D = T, gives the loop's settled point (its vctrl means over the last three ripple periods, extrapolated), and the judged run starts there at 200 steps a cycle | `tap10_pp_ps` over the last two ripple periods, `free_drift_mv`, `lock_vctrl_v` |
