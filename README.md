@@ -51,7 +51,7 @@ Misses, each in `signoff/pending` with its reason:
 
 ## CI time
 
-CI is bounded at 60 minutes on this 8-core machine. The clean-clone run of cba187d, with an empty HOME on an otherwise idle machine, took 49 minutes 55 seconds: build and tests about 1 minute, the spec check 30.3 minutes and the planted faults 19.3 minutes, all three caught. signoff takes one core from its pool for each run and starts runs in the order of the locked rows. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), so no more simulators than cores run at once. The line, power, monitor and ripple decks run through the same runner as one case each, so every bench prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches). The logic bench runs Icarus and prints none, so its wall time is given. On the idle machine each run's wall time came within 0.1 minutes of its CPU time.
+CI is bounded at 60 minutes on this 8-core machine. The clean-clone run of cba187d, with an empty HOME on an otherwise idle machine, took 49 minutes 55 seconds: build and tests under a minute, the spec check 30.3 minutes and the planted faults 19.3 minutes, all three caught. signoff takes one core from its pool for each run and starts runs in the order of the locked rows. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), so no more simulators than cores run at once. The line, power, monitor and ripple decks run through the same runner as one case each, so every bench prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches). The logic bench runs Icarus and prints none, so its wall time is given. On the idle machine each run's wall time came within 0.1 minutes of its CPU time.
 
 | Bench | Runs | CPU minutes a run in the CI run | Total |
 |---|---|---|---|
