@@ -66,7 +66,7 @@ CI is bounded at 60 minutes on this 8-core machine. The clean-clone run of cba18
 | `logic` | 1 | none printed, 0.2 minutes of wall time | 0.2 |
 | planted faults | `model` 3, `start` 3, `logic` 1 | model 7.5, 8.3, 11.7; start 2.2, 2.1, 3.1 | 35.2 |
 
-The spec check uses about 218 CPU-minutes. A second clean-clone run, of 4e932a5 (the same circuits and benches, with only this README, the review and the pending list changed), took 58 minutes 42 seconds on the same idle machine: spec 34.8 minutes and faults 23.5 minutes. The same runs used 0 to 45% more CPU time than in the first run (the step run at ff 15.9 minutes against 11.9, the pump fault's model run at ff 13.3 against 11.7), so the host itself ran slower, and CI has only a few minutes in hand on such a host. The faults take longer than their CPU time suggests, because signoff gives each of the three faults two cores: the pump fault's three model runs go two and then one, so its run at ff (11.7 minutes) starts 7.5 minutes in and ends the whole run. The loop bench's runs are the longest single runs (up to 18.2 minutes). The model bench's window deck costs about 2.5 CPU-minutes in each of its nine runs.
+The spec check uses about 218 CPU-minutes. A second clean-clone run, of 4e932a5 (the same circuits and benches, with only this README, the review and the pending list changed), took 58 minutes 42 seconds on the same idle machine: spec 34.8 minutes and faults 23.5 minutes. The runs that started in its first minutes used the same CPU time as in the first run or less (line, loop, ripple), while those that started later used up to half as much again (monitor 5.2 to 5.8 minutes a run against 3.5 to 3.8, the step run at ff 15.9 against 11.9, the pump fault's model run at ff 13.3 against 11.7). The host itself ran slower during that run, and on such a host CI has only a few minutes in hand. The faults take longer than their CPU time suggests, because signoff gives each of the three faults two cores: the pump fault's three model runs go two and then one, so its run at ff (11.7 minutes) starts 7.5 minutes in and ends the whole run. The loop bench's runs are the longest single runs (up to 18.2 minutes). The model bench's window deck costs about 2.5 CPU-minutes in each of its nine runs.
 
 ## Logic
 
