@@ -319,7 +319,7 @@ def measure(workdir, fields):
     return dataclasses.replace(measured, window_early=early, window_late=late)
 
 
-def search_guess(tables, period=1 / NOMINAL, vmid=0.85):
+def search_guess(tables, period=1 / NOMINAL, vmid=loopmodel.Params.vmid):
     """Band that the search picks and a guess of its lock vctrl, from two-point tables about vmid.
 
     Log-delay is taken as straight in vctrl between and beyond the points; the
@@ -387,7 +387,7 @@ def params_at(measured, frequency, delay_scale=1.0):
     preset = {}
     if measured.vmid is not None:
         preset = dict(vmid=measured.vmid, preset_tau=measured.preset_tau)
-    vmid = preset.get("vmid", 0.85)
+    vmid = preset.get("vmid", loopmodel.Params.vmid)
     params = loopmodel.Params(
         period=period, bands=bands, pump_v=measured.pump_v, pump_up=measured.pump_up,
         pump_dn=measured.pump_dn, cap=measured.cap, bias_pole_hz=float(np.interp(vmid, measured.pole_v,
