@@ -366,6 +366,14 @@ def measure_step(workdir, fields):
 
 # LOOP AT ONE FREQUENCY
 
+def scaled_bands(measured, delay_scale=1.0):
+    """Each band's delay table times delay_scale, a number or a function of band and vctrl."""
+    if callable(delay_scale):
+        return {band: (vctrl, [delay_scale(band, v) * d for v, d in zip(vctrl, delays)])
+                for band, (vctrl, delays) in measured.bands.items()}
+    return {band: (vctrl, [delay_scale * d for d in delays]) for band, (vctrl, delays) in measured.bands.items()}
+
+
 def params_at(measured, frequency, delay_scale=1.0):
     """Model parameters at a reference frequency, taken at its lock point.
 
@@ -378,7 +386,7 @@ def params_at(measured, frequency, delay_scale=1.0):
     values (each edge one starved inverter, T/20; vmid 0.85 V).
     """
     period = 1.0 / frequency
-    bands = {band: (vctrl, [delay_scale * d for d in delays]) for band, (vctrl, delays) in measured.bands.items()}
+    bands = scaled_bands(measured, delay_scale)
     if measured.window_early is None:
         early = late = period / 20
     else:
@@ -438,8 +446,8 @@ def bandwidth_extremes(rows):
 def band_ranges(measured, delay_scale=1.0):
     """Delay at the fast and slow ends of each band's table: {band: (low, high)}."""
     ranges = {}
-    for band, (vctrl, delays) in sorted(measured.bands.items()):
-        ranges[band] = (delay_scale * delays[-1], delay_scale * delays[0])
+    for band, (vctrl, delays) in sorted(scaled_bands(measured, delay_scale).items()):
+        ranges[band] = (delays[-1], delays[0])
     return ranges
 
 
@@ -454,14 +462,48 @@ def range_rows(measured, delay_scale=1.0):
     return shortest, longest, overlap
 
 
-def whatif(paths, scales=(1.0, 1.25)):
-    """Rows 1 and 6 from recorded corner measurements, with every line delay scaled."""
+def read_ratios(path):
+    """Extracted against schematic stage delay from the ratio bench: {corner: {band: (vctrl, ratio)}}."""
+    ratios = {}
+    corner = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "corner":
+            corner = words[1]
+            ratios[corner] = {}
+        elif corner is not None and len(words) >= 5 and words[0].isdigit():
+            band, vctrl, ratio = int(words[0]), float(words[1]), float(words[4])
+            ratios[corner].setdefault(band, []).append((vctrl, ratio))
+    if not ratios or not all(ratios.values()):
+        raise MeasureError(f"{path}: no ratio table")
+    return {corner: {band: tuple(np.array(sorted(points)).T) for band, points in bands.items()}
+            for corner, bands in ratios.items()}
+
+
+def ratio_scale(table):
+    """Scale function of band and vctrl from one corner's ratios, held flat past the measured points."""
+    def scale(band, vctrl):
+        points, values = table[band]
+        return float(np.interp(vctrl, points, values))
+    return scale
+
+
+def whatif(paths, scales=(1.0, 1.25), ratios=None):
+    """Rows 1 and 6 from recorded corner measurements, with every line delay scaled.
+
+    With ratios (from read_ratios), the second scale is each corner's measured
+    extraction ratio, by band and vctrl, in place of one number.
+    """
     lines = ["| Corner | Line delay | Shortest (ns) | Longest (ns) | Least band overlap (%) "
              "| Lock band, vctrl at 400, 500, 600 MHz | Bandwidth, 400 to 600 MHz (MHz) |",
              "|---|---|---|---|---|---|---|"]
     for path in paths:
         record = json.loads(Path(path).read_text())
         measured = Measured.from_record(record["measured"])
+        if ratios is not None:
+            if record["corner"] not in ratios:
+                raise MeasureError(f"no extraction ratio at corner {record['corner']}")
+            scales = (1.0, ratio_scale(ratios[record["corner"]]))
         for scale in scales:
             shortest, longest, overlap = range_rows(measured, scale)
             rows = loop_rows(measured, delay_scale=scale)
@@ -476,7 +518,10 @@ def whatif(paths, scales=(1.0, 1.25)):
                 width_text = f"no lock at {', '.join(missing)} MHz"
             else:
                 width_text = f"{min(widths) / 1e6:.2f} to {max(widths) / 1e6:.2f}"
-            label = "schematic" if scale == 1.0 else f"{scale:g} x schematic"
+            if callable(scale):
+                label = "extraction ratio"
+            else:
+                label = "schematic" if scale == 1.0 else f"{scale:g} x schematic"
             lines.append(f"| {record['corner']} | {label} | {shortest * 1e9:.3f} | {longest * 1e9:.3f} "
                          f"| {overlap:.1f} | {'; '.join(locks)} | {width_text} |")
     return "\n".join(lines)
@@ -590,14 +635,27 @@ def jitter(params, band, vctrl, workdir):
 
 def main(argv):
     if len(argv) >= 2 and argv[0] == "whatif":
+        paths = argv[1:]
+        scales = (1.0, 1.25)
+        ratios = None
         try:
-            print(whatif(argv[1:]))
+            if paths[0] in ("--scale", "--ratios"):
+                if len(paths) < 3:
+                    print("usage: python3 -m etalon.model_bench whatif [--scale S | --ratios FILE] RECORD...",
+                          file=sys.stderr)
+                    return 2
+                if paths[0] == "--scale":
+                    scales = (1.0, float(paths[1]))
+                else:
+                    ratios = read_ratios(paths[1])
+                paths = paths[2:]
+            print(whatif(paths, scales, ratios))
         except (MeasureError, OSError, KeyError, TypeError, ValueError) as error:
             print(f"model_bench: {error}", file=sys.stderr)
             return 1
         return 0
     if len(argv) != 1 or argv[0] not in ("model", "step"):
-        print("usage: python3 -m etalon.model_bench model|step|whatif RECORD...", file=sys.stderr)
+        print("usage: python3 -m etalon.model_bench model|step|whatif [--scale S | --ratios FILE] RECORD...", file=sys.stderr)
         return 2
     mode = argv[0]
     try:

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from etalon import loopmodel, model_bench
+from etalon.measure import MeasureError
 from etalon.model_bench import (BenchError, Measured, bandwidth_extremes, bias_poles, line_tables, loop_rows,
                                 params_at, pfd_offset, pfd_timing, pump_tables, read_rows)
 
@@ -256,6 +257,48 @@ def test_whatif_reads_records_and_fails_on_garbled(tmp_path):
     assert model_bench.main(["whatif", str(garbled)]) == 1
 
 
+
+RATIOS = """corner tt
+band vctrl stage_sch_ps stage_ext_ps stage_ratio
+0 0.7 250 325 1.30
+0 1 100 110 1.10
+1 0.7 300 390 1.30
+1 1 120 132 1.10
+2 0.7 350 455 1.30
+2 1 140 154 1.10
+3 0.7 400 520 1.30
+3 1 160 176 1.10
+"""
+
+
+def test_ratios_scale_by_band_and_vctrl(tmp_path):
+    ratios = model_bench.read_ratios(write(tmp_path, RATIOS, "ratios.txt"))
+    scale = model_bench.ratio_scale(ratios["tt"])
+    assert scale(0, 0.85) == pytest.approx(1.2)
+    assert scale(2, 0.60) == pytest.approx(1.3)
+    assert scale(3, 1.05) == pytest.approx(1.1)
+    measured = straight_measured()
+    scaled = model_bench.scaled_bands(measured, scale)
+    vctrl, delays = measured.bands[1]
+    assert scaled[1][1] == pytest.approx([scale(1, v) * d for v, d in zip(vctrl, delays)])
+    shortest = model_bench.range_rows(measured, delay_scale=scale)[0]
+    assert shortest == pytest.approx(1.1 * model_bench.range_rows(measured)[0])
+
+
+def test_ratios_fail_without_a_table(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.read_ratios(write(tmp_path, "corner tt\nno table here\n", "ratios.txt"))
+
+
+def test_whatif_at_measured_ratios(tmp_path):
+    import json
+    record = {"corner": "tt", "temp": "25", "measured": straight_measured().record()}
+    good = write(tmp_path, json.dumps(record), "good.json")
+    ratios = write(tmp_path, RATIOS, "ratios.txt")
+    table = model_bench.whatif([good], ratios=model_bench.read_ratios(ratios))
+    assert "| tt | extraction ratio |" in table
+    other = write(tmp_path, json.dumps({**record, "corner": "ss"}), "ss.json")
+    assert model_bench.main(["whatif", "--ratios", str(ratios), str(other)]) == 1
 
 def test_condition_run_from_header_title(tmp_path):
     assert model_bench.condition_run(write(tmp_path, "* tt temp=105\n.param x=1\n", "a.spice"))

@@ -7,7 +7,7 @@ An extracted line runs at 0.45 to 0.8 of its bare schematic's speed, so the line
 - The tables come from the model bench's block runs (`python3 -m etalon.model_bench model`, decks in `benches/model/`) on the schematic netlists with junction areas and estimated wire loads. Each band's delay from tap 0 to tap 10 is measured at 1.05, 0.87, 0.78, 0.69 and 0.60 V, with every tap and loop buffer loaded as in the line bench.
 - Row 1 is read from the scaled tables: the shortest delay is the fastest band at 1.05 V, the longest is the slowest band at its slowest measured point, and the overlap of adjacent bands is the shared range as a share of the narrower band, as the line bench computes it. A band whose slow end stalled or passed 5 ns is cut there, so the longest delay and the overlaps are lower bounds.
 - Row 6 is the model's closed-loop bandwidth at 400, 450, 500, 550 and 600 MHz, in the band that the search picks from the scaled tables (the slowest band early at vmid), at its lock point.
-- `python3 -m etalon.model_bench whatif RECORD...` prints the table below from the `model_record.json` that each model bench run leaves in its folder.
+- `python3 -m etalon.model_bench whatif RECORD...` prints the table below from the `model_record.json` that each model bench run leaves in its folder. `whatif --scale S` scales by another number, and `whatif --ratios FILE` by a measured table of extracted against schematic stage delay for each corner, band and vctrl, held flat beyond its points.
 
 ## Results
 
