@@ -233,7 +233,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Extracted stage slower than the range margin allows
 
-- **Seen:** the drawn stage of the trial (`layout/et_line.tcl`, DRC clean and LVS matched at the trial's sizes, 28.46 x 31.34 um with its two buffers) runs 9 to 31% slower than its schematic (extraction ratio bench at tt, ss and ff, capacitance only), 20.5% at ss in band 0 at 1.00 V. The extracted wires add 21 fF on the stage output against the 8 fF estimate, and 16 fF on the first inverter's output, which has no estimate. The trial's line bench gives 1.29 ns as the shortest delay at ss on the schematic, so about 1.57 ns on the extracted line, against 1.50 ns aimed for and 1.67 ns in the specification. The model's what-if at the measured ratio puts the 600 MHz lock at ss at 0.991 V, 59 mV below the top of the window against the 80 mV aimed for.
+- **Seen:** the drawn stage of the trial (a Magic script of one stage with its two buffers, DRC clean and LVS matched at the trial's sizes, 28.46 x 31.34 um) runs 9 to 31% slower than its schematic (extraction ratio bench at tt, ss and ff, capacitance only), 20.5% at ss in band 0 at 1.00 V. The extracted wires add 21 fF on the stage output against the 8 fF estimate, and 16 fF on the first inverter's output, which has no estimate. The trial's line bench gives 1.29 ns as the shortest delay at ss on the schematic, so about 1.57 ns on the extracted line, against 1.50 ns aimed for and 1.67 ns in the specification. The model's what-if at the measured ratio puts the 600 MHz lock at ss at 0.991 V, 59 mV below the top of the window against the 80 mV aimed for.
 - **Attempts:** (1) the small-switch trial above, which read 1.24 ns at ss on the line bench but ran 1.34 to 1.35 times slower extracted at the fast end at tt and ss and failed the ripple row; (2) switches of 10/5 and 20/10 um with the light buffers, which missed the ripple row at ss (31.3 ps); (3) switches of 12/6 and 24/12 um with the light buffers, 1.24 ns at ss in a scratch line that reads a few percent slow, but 30.1 ps of ripple at ss. The trial's last sizes (12/6 and 24/12 um with the buffer inputs at 2/0.3 and 4/0.3 um) hold the ripple row but not the 1.50 ns.
 - **Open:** the wires of the drawn stage (21 fF on out, 16 fF on mid) are the lever left. A floorplan with the starving devices in their own rows would shorten both. It stands in `signoff/pending` until the whole line is drawn.
 
