@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/et_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists loop tuning test logic clean
+.PHONY: all netlists loop tuning test logic layout ratio clean
 
 # TYPICAL LOOP AND ITS PLOT
 all: loop
@@ -32,6 +32,14 @@ test: netlists
 # LOGIC AROUND THE LOOP MODEL
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+# SLICE AND MONITOR COPY LAYOUT, DRC AND LVS
+layout: netlists
+	PYTHON=$(PYTHON) layout/check.sh
+
+# EXTRACTED AGAINST SCHEMATIC STAGE DELAY AT TT, SS AND FF
+ratio: layout
+	$(PYTHON) -m etalon.ratio_bench --parallel 2
 
 # NETLISTS FROM XSCHEM
 netlists: $(NETLISTS)

@@ -392,7 +392,7 @@ if locked = 1
   let tstop_s = (lock_edge + 4*period + 0.5)*1e-9
   tran $&fine_s $&tstop_s
   wrdata line_taps.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10)
-  wrdata line_replica.txt v(tap0) v(data_out)
+  wrdata line_replica.txt v(tap0) v(data_in) v(data_out)
 end
 quit
 .endc

@@ -1,4 +1,4 @@
-"""Line bench figures: range, band overlap and tap spacing from the deck's files."""
+"""Line bench figures: range, band overlap, tap spacing and data replica from the deck's files."""
 
 import math
 import os
@@ -11,6 +11,7 @@ from etalon.measure import MeasureError, edges, nearest_offsets, next_after, rea
 
 WINDOW = (0.60, 1.05)
 SKIP_CYCLES = 2
+MIN_PULSES = 2      # settled replica pulses of each width
 STALLED = "stalled"
 
 
@@ -157,6 +158,54 @@ def replica_offset_from_file(path, vdd, skip=SKIP_CYCLES):
     return float(np.median(nearest_offsets(tap0, replica[skip:])))
 
 
+def replica_widths_from_file(path, vdd, skip=SKIP_CYCLES):
+    """Median width error of the replica's short and long pulses, in seconds.
+
+    A pulse's error is its high time at data_out less its high time at
+    data_in, both at half supply. A pulse is short when data_in is high for
+    less than half the time to its next rise, so the last input pulse, which
+    has no next rise, is not judged. The first skip pulses are left out, and
+    so are pulses whose output edges would fall after the end of the run.
+    """
+    data = read_wrdata(path)
+    time = data["time"]
+    for name in ("v(data_in)", "v(data_out)"):
+        if name not in data:
+            raise MeasureError(f"{path}: no vector {name}")
+    in_rise = edges(time, data["v(data_in)"], vdd, "rise")
+    in_fall = edges(time, data["v(data_in)"], vdd, "fall")
+    out_rise = edges(time, data["v(data_out)"], vdd, "rise")
+    out_fall = edges(time, data["v(data_out)"], vdd, "fall")
+
+    def first_after(times, moment):
+        later = times[times > moment]
+        return later[0] if later.size else math.inf
+
+    errors = {"short": [], "long": []}
+    for number, (start, following) in enumerate(zip(in_rise, in_rise[1:])):
+        end = first_after(in_fall, start)
+        if end >= following:
+            raise MeasureError(f"{path}: data_in does not fall between {start:.4g} s and {following:.4g} s")
+        if number < skip:
+            continue
+        out_start = first_after(out_rise, start)
+        out_end = first_after(out_fall, end)
+        if math.isinf(out_start) or math.isinf(out_end):
+            if time[-1] - end < following - start:
+                break
+            raise MeasureError(f"{path}: no replica edge after the pulse at {start:.4g} s")
+
+        # an output edge past the next input edge of its kind belongs to a later pulse
+        if out_start >= following or out_end >= first_after(in_fall, end):
+            raise MeasureError(f"{path}: the replica lost the pulse at {start:.4g} s")
+        kind = "short" if end - start < (following - start) / 2 else "long"
+        errors[kind].append((out_end - out_start) - (end - start))
+    for kind, found in errors.items():
+        if len(found) < MIN_PULSES:
+            raise MeasureError(f"{path}: {len(found)} settled {kind} pulses, fewer than {MIN_PULSES}")
+    return float(np.median(errors["short"])), float(np.median(errors["long"]))
+
+
 def read_mode(path):
     """Run mode written by the deck: mismatch flag and supply."""
     values = {}
@@ -177,6 +226,11 @@ def main(folder):
     print(f"tap_error_ps = {error_ps:.3f}")
     offset_ps = 1e12 * replica_offset_from_file(os.path.join(folder, "line_replica.txt"), mode["vdd"])
     print(f"replica_offset_ps = {offset_ps:.3f}")
+    widths = replica_widths_from_file(os.path.join(folder, "line_replica.txt"), mode["vdd"])
+    short_ps, long_ps = (1e12 * width for width in widths)
+    print(f"replica_width_35_ps = {short_ps:.3f}")
+    print(f"replica_width_65_ps = {long_ps:.3f}")
+    print(f"replica_width_ps = {max(short_ps, long_ps, key=abs):.3f}")
     if mode["mismatch"]:
         return
     print(f"tap_error_sys_ps = {error_ps:.3f}")

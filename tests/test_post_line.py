@@ -137,26 +137,85 @@ def test_missing_tap_fails(tmp_path):
         post_line.tap_error_from_file(path, 1.8)
 
 
-# WHOLE RUN
+# DATA REPLICA
 
-def write_replica(path, offset, cycles=8, first=1e-9, period=2e-9, vdd=1.8):
+def ramps(t, rises, falls, vdd, edge=50e-12):
+    """High pulses with linear edges, crossing half supply exactly at rises and falls."""
+    wave = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        wave += np.clip((t - rise) / edge + 0.5, 0, 1) - np.clip((t - fall) / edge + 0.5, 0, 1)
+    return vdd * wave
+
+
+def write_replica(path, offset, stretch=(0.0, 0.0), cycles=8, first=1e-9, period=2e-9, delay=0.5e-9,
+                  vdd=1.8, lost=()):
+    """Tap 0 at 50%, data_in alternating 35% and 65% pulses, data_out delayed.
+
+    data_out rises offset after tap 0 and stays high stretch[0] longer than a
+    35% input pulse and stretch[1] longer than a 65% one. The pulses numbered
+    in lost never reach data_out.
+    """
     t = np.arange(0, first + (cycles + 1) * period, 1e-12)
     tap0 = first + period * np.arange(cycles)
-    columns = {"time": t}
-    for name, rises in (("v(tap0)", tap0), ("v(data_out)", tap0 + offset)):
-        value = np.zeros_like(t)
-        for rise in rises:
-            value[(t >= rise) & (t < rise + period / 2)] = vdd
-        columns[name] = value
+    in_rise = tap0 - delay
+    high = np.where(np.arange(cycles) % 2 == 0, 0.35, 0.65) * period
+    in_fall = in_rise + high
+    out_rise = tap0 + offset
+    out_fall = in_fall + delay + offset + np.where(np.arange(cycles) % 2 == 0, *stretch)
+    kept = ~np.isin(np.arange(cycles), lost)
+    columns = {"time": t,
+               "v(tap0)": ramps(t, tap0, tap0 + period / 2, vdd),
+               "v(data_in)": ramps(t, in_rise, in_fall, vdd),
+               "v(data_out)": ramps(t, out_rise[kept], out_fall[kept], vdd)}
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         np.savetxt(handle, np.column_stack(list(columns.values())))
+    return path
 
+
+@pytest.mark.parametrize("stretch", [(70e-12, 65e-12), (-4e-12, 9e-12)])
+def test_replica_widths_have_size_and_sign(tmp_path, stretch):
+    path = write_replica(tmp_path / "replica.txt", 3e-12, stretch)
+    assert post_line.replica_widths_from_file(path, 1.8) == pytest.approx(stretch, abs=0.2e-12)
+    assert post_line.replica_offset_from_file(path, 1.8) == pytest.approx(3e-12, abs=0.5e-12)
+
+
+def test_replica_slower_than_a_short_pulse_is_measured(tmp_path):
+    # the output rises after the 0.7 ns input pulse has already fallen
+    path = write_replica(tmp_path / "replica.txt", 0.0, (20e-12, 15e-12), delay=0.9e-9)
+    assert post_line.replica_widths_from_file(path, 1.8) == pytest.approx((20e-12, 15e-12), abs=0.2e-12)
+
+
+def test_replica_without_data_in_fails(tmp_path):
+    path = write_replica(tmp_path / "replica.txt", 0.0)
+    lines = path.read_text().splitlines()
+    columns = [0, 1, 3]
+    path.write_text("\n".join(" ".join(line.split()[k] for k in columns) for line in lines) + "\n")
+    with pytest.raises(MeasureError):
+        post_line.replica_widths_from_file(path, 1.8)
+
+
+def test_too_few_replica_pulses_fail(tmp_path):
+    # four pulses: two skipped, one left of each width, the last has no next rise
+    path = write_replica(tmp_path / "replica.txt", 0.0, cycles=5)
+    with pytest.raises(MeasureError):
+        post_line.replica_widths_from_file(path, 1.8)
+
+
+@pytest.mark.parametrize("lost", [[4], [4, 5, 6, 7]])
+def test_lost_replica_pulses_fail(tmp_path, lost):
+    # one pulse missing, then an output that stops well before the end of the run
+    path = write_replica(tmp_path / "replica.txt", 0.0, lost=lost)
+    with pytest.raises(MeasureError):
+        post_line.replica_widths_from_file(path, 1.8)
+
+
+# WHOLE RUN
 
 def test_main_prints_every_figure(tmp_path, capsys):
     (tmp_path / "line_mode.txt").write_text("mismatch 0\nvdd 1.8\n")
     write_taps(tmp_path / "line_taps.txt", tap_times({3: 5e-12}))
-    write_replica(tmp_path / "line_replica.txt", -12e-12)
+    write_replica(tmp_path / "line_replica.txt", -12e-12, (6e-12, -15e-12))
     write_sweep(tmp_path / "line_sweep.txt", two_band_rows())
     post_line.main(str(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -166,6 +225,9 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert float(printed["delay_max_ns"]) == pytest.approx(3.0)
     assert float(printed["band_overlap_pct"]) == pytest.approx(50.0)
     assert float(printed["replica_offset_ps"]) == pytest.approx(-12.0, abs=1.0)
+    assert float(printed["replica_width_35_ps"]) == pytest.approx(6.0, abs=0.5)
+    assert float(printed["replica_width_65_ps"]) == pytest.approx(-15.0, abs=0.5)
+    assert float(printed["replica_width_ps"]) == pytest.approx(-15.0, abs=0.5)
 
 
 def test_stalled_point_is_never_printed_as_a_delay(tmp_path, capsys):
@@ -181,13 +243,14 @@ def test_stalled_point_is_never_printed_as_a_delay(tmp_path, capsys):
     assert "band 1 at 0.60 V: stalled, no edge reached tap 10 within the trial" in lines
 
 
-def test_mismatch_run_prints_tap_error_alone(tmp_path, capsys):
+def test_mismatch_run_prints_tap_error_and_replica_alone(tmp_path, capsys):
     (tmp_path / "line_mode.txt").write_text("mismatch 1\nvdd 1.8\n")
     write_taps(tmp_path / "line_taps.txt", tap_times({}))
     write_replica(tmp_path / "line_replica.txt", 15e-12)
     post_line.main(str(tmp_path))
     printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert printed == ["tap_error_ps", "replica_offset_ps"]
+    assert printed == ["tap_error_ps", "replica_offset_ps", "replica_width_35_ps", "replica_width_65_ps",
+                       "replica_width_ps"]
 
 
 def test_missing_taps_file_fails(tmp_path):

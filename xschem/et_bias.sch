@@ -13,7 +13,7 @@ C {devices/iopin.sym} -200 -300 0 0 {name=p6 lab=vss}
 T {INPUT BRANCH} 0 -860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -700 0 0 {name=M1
 L=0.35
-W=7.5
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 120 -550 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {standby cut, PMOS to pass the diode voltage} 145 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -400 0 0 {name=M3
 L=1
-W=7
+W=9.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,7 +71,7 @@ T {lvt, square law across 0.6 to 1.05 V, long for matching} 145 -360 0 0 0.2 0.2
 T {MIRROR TO NBIAS} 500 -860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -700 0 0 {name=M4
 L=0.35
-W=7.5
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 620 -550 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {standby cut, PMOS to pass the diode voltage} 645 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M6
 L=0.25
-W=5
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -203,3 +203,22 @@ C {devices/lab_pin.sym} 1080 -250 0 0 {name=l38 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {holds nbias at vdd in standby} 1145 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -250 0 0 {name=M11
+L=5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -280 0 1 {name=l41 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 80 -250 0 0 {name=l42 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 120 -220 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -250 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {floor current, so the line never stalls at the bottom of the window cold} 145 -210 0 0 0.2 0.2 {}

@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 700 190 0 0 {name=l60 lab=vss}
 T {as the swallow to stage 0 wire} 760 195 0 0 0.2 0.2 {}
 T {STAGE 0 COPY} 60 290 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 380 0 0 {name=Mstage_m1
-W=30
+W=36
 L=0.35
 nf=1
 mult=1
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 120 410 0 0 {name=l63 lab=stage_psrc1}
 C {devices/lab_pin.sym} 120 380 0 0 {name=l64 lab=vdd}
 T {as the line stage} 160 415 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 380 0 0 {name=Mstage_m2
-W=8
+W=12
 L=0.15
 nf=1
 mult=1
@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 420 410 0 0 {name=l67 lab=stage_mid}
 C {devices/lab_pin.sym} 420 380 0 0 {name=l68 lab=vdd}
 T {as the line stage} 460 415 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 380 0 0 {name=Mstage_m3
-W=4
+W=6
 L=0.15
 nf=1
 mult=1
@@ -349,7 +349,7 @@ C {devices/lab_pin.sym} 720 410 0 0 {name=l71 lab=stage_nsrc1}
 C {devices/lab_pin.sym} 720 380 0 0 {name=l72 lab=vss}
 T {as the line stage} 760 415 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 380 0 0 {name=Mstage_m4
-W=20
+W=24
 L=0.25
 nf=1
 mult=1
@@ -367,20 +367,20 @@ C {devices/lab_pin.sym} 980 380 2 0 {name=l74 lab=nbias}
 C {devices/lab_pin.sym} 1020 410 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1020 380 0 0 {name=l76 lab=vss}
 T {as the line stage} 1060 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 380 0 0 {name=Cstage_c1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 380 0 0 {name=Cstage_c1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 350 0 0 {name=l77 lab=stage_mid}
 C {devices/lab_pin.sym} 1300 410 0 0 {name=l78 lab=stage_band0_1}
 T {as the line stage} 1360 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 380 0 0 {name=Cstage_c2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 380 0 0 {name=Cstage_c2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 350 0 0 {name=l79 lab=stage_mid}
 C {devices/lab_pin.sym} 1600 410 0 0 {name=l80 lab=stage_band1_1}
 T {as the line stage} 1660 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=Cstage_c3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=Cstage_c3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 570 0 0 {name=l81 lab=stage_mid}
 C {devices/lab_pin.sym} 100 630 0 0 {name=l82 lab=stage_band1_1}
 T {as the line stage} 160 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=Mstage_m5
-W=1
+W=1.2
 L=0.15
 nf=1
 mult=1
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 420 630 0 0 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l86 lab=vss}
 T {as the line stage} 460 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=Mstage_m6
-W=2
+W=2.4
 L=0.15
 nf=1
 mult=1
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 720 630 0 0 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l90 lab=vss}
 T {as the line stage} 760 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 600 0 0 {name=Mstage_m7
-W=60
+W=72
 L=0.35
 nf=1
 mult=1
@@ -437,7 +437,7 @@ C {devices/lab_pin.sym} 1020 630 0 0 {name=l93 lab=stage_psrc2}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l94 lab=vdd}
 T {as the line stage} 1060 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=Mstage_m8
-W=16
+W=24
 L=0.15
 nf=1
 mult=1
@@ -456,7 +456,7 @@ C {devices/lab_pin.sym} 1320 630 0 0 {name=l97 lab=stage}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l98 lab=vdd}
 T {as the line stage} 1360 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mstage_m9
-W=8
+W=12
 L=0.15
 nf=1
 mult=1
@@ -475,7 +475,7 @@ C {devices/lab_pin.sym} 1620 630 0 0 {name=l101 lab=stage_nsrc2}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l102 lab=vss}
 T {as the line stage} 1660 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 820 0 0 {name=Mstage_m10
-W=40
+W=48
 L=0.25
 nf=1
 mult=1
@@ -493,20 +493,20 @@ C {devices/lab_pin.sym} 80 820 2 0 {name=l104 lab=nbias}
 C {devices/lab_pin.sym} 120 850 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 120 820 0 0 {name=l106 lab=vss}
 T {as the line stage} 160 855 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 820 0 0 {name=Cstage_c4 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 820 0 0 {name=Cstage_c4 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 790 0 0 {name=l107 lab=stage}
 C {devices/lab_pin.sym} 400 850 0 0 {name=l108 lab=stage_band0_2}
 T {as the line stage} 460 855 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 820 0 0 {name=Cstage_c5 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 820 0 0 {name=Cstage_c5 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 790 0 0 {name=l109 lab=stage}
 C {devices/lab_pin.sym} 700 850 0 0 {name=l110 lab=stage_band1_2}
 T {as the line stage} 760 855 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 820 0 0 {name=Cstage_c6 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 820 0 0 {name=Cstage_c6 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 790 0 0 {name=l111 lab=stage}
 C {devices/lab_pin.sym} 1000 850 0 0 {name=l112 lab=stage_band1_2}
 T {as the line stage} 1060 855 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 820 0 0 {name=Mstage_m11
-W=2
+W=2.4
 L=0.15
 nf=1
 mult=1
@@ -525,7 +525,7 @@ C {devices/lab_pin.sym} 1320 850 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1320 820 0 0 {name=l116 lab=vss}
 T {as the line stage} 1360 855 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 820 0 0 {name=Mstage_m12
-W=4
+W=4.8
 L=0.15
 nf=1
 mult=1
@@ -549,7 +549,7 @@ C {devices/lab_pin.sym} 100 1070 0 0 {name=l122 lab=vss}
 T {as the stage output wire} 160 1075 0 0 0.2 0.2 {}
 T {STAGE 1 AND LOOP BUFFER LOADS} 60 1170 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1260 0 0 {name=Mload_m1
-W=30
+W=36
 L=0.35
 nf=1
 mult=1
@@ -568,7 +568,7 @@ C {devices/lab_pin.sym} 120 1290 0 0 {name=l125 lab=load_psrc1}
 C {devices/lab_pin.sym} 120 1260 0 0 {name=l126 lab=vdd}
 T {first half of stage 1, same input load} 160 1295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1260 0 0 {name=Mload_m2
-W=8
+W=12
 L=0.15
 nf=1
 mult=1
@@ -587,7 +587,7 @@ C {devices/lab_pin.sym} 420 1290 0 0 {name=l129 lab=load_mid}
 C {devices/lab_pin.sym} 420 1260 0 0 {name=l130 lab=vdd}
 T {first half of stage 1, same input load} 460 1295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1260 0 0 {name=Mload_m3
-W=4
+W=6
 L=0.15
 nf=1
 mult=1
@@ -606,7 +606,7 @@ C {devices/lab_pin.sym} 720 1290 0 0 {name=l133 lab=load_nsrc1}
 C {devices/lab_pin.sym} 720 1260 0 0 {name=l134 lab=vss}
 T {first half of stage 1, same input load} 760 1295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1260 0 0 {name=Mload_m4
-W=20
+W=24
 L=0.25
 nf=1
 mult=1
@@ -624,20 +624,20 @@ C {devices/lab_pin.sym} 980 1260 2 0 {name=l136 lab=nbias}
 C {devices/lab_pin.sym} 1020 1290 0 0 {name=l137 lab=vss}
 C {devices/lab_pin.sym} 1020 1260 0 0 {name=l138 lab=vss}
 T {first half of stage 1, same input load} 1060 1295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1260 0 0 {name=Cload_c1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1260 0 0 {name=Cload_c1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1230 0 0 {name=l139 lab=load_mid}
 C {devices/lab_pin.sym} 1300 1290 0 0 {name=l140 lab=load_band0_1}
 T {first half of stage 1, same input load} 1360 1295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1260 0 0 {name=Cload_c2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1260 0 0 {name=Cload_c2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=l141 lab=load_mid}
 C {devices/lab_pin.sym} 1600 1290 0 0 {name=l142 lab=load_band1_1}
 T {first half of stage 1, same input load} 1660 1295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1480 0 0 {name=Cload_c3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1480 0 0 {name=Cload_c3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1450 0 0 {name=l143 lab=load_mid}
 C {devices/lab_pin.sym} 100 1510 0 0 {name=l144 lab=load_band1_1}
 T {first half of stage 1, same input load} 160 1515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1480 0 0 {name=Mload_m5
-W=1
+W=1.2
 L=0.15
 nf=1
 mult=1
@@ -656,7 +656,7 @@ C {devices/lab_pin.sym} 420 1510 0 0 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 420 1480 0 0 {name=l148 lab=vss}
 T {first half of stage 1, same input load} 460 1515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1480 0 0 {name=Mload_m6
-W=2
+W=2.4
 L=0.15
 nf=1
 mult=1
@@ -771,8 +771,8 @@ C {devices/lab_pin.sym} 120 1950 0 0 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 120 1920 0 0 {name=l172 lab=vss}
 T {as the tap buffer} 160 1955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1920 0 0 {name=Mtap_m2
-W=4
-L=0.3
+W=5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -788,7 +788,8 @@ C {devices/lab_pin.sym} 420 1890 0 0 {name=l173 lab=vdd}
 C {devices/lab_pin.sym} 380 1920 2 0 {name=l174 lab=stage}
 C {devices/lab_pin.sym} 420 1950 0 0 {name=l175 lab=tap_mid}
 C {devices/lab_pin.sym} 420 1920 0 0 {name=l176 lab=vdd}
-T {as the tap buffer} 460 1955 0 0 0.2 0.2 {}
+T {4/0.3 in the tap buffer, whose taps time rising edges only.
+Short here so that the falling data edge keeps pace} 460 1955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1920 0 0 {name=Mtap_m3
 W=2.5
 L=0.15

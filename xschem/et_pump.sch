@@ -506,10 +506,10 @@ C {devices/lab_pin.sym} 2920 790 2 0 {name=l313 lab=upbload}
 C {devices/lab_pin.sym} 2880 820 0 0 {name=l314 lab=enb}
 C {devices/lab_pin.sym} 2920 850 2 0 {name=l315 lab=vss}
 C {devices/lab_pin.sym} 2920 820 2 0 {name=l316 lab=vss}
-T {REFERENCE, 10 uA} 160 900 0 0 0.4 0.4 {}
+T {REFERENCE, A FIXED PART AND A COPY OF THE LINE BIAS} 160 900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1040 0 0 {name=mp_header
 L=0.5
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -523,16 +523,16 @@ C {devices/lab_pin.sym} 220 1070 2 0 {name=l105 lab=rtop}
 C {devices/lab_pin.sym} 180 1040 0 0 {name=l106 lab=okb}
 C {devices/lab_pin.sym} 220 1010 2 0 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 220 1040 2 0 {name=l108 lab=vdd}
-T {cuts the reference without a reference clock} 245 1080 0 0 0.2 0.2 {}
+T {cuts the reference without a reference clock, wide for the follower current} 245 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 1040 0 0 {name=r_ref
-L=12.5
+L=25
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 1010 2 0 {name=l109 lab=rtop}
 C {devices/lab_pin.sym} 500 1070 2 0 {name=l110 lab=nref}
 C {devices/lab_pin.sym} 480 1040 0 0 {name=l111 lab=vss}
-T {about 70 k, sets 10 uA} 545 1080 0 0 0.2 0.2 {}
+T {about 140 k, the fixed part of the unit, about 4 uA} 545 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1040 0 0 {name=mn_ref
 L=1
 W=2
@@ -913,3 +913,54 @@ C {devices/capa.sym} 2000 1700 0 0 {name=cw_vctrl m=1 value=4f footprint=1206 de
 C {devices/lab_pin.sym} 2000 1670 2 0 {name=l202 lab=vctrl}
 C {devices/lab_pin.sym} 2000 1730 2 0 {name=l203 lab=vss}
 T {20 um} 2045 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1040 0 0 {name=mn_follow
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 1010 2 0 {name=l317 lab=pfol}
+C {devices/lab_pin.sym} 2280 1040 0 0 {name=l318 lab=vctrl}
+C {devices/lab_pin.sym} 2320 1070 2 0 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 2320 1040 2 0 {name=l320 lab=vss}
+T {a fifth of the bias input device, so the pump current rises with the line bias} 2345 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1040 0 0 {name=mp_follow
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 1010 2 0 {name=l321 lab=rtop}
+C {devices/lab_pin.sym} 2580 1040 0 0 {name=l322 lab=pfol}
+C {devices/lab_pin.sym} 2620 1070 2 0 {name=l323 lab=pfol}
+C {devices/lab_pin.sym} 2620 1040 2 0 {name=l324 lab=vdd}
+T {diode of the follower current, cut with the header, which also limits it} 2645 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 1040 0 0 {name=mp_follow_copy
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 1010 2 0 {name=l325 lab=rtop}
+C {devices/lab_pin.sym} 2880 1040 0 0 {name=l326 lab=pfol}
+C {devices/lab_pin.sym} 2920 1070 2 0 {name=l327 lab=nref}
+C {devices/lab_pin.sym} 2920 1040 2 0 {name=l328 lab=vdd}
+T {adds the follower current to the unit} 2945 1080 0 0 0.2 0.2 {}

@@ -51,9 +51,9 @@ cw_run run 0 5f
 xstage0 lin s0 b0 b1 pbias nbias vdd vss et_stage
 xstage1 s0 s1 b0 b1 pbias nbias vdd vss et_stage
 xstage2 s1 s2 b0 b1 pbias nbias vdd vss et_stage
-cw_s0 s0 0 4f
-cw_s1 s1 0 4f
-cw_s2 s2 0 4f
+cw_s0 s0 0 8f
+cw_s1 s1 0 8f
+cw_s2 s2 0 8f
 xtap0 s0 tap0 vdd vss et_tapbuf
 xtap1 s1 tap1 vdd vss et_tapbuf
 xloop0 s0 lb0 vdd vss et_tapbuf

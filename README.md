@@ -4,6 +4,8 @@ etalon-taps is a ten-phase receive-clock DLL for SKY130 at 1.8 V and 500 MHz, de
 
 The loop locks the line to exactly one period with a pulse-swallow start. The release flop that lets the PFD out of reset is clocked from the PFD's own reference net and cleared while start is low, so the first line edge is always swallowed and line edge k is compared with reference edge k+1. A tap-pattern check flags a lock at two periods, and four switched-capacitor bands set the range, so the loop closes where its gain and headroom are best.
 
+The control window of vctrl runs from 0.60 V (bottom) to 1.05 V (top), with vmid at 0.85 V. The line is swept, its range judged and no pulse may be lost over the whole window, and the search picks the slowest band that is early at vmid, so the lock falls between about 0.7 and 0.85 V, clear of both ends. A floor leg in the bias keeps the line running at the bottom of the window when cold, and the pump's current rises with the line's bias current, so the loop gain changes less across the window and the corners.
+
 ```
 ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 … stage 10 ─► stage 11 (load only)
         │               (sync, gate,      each stage: et_tapbuf ─► tap k (lane flop + 150 um met2)
@@ -111,7 +113,7 @@ APB3 on pclk with no wait states. pslverr is raised for address 0xC and for a wr
 
 ## Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Icarus Verilog (`iverilog`, `vvp`), GNU make and Python 3 with the packages in `requirements.txt` (cocotb among them). The SKY130 PDK is found through `PDK_ROOT`.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Magic and Netgen, Icarus Verilog (`iverilog`, `vvp`), GNU make and Python 3 with the packages in `requirements.txt` (cocotb among them). The SKY130 PDK is found through `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -119,6 +121,8 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make test` | Builds the netlists and runs the tests of the measurement code, the model and the netlists |
 | `make tuning` | Runs the line bench at tt, ss and ff and writes `doc/tuning.png` |
 | `make logic` | Runs the logic bench (cocotb cases and the reset test) |
+| `make layout` | Draws the line's stage with its buffers and the monitor's delay copy (`layout/et_line.tcl`), runs DRC, extraction and LVS into `build/layout/` |
+| `make ratio` | Runs the extracted stage against its schematic at tt, ss and ff (`doc/extraction.md`) |
 | `signoff run signoff/etalon.toml` | The sign-off: every bench at every corner, the mismatch samples and the planted faults |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While any item stands in `signoff/pending` the verdict is at best `SIGNOFF OPEN`, which is not a sign-off.
@@ -137,17 +141,18 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `step` | Only what the comparison reads: every band at 0.78 and 0.87 V for the search, the band it picks over the whole window, the bias poles, and the pump with the PFD offset at the lock point. Then the transistor loop released near lock from 0.8 T and 1.2 T, compared with the model cycle by cycle | `model_error_pct` |
 | `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
 
-The planted faults are `tests/faults/release_at_line_input.patch` (the release flop clocked at the line input, judged on `start_pairing`), `tests/faults/pump_mirror_halved.patch` (the pump's reference diode drawn twice as wide, judged on `bandwidth_low`) and `tests/faults/lock_after_one_sample.patch` (lock raised after one good sample, judged on `logic_failures`).
+The planted faults are `tests/faults/release_at_line_input.patch` (the release flop clocked at the line input, judged on `start_pairing`), `tests/faults/filter_cap_quartered.patch` (the loop filter's hold capacitors drawn at a quarter of their area, judged on `bandwidth_high`) and `tests/faults/lock_after_one_sample.patch` (lock raised after one good sample, judged on `logic_failures`).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf blocks as xschem schematics and symbols, each size's reason beside its device |
-| `cells/` | Levels above the leaves in SPICE: `et_line` (stages and buffers), `et_core` (line branch, swallow, line, samplers, PFD, loop-buffer loads), `et_dll` (the analog top, one rail for each block group) |
+| `cells/` | Levels above the leaves in SPICE: `et_line` (stages and buffers), `et_core` (line branch, swallow, line, samplers, PFD, loop-buffer loads), `et_dll` (the analog top, one rail for each block group), and the references of the drawn cells, `et_slice` and `et_moncopy` |
 | `rtl/` | et_ctrl in SystemVerilog |
 | `benches/` | ngspice benches run by `signoff`, model and noise decks, unit benches under `units/`, behavioural views under `behavioural/` |
 | `etalon/` | Loop model, noise budget, logic harness, measurement code, bench post scripts and the runner that splits a bench deck's cases over the cores |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests, the cocotb cases under `logic/`, test inputs under `cases/`, planted faults under `faults/` |
-| `doc/` | Design review, design failures, noise budget, range what-if, crossings and plots |
+| `layout/` | Magic script of the drawn stage, with its DRC, extraction and LVS checks |
+| `doc/` | Design review, design failures, extraction ratio, noise budget, range what-if, crossings and plots |
