@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31, R32 and R34 to R36 are mended in the circuits and benches below; R33 and R37 to R40 are left for the resize of the line and are not in the table yet. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31 to R36 are mended in the circuits and benches below, and R37 to R40, R42 and R44 in the resize of the line, where R37, R38 and R40 keep open points. R43 (5 mW on the schematic) stands open with R40, and R41 and R45 come with the drawn line. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - The preset divider (about 5.2 kΩ) sits on vctrl and is switched at both rails, so its switches get the whole supply as gate drive. The model bench measures the settling from both rails, the model takes the measured level and time constant, and each cold start begins at a rail, once at each.
      - ``model`` own row ``preset_settling`` (within the 106 ns of PRESET) at every corner; ``cold_start`` from et_ctrl around the model from both rails; unit testbench ``preset`` at the four crossings (``doc/crossings.md``).
+   * - R33
+     - The data replica widened every high pulse by 69 to 75 ps at tt and up to 97 ps at ss cold, a third of the 300 ps that a 35% pulse leaves before the tap at 50%.
+     - high
+     - The replica's tap-buffer copy has its input PMOS at 5/0.15 um, so the data's falling edge keeps pace with its rising edge, and the stage and buffer copies follow the resized stage. The line bench gives -2.5 to -3.4 ps of offset and -5.1 to +2.8 ps of width error at tt, ss and ff.
+     - ``line`` own rows ``replica_width`` and ``replica_width_mismatch`` (35% and 65% pulses, within ±20 ps) at every corner and over 20 seeds.
    * - R34
      - The monitor's ``early`` flipped at -25 to -49 ps of phase error, so a search trial within about 45 ps of T at vmid read the wrong side (3 events at tt and 8 at ss on the monitor bench).
      - medium
@@ -187,3 +192,33 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - Every bench runs its ngspice cases on the cores that signoff gives it, one at a time under ``signoff run``. The line, power, monitor and ripple decks run through the same runner, so every bench prints the CPU time of its simulations. The step bench measures only the search points, its lock band, the bias poles and the pump with the offset at the lock point. CI is timed only on an idle machine.
      - The clean-clone CI run's length and the table of CPU minutes by bench in the README.
+   * - R37
+     - The bands overlapped by 96 to 100% and the range came from vctrl alone. The fast end at ss was 1.41 ns on the schematic, and with the line 25% slower 600 MHz had no lock at ss.
+     - high
+     - One stage is drawn first (``layout/et_line.tcl``, DRC clean, LVS matched) and its extraction runs 1.09 to 1.31 times the schematic (``doc/extraction.md``). The stage is starved lightly (36/0.35 and 24/0.25 um) with 2 and 2.5 um band capacitors, so band 3 is about 1.5 times band 0 at vmid. The fast end at ss is 1.29 ns on the schematic and 1.568 ns in the model at the measured ratio, against the 1.50 ns aimed for, after three recorded attempts (``doc/failures.md``).
+     - ``line`` rows ``delay_short``, ``delay_long`` and ``band_overlap`` at every corner; the model what-if at the measured ratio (``doc/range_whatif.md``). The 1.50 ns aim stands in ``signoff/pending``.
+   * - R38
+     - Where bands barely differ, the lock can fall near either end of the window, where the line stalled (every band at 0.60 V at ss cold).
+     - high
+     - A floor leg (0.42/5 um, gated by en) on pbias keeps the line running at the bottom of the window. The lock points lie between 0.72 and 0.87 V at 400, 500 and 600 MHz at tt, ss and ff (model, schematic), at least 120 mV inside the window. At the measured extraction ratio the 600 MHz lock at ss moves to 0.991 V, 59 mV below the top. At ss cold band 3 still loses pulses at 0.60 and 0.70 V.
+     - ``line`` sweep over the window at every corner; model lock points. The ss cold crossing and the 80 mV at the extraction ratio stand in ``signoff/pending``.
+   * - R39
+     - The bandwidth spread from 3.35 MHz (ss, 600 MHz) to 25 MHz (ff).
+     - medium
+     - The pump's reference adds a current from a 2/1 um lvt copy of the bias input device on vctrl to a fixed part from a 140 kohm resistor, so the pump current rises with the line bias (41 to 65 uA over the corners at the lock points). The model gives 17.1 to 20.4 MHz at tt, 8.5 to 12.9 MHz at ss and 29.7 to 30.3 MHz at ff MHz on the schematic and 6.08 to 30.8 MHz at the measured extraction ratio.
+     - ``model`` rows ``bandwidth_low`` and ``bandwidth_high`` at every corner.
+   * - R40
+     - Analog power was 8.35 mW against 6 mW.
+     - high
+     - Not met. With the wider switches that hold the ripple row the power bench gives 10.9 mW at tt with the fixed-reference pump and 12.8 mW with the follower pump. The small-switch trial took 7.9 mW but lost the ripple row. A half-size replica copy would save about 1.2 mW (scratch deck, not run on the line bench).
+     - ``power`` row ``analog_power`` with its breakdown by rail; the miss stands in ``signoff/pending``.
+   * - R42
+     - A halved pump fails bandwidth_low only while the lowest bandwidth is under 6 MHz.
+     - high
+     - With the resized line the lowest bandwidth is 8.5 MHz at ss, so a halved pump stays inside 3 to 40 MHz. The model-row fault is now the loop filter's hold capacitors drawn at a quarter of their area, which pushes the bandwidth past 40 MHz.
+     - ``tests/faults/filter_cap_quartered.patch``, judged on ``bandwidth_high`` in the faults group of ``.ci/run``.
+   * - R44
+     - A ratio measured on the committed stage would not hold for the resized one, and copies of the stage in the replica and the monitor could run at another ratio.
+     - high
+     - The stage is extracted at its final sizes beside the monitor's delay copy, whose ratio lies within 0.034 of the stage's at every point. The data replica holds an exact copy of the stage; its drawn copy comes with the whole line.
+     - ``make ratio`` (``doc/extraction.md``); the replica and window rows on the extracted line come with the line layout.
