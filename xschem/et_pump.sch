@@ -964,3 +964,20 @@ C {devices/lab_pin.sym} 2880 1040 0 0 {name=l326 lab=pfol}
 C {devices/lab_pin.sym} 2920 1070 2 0 {name=l327 lab=nref}
 C {devices/lab_pin.sym} 2920 1040 2 0 {name=l328 lab=vdd}
 T {adds the follower current to the unit} 2945 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1040 0 0 {name=mn_rtopoff
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 1010 2 0 {name=l329 lab=rtop}
+C {devices/lab_pin.sym} 3180 1040 0 0 {name=l330 lab=okb}
+C {devices/lab_pin.sym} 3220 1070 2 0 {name=l331 lab=vss}
+C {devices/lab_pin.sym} 3220 1040 2 0 {name=l332 lab=vss}
+T {holds the header's drain at ground with the header off, so the follower's sources never float} 3245 1080 0 0 0.2 0.2 {}
