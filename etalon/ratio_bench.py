@@ -1,4 +1,5 @@
-"""Extracted against schematic delay of the line's slice and the monitor copy, from the ratio deck at each corner."""
+"""Extracted against schematic delay of the line's slice, the monitor copy and the data replica copy, from the ratio deck
+at each corner."""
 
 import argparse
 import datetime
@@ -21,6 +22,7 @@ KIT_DEVICE = "sky130_fd_pr__"
 PORTS = {
     "et_slice": "in out tap lb b0 b1 pbias nbias vdd_line vdd_tap vdd_loop vss".split(),
     "et_moncopy": "any_n dly dly_load b0 b1 pbias nbias vdd vss".split(),
+    "et_repcopy": "in out stage lb load_mid b0 b1 pbias nbias vdd vss".split(),
 }
 BANDS = (0, 1, 2, 3)
 VCTRL = ("0.7", "0.85", "1")
@@ -28,7 +30,8 @@ CYCLES = ("3", "4", "5", "6")
 EDGES = ("rise", "fall")
 DONE = r"^ratio deck done"
 RESULT = re.compile(r"^line (s|x) band (\d) vctrl (\S+) cycle (\d) edge (rise|fall) "
-                    r"delay_ps (\S+) mon_sch_ps (\S+) mon_ext_ps (\S+)\s*$", re.MULTILINE)
+                    r"delay_ps (\S+) mon_sch_ps (\S+) mon_ext_ps (\S+) rep_sch_ps (\S+) rep_ext_ps (\S+)\s*$",
+                    re.MULTILINE)
 SUBSTRATE = "VSUBS"     # the name Magic gives an unlabelled substrate
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
@@ -284,9 +287,9 @@ def prepare(folder, corner, schematic_text, extracted_text):
 def read_log(log):
     """Delays from the deck's log, keyed by line, band, vctrl, cycle and edge; STALLED where no edge came."""
     found = {}
-    for line, band, vctrl, cycle, edge, delay, mon_sch, mon_ext in RESULT.findall(log.read_text(errors="replace")):
+    for line, band, vctrl, cycle, edge, *texts in RESULT.findall(log.read_text(errors="replace")):
         figures = []
-        for text in (delay, mon_sch, mon_ext):
+        for text in texts:
             if text == STALLED:
                 figures.append(STALLED)
             else:
@@ -321,14 +324,14 @@ def ratio(top, bottom):
 
 
 def table(found):
-    """Per band and vctrl: schematic and extracted stage delays and the ratios of stage and monitor copy."""
+    """Per band and vctrl: schematic and extracted stage delays and the ratios of stage, monitor and replica copy."""
     rows = []
     worst_cycle_change = 0.0
     for band in BANDS:
         for vctrl in VCTRL:
             delay = {}
             for line in "sx":
-                for column, name in enumerate(("line", "mon_sch", "mon_ext")):
+                for column, name in enumerate(("line", "mon_sch", "mon_ext", "rep_sch", "rep_ext")):
                     for edge in EDGES:
                         cycles = [found[(line, band, vctrl, cycle, edge)][column] for cycle in CYCLES]
                         delay[(line, name, edge)] = mean(cycles)
@@ -346,12 +349,38 @@ def table(found):
                     row[f"mon_ratio_{line}{suffix}"] = ratio(delay[(line, "mon_ext", edge)],
                                                              delay[(line, "mon_sch", edge)])
                 row[f"mon_sch_ps{suffix}"] = delay[("s", "mon_sch", edge)]
+                for line in "sx":
+                    row[f"rep_ratio_{line}{suffix}"] = ratio(delay[(line, "rep_ext", edge)],
+                                                             delay[(line, "rep_sch", edge)])
+                row[f"rep_sch_ps{suffix}"] = delay[("s", "rep_sch", edge)]
+                row[f"rep_ext_ps{suffix}"] = delay[("s", "rep_ext", edge)]
+                row[f"rep_vs_stage_pct{suffix}"] = difference(row[f"rep_ratio_s{suffix}"], row[f"stage_ratio{suffix}"])
             rows.append(row)
     return rows, worst_cycle_change
 
 
 COLUMNS = ("band", "vctrl", "stage_sch_ps", "stage_ext_ps", "stage_ratio", "stage_ratio_rise", "stage_ratio_fall",
            "mon_sch_ps", "mon_ratio_s", "mon_ratio_x", "mon_ratio_s_rise", "mon_ratio_s_fall")
+REPLICA_COLUMNS = ("band", "vctrl", "rep_sch_ps", "rep_ext_ps", "rep_ratio_s", "rep_ratio_x", "rep_ratio_s_rise",
+                   "rep_ratio_s_fall", "stage_ratio", "rep_vs_stage_pct", "rep_vs_stage_pct_rise",
+                   "rep_vs_stage_pct_fall")
+REPLICA_TOLERANCE_PCT = 5.0     # beyond this the replica copy needs its own ratio
+
+
+def difference(replica, stage):
+    """The replica copy's ratio against the stage's, in percent."""
+    if STALLED in (replica, stage):
+        return STALLED
+    return 100 * (replica / stage - 1)
+
+
+def largest(rows, column):
+    numbers = [abs(row[column]) for row in rows if row[column] != STALLED]
+    if not numbers:
+        return "no figure"
+    stalled = sum(row[column] == STALLED for row in rows)
+    verdict = "within" if max(numbers) <= REPLICA_TOLERANCE_PCT and not stalled else "not within"
+    return f"{max(numbers):.2f} %, {verdict} {REPLICA_TOLERANCE_PCT:g} %"
 
 
 def cell_text(item):
@@ -383,6 +412,13 @@ def report(name, rows, worst_cycle_change, summary):
     lines.append(f"stage_ratio_fall spread {spread(rows, 'stage_ratio_fall')}")
     lines.append(f"mon_ratio_s spread {spread(rows, 'mon_ratio_s')}")
     lines.append(f"mon_ratio_x spread {spread(rows, 'mon_ratio_x')}")
+    lines.append(" ".join(REPLICA_COLUMNS))
+    for row in rows:
+        lines.append(" ".join(cell_text(row[column]) for column in REPLICA_COLUMNS))
+    for column in ("rep_ratio_s", "rep_ratio_x", "rep_ratio_s_rise", "rep_ratio_s_fall"):
+        lines.append(f"{column} spread {spread(rows, column)}")
+    for column in ("rep_vs_stage_pct", "rep_vs_stage_pct_rise", "rep_vs_stage_pct_fall"):
+        lines.append(f"{column} largest {largest(rows, column)}")
     lines.append(f"largest spread over cycles {CYCLES[0]} to {CYCLES[-1]} {100 * worst_cycle_change:.2f} %")
     return "\n".join(lines) + "\n"
 
@@ -420,7 +456,8 @@ def run(names, schematic, extraction, out, parallel):
         prepare(out / name, table_of[name], schematic_text, extracted_text)
 
     # Failed measures belong to stalled points; a subcircuit defined twice would hide one of the cells.
-    fatal = re.compile(f"{fatal_pattern(('hop', 'mon_sch', 'mon_ext')).pattern}|redefinition of \\.subckt et_",
+    fatal = re.compile(f"{fatal_pattern(('hop', 'mon_sch', 'mon_ext', 'rep_sch', 'rep_ext')).pattern}"
+                       "|redefinition of \\.subckt et_",
                        re.MULTILINE)
     bench.run_ngspice([out / name / "ratio.sp" for name in names], parallel, fatal, DONE)
 
@@ -437,9 +474,9 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m etalon.ratio_bench")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--schematic", type=Path, default=ROOT / "cells",
-                        help="folder of et_slice.spice and et_moncopy.spice")
+                        help="folder of et_slice.spice, et_moncopy.spice and et_repcopy.spice")
     parser.add_argument("--extraction", type=Path, default=ROOT / "build/layout",
-                        help="folder of et_slice.ext.spice and et_moncopy.ext.spice")
+                        help="folder of et_slice.ext.spice, et_moncopy.ext.spice and et_repcopy.ext.spice")
     parser.add_argument("--out", type=Path, default=ROOT / "build/ratio")
     parser.add_argument("--parallel", type=int, default=1, choices=(1, 2), help="corners run at once")
     args = parser.parse_args(argv)

@@ -23,7 +23,7 @@ cd "$out" || fail "cannot enter $out"
 
 # DRAW
 magic -dnull -noconsole -rcfile "$magicrc" "$root/layout/et_line.tcl" < /dev/null > draw.log 2>&1
-if grep -q "^Error" draw.log || [ ! -f et_slice.gds ] || [ ! -f et_moncopy.gds ]; then
+if grep -q "^Error" draw.log || [ ! -f et_slice.gds ] || [ ! -f et_moncopy.gds ] || [ ! -f et_repcopy.gds ]; then
     cat draw.log
     fail "drawing failed"
 fi
@@ -40,8 +40,9 @@ grep "^DRC " check.log
 printf '.include %s\n' "$root/build/xschem/et_stage.spice" "$root/build/xschem/et_tapbuf.spice" \
     "$root/cells/et_slice.spice" > et_slice.schematic.spice
 printf '.include %s\n' "$root/cells/et_moncopy.spice" > et_moncopy.schematic.spice
+printf '.include %s\n' "$root/cells/et_repcopy.spice" > et_repcopy.schematic.spice
 status=0
-for cell in et_slice et_moncopy; do
+for cell in et_slice et_moncopy et_repcopy; do
     [ -f $cell.lvs.spice ] && [ -f $cell.ext.spice ] || fail "no extracted netlist for $cell"
     netgen -batch lvs "$cell.lvs.spice $cell" "$cell.schematic.spice $cell" "$setup" $cell.lvs.rpt \
         > $cell.netgen.log 2>&1
@@ -60,8 +61,9 @@ done
 while read -r cell count; do
     [ "$count" = "0" ] || { echo "DRC $cell: $count errors (see build/layout/drc.rpt)"; status=1; }
 done < <(grep -v "^ " drc.rpt)
-[ "$(grep -vc '^ ' drc.rpt)" = "2" ] || fail "drc.rpt is incomplete"
+[ "$(grep -vc '^ ' drc.rpt)" = "3" ] || fail "drc.rpt is incomplete"
 
 "$python" "$root/layout/wiring_cap.py" et_slice.ext.spice in out mid tap lb
 "$python" "$root/layout/wiring_cap.py" et_moncopy.ext.spice any_n dly dly_load
+"$python" "$root/layout/wiring_cap.py" et_repcopy.ext.spice in stage_mid stage out lb load_mid
 exit $status

@@ -1,6 +1,6 @@
 proc run {} {
     set report [open drc.rpt w]
-    foreach cell {et_slice et_moncopy} {
+    foreach cell {et_slice et_moncopy et_repcopy} {
         load $cell
         select top cell
         drc style drc(full)
@@ -15,7 +15,7 @@ proc run {} {
     }
     close $report
 
-    foreach cell {et_slice et_moncopy} {
+    foreach cell {et_slice et_moncopy et_repcopy} {
         load $cell
         extract all
 

@@ -36,6 +36,45 @@ set mon_cb1b_w 2;  set mon_cb1b_l 2
 set mon_mdl_p_w 16;  set mon_mdl_p_l 0.15; set mon_mdl_p_nf 4
 set mon_mdl_n_w 8;   set mon_mdl_n_l 0.15; set mon_mdl_n_nf 2
 
+set rep_stage_m1_w 36;   set rep_stage_m1_l 0.35;  set rep_stage_m1_nf 8
+set rep_stage_m2_w 12;   set rep_stage_m2_l 0.15;  set rep_stage_m2_nf 2
+set rep_stage_m3_w 6;    set rep_stage_m3_l 0.15;  set rep_stage_m3_nf 1
+set rep_stage_m4_w 24;   set rep_stage_m4_l 0.25;  set rep_stage_m4_nf 6
+set rep_stage_m5_w 1.2;  set rep_stage_m5_l 0.15;  set rep_stage_m5_nf 1
+set rep_stage_m6_w 2.4;  set rep_stage_m6_l 0.15;  set rep_stage_m6_nf 1
+set rep_stage_c1_w 2;  set rep_stage_c1_l 2
+set rep_stage_c2_w 2;  set rep_stage_c2_l 2
+set rep_stage_c3_w 2;  set rep_stage_c3_l 2
+set rep_stage_m7_w 72;   set rep_stage_m7_l 0.35;  set rep_stage_m7_nf 16
+set rep_stage_m8_w 24;   set rep_stage_m8_l 0.15;  set rep_stage_m8_nf 4
+set rep_stage_m9_w 12;   set rep_stage_m9_l 0.15;  set rep_stage_m9_nf 2
+set rep_stage_m10_w 48;  set rep_stage_m10_l 0.25; set rep_stage_m10_nf 12
+set rep_stage_m11_w 2.4; set rep_stage_m11_l 0.15; set rep_stage_m11_nf 1
+set rep_stage_m12_w 4.8; set rep_stage_m12_l 0.15; set rep_stage_m12_nf 1
+set rep_stage_c4_w 2.5;  set rep_stage_c4_l 2.5
+set rep_stage_c5_w 2.5;  set rep_stage_c5_l 2.5
+set rep_stage_c6_w 2.5;  set rep_stage_c6_l 2.5
+
+set rep_load_m1_w 36;    set rep_load_m1_l 0.35;   set rep_load_m1_nf 8
+set rep_load_m2_w 12;    set rep_load_m2_l 0.15;   set rep_load_m2_nf 2
+set rep_load_m3_w 6;     set rep_load_m3_l 0.15;   set rep_load_m3_nf 1
+set rep_load_m4_w 24;    set rep_load_m4_l 0.25;   set rep_load_m4_nf 6
+set rep_load_m5_w 1.2;   set rep_load_m5_l 0.15;   set rep_load_m5_nf 1
+set rep_load_m6_w 2.4;   set rep_load_m6_l 0.15;   set rep_load_m6_nf 1
+set rep_load_c1_w 2;   set rep_load_c1_l 2
+set rep_load_c2_w 2;   set rep_load_c2_l 2
+set rep_load_c3_w 2;   set rep_load_c3_l 2
+
+set rep_loop_m1_w 2;     set rep_loop_m1_l 0.3;    set rep_loop_m1_nf 1
+set rep_loop_m2_w 4;     set rep_loop_m2_l 0.3;    set rep_loop_m2_nf 1
+set rep_loop_m3_w 2.5;   set rep_loop_m3_l 0.15;   set rep_loop_m3_nf 1
+set rep_loop_m4_w 7;     set rep_loop_m4_l 0.15;   set rep_loop_m4_nf 2
+
+set rep_tap_m1_w 2;      set rep_tap_m1_l 0.3;     set rep_tap_m1_nf 1
+set rep_tap_m2_w 5;      set rep_tap_m2_l 0.15;    set rep_tap_m2_nf 2
+set rep_tap_m3_w 2.5;    set rep_tap_m3_l 0.15;    set rep_tap_m3_nf 1
+set rep_tap_m4_w 7;      set rep_tap_m4_l 0.15;    set rep_tap_m4_nf 2
+
 # FLOORPLAN
 set track_pitch 0.62
 set track_w 0.32
@@ -98,6 +137,7 @@ proc drop {x y1 y2} {
 # Ports are numbered in the order of the schematic's subcircuit line.
 set ports(et_slice) {in out tap lb b0 b1 pbias nbias vdd_line vdd_tap vdd_loop vss}
 set ports(et_moncopy) {any_n dly dly_load b0 b1 pbias nbias vdd vss}
+set ports(et_repcopy) {in out stage lb load_mid b0 b1 pbias nbias vdd vss}
 
 proc pin {name layer x1 y1 x2 y2} {
     global ports
@@ -424,30 +464,33 @@ proc cap_size {root} {
 
 # BUFFER
 # One et_tapbuf beside the riser at xr, mirrored by dir (-1 left, 1 right);
-# its first inverter sits next to the riser. Returns the x of the output
-# pin and of the far edge.
-proc buffer {prefix xr dir rows ysupply} {
+# its first inverter sits next to the riser and its sizes come from the
+# variables under sizes. Returns the x of the output pin and of the far edge.
+proc buffer {prefix xr dir rows ysupply sizes} {
     global riser_gap ring_gap
     dict with rows {}
     set gside [expr {$dir < 0 ? "right" : "left"}]
     set near [expr {$xr + $dir * $riser_gap}]
 
+    # Both inverters keep their gate sides in line across the N and P rows,
+    # so the first column is as wide as its wider device.
+    set column [expr {max([fet_width ${sizes}_m1], [fet_width ${sizes}_m2])}]
     foreach {first second model} {m1 m3 nfet_01v8 m2 m4 pfet_01v8} {
-        set width1 [fet_width tap_$first]
-        set width2 [fet_width tap_$second]
+        set width1 [fet_width ${sizes}_$first]
+        set width2 [fet_width ${sizes}_$second]
         if {$dir < 0} {
             set x1 [expr {$near - $width1}]
-            set x2 [expr {$x1 - $width2}]
+            set x2 [expr {$near - $column - $width2}]
         } else {
             set x1 $near
-            set x2 [expr {$near + $width1}]
+            set x2 [expr {$near + $column}]
         }
         if {$model eq "nfet_01v8"} {
-            fet ${prefix}_$first tap_$first $model $x1 $ybn -1 $gside
-            fet ${prefix}_$second tap_$second $model $x2 $ybn -1 $gside
+            fet ${prefix}_$first ${sizes}_$first $model $x1 $ybn -1 $gside
+            fet ${prefix}_$second ${sizes}_$second $model $x2 $ybn -1 $gside
         } else {
-            fet ${prefix}_$first tap_$first $model $x1 $ybp 1 $gside
-            fet ${prefix}_$second tap_$second $model $x2 $ybp 1 $gside
+            fet ${prefix}_$first ${sizes}_$first $model $x1 $ybp 1 $gside
+            fet ${prefix}_$second ${sizes}_$second $model $x2 $ybp 1 $gside
         }
     }
     set n1 ${prefix}_m1
@@ -544,20 +587,27 @@ proc tracks {rows width names} {
     }
 }
 
-# ET_SLICE
-proc slice {} {
-    global rail_w riser_gap track_w track_pitch
-    fresh et_slice
-    units microns
+# STAGE WITH ITS BUFFERS
+# The stage band with the tap buffer left and the loop buffer right of the
+# output riser. stage is the prefix of the stage's size variables; tap and
+# loop are each an instance prefix and a size prefix. Returns the rows and
+# the x positions that the cell needs for its tracks and pins.
+proc stage_and_buffers {stage tap loop} {
+    global rail_w riser_gap track_pitch
+    lassign $tap tap_name tap_sizes
+    lassign $loop loop_name loop_sizes
+    foreach index {1 2 3 4 5 6 7 8 9 10 11 12} {set m$index ${stage}_m$index}
+    foreach index {1 2 3 4 5 6} {set c$index ${stage}_c$index}
 
-    set rows [band_rows {stage_m1 stage_m2 stage_m7 stage_m8} \
-        {stage_m3 stage_m4 stage_m5 stage_m6 stage_m9 stage_m10 stage_m11 stage_m12}]
+    set rows [band_rows [list $m1 $m2 $m7 $m8] [list $m3 $m4 $m5 $m6 $m9 $m10 $m11 $m12]]
     dict with rows {}
     set ybn [grid [expr {$yn - 0.25 + $rail_w - 0.25}]]
     set bn 0
-    foreach root {tap_m1 tap_m3} {set bn [expr {max($bn, [fet_finger $root])}]}
     set bp 0
-    foreach root {tap_m2 tap_m4} {set bp [expr {max($bp, [fet_finger $root])}]}
+    foreach sizes [list $tap_sizes $loop_sizes] {
+        foreach root [list ${sizes}_m1 ${sizes}_m3] {set bn [expr {max($bn, [fet_finger $root])}]}
+        foreach root [list ${sizes}_m2 ${sizes}_m4] {set bp [expr {max($bp, [fet_finger $root])}]}
+    }
     set ybin [grid [expr {$ybn + $bn + 1.26 + 0.46}]]
     set ybmid [grid [expr {$ybin + $track_pitch}]]
     set ybout [grid [expr {$ybin + 2 * $track_pitch}]]
@@ -565,25 +615,36 @@ proc slice {} {
     set yloop [grid [expr {$ybp + 0.75}]]
     set ytap [grid [expr {$ybp + 1.65}]]
     set ytop [grid [expr {$ybp + 1.95}]]
-    set rows [dict merge $rows [dict create ybn $ybn ybin $ybin ybmid $ybmid ybout $ybout ybp $ybp ytop $ytop]]
+    set rows [dict merge $rows [dict create ybn $ybn ybin $ybin ybmid $ybmid ybout $ybout ybp $ybp ytop $ytop \
+        yloop $yloop ytap $ytap]]
 
     # stage
     set x0 0.3
-    lassign [starved {stage_m1 stage_m2 stage_m3 stage_m4 stage_m5 stage_m6 stage_c1 stage_c2 stage_c3} \
-        $x0 $rows] xin1 xout1 right1
+    lassign [starved [list $m1 $m2 $m3 $m4 $m5 $m6 $c1 $c2 $c3] $x0 $rows] xin1 xout1 right1
     set gap 1.0   ;# room for the output riser between the N devices
-    lassign [starved {stage_m7 stage_m8 stage_m9 stage_m10 stage_m11 stage_m12 stage_c4 stage_c5 stage_c6} \
-        $right1 $rows $gap] xin2 xout2 right2
-    set xr [grid [expr {[dev stage_m10 xright] + $gap / 2.0}]]
+    lassign [starved [list $m7 $m8 $m9 $m10 $m11 $m12 $c4 $c5 $c6] $right1 $rows $gap] xin2 xout2 right2
+    set xr [grid [expr {[dev $m10 xright] + $gap / 2.0}]]
 
     # buffers
-    lassign [buffer tap $xr -1 $rows $ytap] xtap
-    lassign [buffer loop $xr 1 $rows $yloop] xloop loopfar
+    lassign [buffer $tap_name $xr -1 $rows $ytap $tap_sizes] xtap
+    lassign [buffer $loop_name $xr 1 $rows $yloop $loop_sizes] xloop loopfar
     via1 $xr $ysig
     via1 $xr $ybin
     vwire m2 $xr $ysig $ybin 0.2
 
     set width [grid [expr {max($right2, $loopfar + 0.7) + 0.3}]]
+    return [dict merge $rows [dict create xin1 $xin1 xout1 $xout1 xin2 $xin2 xout2 $xout2 \
+        xtap $xtap xloop $xloop width $width]]
+}
+
+# ET_SLICE
+proc slice {} {
+    global rail_w track_w
+    fresh et_slice
+    units microns
+
+    set rows [stage_and_buffers stage {tap tap} {loop tap}]
+    dict with rows {}
 
     # signal track: input, stage middle, output
     hwire m1 0 [expr {$xin1 + 0.16}] $ysig $track_w
@@ -604,6 +665,53 @@ proc slice {} {
     pin lb m2 [expr {$xloop - 0.1}] [expr {$ytop - 0.4}] [expr {$xloop + 0.1}] $ytop
 
     puts "et_slice: [format %.2f $width] x [format %.2f $ytop] um"
+}
+
+# ET_REPCOPY
+# The data replica's delay path. The load half-stage starts where the next
+# slice's first inverter would, so the stage output track has the length it
+# has in the line.
+proc repcopy {} {
+    global rail_w track_w
+    fresh et_repcopy
+    units microns
+
+    set rows [stage_and_buffers rep_stage {rep_tap rep_tap} {rep_loop rep_loop}]
+    dict with rows {}
+    set pitch $width
+
+    # load half-stage
+    lassign [starved {rep_load_m1 rep_load_m2 rep_load_m3 rep_load_m4 rep_load_m5 rep_load_m6 \
+        rep_load_c1 rep_load_c2 rep_load_c3} [expr {$pitch + 0.3}] $rows] xin3 xout3 right3
+
+    # One supply: a metal2 strap at the right edge ties the stage rail to the
+    # buffer rails, which are merged into one bar.
+    set xstrap [grid [expr {$right3 + 0.5}]]
+    set width [grid [expr {$xstrap + 0.5}]]
+
+    # signal track: input, stage middle, stage output, load middle
+    hwire m1 0 [expr {$xin1 + 0.16}] $ysig $track_w
+    hwire m1 [expr {$xout1 - 0.16}] [expr {$xin2 + 0.16}] $ysig $track_w
+    hwire m1 [expr {$xout2 - 0.16}] [expr {$xin3 + 0.16}] $ysig $track_w
+    hwire m1 [expr {$xout3 - 0.16}] $width $ysig $track_w
+    pin in m1 0 [expr {$ysig - $track_w / 2}] 0.3 [expr {$ysig + $track_w / 2}]
+    pin stage m1 [expr {$pitch - 0.3}] [expr {$ysig - $track_w / 2}] $pitch [expr {$ysig + $track_w / 2}]
+    pin load_mid m1 [expr {$width - 0.3}] [expr {$ysig - $track_w / 2}] $width [expr {$ysig + $track_w / 2}]
+    note stage_mid m1 [expr {($xout1 + $xin2) / 2.0}] $ysig
+    tracks $rows $width {ypbias pbias yb1 b1 yb0 b0 ynbias nbias}
+
+    # rails and wells
+    pin vdd m1 0 0 $width [expr {$yp + 0.25}]
+    pin vss m1 0 [expr {$yn - 0.25}] $width [expr {$yn - 0.25 + $rail_w}]
+    rect m1 0 [expr {$yloop - 0.3}] $width [expr {$ytap + 0.3}]
+    via1 $xstrap [expr {($yp + 0.25) / 2.0}]
+    via1 $xstrap $ytap
+    vwire m2 $xstrap [expr {($yp + 0.25) / 2.0}] $ytap 0.32
+    rect nwell 0 [expr {$yp - 0.265}] $width [expr {$yp + $ptop + 1.84}]
+    pin out m2 [expr {$xtap - 0.1}] [expr {$ytop - 0.4}] [expr {$xtap + 0.1}] $ytop
+    pin lb m2 [expr {$xloop - 0.1}] [expr {$ytop - 0.4}] [expr {$xloop + 0.1}] $ytop
+
+    puts "et_repcopy: [format %.2f $width] x [format %.2f $ytop] um"
 }
 
 # ET_MONCOPY
@@ -653,9 +761,12 @@ proc moncopy {} {
 # WRITE
 slice
 moncopy
+repcopy
 load et_slice
 cellname delete (UNNAMED)
 writeall force
 gds write et_slice.gds
 load et_moncopy
 gds write et_moncopy.gds
+load et_repcopy
+gds write et_repcopy.gds

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "et_line.tcl"
 BUILT = ROOT / "build" / "xschem"
 OUT = ROOT / "build" / "layout"
-CELLS = ("et_slice", "et_moncopy")
+CELLS = ("et_slice", "et_moncopy", "et_repcopy")
 
 # prefix of the size variables, schematic netlist, and the devices it sizes
 SOURCES = {
@@ -17,7 +17,15 @@ SOURCES = {
     "mon": ("et_phasemon.spice", {
         "XMdp_s", "XMdp", "XMdn", "XMdn_s", "XCb0", "XMsw0", "XCb1a", "XCb1b", "XMsw1", "XMdl_p", "XMdl_n",
     }),
+    "rep": ("et_datarep.spice", {
+        *(f"XMstage_m{index}" for index in range(1, 13)), *(f"XCstage_c{index}" for index in range(1, 7)),
+        *(f"XMload_m{index}" for index in range(1, 7)), *(f"XCload_c{index}" for index in range(1, 4)),
+        *(f"XMloop_m{index}" for index in range(1, 5)), *(f"XMtap_m{index}" for index in range(1, 5)),
+    }),
 }
+
+# nets of the replica copy that et_datarep names otherwise
+REPLICA_NETS = {"gated": "in", "dummy_loop": "lb"}
 
 
 def size_variables():
@@ -41,8 +49,11 @@ def devices(path):
 
 
 def instance(prefix, variable_root):
-    """stage_m1 -> XM1, mon_mdp_s -> XMdp_s, tap_m3 -> XM3."""
-    return "X" + variable_root[len(prefix) + 1:].capitalize()
+    """stage_m1 -> XM1, mon_mdp_s -> XMdp_s, tap_m3 -> XM3, rep_tap_m2 -> XMtap_m2."""
+    rest = variable_root[len(prefix) + 1:]
+    if prefix == "rep":
+        return "X" + rest.split("_")[-1][0].upper() + rest
+    return "X" + rest.capitalize()
 
 
 @pytest.mark.parametrize("prefix", SOURCES)
@@ -77,6 +88,17 @@ def test_monitor_copy_netlist_follows_phasemon():
             assert float(copy[name][1][key]) == pytest.approx(float(params[key])), name
 
 
+def test_replica_copy_netlist_follows_datarep():
+    wanted = SOURCES["rep"][1]
+    datarep = {name: device for name, device in devices(BUILT / "et_datarep.spice").items() if name in wanted}
+    copy = devices(ROOT / "cells" / "et_repcopy.spice")
+    assert set(copy) == wanted
+    for name, (nets, params) in datarep.items():
+        assert copy[name][0] == [REPLICA_NETS.get(net, net) for net in nets], name
+        for key in ("w", "l"):
+            assert float(copy[name][1][key]) == pytest.approx(float(params[key])), name
+
+
 def reports():
     return [OUT / "drc.rpt"] + [OUT / f"{cell}.lvs.rpt" for cell in CELLS]
 
@@ -88,7 +110,8 @@ def stale():
     oldest = min(path.stat().st_mtime for path in reports())
     sources = [SCRIPT, ROOT / "layout" / "check.sh", ROOT / "layout" / "check.tcl",
                ROOT / "cells" / "et_slice.spice", ROOT / "cells" / "et_moncopy.spice",
-               BUILT / "et_stage.spice", BUILT / "et_tapbuf.spice", BUILT / "et_phasemon.spice"]
+               ROOT / "cells" / "et_repcopy.spice", BUILT / "et_stage.spice", BUILT / "et_tapbuf.spice",
+               BUILT / "et_phasemon.spice", BUILT / "et_datarep.spice"]
     return any(path.stat().st_mtime > oldest for path in sources)
 
 

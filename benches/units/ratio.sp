@@ -1,4 +1,4 @@
-ratio unit bench: extracted slice and monitor copy against their schematics at 500 MHz
+ratio unit bench: extracted slice, monitor copy and data replica copy against their schematics at 500 MHz
 .include corner.spice
 .include schematic.spice
 .include extracted.spice
@@ -84,6 +84,26 @@ xrace_s_ext s_dly_ext vdd vss et_clkload
 xrace_x_sch x_dly_sch vdd vss et_clkload
 xrace_x_ext x_dly_ext vdd vss et_clkload
 
+* DATA REPLICA COPIES ON THE LAST SLICE OF EACH LINE
+* Loaded as in et_datarep: the loop copy and the load half-stage drive
+* nothing, and out drives an idle lane flop's data input and 30 fF of met2.
+* Only the schematic copy gets the 8 fF estimate on its stage output, since
+* the extraction holds that wire.
+xrep_s_sch s6 s_rep_sch s_rst_sch s_rlb_sch s_rlm_sch b0 b1 s_pbias s_nbias vdd vss et_repcopy
+xrep_s_ext s6 s_rep_ext s_rst_ext s_rlb_ext s_rlm_ext b0 b1 s_pbias s_nbias vdd vss et_repcopy_ext
+xrep_x_sch x6 x_rep_sch x_rst_sch x_rlb_sch x_rlm_sch b0 b1 x_pbias x_nbias vdd vss et_repcopy
+xrep_x_ext x6 x_rep_ext x_rst_ext x_rlb_ext x_rlm_ext b0 b1 x_pbias x_nbias vdd vss et_repcopy_ext
+cw_rst_s_sch s_rst_sch vss 8f
+cw_rst_x_sch x_rst_sch vss 8f
+xflop_s_sch vss s_rep_sch s_rq_sch s_rqb_sch vdd vss et_saff
+xflop_s_ext vss s_rep_ext s_rq_ext s_rqb_ext vdd vss et_saff
+xflop_x_sch vss x_rep_sch x_rq_sch x_rqb_sch vdd vss et_saff
+xflop_x_ext vss x_rep_ext x_rq_ext x_rqb_ext vdd vss et_saff
+cw_rep_s_sch s_rep_sch vss 30f
+cw_rep_s_ext s_rep_ext vss 30f
+cw_rep_x_sch x_rep_sch vss 30f
+cw_rep_x_ext x_rep_ext vss 30f
+
 .control
 set num_threads=1
 op
@@ -150,9 +170,19 @@ while band < 4
           let ok_sch = ok*(mon_sch gt to_end)*(mon_sch lt (to_end + hop_max))
           let ok_ext = ok*(mon_ext gt to_end)*(mon_ext lt (to_end + hop_max))
 
+* REPLICA COPIES, NON-INVERTING
+          let rep_sch = 0
+          meas tran rep_sch when v({$line}_rep_sch)=$&half $edge=1 td=$&to_end
+          let rep_ext = 0
+          meas tran rep_ext when v({$line}_rep_ext)=$&half $edge=1 td=$&to_end
+          let ok_rep_sch = ok*(rep_sch gt to_end)*(rep_sch lt (to_end + hop_max))
+          let ok_rep_ext = ok*(rep_ext gt to_end)*(rep_ext lt (to_end + hop_max))
+
           let delay_ps = (at[5] - at[1])*1e12
           let mon_sch_ps = (mon_sch - to_end)*1e12
           let mon_ext_ps = (mon_ext - to_end)*1e12
+          let rep_sch_ps = (rep_sch - to_end)*1e12
+          let rep_ext_ps = (rep_ext - to_end)*1e12
           set text = "line $line band $&const.band vctrl $&const.vc cycle $cycle edge $edge"
           if ok = 1
             set text = "$text delay_ps $&delay_ps"
@@ -168,6 +198,16 @@ while band < 4
             set text = "$text mon_ext_ps $&mon_ext_ps"
           else
             set text = "$text mon_ext_ps stalled"
+          end
+          if ok_rep_sch = 1
+            set text = "$text rep_sch_ps $&rep_sch_ps"
+          else
+            set text = "$text rep_sch_ps stalled"
+          end
+          if ok_rep_ext = 1
+            set text = "$text rep_ext_ps $&rep_ext_ps"
+          else
+            set text = "$text rep_ext_ps stalled"
           end
           echo "$text"
           let e = e + 1
