@@ -163,6 +163,22 @@ foreach pps 2500 1667
       end
     end
   end
+
+* BOTTOM OF THE WINDOW
+* The slowest band at vctrl 0.60 V holds several periods in the line, where the
+* first pulse can die before tap 10. The run ends 10 ns plus 4 T after tap 0's
+* first edge, since 10 ns is above the line's delay there at every corner and
+* 4 T holds three PFD events and one lost pulse.
+  alterparam b0 = 1
+  alterparam b1 = 1
+  alterparam vc = 0.6
+  reset
+  let tstop = edge1 + 10e-9 + 4 * tper
+  tran $&tstep $&tstop
+  echo "start case $pps ps band 3: vctrl 0.60 V, bottom of the window"
+  set fname = start_{$pps}_3_bottom.txt
+  wrdata $fname v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(up) v(dn) v(open)
+  setplot const
 end
 .endc
 .end
