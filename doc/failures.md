@@ -215,42 +215,51 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Resized stage with small switches lost the supply ripple row
 
-- **Seen:** the first trial of a resize of the line (kept out of the design until its rows hold) put the switches at 5/2.5 um (first inverter) and 10/5 um (second), the tap and loop buffer inputs at 1.5/3 um with 0.15 um length, and starved lightly (36/0.35 and 24/0.25 um). The ripple bench at ss then read 40.6 ps against 30, where the committed stage read 29.0 ps.
+- **Seen:** the first sizing of the resized line put the switches at 5/2.5 um (first inverter) and 10/5 um (second), the tap and loop buffer inputs at 1.5/3 um with 0.15 um length, and starved lightly (36/0.35 and 24/0.25 um). The ripple bench at ss then read 40.6 ps against 30, where the committed stage read 29.0 ps.
 - **Cause:** the switches' share of the delay grew. In a scratch line at ss (band 1, 2.0 ns), the trial moved 31 ps per 20 mV of supply, against 18 ps at 2.39 ns for the committed stage. Switches of 8/4 and 16/8 um brought it to 21 ps, and 10/5 and 20/10 um to 16 ps. Longer starving devices (0.5 and 0.35 um) and a longer bias mirror did not change it. The trial's extraction also ran up to 1.48 times its schematic at tt and ss, because its devices were small against the wires.
-- **Fix:** in the trial, switches of 12/6 and 24/12 um and the tap buffer inputs back at 2/0.3 and 4/0.3 um. The ripple bench read 26.3 ps at ss, 28.7 ps at tt and 17.0 ps at ff on these sizes before the monitor copy and the data replica followed them. With 1.5/3 um inputs at 0.3 um the bench read 31.5 ps at ss, and with 2/4 um at 0.15 um 30.6 ps. In both the loop locked in band 1 at 0.84 V, where the committed buffers let it lock in band 0 at 0.80 V. The static sensitivity of receiver, line and buffer to the supply was the same in all three (about 10.5 ps per 20 mV at ss, scratch deck), so the margin at ss depends on the lock band and is small.
+- **Fix:** switches of 12/6 and 24/12 um and the tap buffer inputs back at 2/0.3 and 4/0.3 um. The ripple bench read 26.3 ps at ss, 28.7 ps at tt and 17.0 ps at ff on these sizes before the monitor copy and the data replica followed them. With 1.5/3 um inputs at 0.3 um the bench read 31.5 ps at ss, and with 2/4 um at 0.15 um 30.6 ps. In both the loop locked in band 1 at 0.84 V, where the committed buffers let it lock in band 0 at 0.80 V. The static sensitivity of receiver, line and buffer to the supply was the same in all three (about 10.5 ps per 20 mV at ss, scratch deck), so the margin at ss depends on the lock band and is small.
 
 ## Monitor window lost with the resized delay copy
 
 - **Seen:** the model bench's window deck found no window edge at ss: inwin stayed low for every lag from -150 to +150 ps.
-- **Cause:** the delay copy followed the trial's first inverter (5/2.5 um) and its load was scaled with the second inverter's input (8/4 um), so the copy ran faster than the racer gates and the window closed.
-- **Fix:** in the trial, the copy follows the stage (12/6 um) and its load was set on the monitor bench. A load of 14/7 um gave 87.5 and 95.8 ps at ff but closed the window at ss again, and 17/8.5 um with 10/5 um switches gave 109.2 ps at ss, too close to the 110 ps limit. A load of 16/8 um gave 90.3/95.5, 68.9/90.9 and 93.5/102.8 ps at tt, ss and ff.
+- **Cause:** the delay copy followed the first sizing's first inverter (5/2.5 um) and its load was scaled with the second inverter's input (8/4 um), so the copy ran faster than the racer gates and the window closed.
+- **Fix:** the copy follows the stage (12/6 um) and its load was set on the monitor bench. A load of 14/7 um gave 87.5 and 95.8 ps at ff but closed the window at ss again, and 17/8.5 um with 10/5 um switches gave 109.2 ps at ss, too close to the 110 ps limit. A load of 16/8 um gave 90.3/95.5, 68.9/90.9 and 93.5/102.8 ps at tt, ss and ff.
 
 ## Pump current with the fixed reference across the corners
 
 - **Seen:** with the resized line and the pump's fixed 70 kohm reference, a scratch estimate of the bandwidth (K_DL at each lock point from a five-stage line, pump current from a DC sweep, filter 1.95 pF) gave 2.8 MHz at ss and 500 MHz and 15.5 MHz at ff and 400 MHz, a spread of 5.6.
 - **Cause:** the reference resistor sets 23 uA at ss (resistors high, 105 C) and 36 uA at ff, so the pump is weakest where K_DL is lowest. A shorter resistor (45 uA) lifts the low end to 4.0 MHz but keeps the spread.
-- **Tried:** a follower in the pump's reference, a 2/1 um lvt copy of the bias input device on vctrl, adds a current that rises with the line bias, beside a fixed part from a 140 kohm resistor. The header limits the follower's current at high vctrl. The model bench gives 8.5 to 12.9 MHz at ss, 17.1 to 20.4 MHz at tt and 29.7 to 30.3 MHz at ff on the resized line, inside 3 to 40 MHz, but it draws current at lock and in standby (see *Pump follower draws current at lock and in standby*), so it is not in the design. With it, a halved pump would stay inside 3 to 40 MHz, and the planted pump fault would need a new aim (R42): the trial aims it at the loop filter's hold capacitors drawn at a quarter of their area, which gave 58.4 MHz against 40 at ff.
+- **Fix:** a follower in the pump's reference, a 2/1 um lvt copy of the bias input device on vctrl, adds a current that rises with the line bias, beside a fixed part from a 140 kohm resistor. The header limits the follower's current at high vctrl. The model bench gave 8.5 to 12.9 MHz at ss, 17.1 to 20.4 MHz at tt and 29.7 to 30.3 MHz at ff on the resized line, inside 3 to 40 MHz. Its first drawing left the header's drain floating (see *Pump follower on a floating node*). With the follower a halved pump stays inside 3 to 40 MHz, so the planted pump fault was aimed again (R42): the loop filter's hold capacitors drawn at a quarter of their area gave 58.4 MHz against 40 at ff.
 
 ## Extracted stage slower than the range margin allows
 
-- **Seen:** the drawn stage of the trial (a Magic script of one stage with its two buffers, DRC clean and LVS matched at the trial's sizes, 28.46 x 31.34 um) runs 9 to 31% slower than its schematic (extraction ratio bench at tt, ss and ff, capacitance only), 20.5% at ss in band 0 at 1.00 V. The extracted wires add 21 fF on the stage output against the 8 fF estimate, and 16 fF on the first inverter's output, which has no estimate. The trial's line bench gives 1.29 ns as the shortest delay at ss on the schematic, so about 1.57 ns on the extracted line, against 1.50 ns aimed for and 1.67 ns in the specification. The model's what-if at the measured ratio puts the 600 MHz lock at ss at 0.991 V, 59 mV below the top of the window against the 80 mV aimed for.
-- **Attempts:** (1) the small-switch trial above, which read 1.24 ns at ss on the line bench but ran 1.34 to 1.35 times slower extracted at the fast end at tt and ss and failed the ripple row; (2) switches of 10/5 and 20/10 um with the light buffers, which missed the ripple row at ss (31.3 ps); (3) switches of 12/6 and 24/12 um with the light buffers, 1.24 ns at ss in a scratch line that reads a few percent slow, but 30.1 ps of ripple at ss. The trial's last sizes (12/6 and 24/12 um with the buffer inputs at 2/0.3 and 4/0.3 um) hold the ripple row but not the 1.50 ns.
+- **Seen:** the drawn stage (a Magic script of one stage with its two buffers, DRC clean and LVS matched at the resized line's sizes, 29.13 x 33.84 um) runs 9 to 31% slower than its schematic (extraction ratio bench at tt, ss and ff, capacitance only), 20.5% at ss in band 0 at 1.00 V. The extracted wires add 21 fF on the stage output against the 8 fF estimate, and 16 fF on the first inverter's output, which has no estimate. The line bench gives 1.29 ns as the shortest delay at ss on the schematic, so about 1.57 ns on the extracted line, against 1.50 ns aimed for and 1.67 ns in the specification. The model's what-if at the measured ratio gives 1.568 ns and puts the 600 MHz lock at ss at 0.995 V, 55 mV below the top of the window against the 80 mV aimed for.
+- **Attempts:** (1) the first sizing above, which read 1.24 ns at ss on the line bench but ran 1.34 to 1.35 times slower extracted at the fast end at tt and ss and failed the ripple row; (2) switches of 10/5 and 20/10 um with the light buffers, which missed the ripple row at ss (31.3 ps); (3) switches of 12/6 and 24/12 um with the light buffers, 1.24 ns at ss in a scratch line that reads a few percent slow, but 30.1 ps of ripple at ss. The sizes taken (12/6 and 24/12 um with the buffer inputs at 2/0.3 and 4/0.3 um) hold the ripple row but not the 1.50 ns.
 - **Open:** the wires of the drawn stage (21 fF on out, 16 fF on mid) are the lever left. A floorplan with the starving devices in their own rows would shorten both. It stands in `signoff/pending` until the whole line is drawn.
 
-## Pump follower draws current at lock and in standby
+## Pump follower on a floating node
 
-- **Seen:** on the power bench at tt the resized line with the follower pump gave 12.8 mW, 2.55 mW of it on the PFD and pump rail, and 1235 uA in standby. The same netlists with the fixed-reference pump gave 10.9 mW, 0.59 mW on that rail and 16.1 uA in standby.
-- **Cause:** not found yet. The pump's unit testbench reads 124 uA of supply at vctrl 0.85 V with UP and DN idle, so the extra current of about 1.1 mA appears only in the analog top. The follower is not cut with the pump's enable, only with the header that the reference detector drives.
-- **Fix:** open. The follower stays out of the design until the current is found and the follower is cut in standby.
-
-## Transistor loop settles off lock at tt in band 2
-
-- **Seen:** with the resized line and the follower pump, the step bench at tt released from 0.8 T (band 2, vctrl 0.893 V) settled at +142.7 ps where the model settled at +1.1 ps, so model_agreement read 233.5% against 20%. The release from 1.2 T read 9.7%, and ss and ff 7.2 to 11.6%. The ripple bench at tt, locked in band 3 at 0.834 V, read a mean phase error of +103.6 ps, while the loop bench at tt, locked in band 3, read +1.3 ps.
-- **Cause:** not found yet. The pump's UP and DN currents differ by 4.1 to 6.7% on the model bench, worth far less than 100 ps.
-- **Fix:** open.
+- **Seen:** on the power bench at tt the resized line with the follower pump gave 12.8 mW, 2.55 mW of it on the PFD and pump rail, and 1235 uA in standby, where the same netlists with the fixed-reference pump gave 0.59 mW on that rail and 16.1 uA. The step bench at tt released from 0.8 T (band 2, vctrl 0.893 V) settled at +142.7 ps where the model settled at +1.1 ps, so model_agreement read 233.5% against 20%, and the ripple bench at tt read a mean phase error of +103.6 ps. The pump's unit testbench, on its own, read 124 uA of supply at vctrl 0.85 V and 1 nA with ok low.
+- **Cause:** the follower's two PMOS have their sources on the drain of the reference header (rtop), which the header leaves floating while ok is low, tied to ground only through the 140 kohm reference resistor and a 0.42 um switch. In the analog top the operating point that starts the transient, with vctrl set by `.ic`, converged to a solution that is not physical: rtop at -541 V and the reference diode at 3.08 V. The kit's xhigh_po resistor has a body resistance that falls with the voltage across it, so at hundreds of volts such a solution exists. The pump then ran from that state with its mirrors far off their design current, both in lock and in standby, and the loop settled off zero phase error wherever the state arose.
+- **Fix:** a 0.42/0.15 um NMOS, gated by okb, holds rtop at ground while the header is off. In the same power bench the pump rail reads 0.71 mW and standby 16.1 uA, and the pump's internal nodes stay between the rails. The step bench at tt reads 11.4% (settled at +11.1 ps against the model's +1.1 ps after the 0.8 T release).
 
 ## Committed band capacitors below the kit's minimum
 
 - **Seen:** Magic's generator drew the stage's 1.5 um band capacitors at 2 x 2 um, and LVS failed on their size.
 - **Cause:** the kit's cap_mim_m3_1 has a minimum of 2 um on each side. The committed stage (C1 to C3 at 1.5 um) and its copies in the monitor and the data replicas cannot be drawn as they stand.
-- **Fix:** the trial resize puts the band capacitors at 2 and 2.5 um; until a resize lands, the committed line has no layout.
+- **Fix:** the resized line has its band capacitors at 2 and 2.5 um.
+
+## Analog power of the resized line
+
+- **Seen:** the power bench at tt gives 11.07 mW against 6 mW (schematic, spec check of ab58c02): line and bias 4.87, data replicas 2.76, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.71, monitor 0.50, line branch 0.17, divider and reference detector 0.10 mW. The committed line before the resize took 8.42 mW.
+- **Cause:** the switches that hold the supply ripple row carry most of each stage's switched charge. Without the bias, the line and bias rail draws about 0.38 pC a stage each cycle over its 12 stages, or about 210 fF swung over the whole supply, of which the band capacitors are 62 fF in band 3 (the band that tt locks in at 500 MHz). The bias takes 0.77 mW of the rail at 0.85 V (430 uA, DC sweep of et_bias). The replica copies cannot be scaled down with their loads, because their 2 um band capacitors are already at the kit's minimum for cap_mim_m3_1.
+- **Attempts on the resized line,** each on the power bench at tt with the copies in et_datarep and et_phasemon following the stage: (1) switches of 5/2.5 and 10/5 um with buffer inputs of 1.5/3 um, 7.91 mW, but 40.6 ps of ripple at ss; (2) switches of 10/5 and 20/10 um, 10.48 mW (line and bias 4.47, replicas 2.60), with 31.3 ps of ripple at ss; (3) the second inverter's switches alone at 16/8 um, 10.36 mW (line and bias 4.33, replicas 2.60), with 33.1 ps of ripple at ss (ripple bench). None reaches 6 mW, and each of the last two loses the ripple row, so the sizes of 12/6 and 24/12 um stand.
+- **Open:** analog_power stays in `signoff/pending`. The line would need less swing or fewer stages at the same supply sensitivity.
+
+## Pulses lost at the bottom of the window in the slowest band
+
+- **Seen:** the start bench's case at the bottom of the window (band 3, vctrl 0.60 V, a start into a running reference) loses the first pulse and then passes no edge to tap 10 at tt, ss and ff at 600 MHz, and at tt and ss at 400 MHz. Only ff at 400 MHz runs clean. The line bench does not see it, because it times a single edge at each point of its sweep. A scratch deck of the same start at 600 MHz passed edges to tap 10 at 0.70 V at tt, stalled before tap 5 at 0.65 V, and at ss stalled before tap 8 even at 0.70 V.
+- **Cause:** at the bottom of the window band 3 holds two to five periods in the line, and each starved inverter then needs about as long to swing as the reference's half period, so the pulses narrow stage by stage and die. The PFD then pairs with the later pulse at a skew near D, which still reads late, so start_pairing holds.
+- **Attempts:** (1) the floor leg of et_bias at 0.42/5 um, as committed; (2) at 0.42/2.5 um; (3) at 0.42/1.5 um. At tt and 600 MHz, with vctrl at 0.60 V, the line stalled before tap 1, tap 5 and tap 8 (scratch deck of the start bench's case).
+- **Open:** the lock points lie between 0.72 and 0.87 V (model, schematic), and the loop, ripple and step benches lock there without a lost pulse, but the bottom of the window still loses pulses in band 3. It stands in `signoff/pending`.
+
