@@ -150,8 +150,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R28
      - At low bias the first line pulse after a start can die before tap 10, so the PFD pairs line edge k with reference edge k and vctrl rails. Seen with the resized line of R18 near 0.61 V at tt.
      - high
-     - The resized line was not taken. The step bench fails with a named cause when the error before the release exceeds T/2.
-     - ``step`` bench; a start case at the low end of the window is still to be added.
+     - The step bench fails with a named cause when the error before the release exceeds T/2. The start bench adds a case at the bottom of the window in band 3 at 400 and 600 MHz. There the first pulse dies at tt, ss and ff and the line then stalls, but the PFD pairs at a skew near D, which still reads late, so no pairing has the wrong sign. The lost pulses stand open.
+     - ``start`` row ``start_pairing`` with its bottom cases at every corner; the lost pulses in ``signoff/pending`` (``line_window``).
    * - R29
      - The step bench at ff read 22.5% against 20% after the 1.2 T release. The model settled near zero while the transistors settled at +21 ps, and its first correction reached the edge already in the line.
      - medium
@@ -195,22 +195,22 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R37
      - The bands overlapped by 96 to 100% and the range came from vctrl alone. The fast end at ss was 1.41 ns on the schematic, and with the line 25% slower 600 MHz had no lock at ss.
      - high
-     - One stage is drawn first (``layout/et_line.tcl``, DRC clean, LVS matched) and its extraction runs 1.09 to 1.31 times the schematic (``doc/extraction.md``). The stage is starved lightly (36/0.35 and 24/0.25 um) with 2 and 2.5 um band capacitors, so band 3 is about 1.5 times band 0 at vmid. The fast end at ss is 1.29 ns on the schematic and 1.568 ns in the model at the measured ratio, against the 1.50 ns aimed for, after three recorded attempts (``doc/failures.md``).
+     - One stage is drawn first (``layout/et_line.tcl``, DRC clean, LVS matched) and its extraction runs 1.09 to 1.31 times the schematic (``doc/extraction.md``). The stage is starved lightly (36/0.35 and 24/0.25 um) with 2 and 2.5 um band capacitors, so band 3 is about 1.5 times band 0 at vmid. The fast end at ss is 1.29 ns on the schematic and 1.568 ns in the model at the measured ratio, against the 1.50 ns aimed for, after three recorded attempts (``doc/failures.md``). The replica's delay copy is drawn too and runs up to 6.0% below the stage's ratio at ss.
      - ``line`` rows ``delay_short``, ``delay_long`` and ``band_overlap`` at every corner; the model what-if at the measured ratio (``doc/range_whatif.md``). The 1.50 ns aim stands in ``signoff/pending``.
    * - R38
      - Where bands barely differ, the lock can fall near either end of the window, where the line stalled (every band at 0.60 V at ss cold).
      - high
-     - A floor leg (0.42/5 um, gated by en) on pbias keeps the line running at the bottom of the window. The lock points lie between 0.72 and 0.87 V at 400, 500 and 600 MHz at tt, ss and ff (model, schematic), at least 120 mV inside the window. At the measured extraction ratio the 600 MHz lock at ss moves to 0.991 V, 59 mV below the top. At ss cold band 3 still loses pulses at 0.60 and 0.70 V.
+     - A floor leg (0.42/5 um, gated by en) on pbias keeps the line running at the bottom of the window. The lock points lie between 0.72 and 0.87 V at 400, 500 and 600 MHz at tt, ss and ff (model, schematic), at least 120 mV inside the window. At the measured extraction ratio the 600 MHz lock at ss moves to 0.995 V, 55 mV below the top. In band 3 at 0.60 V the line still loses pulses after a start at every corner (start bench), with three floor-leg sizes tried.
      - ``line`` sweep over the window at every corner; model lock points. The ss cold crossing and the 80 mV at the extraction ratio stand in ``signoff/pending``.
    * - R39
      - The bandwidth spread from 3.35 MHz (ss, 600 MHz) to 25 MHz (ff).
      - medium
-     - The pump's reference adds a current from a 2/1 um lvt copy of the bias input device on vctrl to a fixed part from a 140 kohm resistor, so the pump current rises with the line bias (41 to 65 uA over the corners at the lock points). The model gives 17.1 to 20.4 MHz at tt, 8.5 to 12.9 MHz at ss and 29.7 to 30.3 MHz at ff MHz on the schematic and 6.08 to 30.8 MHz at the measured extraction ratio.
+     - The pump's reference adds a current from a 2/1 um lvt copy of the bias input device on vctrl to a fixed part from a 140 kohm resistor, so the pump current rises with the line bias (41 to 65 uA over the corners at the lock points). An NMOS holds the header's drain at ground while ok is low, so the follower never floats (``doc/failures.md``). The model gives 17.1 to 20.4 MHz at tt, 8.5 to 12.9 MHz at ss and 29.7 to 30.3 MHz at ff on the schematic and 6.01 to 30.8 MHz at the measured extraction ratio.
      - ``model`` rows ``bandwidth_low`` and ``bandwidth_high`` at every corner.
    * - R40
      - Analog power was 8.35 mW against 6 mW.
      - high
-     - Not met. With the wider switches that hold the ripple row the power bench gives 10.9 mW at tt with the fixed-reference pump and 12.8 mW with the follower pump. The small-switch trial took 7.9 mW but lost the ripple row. A half-size replica copy would save about 1.2 mW (scratch deck, not run on the line bench).
+     - Not met. With the wider switches that hold the ripple row the power bench gives 11.07 mW at tt. Three smaller switch sizes took 7.91 to 10.48 mW and each lost the ripple row at ss. The replica copies cannot be scaled down, because their 2 um band capacitors are at the kit's minimum.
      - ``power`` row ``analog_power`` with its breakdown by rail; the miss stands in ``signoff/pending``.
    * - R42
      - A halved pump fails bandwidth_low only while the lowest bandwidth is under 6 MHz.
@@ -220,5 +220,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R44
      - A ratio measured on the committed stage would not hold for the resized one, and copies of the stage in the replica and the monitor could run at another ratio.
      - high
-     - The stage is extracted at its final sizes beside the monitor's delay copy, whose ratio lies within 0.034 of the stage's at every point. The data replica holds an exact copy of the stage; its drawn copy comes with the whole line.
+     - The stage is extracted at its final sizes beside the monitor's delay copy, whose ratio lies within 0.034 of the stage's at every point. The replica's delay copy (stage, load and both buffer copies) is drawn too, and its ratio lies up to 4.8, 6.0 and 3.3% below the stage's at tt, ss and ff, so it is recorded on its own.
      - ``make ratio`` (``doc/extraction.md``); the replica and window rows on the extracted line come with the line layout.

@@ -1,6 +1,6 @@
 # Range and bandwidth with a slower line
 
-An extracted line runs at 0.45 to 0.8 of its bare schematic's speed, so the line, its bands and the pump are sized for the schematic with margin. We check that margin with the loop model: every line delay measured at a corner is multiplied by 1.25, and rows 1 and 6 of the specification are read again from the scaled tables. The pump currents, filter capacitance, bias pole and PFD timing stay as measured, since extraction changes the line and not those blocks.
+An extracted line runs at 0.45 to 0.8 of its bare schematic's speed, so the line, its bands and the pump are sized for the schematic with margin. We check that margin with the loop model: every line delay measured at a corner is multiplied by 1.25, and rows 1 and 6 of the specification are read again from the scaled tables. The pump currents, filter capacitance, bias pole and PFD timing stay as measured, since extraction changes the line and not those blocks. The first runs scaled by 1.25, and the resized line is scaled by the ratios measured on its drawn stage.
 
 ## Method
 
@@ -11,23 +11,27 @@ An extracted line runs at 0.45 to 0.8 of its bare schematic's speed, so the line
 
 ## Results
 
-The run: the model bench at tt, ss and ff (`signoff sim signoff/etalon.toml model --corner C`) on the schematic netlists of the committed line, bias and pump, then the what-if command on the three `model_record.json` files. Every figure is from the model, fed with the measured tables of that corner.
+The run: the model bench at tt, ss and ff in the spec check of commit ab58c02 (`signoff run signoff/etalon.toml --only spec`, the resized line with the follower pump), then `whatif --ratios` on its three `model_record.json` files with the ratios of the extraction ratio bench run of 22:29 UTC (`doc/extraction.md`). Every figure is from the model, fed with the measured tables of that corner.
 
 | Corner | Line delay | Shortest (ns) | Longest (ns) | Least band overlap (%) | Lock band, vctrl at 400, 500, 600 MHz | Bandwidth, 400 to 600 MHz (MHz) |
 |---|---|---|---|---|---|---|
-| tt | schematic | 1.082 | 3.946 | 93.0 | 3, 0.787 V; 2, 0.823 V; 1, 0.849 V | 8.28 to 11.81 |
-| tt | 1.25 x schematic | 1.353 | 4.933 | 93.0 | 2, 0.823 V; 0, 0.824 V; 0, 0.900 V | 5.92 to 10.32 |
-| ss | schematic | 1.417 | 4.401 | 88.9 | 2, 0.831 V; 0, 0.816 V; 0, 0.909 V | 3.22 to 5.61 |
-| ss | 1.25 x schematic | 1.772 | 5.502 | 88.9 | 0, 0.816 V; 0, 0.935 V; 0, none | no lock at 600 MHz |
-| ff | schematic | 0.796 | 3.368 | 95.9 | 3, 0.735 V; 3, 0.776 V; 3, 0.817 V | 17.54 to 23.40 |
-| ff | 1.25 x schematic | 0.995 | 4.211 | 95.9 | 3, 0.776 V; 3, 0.828 V; 1, 0.832 V | 16.05 to 20.15 |
+| tt | schematic | 0.982 | 3.783 | 91.8 | 3, 0.783 V; 3, 0.847 V; 1, 0.832 V | 17.13 to 20.36 |
+| tt | extraction ratio | 1.161 | 4.377 | 94.0 | 3, 0.823 V; 1, 0.831 V; 0, 0.855 V | 15.89 to 19.40 |
+| ss | schematic | 1.301 | 4.373 | 87.3 | 1, 0.775 V; 0, 0.796 V; 0, 0.867 V | 8.53 to 12.86 |
+| ss | extraction ratio | 1.568 | 5.090 | 90.7 | 0, 0.795 V; 0, 0.887 V; 0, 0.995 V | 6.01 to 12.23 |
+| ff | schematic | 0.706 | 4.099 | 95.9 | 3, 0.721 V; 3, 0.766 V; 3, 0.807 V | 29.71 to 30.35 |
+| ff | extraction ratio | 0.819 | 4.788 | 96.8 | 3, 0.745 V; 3, 0.793 V; 3, 0.836 V | 28.09 to 30.78 |
 
 ## Reading
 
-- Rows 1 and 6 hold at tt and ff on the slower line. The shortest delay stays below 1.67 ns (1.353 and 0.995 ns), adjacent bands overlap by 93% and 96%, and the bandwidth stays between 5.9 and 20.2 MHz.
-- At ss the slower line misses both rows. Its fastest delay is 1.772 ns, so 600 MHz is out of reach (row 1), and with no lock there the bandwidth row cannot be read at 600 MHz (row 6). On the schematic the ss bandwidth at 600 MHz is already 3.22 MHz, because the lock sits at 0.909 V on the flat end of band 0 (K_DL 2.7 ns/V).
-- The longest delays are lower bounds, because the model's tables end where a band passes 5 ns. The line bench reads the slow end at 8.5 to 10 ns.
-- R20 therefore stays open on the committed sizes. The fast end at ss must move from 1.417 ns to about 1.34 ns, and the pump current must rise with vctrl so that the 600 MHz lock keeps its loop gain.
+- Rows 1 and 6 hold at every corner with the line at its measured extraction ratio. The shortest delay stays below 1.67 ns (1.568 ns at ss), adjacent bands overlap by at least 90.7%, and the bandwidth stays between 6.0 and 30.8 MHz.
+- The design aims are missed at ss. The shortest delay there is 1.568 ns against the 1.50 ns aimed for, and the 600 MHz lock sits at 0.995 V, 55 mV below the top of the window against 80 mV. Both stand in `signoff/pending` with three recorded attempts (`doc/failures.md`).
+- The pump that follows the bias keeps the bandwidth's spread over the corners and frequencies at 3.6 on the schematic and 5.1 at the extraction ratio, against 7.5 on the schematic of the line before the resize.
+- The longest delays are lower bounds, because the model's tables end where a band passes 5 ns. The line bench reads the slow end at 6.5 to 7.5 ns on the schematic.
+
+## Before the resize
+
+The same what-if with every delay of the earlier line scaled by 1.25 held rows 1 and 6 at tt and ff, but at ss the fastest delay became 1.772 ns and 600 MHz had no lock. On the schematic the ss bandwidth at 600 MHz was already 3.22 MHz, because the lock sat at 0.909 V on the flat end of band 0 (K_DL 2.7 ns/V). That run led to the resize.
 
 ## A trial sizing that was not taken
 
