@@ -4,7 +4,7 @@ etalon-taps is a ten-phase receive-clock DLL for SKY130 at 1.8 V and 500 MHz, de
 
 The loop locks the line to exactly one period with a pulse-swallow start. The release flop that lets the PFD out of reset is clocked from the PFD's own reference net and cleared while start is low, so the first line edge is always swallowed and line edge k is compared with reference edge k+1. A tap-pattern check flags a lock at two periods, and four switched-capacitor bands set the range, so the loop closes where its gain and headroom are best.
 
-The control window of vctrl runs from 0.60 V (bottom) to 1.05 V (top), with vmid at 0.85 V. The line is swept, its range judged and no pulse may be lost over the whole window, and the search picks the slowest band that is early at vmid, so the lock falls between about 0.7 and 0.85 V, clear of both ends. A floor leg in the bias keeps the line running at the bottom of the window when cold, and the pump's current rises with the line's bias current, so the loop gain changes less across the window and the corners.
+The control window of vctrl runs from 0.60 V (bottom) to 1.05 V (top), with vmid at 0.85 V. The line is swept and its range judged over the whole window, where no pulse may be lost (in band 3 at the bottom this is still open), and the search picks the slowest band that is early at vmid, so the lock falls between about 0.7 and 0.85 V, clear of both ends. A floor leg in the bias keeps the line running at the bottom of the window when cold, and the pump's current rises with the line's bias current, so the loop gain changes less across the window and the corners.
 
 ```
 ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 … stage 10 ─► stage 11 (load only)
@@ -19,37 +19,39 @@ ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 �
 
 ## Results
 
-The loop is built as schematics with junction areas and estimated wire loads. No layout is drawn yet. The figures below come from the clean-clone CI run of commit cba187d on an idle machine (`CI`). The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
+The loop is built as schematics with junction areas and estimated wire loads. One slice of the line (a stage with its tap and loop buffers), the monitor's delay copy and the data replica's delay copy are drawn (`make layout`, 0 DRC errors, LVS match), and extracted they run 1.10 to 1.31 times their schematics (`doc/extraction.md`); the rows below are still read on the schematics. The figures come from the spec check of commit ab58c02 (`signoff run signoff/etalon.toml --only spec`, `spec`), whose circuits the later commits leave unchanged, except the start row, which comes from `signoff sim` runs of the start bench with its bottom cases (`start`). The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Line delay, shortest in the window | at most 1.67 ns | 1.076 | 1.407 | 0.793 | schematic, `line`, CI |
-| Line delay, longest in the window | at least 2.5 ns | 9.43 | 8.58 | 10.66 | schematic, `line`, CI |
-| Band overlap | at least 10% | 98.1 | 96.6 | 100.0 | schematic, `line`, CI |
-| Static phase error (row 2) | within 120 ps | -8.2, -8.2 | -12.5, -13.9 | +6.4, +6.4 | schematic, `loop`, CI |
-| Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -7.07 to +6.17 | | | schematic, `line`, CI |
-| Systematic tap error (R3) | within 5 ps | -1.97 | -1.67 | +3.31 | schematic, `line`, CI |
-| Data replica against tap 0 (R2) | within 20 ps | +0.42 (mismatch -4.85 to +5.50) | +0.97 | +0.57 | schematic, `line`, CI |
-| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.92 | | model, `model`, CI |
-| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 23.8 | 29.0 | 16.8 | schematic, `ripple`, CI |
-| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 8.91 to 13.00 | 3.33 to 7.18 | 18.94 to 24.98 | model, `model`, CI |
-| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 13.0 ps, 58 | 30.5 ps, 58 | 13.8 ps, 64 | model, `model`, CI |
-| Analog power at 500 MHz (row 8) | at most 6 mW | **8.42 (miss)** | | | schematic, `power`, CI |
-| Standby current, lanes toggling (row 8) | at most 50 uA | 16.0 | | | schematic, `power`, CI |
-| Cold start from either rail, band search included (stretch) | at most 600 cycles | 286 | 310 | 310 | model with et_ctrl in Icarus, `model`, CI |
-| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 52 and 30 cycles | yes, 69 and 29 cycles | yes, 40 and 37 cycles | schematic, `loop`, CI |
-| Model against transistors, 0.2 UI step | at most 20% | 9.64 | 8.17 | 11.22 | model and schematic, `step`, CI |
-| Wrong PFD pairings after a start (R1, R17) | 0 | 0 of 8 | 0 of 7 | 0 of 8 | schematic, `start`, CI |
-| Monitor window edges (R19) | 50 to 110 ps | -77.7, +93.5 | -62.5, +93.8 | -88.0, +100.7 | schematic, `monitor`, CI |
-| Monitor early flip (R34) | within 20 ps | -4.9 | -4.4 | +0.7 | schematic, `monitor`, CI |
-| Preset from either rail to 10 mV (R32) | at most 106 ns | 49.1 | 63.5 | 37.4 | schematic, `model`, CI |
-| Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, CI |
+| Line delay, shortest in the window | at most 1.67 ns | 0.977 | 1.293 | 0.703 | schematic, `line`, spec |
+| Line delay, longest in the window | at least 2.5 ns | 6.47 | 7.55 | 5.03 | schematic, `line`, spec |
+| Band overlap | at least 10% | 96.2 | 94.7 | 97.5 | schematic, `line`, spec |
+| Static phase error (row 2) | within 120 ps | +1.1, +1.1 | -1.4, -1.1 | +6.0, +6.0 | schematic, `loop`, spec |
+| Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -6.12 to +4.17 | | | schematic, `line`, spec |
+| Systematic tap error (R3) | within 5 ps | -1.70 | -1.92 | -3.22 | schematic, `line`, spec |
+| Data replica against tap 0 (R2) | within 20 ps | -2.99 (mismatch -8.85 to +2.23) | -3.44 | -2.54 | schematic, `line`, spec |
+| Data replica width error, 35% and 65% pulses (R33) | within 20 ps | -2.32, -1.56 (mismatch -15.82 to +6.36) | +2.66, +2.78 | -5.11, -4.12 | schematic, `line`, spec |
+| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.78 | | model, `model`, spec |
+| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 27.7 | 26.3 | 16.9 | schematic, `ripple`, spec |
+| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 17.13 to 20.36 | 8.53 to 12.86 | 29.71 to 30.35 | model, `model`, spec |
+| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 7.1 ps, 58 | 20.1 ps, 58 | 17.8 ps, 62 | model, `model`, spec |
+| Analog power at 500 MHz (row 8) | at most 6 mW | **11.07 (miss)** | | | schematic, `power`, spec |
+| Standby current, lanes toggling (row 8) | at most 50 uA | 16.1 | | | schematic, `power`, spec |
+| Cold start from either rail, band search included (stretch) | at most 600 cycles | 294 | 294 | 310 | model with et_ctrl in Icarus, `model`, spec |
+| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 53 and 42 cycles | yes, 65 and 35 cycles | yes, 44 and 41 cycles | schematic, `loop`, spec |
+| Model against transistors, 0.2 UI step | at most 20% | 11.36 | 11.16 | 11.70 | model and schematic, `step`, spec |
+| Wrong PFD pairings after a start (R1, R17, R28) | 0 | 0 of 10 | 0 of 9 | 0 of 10 | schematic, `start` |
+| Monitor window edges (R19) | 50 to 110 ps | -84.8, +95.1 | -68.9, +90.9 | -93.4, +102.6 | schematic, `monitor`, spec |
+| Monitor early flip (R34) | within 20 ps | -3.7 | -4.5 | -1.9 | schematic, `monitor`, spec |
+| Preset from either rail to 10 mV (R32) | at most 106 ns | 50.0 | 64.5 | 38.3 | schematic, `model`, spec |
+| Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, spec |
 
-The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -80.6/+91.7, -66.1/+93.2 and -87.8/+101.2 ps at tt, ss and ff, within 4 ps of the monitor bench. Supply ripple at ss is met with 1.0 ps to spare: 14.0 ps of amplitude there comes from the line's own supply sensitivity, so more margin must come from the line and its bias. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of an earlier run and `doc/tuning.png` the line's sweep at each corner. The noise budget by source is in `doc/noise.md`, and the what-if run of rows 1 and 6 with the line 25% slower is in `doc/range_whatif.md`: it holds at tt and ff and misses both rows at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
+The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -89.7/+96.3, -64.9/+92.4 and -93.3/+102.6 ps at tt, ss and ff, within 5 ps of the monitor bench. The start row counts the eight side cases (seven at ss, where band 3 cannot run below T at 600 MHz) and the two cases at the bottom of the window, band 3 at 0.60 V, where the line loses its first pulse and then stalls at most corners and frequencies but every pairing keeps its sign. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02. The noise budget by source is in `doc/noise.md`, and the what-if of rows 1 and 6 with the line at its measured extraction ratio is in `doc/range_whatif.md`: both rows hold at every corner, with 1.568 ns as the shortest delay at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`, run on the sizes before the resize. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
-- Analog power is 8.42 mW. By rail: line and bias 3.08, data replicas 2.08, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.59, monitor 0.45, line branch 0.15, divider and reference detector 0.10 mW. A resizing that reached 5.72 mW lost pulses in the slow bands and was not taken.
-- The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the line layout.
+- Analog power is 11.07 mW. By rail: line and bias 4.87, data replicas 2.76, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.71, monitor 0.50, line branch 0.17, divider and reference detector 0.10 mW. Smaller switches took 7.91 to 10.48 mW and each lost the supply ripple row.
+- In band 3 at the bottom of the window the line loses pulses after a start, and at the extraction ratio the shortest delay at ss (1.568 ns) and the 600 MHz lock's distance from the top of the window at ss (55 mV) miss the design aims of 1.50 ns and 80 mV.
+- The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the whole line layout.
 
 ## CI time
 
@@ -132,7 +134,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | Bench | What it runs | Figures |
 |---|---|---|
 | `line` | Line, bias, line branch and one data replica, with every tap and loop buffer loaded; vctrl swept in each band, then held at lock (D = T). A mismatch sample finds its own lock and reads only the tap spacing and the replica | `delay_min_ns`, `delay_max_ns`, `band_overlap_pct`, `tap_error_ps`, `tap_error_sys_ps`, `kdl_ns_per_v`, `replica_offset_ps` |
-| `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T. The two frequencies run one after the other | `wrong_pairings` over the first three PFD events of each case |
+| `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T, and the slowest band at the bottom of the window (0.60 V). The two frequencies run one after the other | `wrong_pairings` over the first three PFD events of each case |
 | `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 100 steps a cycle. The two releases run one after the other, each after its own band search | `locked`, `phase_error_ps` for each release |
 | `power` | The analog top locked at 500 MHz with the four lanes toggling, each rail on its own source, then standby entered in the plan's order | `analog_mw`, `standby_ua`, power by rail |
 | `monitor` | The analog top held at the 500 MHz lock point with the pump off, then a reference whose period moves each cycle, so that each PFD event has its own error | `window_early_ps`, `window_late_ps`, `early_flip_ps`, `harmonic_errors` |
