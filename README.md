@@ -55,22 +55,22 @@ Misses, each in `signoff/pending` with its reason:
 
 ## CI time
 
-CI is bounded at 60 minutes on this 8-core machine. The clean-clone run of cba187d, with an empty HOME on an otherwise idle machine, took 49 minutes 55 seconds: build and tests under a minute, the spec check 30.3 minutes and the planted faults 19.3 minutes, all three caught. signoff takes one core from its pool for each run and starts runs in the order of the locked rows. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), so no more simulators than cores run at once. The line, power, monitor and ripple decks run through the same runner as one case each, so every bench prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches). The logic bench runs Icarus and prints none, so its wall time is given. On the idle machine each run's wall time came within 0.1 minutes of its CPU time.
+CI is bounded at 60 minutes on this 8-core machine. The clean-clone run of f823f8b, with an empty HOME on an otherwise idle machine, took 46 minutes 19 seconds: build and tests under a minute (356 tests, the layout drawn once by them), the spec check 28.9 minutes and the planted faults 16.9 minutes, all three caught. Its verdict is SIGNOFF OPEN, since the rows of `signoff/pending` still fail. signoff takes one core from its pool for each run and starts runs in the order of the locked rows. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), so no more simulators than cores run at once. The line, power, monitor and ripple decks run through the same runner as one case each, so every bench prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches). The logic bench runs Icarus and prints none.
 
 | Bench | Runs | CPU minutes a run in the CI run | Total |
 |---|---|---|---|
-| `line` | 3 corners, 20 mismatch samples | 5.1, 4.7, 7.5 (tt, ss, ff); samples 0.8 to 1.3 | 38.5 |
-| `loop` | 3 | 16.6, 17.4, 18.2 | 52.2 |
-| `model` | 3, and 3 at 105 °C | 9.1, 10.0, 11.3; 5.8, 5.8, 6.0 | 47.9 |
-| `step` | 3 | 7.5, 7.7, 11.9 | 27.2 |
-| `ripple` | 3 | 7.8, 8.2, 9.8 | 25.8 |
-| `monitor` | 3 | 3.5, 3.6, 3.8 | 10.9 |
-| `power` | 1 | 8.0 | 8.0 |
-| `start` | 3 | 2.0, 1.9, 3.1 | 6.9 |
-| `logic` | 1 | none printed, 0.2 minutes of wall time | 0.2 |
-| planted faults | `model` 3, `start` 3, `logic` 1 | model 7.5, 8.3, 11.7; start 2.2, 2.1, 3.1 | 35.2 |
+| `line` | 3 corners, 20 mismatch samples | 4.2, 3.4, 6.4 (tt, ss, ff); samples 0.6 to 1.1 | 31.3 |
+| `loop` | 3 | 13.5, 13.7, 16.8 | 44.0 |
+| `model` | 3, and 3 at 105 °C | 7.3, 7.7, 11.3; 6.6, 6.2, 6.2 | 45.3 |
+| `step` | 3 | 8.8, 8.3, 12.0 | 29.1 |
+| `ripple` | 3 | 5.6, 5.9, 7.6 | 19.1 |
+| `monitor` | 3 | 2.9, 3.7, 4.3 | 10.9 |
+| `power` | 1 | 6.8 | 6.8 |
+| `start` | 3 | 2.1, 2.5, 3.7 | 8.3 |
+| `logic` | 1 | none printed | |
+| planted faults | `model` 3, `start` 3, `logic` 1 | model 7.7, 7.9, 9.1; start 2.4, 2.6, 3.2 | 32.9 |
 
-The spec check uses about 218 CPU-minutes. A second clean-clone run, of 4e932a5 (the same circuits and benches, with only this README, the review and the pending list changed), took 58 minutes 42 seconds on the same idle machine: spec 34.8 minutes and faults 23.5 minutes. The runs that started in its first minutes used the same CPU time as in the first run or less (line, loop, ripple), while those that started later used up to half as much again (monitor 5.2 to 5.8 minutes a run against 3.5 to 3.8, the step run at ff 15.9 against 11.9, the pump fault's model run at ff 13.3 against 11.7). The host itself ran slower during that run, and on such a host CI has only a few minutes in hand. The faults take longer than their CPU time suggests, because signoff gives each of the three faults two cores: the pump fault's three model runs go two and then one, so its run at ff (11.7 minutes) starts 7.5 minutes in and ends the whole run. The loop bench's runs are the longest single runs (up to 18.2 minutes). The model bench's window deck costs about 2.5 CPU-minutes in each of its nine runs.
+The spec check uses about 195 CPU-minutes. The faults take longer than their CPU time suggests, because signoff gives each of the three faults two cores, so the filter fault's three model runs go two and then one, and its run at ff ends the whole run. The loop bench's runs are the longest single runs (up to 16.8 minutes). Earlier clean-clone runs of the line before the resize took 49 minutes 55 seconds and, on a slower host, 58 minutes 42 seconds, so CI has about ten minutes in hand on this machine.
 
 ## Logic
 
