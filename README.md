@@ -4,7 +4,7 @@ etalon-taps is a ten-phase receive-clock DLL for SKY130 at 1.8 V and 500 MHz, de
 
 The loop locks the line to exactly one period with a pulse-swallow start. The release flop that lets the PFD out of reset is clocked from the PFD's own reference net and cleared while start is low, so the first line edge is always swallowed and line edge k is compared with reference edge k+1. A tap-pattern check flags a lock at two periods, and four switched-capacitor bands set the range, so the loop closes where its gain and headroom are best.
 
-The control window of vctrl runs from 0.60 V (bottom) to 1.05 V (top), with vmid at 0.85 V. The line is swept and its range judged over the whole window, where no pulse may be lost (in band 3 at the bottom this is still open), and the search picks the slowest band that is early at vmid, so the lock falls between about 0.7 and 0.85 V, clear of both ends. A floor leg in the bias keeps the line running at the bottom of the window when cold, and the pump's current rises with the line's bias current, so the loop gain changes less across the window and the corners.
+The control window of vctrl runs from 0.60 V (bottom) to 1.05 V (top), with vmid at 0.85 V. The line is swept and its range judged over the whole window, where no pulse may be lost (near the bottom this is still open), and the search picks the slowest band that is early at vmid, so the lock falls between about 0.7 and 0.85 V, clear of both ends. A floor leg in the bias keeps the line running at the bottom of the window when cold, and the pump's current rises with the line's bias current, so the loop gain changes less across the window and the corners.
 
 ```
 ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 … stage 10 ─► stage 11 (load only)
@@ -50,7 +50,7 @@ The cycles of the loop rows count the reference cycles until the error stays wit
 
 Misses, each in `signoff/pending` with its reason:
 - Analog power is 11.07 mW. By rail: line and bias 4.87, data replicas 2.76, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.71, monitor 0.50, line branch 0.17, divider and reference detector 0.10 mW. Smaller switches took 7.91 to 10.48 mW and each lost the supply ripple row.
-- In band 3 at the bottom of the window the line loses pulses after a start, and at the extraction ratio the shortest delay at ss (1.568 ns) and the 600 MHz lock's distance from the top of the window at ss (55 mV) miss the design aims of 1.50 ns and 80 mV.
+- Near the bottom of the window the line loses pulses after a start (band 3 at 0.60 V at every corner on the start bench, and band 0 at 0.60 V at tt in a scratch deck), and at the extraction ratio the shortest delay at ss (1.568 ns) and the 600 MHz lock's distance from the top of the window at ss (55 mV) miss the design aims of 1.50 ns and 80 mV.
 - The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the whole line layout.
 
 ## CI time

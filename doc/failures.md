@@ -258,8 +258,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Pulses lost at the bottom of the window in the slowest band
 
-- **Seen:** the start bench's case at the bottom of the window (band 3, vctrl 0.60 V, a start into a running reference) loses the first pulse and then passes no edge to tap 10 at tt, ss and ff at 600 MHz, and at tt and ss at 400 MHz. Only ff at 400 MHz runs clean. The line bench does not see it, because it times a single edge at each point of its sweep. A scratch deck of the same start at 600 MHz passed edges to tap 10 at 0.70 V at tt, stalled before tap 5 at 0.65 V, and at ss stalled before tap 8 even at 0.70 V.
-- **Cause:** at the bottom of the window band 3 holds two to five periods in the line, and each starved inverter then needs about as long to swing as the reference's half period, so the pulses narrow stage by stage and die. The PFD then pairs with the later pulse at a skew near D, which still reads late, so start_pairing holds.
+- **Seen:** the start bench's case at the bottom of the window (band 3, vctrl 0.60 V, a start into a running reference) loses the first pulse and then passes no edge to tap 10 at tt, ss and ff at 600 MHz, and at tt and ss at 400 MHz. Only ff at 400 MHz runs clean. The line bench does not see it, because it times a single edge at each point of its sweep. A scratch deck of the same start at 600 MHz, counting six rising edges at each tap within 40 ns, shows that the other bands lose pulses too. Band 0 passes at 0.65 V at tt, at 0.70 V at ss and at 0.60 V at ff, and stalls at 0.60 V at tt and at 0.65 V at ss. Band 2 stalls at 0.60 V at tt and ss. Band 3 passes at 0.70 V at tt, and stalls at 0.65 V at tt and at 0.70 V at ss.
+- **Cause:** at the bottom of the window the slow bands hold two to five periods in the line, and each starved inverter then needs about as long to swing as the reference's half period, so the pulses narrow stage by stage and die. The PFD then pairs with the later pulse at a skew near D, which still reads late, so start_pairing holds.
 - **Attempts:** (1) the floor leg of et_bias at 0.42/5 um, as committed; (2) at 0.42/2.5 um; (3) at 0.42/1.5 um. At tt and 600 MHz, with vctrl at 0.60 V, the line stalled before tap 1, tap 5 and tap 8 (scratch deck of the start bench's case).
 - **Open:** the lock points lie between 0.72 and 0.87 V (model, schematic), and the loop, ripple and step benches lock there without a lost pulse, but the bottom of the window still loses pulses in band 3. It stands in `signoff/pending`.
 
