@@ -70,7 +70,7 @@ CI is bounded at 60 minutes on this 8-core machine. The clean-clone run of f823f
 | `logic` | 1 | none printed | |
 | planted faults | `model` 3, `start` 3, `logic` 1 | model 7.7, 7.9, 9.1; start 2.4, 2.6, 3.2 | 32.9 |
 
-The spec check uses about 195 CPU-minutes. The faults take longer than their CPU time suggests, because signoff gives each of the three faults two cores, so the filter fault's three model runs go two and then one, and its run at ff ends the whole run. The loop bench's runs are the longest single runs (up to 16.8 minutes). Earlier clean-clone runs of the line before the resize took 49 minutes 55 seconds and, on a slower host, 58 minutes 42 seconds, so CI has about ten minutes in hand on this machine.
+The spec check uses about 195 CPU-minutes. The faults take longer than their CPU time suggests, because signoff gives each of the three faults two cores, so the filter fault's three model runs go two and then one, and its run at ff ends the whole run. The loop bench's runs are the longest single runs (up to 16.8 minutes). A second clean-clone run, of 2bc3c60 (the same circuits and benches, with only documents and the pending list changed), took 52 minutes 21 seconds on the same idle machine: spec 31.0 minutes and faults 20.9 minutes. Earlier clean-clone runs of the line before the resize took 49 minutes 55 seconds and, on a slower host, 58 minutes 42 seconds, so CI has under ten minutes in hand on this machine.
 
 ## Logic
 
