@@ -1,6 +1,5 @@
 etalon-taps line bench: delay against vctrl for each band, lock point and tap spacing at 500 MHz
 
-.include $ROOT/cells/et_line.spice
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {vdd}
@@ -26,14 +25,20 @@ xswallow refl start lb0 in open run vdd vss et_swallow
 cw_in in vss 4f
 
 * DATA REPLICA INTO THE TAP-5 LANE FLOP
-xreplica data_in en b0 b1 pbias nbias data_out vdd vss et_datarep
+* Lane 0 runs the data; the other lanes' receivers sit idle.
+xreplica data_in en rep_in0 vdd vss et_datarep
+xreplica1 vss en rep_in1 vdd vss et_datarep
+xreplica2 vss en rep_in2 vdd vss et_datarep
+xreplica3 vss en rep_in3 vdd vss et_datarep
 cw_data data_out vss 30f
 
 * BIAS AND LINE
 xbias vctrl en pbias nbias vdd vss et_bias
 xline in b0 b1 pbias nbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 vdd vdd vdd vss et_line
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10
++ rep_in0 rep_in1 rep_in2 rep_in3 data_out rep_out1 rep_out2 rep_out3 vss mon_delay
++ vdd vdd vdd vdd vdd vss et_line
 
 * TAP LOADS: LANE FLOP CLOCK AND 150 UM OF MET2
 xlane0 tap0 vss lane_q0 lane_qb0 vdd vss et_saff

@@ -1,5 +1,4 @@
 loop: whole transistor loop released from 0.7 T and 1.3 T
-.include $ROOT/cells/et_line.spice
 .include $ROOT/cells/et_core.spice
 .include $ROOT/cells/et_dll.spice
 .param per=2n vc0=0.85 b0=0 b1=0 pump=0 tstart=1.3n

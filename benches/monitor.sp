@@ -1,5 +1,4 @@
 monitor: phase monitor window of the analog top, held at the 500 MHz lock point
-.include $ROOT/cells/et_line.spice
 .include $ROOT/cells/et_core.spice
 .include $ROOT/cells/et_dll.spice
 .param vc0=0.85 b0=0 b1=0 tstart=1.3n
@@ -232,7 +231,7 @@ alterparam clock = 0
 reset
 alter @vsweep[pwl] = points
 tran 20p $&tstop
-wrdata sweep.txt v(tap0) v(tap10) v(xdut.up) v(xdut.dn) v(inwin) v(early) v(harmonic) v(vctrl) v(xdut.xmon.any_n) v(xdut.xmon.dly)
+wrdata sweep.txt v(tap0) v(tap10) v(xdut.up) v(xdut.dn) v(inwin) v(early) v(harmonic) v(vctrl) v(xdut.mon_start) v(xdut.mon_delay)
 setplot const
 .endc
 .end

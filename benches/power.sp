@@ -1,5 +1,4 @@
 power: analog power locked at 500 MHz and standby current entered from lock
-.include $ROOT/cells/et_line.spice
 .include $ROOT/cells/et_core.spice
 .include $ROOT/cells/et_dll.spice
 .param per=2n vc0=0.85 b0=0 b1=0 pump=0 tsb=1u

@@ -1,5 +1,4 @@
 ripple: tap 10 displacement for a 10 mV, 50 MHz ripple on the supply of the locked loop
-.include $ROOT/cells/et_line.spice
 .include $ROOT/cells/et_core.spice
 .include $ROOT/cells/et_dll.spice
 .param per=2n vc0=0.85 b0=0 b1=0 pump=0 ripple=0 trelease=40.5n

@@ -1,5 +1,4 @@
 start: PFD pairing over the first cycles after a start
-.include $ROOT/cells/et_line.spice
 .include $ROOT/cells/et_core.spice
 .param per=2n vc=0.85 b0=0 b1=0
 
@@ -21,9 +20,13 @@ xbias vctrl bias_en pbias nbias vdd 0 et_bias
 * TIMING CORE WITH PUMP AND MONITOR AS ITS LOAD
 xcore ref_in band0 band1 start bias_en ref_ok pbias nbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ up upb dn dnb open s3 s7 vdd vdd vdd vdd vdd vdd 0 et_core
++ up upb dn dnb open s3 s7
++ 0 0 0 0 rep0 rep1 rep2 rep3 mon_start mon_delay
++ vdd vdd vdd vdd vdd vdd vdd 0 et_core
 xpump up upb dn dnb 0 ref_ok vctrl vdd 0 et_pump
-xmon up dn s3 s7 open band0 band1 pbias nbias early inwin harmonic vdd 0 et_phasemon
+xmon up dn s3 s7 open mon_delay mon_start early inwin harmonic vdd 0 et_phasemon
+cw_mon_start mon_start 0 2f
+cw_mon_delay mon_delay 0 2f
 vlane_d lane_d 0 0
 .include $ROOT/benches/tap_loads.inc
 

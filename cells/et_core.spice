@@ -1,6 +1,8 @@
 .subckt et_core ref_in band0 band1 start bias_en ref_ok pbias nbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ up upb dn dnb open s3 s7 vdd_branch vdd_line vdd_tap vdd_loop vdd_pfd vdd_mon vss
++ up upb dn dnb open s3 s7
++ rep_in0 rep_in1 rep_in2 rep_in3 data_out0 data_out1 data_out2 data_out3 mon_in mon_out
++ vdd_branch vdd_line vdd_tap vdd_loop vdd_rep vdd_pfd vdd_mon vss
 
 * LINE BRANCH AND SWALLOW START
 xrefbuf ref_in bias_en refl vdd_branch vss et_refbuf
@@ -8,10 +10,12 @@ cw_refl refl vss 20f
 xswallow refl start lb0 lin open run vdd_branch vss et_swallow
 cw_lin lin vss 4f
 
-* LINE
+* LINE, WITH THE REPLICA AND MONITOR DELAY COPIES
 xline lin band0 band1 pbias nbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 vdd_line vdd_tap vdd_loop vss et_line
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10
++ rep_in0 rep_in1 rep_in2 rep_in3 data_out0 data_out1 data_out2 data_out3 mon_in mon_out
++ vdd_line vdd_tap vdd_loop vdd_rep vdd_mon vss et_line
 
 * REFERENCE SIDE: PFD AND HARMONIC SAMPLERS ON LB0
 * The swallow's release flop is clocked from the PFD's own ref net (lb0), so

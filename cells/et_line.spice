@@ -1,10 +1,13 @@
 .subckt et_line in b0 b1 pbias nbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 vdd_line vdd_tap vdd_loop vss
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10
++ rep_in0 rep_in1 rep_in2 rep_in3 data_out0 data_out1 data_out2 data_out3 mon_in mon_out
++ vdd_line vdd_tap vdd_loop vdd_rep vdd_mon vss
 
 * STAGES
 * Stage 0 only shapes the input edge and stage 11 only loads stage 10, so
-* stages 1 to 10 all see the same load.
+* stages 1 to 10 all see the same load. The drawn block carries its own
+* wiring, so no estimated wire load stands here.
 xstage0 in line0 b0 b1 pbias nbias vdd_line vss et_stage
 xstage1 line0 line1 b0 b1 pbias nbias vdd_line vss et_stage
 xstage2 line1 line2 b0 b1 pbias nbias vdd_line vss et_stage
@@ -44,19 +47,14 @@ xloop8 line8 lb8 vdd_loop vss et_tapbuf
 xloop9 line9 lb9 vdd_loop vss et_tapbuf
 xloop10 line10 lb10 vdd_loop vss et_tapbuf
 
-* WIRES
-* Each stage output runs about 40 um: 20 um to the next stage and 10 um to
-* each of its two buffers.
-cw_line0 line0 vss 8f
-cw_line1 line1 vss 8f
-cw_line2 line2 vss 8f
-cw_line3 line3 vss 8f
-cw_line4 line4 vss 8f
-cw_line5 line5 vss 8f
-cw_line6 line6 vss 8f
-cw_line7 line7 vss 8f
-cw_line8 line8 vss 8f
-cw_line9 line9 vss 8f
-cw_line10 line10 vss 8f
-cw_line11 line11 vss 2f
+* DATA REPLICA DELAY COPIES
+* Each lane's gated data runs through a copy of stage 0 with its loads and
+* tap buffer, on the line's own bias and band tracks.
+xrep0 rep_in0 data_out0 rep_stage0 rep_lb0 rep_load0 b0 b1 pbias nbias vdd_rep vss et_repcopy
+xrep1 rep_in1 data_out1 rep_stage1 rep_lb1 rep_load1 b0 b1 pbias nbias vdd_rep vss et_repcopy
+xrep2 rep_in2 data_out2 rep_stage2 rep_lb2 rep_load2 b0 b1 pbias nbias vdd_rep vss et_repcopy
+xrep3 rep_in3 data_out3 rep_stage3 rep_lb3 rep_load3 b0 b1 pbias nbias vdd_rep vss et_repcopy
+
+* MONITOR DELAY COPY
+xmoncopy mon_in mon_out mon_load b0 b1 pbias nbias vdd_mon vss et_moncopy
 .ends et_line

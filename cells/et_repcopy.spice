@@ -1,4 +1,6 @@
 .subckt et_repcopy in out stage lb load_mid b0 b1 pbias nbias vdd vss
+
+* STAGE 0 COPY
 XMstage_m1 stage_psrc1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 XMstage_m2 stage_mid in stage_psrc1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -29,6 +31,8 @@ XMstage_m11 stage_band0_2 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 a
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 XMstage_m12 stage_band1_2 b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+
+* FIRST HALF OF STAGE 1 AND A LOOP BUFFER, AS THE LINE LOADS STAGE 0
 XMload_m1 load_psrc1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 XMload_m2 load_mid stage load_psrc1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -52,6 +56,10 @@ XMloop_m3 lb loop_mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad='int(
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 XMloop_m4 lb loop_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+
+* TAP BUFFER COPY
+* Its input PMOS is 5/0.15 um against the tap buffer's 4/0.3 um, which
+* balances the copy's rising and falling delays for the pulse width.
 XMtap_m1 tap_mid stage vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 XMtap_m2 tap_mid stage vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

@@ -191,15 +191,15 @@ class Node:
 # buffers switch fast, and four kicks across their ramps are enough for rows
 # a tenth of the total.
 NODES = [
-    Node("stage_mid", "xstage1.mid", "fall", "tap1", 8, 0, "xsmid", "noise_smid.raw"),
-    Node("stage_out", "line1", "rise", "tap1", 8, 0, "xsout", "noise_sout.raw"),
-    Node("loop_mid", "xloop1.mid", "fall", "lb1", 4, 0, "xtmid", "noise_tmid.raw"),
+    Node("stage_mid", "xline.xstage1_mid", "fall", "tap1", 8, 0, "xsmid", "noise_smid.raw"),
+    Node("stage_out", "xline.line1", "rise", "tap1", 8, 0, "xsout", "noise_sout.raw"),
+    Node("loop_mid", "xline.xloop1_mid", "fall", "lb1", 4, 0, "xtmid", "noise_tmid.raw"),
     Node("loop_out", "lb1", "rise", "lb1", 4, 0, "xtout", "noise_tout.raw"),
     Node("refbuf_mid", "xrefbuf.outb", "fall", "tap1", 4, 1, "xrmid", "noise_rmid.raw"),
     Node("refbuf_out", "refl", "rise", "tap1", 4, 1, "xrout", "noise_rout.raw"),
     Node("swallow_mid", "xswallow.gateb", "fall", "tap1", 4, 1, "xgmid", "noise_gmid.raw"),
     Node("swallow_out", "in", "rise", "tap1", 4, 1, "xgout", "noise_gout.raw"),
-    Node("tap_mid", "xtap1.mid", "fall", "tap1", 4, 1, "xtmid", "noise_tmid.raw"),
+    Node("tap_mid", "xline.xtap1_mid", "fall", "tap1", 4, 1, "xtmid", "noise_tmid.raw"),
     Node("tap_out", "tap1", "rise", "tap1", 4, 1, "xtout", "noise_tout.raw"),
 ]
 
@@ -658,7 +658,7 @@ def white_check(budget_dir, workdir, current=38e-6, step=10e-12, edges=60, jobs=
     deck = (budget_dir / "base" / "isf.sp").read_text()
     point = (budget_dir / "base" / "noise_point.spice").read_text()
     stop = 0.2e-9 + (SETTLE_CYCLES + 2 + edges) * period
-    source = f"inoise 0 xstage1.mid dc 0 trrandom(1 {step:.6e} 0 {current:.6e} 0)"
+    source = f"inoise 0 xline.xstage1_mid dc 0 trrandom(1 {step:.6e} 0 {current:.6e} 0)"
     decks = []
     for name, lines in (("noisy", [source]), ("clean", [])):
         folder = workdir / name

@@ -81,6 +81,7 @@ set track_w 0.32
 set rail_w 1.2
 set ring_gap 0.3
 set riser_gap 0.9   ;# half gap between the two buffers, keeps their wells 1.27 um apart
+set cell_gap 1.4    ;# between cells whose signal track or supply differs, keeps their wells 1.27 um apart
 
 # DRAWING PRIMITIVES
 proc grid {value} {
@@ -138,6 +139,12 @@ proc drop {x y1 y2} {
 set ports(et_slice) {in out tap lb b0 b1 pbias nbias vdd_line vdd_tap vdd_loop vss}
 set ports(et_moncopy) {any_n dly dly_load b0 b1 pbias nbias vdd vss}
 set ports(et_repcopy) {in out stage lb load_mid b0 b1 pbias nbias vdd vss}
+set ports(et_last_stage) {in b0 b1 pbias nbias vdd_line vss}
+set ports(et_line) {in b0 b1 pbias nbias
+    tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
+    lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10
+    rep_in0 rep_in1 rep_in2 rep_in3 data_out0 data_out1 data_out2 data_out3 mon_in mon_out
+    vdd_line vdd_tap vdd_loop vdd_rep vdd_mon vss}
 
 proc pin {name layer x1 y1 x2 y2} {
     global ports
@@ -147,6 +154,14 @@ proc pin {name layer x1 y1 x2 y2} {
     set index [lsearch -exact $ports([cellname list self]) $name]
     if {$index < 0} {error "$name is no port of [cellname list self]"}
     port make [expr {$index + 1}]
+}
+
+# A label on a small metal1 patch over a subcell's track, so the flat
+# extraction names that net after the schematic.
+proc name_net {name x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.14}] [expr {$x + 0.15}] [expr {$y + 0.14}]
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c m1
 }
 
 proc note {name layer x y} {
@@ -465,7 +480,8 @@ proc cap_size {root} {
 # BUFFER
 # One et_tapbuf beside the riser at xr, mirrored by dir (-1 left, 1 right);
 # its first inverter sits next to the riser and its sizes come from the
-# variables under sizes. Returns the x of the output pin and of the far edge.
+# variables under sizes. Returns the x of the output pin, of the far edge and
+# of a point on the middle node's track.
 proc buffer {prefix xr dir rows ysupply sizes} {
     global riser_gap ring_gap
     dict with rows {}
@@ -547,7 +563,7 @@ proc buffer {prefix xr dir rows ysupply sizes} {
     set xb [expr {max([dev $p1 xright], [dev $p2 xright]) - $ring_gap / 2.0 + 0.18}]
     set finger [expr {max([dev $p1 finger], [dev $p2 finger])}]
     rect nwell $xa [expr {$ybp - $finger - 1.84}] $xb [expr {$ybp + 0.265}]
-    return [list $xo $far]
+    return [list $xo $far [grid [expr {($xgate2 + $xmid) / 2.0}]]]
 }
 
 # A cell left from an earlier run would be drawn over, so refuse it.
@@ -590,9 +606,10 @@ proc tracks {rows width names} {
 # STAGE WITH ITS BUFFERS
 # The stage band with the tap buffer left and the loop buffer right of the
 # output riser. stage is the prefix of the stage's size variables; tap and
-# loop are each an instance prefix and a size prefix. Returns the rows and
-# the x positions that the cell needs for its tracks and pins.
-proc stage_and_buffers {stage tap loop} {
+# loop are each an instance prefix and a size prefix. Without buffers only
+# the stage is drawn, on the same rows. Returns the rows and the x positions
+# that the cell needs for its tracks and pins.
+proc stage_and_buffers {stage tap loop {buffers 1}} {
     global rail_w riser_gap track_pitch
     lassign $tap tap_name tap_sizes
     lassign $loop loop_name loop_sizes
@@ -624,17 +641,21 @@ proc stage_and_buffers {stage tap loop} {
     set gap 1.0   ;# room for the output riser between the N devices
     lassign [starved [list $m7 $m8 $m9 $m10 $m11 $m12 $c4 $c5 $c6] $right1 $rows $gap] xin2 xout2 right2
     set xr [grid [expr {[dev $m10 xright] + $gap / 2.0}]]
+    if {!$buffers} {
+        return [dict merge $rows [dict create xin1 $xin1 xout1 $xout1 xin2 $xin2 xout2 $xout2 \
+            width [grid [expr {$right2 + 0.3}]]]]
+    }
 
     # buffers
-    lassign [buffer $tap_name $xr -1 $rows $ytap $tap_sizes] xtap
-    lassign [buffer $loop_name $xr 1 $rows $yloop $loop_sizes] xloop loopfar
+    lassign [buffer $tap_name $xr -1 $rows $ytap $tap_sizes] xtap tapfar xtapmid
+    lassign [buffer $loop_name $xr 1 $rows $yloop $loop_sizes] xloop loopfar xloopmid
     via1 $xr $ysig
     via1 $xr $ybin
     vwire m2 $xr $ysig $ybin 0.2
 
     set width [grid [expr {max($right2, $loopfar + 0.7) + 0.3}]]
     return [dict merge $rows [dict create xin1 $xin1 xout1 $xout1 xin2 $xin2 xout2 $xout2 \
-        xtap $xtap xloop $xloop width $width]]
+        xtap $xtap xloop $xloop xtapmid $xtapmid xloopmid $xloopmid width $width]]
 }
 
 # ET_SLICE
@@ -665,6 +686,7 @@ proc slice {} {
     pin lb m2 [expr {$xloop - 0.1}] [expr {$ytop - 0.4}] [expr {$xloop + 0.1}] $ytop
 
     puts "et_slice: [format %.2f $width] x [format %.2f $ytop] um"
+    return $rows
 }
 
 # ET_REPCOPY
@@ -712,6 +734,7 @@ proc repcopy {} {
     pin lb m2 [expr {$xloop - 0.1}] [expr {$ytop - 0.4}] [expr {$xloop + 0.1}] $ytop
 
     puts "et_repcopy: [format %.2f $width] x [format %.2f $ytop] um"
+    return [dict merge $rows [dict create width $width]]
 }
 
 # ET_MONCOPY
@@ -756,12 +779,139 @@ proc moncopy {} {
     rect nwell 0 [expr {$yp - 0.265}] $width [expr {$yp + $ptop + 1.84}]
 
     puts "et_moncopy: [format %.2f $width] x [format %.2f $ytop] um"
+    return [dict merge $rows [dict create width $width xgate $xgate]]
+}
+
+# ET_LAST_STAGE
+# Stage 11 only loads stage 10: a slice's stage on the same rows without
+# buffers, so line10 meets its input where it meets a slice's.
+proc last_stage {} {
+    global rail_w track_w
+    fresh et_last_stage
+    units microns
+
+    set rows [stage_and_buffers stage {tap tap} {loop tap} 0]
+    dict with rows {}
+
+    hwire m1 0 [expr {$xin1 + 0.16}] $ysig $track_w
+    hwire m1 [expr {$xout1 - 0.16}] [expr {$xin2 + 0.16}] $ysig $track_w
+    hwire m1 [expr {$xout2 - 0.16}] $width $ysig $track_w
+    pin in m1 0 [expr {$ysig - $track_w / 2}] 0.3 [expr {$ysig + $track_w / 2}]
+    tracks $rows $width {ypbias pbias yb1 b1 yb0 b0 ynbias nbias}
+
+    pin vdd_line m1 0 0 $width [expr {$yp + 0.25}]
+    pin vss m1 0 [expr {$yn - 0.25}] $width [expr {$yn - 0.25 + $rail_w}]
+    rect nwell 0 [expr {$yp - 0.265}] $width [expr {$yp + $ptop + 1.84}]
+    return $rows
+}
+
+# ET_LINE
+# Places a drawn cell with its origin at (x, 0) under the instance name name.
+proc put {cell name x} {
+    box [grid $x] 0 [grid $x] 0
+    select cell [getcell $cell child 0 0]
+    identify $name
+    select clear
+}
+
+# Bias, band and ground tracks across a gap between two cells.
+proc bridge {rows x1 x2} {
+    global rail_w track_w
+    dict with rows {}
+    foreach y [list $ypbias $yb1 $yb0 $ynbias] {
+        hwire m1 $x1 $x2 $y $track_w
+    }
+    rect m1 $x1 [expr {$yn - 0.25}] $x2 [expr {$yn - 0.25 + $rail_w}]
+}
+
+# The slices abut; the last stage, the replica copies and the monitor copy
+# follow in the same row, each after a gap that cuts the signal track and
+# the supply rails.
+proc line {slice_rows last_rows rep_rows mon_rows} {
+    global cell_gap rail_w track_w
+    fresh et_line
+    units microns
+    dict with slice_rows {}
+    set pitch $width
+
+    # stages
+    for {set k 0} {$k < 11} {incr k} {
+        put et_slice slice$k [expr {$k * $pitch}]
+    }
+    put et_last_stage stage11 [expr {11 * $pitch}]
+    set x [grid [expr {11 * $pitch + [dict get $last_rows width]}]]
+
+    # replica and monitor copies
+    set xrep {}
+    for {set i 0} {$i < 4} {incr i} {
+        bridge $slice_rows $x [expr {$x + $cell_gap}]
+        if {$i > 0} {
+            # the replica supply crosses too
+            rect m1 $x 0 [expr {$x + $cell_gap}] [expr {$yp + 0.25}]
+            rect m1 $x [expr {$yloop - 0.3}] [expr {$x + $cell_gap}] [expr {$ytap + 0.3}]
+        }
+        set x [grid [expr {$x + $cell_gap}]]
+        put et_repcopy rep$i $x
+        lappend xrep $x
+        set x [grid [expr {$x + [dict get $rep_rows width]}]]
+    }
+    bridge $slice_rows $x [expr {$x + $cell_gap}]
+    set xmon [grid [expr {$x + $cell_gap}]]
+    put et_moncopy moncopy $xmon
+    set width [grid [expr {$xmon + [dict get $mon_rows width]}]]
+
+    # ports
+    set low [expr {$ysig - $track_w / 2}]
+    set high [expr {$ysig + $track_w / 2}]
+    pin in m1 0 $low 0.3 $high
+    foreach {key name} {yb0 b0 yb1 b1 ypbias pbias ynbias nbias} {
+        set y [dict get $slice_rows $key]
+        pin $name m1 0 [expr {$y - $track_w / 2}] 0.3 [expr {$y + $track_w / 2}]
+    }
+    for {set k 0} {$k < 11} {incr k} {
+        set x [expr {$k * $pitch + $xtap}]
+        pin tap$k m2 [expr {$x - 0.1}] [expr {$ytop - 0.4}] [expr {$x + 0.1}] $ytop
+    }
+    for {set k 0} {$k < 11} {incr k} {
+        set x [expr {$k * $pitch + $xloop}]
+        pin lb$k m2 [expr {$x - 0.1}] [expr {$ytop - 0.4}] [expr {$x + 0.1}] $ytop
+    }
+    foreach x $xrep i {0 1 2 3} {
+        pin rep_in$i m1 $x $low [expr {$x + 0.3}] $high
+    }
+    foreach x $xrep i {0 1 2 3} {
+        set x [expr {$x + [dict get $rep_rows xtap]}]
+        pin data_out$i m2 [expr {$x - 0.1}] [expr {$ytop - 0.4}] [expr {$x + 0.1}] $ytop
+    }
+    pin mon_in m1 $xmon $low [expr {$xmon + 0.3}] $high
+    set x [expr {$xmon + [dict get $mon_rows xgate]}]
+    pin mon_out m1 [expr {$x - 0.7}] $low [expr {$x - 0.4}] $high
+    pin vdd_line m1 0 0 0.3 [expr {$yp + 0.25}]
+    pin vdd_tap m1 0 [expr {$ytap - 0.3}] 0.3 [expr {$ytap + 0.3}]
+    pin vdd_loop m1 0 [expr {$yloop - 0.3}] 0.3 [expr {$yloop + 0.3}]
+    set x [lindex $xrep 0]
+    pin vdd_rep m1 $x 0 [expr {$x + 0.3}] [expr {$yp + 0.25}]
+    pin vdd_mon m1 $xmon 0 [expr {$xmon + 0.3}] [expr {$yp + 0.25}]
+    pin vss m1 0 [expr {$yn - 0.25}] 0.3 [expr {$yn - 0.25 + $rail_w}]
+
+    # stage nets named as in the schematic, for the benches' probes
+    for {set k 0} {$k < 11} {incr k} {
+        set x0 [expr {$k * $pitch}]
+        name_net line$k [expr {$x0 + $pitch}] $ysig
+        name_net xstage${k}_mid [expr {$x0 + ($xout1 + $xin2) / 2.0}] $ysig
+        name_net xtap${k}_mid [expr {$x0 + $xtapmid}] $ybmid
+        name_net xloop${k}_mid [expr {$x0 + $xloopmid}] $ybmid
+    }
+
+    puts "et_line: [format %.2f $width] x [format %.2f $ytop] um"
 }
 
 # WRITE
-slice
-moncopy
-repcopy
+set slice_rows [slice]
+set mon_rows [moncopy]
+set rep_rows [repcopy]
+set last_rows [last_stage]
+line $slice_rows $last_rows $rep_rows $mon_rows
 load et_slice
 cellname delete (UNNAMED)
 writeall force
@@ -770,3 +920,5 @@ load et_moncopy
 gds write et_moncopy.gds
 load et_repcopy
 gds write et_repcopy.gds
+load et_line
+gds write et_line.gds

@@ -7,8 +7,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEM = ROOT / "xschem"
 BUILT = ROOT / "build" / "xschem"
+CELLS = ROOT / "cells"
 LEVELS = [ROOT / "cells" / name for name in ("et_line.spice", "et_core.spice", "et_dll.spice")]
 SCHEMATICS = sorted(XSCHEM.glob("et_*.sch"))
+COPIES = [ROOT / "cells" / name for name in ("et_repcopy.spice", "et_moncopy.spice")]
 
 
 def symbol_pins(path):
@@ -53,7 +55,7 @@ def test_levels_call_known_subcircuits_with_all_ports():
     known = {}
     for netlist in BUILT.glob("et_*.spice"):
         known.update(subcircuits(netlist.read_text()))
-    for level in LEVELS:
+    for level in LEVELS + COPIES:
         known.update(subcircuits(level.read_text()))
     for level in LEVELS:
         for name, words in instances(level.read_text()):
@@ -87,12 +89,28 @@ def device_sizes(text):
     return sorted(sizes, key=str)
 
 
-@pytest.mark.parametrize("cell", ["et_stage", "et_tapbuf", "et_refbuf"])
-def test_data_replica_holds_a_copy_of(cell):
-    replica = device_sizes((BUILT / "et_datarep.spice").read_text())
-    for size in device_sizes((BUILT / f"{cell}.spice").read_text()):
-        assert size in replica, f"{cell} device {size} has no copy in et_datarep"
-        replica.remove(size)
+def test_data_replica_receiver_copies_the_line_branch():
+    receiver = device_sizes((BUILT / "et_datarep.spice").read_text())
+    for size in device_sizes((BUILT / "et_refbuf.spice").read_text()):
+        assert size in receiver, f"et_refbuf device {size} has no copy in et_datarep"
+        receiver.remove(size)
+
+
+# The replica's tap buffer copy has its input PMOS at 5/0.15 um where the tap
+# buffer has 4/0.3 um, which balances its rising and falling delays.
+BALANCED = ("sky130_fd_pr__pfet_01v8", "4", "0.3")
+
+
+def test_replica_copy_holds_a_stage_and_its_loads():
+    copy = device_sizes((CELLS / "et_repcopy.spice").read_text())
+    stage = device_sizes((BUILT / "et_stage.spice").read_text())
+    buffer = device_sizes((BUILT / "et_tapbuf.spice").read_text())
+    wanted = stage + first_inverter_sizes((BUILT / "et_stage.spice").read_text()) + buffer + buffer
+    wanted.remove(BALANCED)
+    for size in wanted:
+        assert size in copy, f"line device {size} has no copy in et_repcopy"
+        copy.remove(size)
+    assert copy == [("sky130_fd_pr__pfet_01v8", "5", "0.15")]
 
 
 def first_inverter_sizes(text):
@@ -108,11 +126,11 @@ def first_inverter_sizes(text):
 
 
 def test_monitor_delay_copy_holds_the_first_inverter():
-    copy = device_sizes((BUILT / "et_phasemon.spice").read_text())
+    copy = device_sizes((CELLS / "et_moncopy.spice").read_text())
     first = first_inverter_sizes((BUILT / "et_stage.spice").read_text())
     assert len(first) == 9
     for size in first:
-        assert size in copy, f"et_stage first-inverter device {size} has no copy in et_phasemon"
+        assert size in copy, f"et_stage first-inverter device {size} has no copy in et_moncopy"
         copy.remove(size)
 
 
@@ -130,11 +148,67 @@ def switch_gates(text, drains):
 
 def test_monitor_delay_copy_switches_with_the_band():
     stage = switch_gates((BUILT / "et_stage.spice").read_text(), {"band0_1", "band1_1"})
-    copy = switch_gates((BUILT / "et_phasemon.spice").read_text(), {"dly_c0", "dly_c1"})
+    copy = switch_gates((CELLS / "et_moncopy.spice").read_text(), {"dly_c0", "dly_c1"})
     assert copy == stage
 
-    ports = subcircuits((BUILT / "et_phasemon.spice").read_text())["et_phasemon"]
-    top = dict(instances((ROOT / "cells" / "et_dll.spice").read_text()))
-    monitor = top["xmon"]
-    assert monitor[ports.index("b0")] == "band0"
-    assert monitor[ports.index("b1")] == "band1"
+
+@pytest.mark.parametrize("instance, cell", [
+    ("xmoncopy", "et_moncopy"), *((f"xrep{lane}", "et_repcopy") for lane in range(4)),
+])
+def test_copies_sit_on_the_line_bias_and_band(instance, cell):
+    ports = subcircuits((CELLS / f"{cell}.spice").read_text())[cell]
+    line = dict(instances((CELLS / "et_line.spice").read_text()))
+    for port in ("b0", "b1", "pbias", "nbias", "vss"):
+        assert line[instance][ports.index(port)] == port, f"{instance}.{port}"
+
+
+# LISTED CELLS IN BENCH DECKS
+# A deck that includes or defines a listed cell would simulate its own copy in
+# place of the one that signoff supplies, which for et_line is the extraction.
+DECKS = sorted(path for folder in ("benches", "benches/model", "benches/noise", "benches/step")
+               for path in (ROOT / folder).glob("*.sp"))
+
+
+def listed_cells():
+    names = set()
+    for config in (ROOT / "signoff").glob("*.toml"):
+        if config.name.endswith(".limits.toml"):
+            continue
+        data = tomllib.loads(config.read_text())
+        names.update(data.get("library", {}).get("cells", []))
+        names.update(cell["name"] for cell in data.get("cell", []))
+    return names
+
+
+def included(path):
+    """Files that a deck includes, with $ROOT and @ROOT@ resolved; others are written at run time."""
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = words[1].replace("$ROOT", str(ROOT)).replace("@ROOT@", str(ROOT))
+            if target.startswith(str(ROOT)):
+                found.append(Path(target))
+    return found
+
+
+def test_listed_cells_include_the_drawn_line():
+    assert {"et_line", "et_repcopy", "et_moncopy", "et_stage", "et_tapbuf"} <= listed_cells()
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: str(path.relative_to(ROOT)))
+def test_deck_neither_includes_nor_defines_a_listed_cell(deck):
+    listed = listed_cells()
+    for path in [deck, *included(deck)]:
+        assert path.is_file(), f"{deck.name} includes {path}, which is missing"
+        defined = set(subcircuits(path.read_text())) & listed
+        assert not defined, f"{deck.name}: {path.name} defines {sorted(defined)}"
+
+
+def test_deck_check_sees_an_included_line(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("title\n.include $ROOT/cells/et_line.spice\n.end\n")
+    defined = set()
+    for path in included(deck):
+        defined |= set(subcircuits(path.read_text())) & listed_cells()
+    assert defined == {"et_line"}

@@ -149,10 +149,10 @@ def synthetic_wave(shift=None):
     """The node falls at 0.3 ns, the tap rises 250 ps later; shift(edge) moves tap edges."""
     time = np.arange(0, 50e-9, 2e-12)
     wave = {"time": time}
-    for vector in ("xrefbuf.outb", "refl", "xswallow.gateb", "xtap1.mid", "xloop1.mid", "lb1", "line1"):
+    for vector in ("xrefbuf.outb", "refl", "xswallow.gateb", "xline.xtap1_mid", "xline.xloop1_mid", "lb1", "xline.line1"):
         wave[f"v({vector})"] = square(time, 0.1e-9)
     wave["v(in)"] = np.where(time > 4e-9, square(time, 0.1e-9), 0.0)
-    wave["v(xstage1.mid)"] = VDD - square(time, 0.3e-9)
+    wave["v(xline.xstage1_mid)"] = VDD - square(time, 0.3e-9)
     tap = square(time, 0.55e-9)
     if shift is not None:
         tap = np.zeros_like(time)
@@ -169,7 +169,7 @@ def square_once(time, rise, width=1e-9, ramp=100e-12):
     return VDD * (up - down)
 
 
-NODE = noise.Node("stage_mid", "xstage1.mid", "fall", "tap1", 4, 0, "xsmid", "noise_smid.raw")
+NODE = noise.Node("stage_mid", "xline.xstage1_mid", "fall", "tap1", 4, 0, "xsmid", "noise_smid.raw")
 
 
 def kicked(kicks, response):
@@ -222,7 +222,7 @@ def test_kick_sources_carry_the_charge():
     kicks = [noise.Kick("stage_mid", 0.0, 0.5e-15, 10e-9, 10.25e-9),
              noise.Kick("stage_mid", 0.0, -0.5e-15, 12e-9, 12.25e-9)]
     (line,) = noise.kick_sources(kicks, nodes=[NODE])
-    assert line.startswith("ikick_stage_mid 0 xstage1.mid pwl(")
+    assert line.startswith("ikick_stage_mid 0 xline.xstage1_mid pwl(")
     values = [float(word) for word in line[line.index("(") + 1:-1].split()]
     time, current = np.array(values[0::2]), np.array(values[1::2])
     assert np.all(np.diff(time) > 0)

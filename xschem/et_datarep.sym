@@ -8,36 +8,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -70 60 -70 {}
-L 4 -60 70 60 70 {}
-L 4 -60 -70 -60 70 {}
-L 4 60 -70 60 70 {}
-T {@symname} 0 -100 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 75 0 0 0.25 0.25 {hcenter=true}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=in dir=in}
-L 4 -80 -50 -60 -50 {}
-T {in} -55 -56 0 0 0.2 0.2 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=en dir=in}
+L 4 -60 -50 60 -50 {}
+L 4 -60 30 60 30 {}
+L 4 -60 -50 -60 30 {}
+L 4 60 -50 60 30 {}
+T {@symname} 0 -80 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 35 0 0 0.25 0.25 {hcenter=true}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=in dir=in}
 L 4 -80 -30 -60 -30 {}
-T {en} -55 -36 0 0 0.2 0.2 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=b0 dir=in}
+T {in} -55 -36 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=en dir=in}
 L 4 -80 -10 -60 -10 {}
-T {b0} -55 -16 0 0 0.2 0.2 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=b1 dir=in}
-L 4 -80 10 -60 10 {}
-T {b1} -55 4 0 0 0.2 0.2 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=pbias dir=in}
-L 4 -80 30 -60 30 {}
-T {pbias} -55 24 0 0 0.2 0.2 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=nbias dir=in}
-L 4 -80 50 -60 50 {}
-T {nbias} -55 44 0 0 0.2 0.2 {}
-B 5 77.5 -52.5 82.5 -47.5 {name=out dir=out}
-L 4 60 -50 80 -50 {}
-T {out} 55 -56 0 1 0.2 0.2 {}
-B 5 77.5 -32.5 82.5 -27.5 {name=vdd dir=inout}
+T {en} -55 -16 0 0 0.2 0.2 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=out dir=out}
 L 4 60 -30 80 -30 {}
-T {vdd} 55 -36 0 1 0.2 0.2 {}
-B 5 77.5 -12.5 82.5 -7.5 {name=vss dir=inout}
+T {out} 55 -36 0 1 0.2 0.2 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=vdd dir=inout}
 L 4 60 -10 80 -10 {}
-T {vss} 55 -16 0 1 0.2 0.2 {}
+T {vdd} 55 -16 0 1 0.2 0.2 {}
+B 5 77.5 7.5 82.5 12.5 {name=vss dir=inout}
+L 4 60 10 80 10 {}
+T {vss} 55 4 0 1 0.2 0.2 {}

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 220 -60 220 -60 -20 {}
-T {@symname} -50 225 0 0 0.25 0.25 {}
+P 4 5 -60 -20 60 -20 60 180 -60 180 -60 -20 {}
+T {@symname} -50 185 0 0 0.25 0.25 {}
 T {@name} -50 -35 0 0 0.25 0.25 {}
 L 7 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=up dir=in}
@@ -25,18 +25,12 @@ T {s7} -55 55 0 0 0.15 0.15 {}
 L 7 -80 80 -60 80 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=open dir=in}
 T {open} -55 75 0 0 0.15 0.15 {}
-L 7 -80 180 -60 180 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=b0 dir=in}
-T {b0} -55 175 0 0 0.15 0.15 {}
-L 7 -80 200 -60 200 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=b1 dir=in}
-T {b1} -55 195 0 0 0.15 0.15 {}
 L 7 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=pbias dir=in}
-T {pbias} -55 95 0 0 0.15 0.15 {}
-L 7 -80 120 -60 120 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=nbias dir=in}
-T {nbias} -55 115 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=dly dir=in}
+T {dly} -55 95 0 0 0.15 0.15 {}
+L 7 60 60 80 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=any_n dir=out}
+T {any_n} 55 55 0 1 0.15 0.15 {}
 L 7 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=early dir=out}
 T {early} 55 -5 0 1 0.15 0.15 {}

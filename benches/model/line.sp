@@ -1,7 +1,6 @@
 model line: bias poles and line delay against vctrl, in the analog top with every tap loaded
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/et_line.spice
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
@@ -20,18 +19,14 @@ rclk clk_source ref_in 50
 xrefbuf ref_in en in vdd vss et_refbuf
 cw_in in vss 24f
 xbias vctrl en pbias nbias vdd vss et_bias
+* The drawn line holds the replica and monitor delay copies on its bias, here
+* with their inputs low.
 xline in b0 b1 pbias nbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 vdd vdd vdd vss et_line
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10
++ vss vss vss vss rep0 rep1 rep2 rep3 vss copy
++ vdd vdd vdd vdd vdd vss et_line
 vss vss 0 0
-
-* BIAS LOADS: DATA REPLICAS AND MONITOR COPY
-* Their stage copies sit on pbias and nbias beside the line.
-xreplica0 vss en b0 b1 pbias nbias rep0 vdd vss et_datarep
-xreplica1 vss en b0 b1 pbias nbias rep1 vdd vss et_datarep
-xreplica2 vss en b0 b1 pbias nbias rep2 vdd vss et_datarep
-xreplica3 vss en b0 b1 pbias nbias rep3 vdd vss et_datarep
-xmonitor_copy vss copy b0 b1 pbias nbias vdd vss et_stage
 
 * TAP LOADS
 .include $ROOT/benches/tap_loads.inc

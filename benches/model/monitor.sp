@@ -1,7 +1,6 @@
 model monitor: edges of the monitor's inwin window at the 500 MHz lock point, against the lag of FB behind REF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/et_line.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -17,11 +16,13 @@ vband1 b1 0 {$BAND1*vdd}
 xbias vctrl vdd pbias nbias vdd vss et_bias
 xline ref_in b0 b1 pbias nbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 vdd vdd vdd vss et_line
-xreplica0 vss vdd b0 b1 pbias nbias rep0 vdd vss et_datarep
-xreplica1 vss vdd b0 b1 pbias nbias rep1 vdd vss et_datarep
-xreplica2 vss vdd b0 b1 pbias nbias rep2 vdd vss et_datarep
-xreplica3 vss vdd b0 b1 pbias nbias rep3 vdd vss et_datarep
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10
++ rep_in0 rep_in1 rep_in2 rep_in3 rep0 rep1 rep2 rep3 mon_start mon_delay
++ vdd vdd vdd vdd vdd vss et_line
+xreplica0 vss vdd rep_in0 vdd vss et_datarep
+xreplica1 vss vdd rep_in1 vdd vss et_datarep
+xreplica2 vss vdd rep_in2 vdd vss et_datarep
+xreplica3 vss vdd rep_in3 vdd vss et_datarep
 .include $ROOT/benches/tap_loads.inc
 vlane_d lane_d 0 0
 
@@ -91,7 +92,9 @@ ropen open_source open 50
 * held vctrl.
 xpfd lb0 lb10 open open vdd up upb dn dnb vdd vss et_pfd
 xpump up upb dn dnb vss vdd vctrl vdd vss et_pump
-xmonitor up dn vss vdd open b0 b1 pbias nbias early inwin harmonic vdd vss et_phasemon
+xmonitor up dn vss vdd open mon_delay mon_start early inwin harmonic vdd vss et_phasemon
+cw_mon_start mon_start vss 2f
+cw_mon_delay mon_delay vss 2f
 cw_early early vss 20f
 cw_inwin inwin vss 20f
 cw_harmonic harmonic vss 20f

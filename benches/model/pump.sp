@@ -50,7 +50,7 @@ cflops_fb fb 0 10f
 xpfd ref fb vdd vdd vdd pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 et_pfd
 xpfd_load pfd_up pfd_upb pfd_dn pfd_dnb vdd vdd pfd_vctrl vdd 0 et_pump
 vpfd_vctrl pfd_vctrl 0 0.85
-xmonitor pfd_up pfd_dn 0 vdd vdd 0 0 pbias nbias early inwin harmonic vdd 0 et_phasemon
+xmonitor pfd_up pfd_dn 0 vdd vdd 0 any_n early inwin harmonic vdd 0 et_phasemon
 
 .control
 set num_threads=1

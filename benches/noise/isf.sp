@@ -26,32 +26,22 @@ cw_refl refl vss 20f
 xswallow refl start lb0 in open run vdd vss et_swallow
 cw_in in vss 4f
 
-* BIAS AND A SHORT PIECE OF LINE
+* BIAS AND THE DRAWN LINE
 * Stage 1 stands for every stage from 1 to 10: it is driven by a starved
-* stage and loaded by the next stage and two buffers, as in et_line.
+* stage and loaded by the next stage and two buffers. The replica and
+* monitor copies are held low.
 xbias vctrl en pbias nbias vdd vss et_bias
-xstage0 in line0 b0 b1 pbias nbias vdd vss et_stage
-xstage1 line0 line1 b0 b1 pbias nbias vdd vss et_stage
-xstage2 line1 line2 b0 b1 pbias nbias vdd vss et_stage
-cw_line0 line0 vss 8f
-cw_line1 line1 vss 8f
-cw_line2 line2 vss 8f
+xline in b0 b1 pbias nbias
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10
++ vss vss vss vss rep0 rep1 rep2 rep3 vss mon
++ vdd vdd vdd vdd vdd vss et_line
 
-* TAP BUFFERS: LANE FLOP CLOCK AND 150 UM OF MET2
-xtap0 line0 tap0 vdd vss et_tapbuf
-xtap1 line1 tap1 vdd vss et_tapbuf
-xtap2 line2 tap2 vdd vss et_tapbuf
-xlane0 tap0 vss lane_q0 lane_qb0 vdd vss et_saff
-xlane1 tap1 vss lane_q1 lane_qb1 vdd vss et_saff
-xlane2 tap2 vss lane_q2 lane_qb2 vdd vss et_saff
-cw_tap0 tap0 vss 30f
-cw_tap1 tap1 vss 30f
-cw_tap2 tap2 vss 30f
+* TAP LOADS
+.include $ROOT/benches/tap_loads.inc
+vlane_d lane_d 0 0
 
-* LOOP BUFFERS: THREE FLOP CLOCK INPUTS AND THE PFD WIRE
-xloop0 line0 lb0 vdd vss et_tapbuf
-xloop1 line1 lb1 vdd vss et_tapbuf
-xloop2 line2 lb2 vdd vss et_tapbuf
+* LOOP BUFFER LOADS: THREE FLOP CLOCK INPUTS AND THE PFD WIRE
 xlbload0a lb0 vdd vss et_clkload
 xlbload0b lb0 vdd vss et_clkload
 xlbload0c lb0 vdd vss et_clkload
@@ -61,16 +51,48 @@ xlbload1c lb1 vdd vss et_clkload
 xlbload2a lb2 vdd vss et_clkload
 xlbload2b lb2 vdd vss et_clkload
 xlbload2c lb2 vdd vss et_clkload
-cw_lb0 lb0 vss 10f
-cw_lb1 lb1 vss 10f
-cw_lb2 lb2 vss 10f
+xlbload3a lb3 vdd vss et_clkload
+xlbload3b lb3 vdd vss et_clkload
+xlbload3c lb3 vdd vss et_clkload
+xlbload4a lb4 vdd vss et_clkload
+xlbload4b lb4 vdd vss et_clkload
+xlbload4c lb4 vdd vss et_clkload
+xlbload5a lb5 vdd vss et_clkload
+xlbload5b lb5 vdd vss et_clkload
+xlbload5c lb5 vdd vss et_clkload
+xlbload6a lb6 vdd vss et_clkload
+xlbload6b lb6 vdd vss et_clkload
+xlbload6c lb6 vdd vss et_clkload
+xlbload7a lb7 vdd vss et_clkload
+xlbload7b lb7 vdd vss et_clkload
+xlbload7c lb7 vdd vss et_clkload
+xlbload8a lb8 vdd vss et_clkload
+xlbload8b lb8 vdd vss et_clkload
+xlbload8c lb8 vdd vss et_clkload
+xlbload9a lb9 vdd vss et_clkload
+xlbload9b lb9 vdd vss et_clkload
+xlbload9c lb9 vdd vss et_clkload
+xlbload10a lb10 vdd vss et_clkload
+xlbload10b lb10 vdd vss et_clkload
+xlbload10c lb10 vdd vss et_clkload
+cw_lb0 lb0 vss 5f
+cw_lb1 lb1 vss 5f
+cw_lb2 lb2 vss 5f
+cw_lb3 lb3 vss 5f
+cw_lb4 lb4 vss 5f
+cw_lb5 lb5 vss 5f
+cw_lb6 lb6 vss 5f
+cw_lb7 lb7 vss 5f
+cw_lb8 lb8 vss 5f
+cw_lb9 lb9 vss 5f
+cw_lb10 lb10 vss 5f
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 run
-wrdata isf_wave.txt v(tap1) v(lb1) v(xrefbuf.outb) v(refl) v(xswallow.gateb) v(in) v(xstage1.mid) v(line1) v(xtap1.mid) v(xloop1.mid)
+wrdata isf_wave.txt v(tap1) v(lb1) v(xrefbuf.outb) v(refl) v(xswallow.gateb) v(in) v(xline.xstage1_mid) v(xline.line1) v(xline.xtap1_mid) v(xline.xloop1_mid)
 echo "isf_done = 1"
 quit
 .endc

@@ -2,7 +2,6 @@ etalon-taps noise sources: device current noise into each switching node at the 
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/et_line.spice
 * The lock point (vctrl_lock, band0, band1, period) is written by etalon.noise.
 .include noise_point.spice
 
@@ -22,7 +21,9 @@ vhalf half 0 {vdd/2}
 * BIAS WITH THE IDLE LINE AS ITS LOAD
 xbias vctrl en pbias nbias vdd vss et_bias
 xline low b0 b1 pbias nbias
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 vdd vdd vdd vss et_line
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10
++ low low low low d0 d1 d2 d3 low m0
++ vdd vdd vdd vdd vdd vss et_line
 
 * SENSED NODES
 * Each switching node is held at half the supply through 1 ohm, with the

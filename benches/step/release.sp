@@ -1,7 +1,6 @@
 step: transistor loop released with the pump on from a preset phase error
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/et_line.spice
 .include @ROOT@/cells/et_core.spice
 .include @ROOT@/cells/et_dll.spice
 .param per=@PERIOD@ vc0=@VCTRL@ b0=@BIT0@ b1=@BIT1@ pump=0 trelease=1
