@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/et_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists loop tuning test logic layout ratio clean
+.PHONY: all netlists loop tuning test logic layout picture ratio clean
 
 # TYPICAL LOOP AND ITS PLOT
 all: loop
@@ -33,9 +33,12 @@ test: netlists
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
-# SLICE AND MONITOR COPY LAYOUT, DRC AND LVS
+# LINE LAYOUT AND ITS EXTRACTION
 layout: netlists
 	PYTHON=$(PYTHON) layout/check.sh
+
+picture: layout
+	$${PYTHON_EXE:-python3} layout/picture.py build/layout/et_line.gds doc/line_layout.png
 
 # EXTRACTED AGAINST SCHEMATIC STAGE DELAY AT TT, SS AND FF
 ratio: layout

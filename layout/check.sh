@@ -36,12 +36,8 @@ for cell in et_slice et_moncopy et_repcopy et_line; do
     [ -f $cell.ext.spice ] || [ -f $cell.merged.spice ] || fail "no extracted netlist for $cell"
 done
 
-# A merged device's m carries its fingers' current, and the kit's mult
-# parameter, which only scales the mismatch, must follow it, or each merged
-# device would draw the mismatch of a single finger.
-sed -E 's/ M=([0-9]+)$/ M=\1 mult=\1/' et_line.merged.spice > et_line.ext.spice
-[ "$(grep -c ' M=' et_line.ext.spice)" = "$(grep -c ' mult=' et_line.ext.spice)" ] \
-    || fail "a merged device of et_line has no mult"
+# Per-finger junctions and the kit's mult on every merged device
+"$python" "$root/layout/merged.py" et_line.merged.spice et_line.ext.spice || fail "merged netlist of et_line"
 
 "$python" "$root/layout/wiring_cap.py" et_slice.ext.spice in out mid tap lb
 "$python" "$root/layout/wiring_cap.py" et_moncopy.ext.spice any_n dly dly_load

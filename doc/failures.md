@@ -263,3 +263,21 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Attempts:** (1) the floor leg of et_bias at 0.42/5 um, as committed; (2) at 0.42/2.5 um; (3) at 0.42/1.5 um. At tt and 600 MHz, with vctrl at 0.60 V, the line stalled before tap 1, tap 5 and tap 8 (scratch deck of the start bench's case).
 - **Open:** the lock points lie between 0.72 and 0.87 V (model, schematic), and the loop, ripple and step benches lock there without a lost pulse, but the bottom of the window still loses pulses in band 3. It stands in `signoff/pending`.
 
+
+## Extracted line three times slower to simulate
+
+- **Seen:** a line of twelve drawn slices, simulated from signoff's own extraction, took 77 s for 40 ns at tt against 23 s for the same line of schematic slices (plain ngspice, one thread, scratch deck).
+- **Cause:** Magic extracts every finger as a device of its own, so the extraction of the drawn block holds 1,246 devices where its schematic holds 455, and the models' evaluation sets the time. Every bench that holds the line would slow down with it.
+- **Fix:** `make layout` extracts et_line with Magic's conservative merge, which folds parallel fingers of one size into one device with a multiplier M (455 devices, as in the schematic), and signoff checks this netlist against the schematic (`extracted` in both configurations).
+
+## Merged extraction with every junction counted M times
+
+- **Seen:** the first merged extraction gave a fast end of 1.2133 ns at tt on the line configuration's deck, where signoff's own extraction gives 1.1571 ns. A spec check on it was stopped. The drain and source junctions summed over each net were three times those of the unmerged extraction on every stage output (23.3 against 7.7 um²) and up to sixteen times on the stages' inner source nodes.
+- **Cause:** Magic gives a merged device the summed junctions of its fingers, and ngspice multiplies them again by M. The kit's mult parameter, which scales only the mismatch, was also left at 1, so each merged device would draw the mismatch of one finger.
+- **Fix:** `layout/merged.py` divides each merged device's ad, as, pd and ps by M and sets mult to M. The junctions then agree with the unmerged extraction on every labelled net, and the deck gives 1.1605 ns against 1.1571 ns in 43 s of CPU time against 94 s (`signoff sim signoff/line.toml line --corner tt`, extraction).
+
+## Probed stage nets renamed by the flat extraction
+
+- **Seen:** in the flat extraction of the drawn block, the nets inside the slices take Magic's hierarchical names (`slice1/mid`, `slice2/in`), so the noise deck's probes and kicks on stage 1 (`xline.xstage1_mid`, `xline.line1`) named no node.
+- **Cause:** the slices are subcells and carry their own labels; the schematic's names exist only in `cells/et_line.spice`.
+- **Fix:** the top cell labels each stage's output, middle node and both buffer middle nodes on a small metal1 patch over the subcell's track (`name_net` in `layout/et_line.tcl`), and Magic prefers the top cell's label.
