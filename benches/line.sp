@@ -267,7 +267,8 @@ while phase < 4
       end
       if band >= 4
 
-* Lock band: the slowest band that is early at vmid.
+* Lock band: the slowest band that is early at vmid. Where none is, the
+* search ends in the fastest band, as the logic's does.
         let search = 0
         while search < 4
           if vmid_delay[search] > 0
@@ -276,6 +277,11 @@ while phase < 4
             end
           end
           let search = search + 1
+        end
+        if lock_band < 0
+          if vmid_delay[0] > 0
+            let lock_band = 0
+          end
         end
         let phase = 4
       end
@@ -291,6 +297,10 @@ while phase < 4
       if lock_band < 0
         if band >= 0
           let phase = 0
+        else
+          if vmid_delay[0] > 0
+            let lock_band = 0
+          end
         end
       end
     end

@@ -71,7 +71,7 @@ set rep_loop_m3_w 2.5;   set rep_loop_m3_l 0.15;   set rep_loop_m3_nf 1
 set rep_loop_m4_w 7;     set rep_loop_m4_l 0.15;   set rep_loop_m4_nf 2
 
 set rep_tap_m1_w 2;      set rep_tap_m1_l 0.3;     set rep_tap_m1_nf 1
-set rep_tap_m2_w 5;      set rep_tap_m2_l 0.15;    set rep_tap_m2_nf 2
+set rep_tap_m2_w 4;      set rep_tap_m2_l 0.15;    set rep_tap_m2_nf 2
 set rep_tap_m3_w 2.5;    set rep_tap_m3_l 0.15;    set rep_tap_m3_nf 1
 set rep_tap_m4_w 7;      set rep_tap_m4_l 0.15;    set rep_tap_m4_nf 2
 

@@ -96,7 +96,7 @@ def test_data_replica_receiver_copies_the_line_branch():
         receiver.remove(size)
 
 
-# The replica's tap buffer copy has its input PMOS at 5/0.15 um where the tap
+# The replica's tap buffer copy has its input PMOS at 4/0.15 um where the tap
 # buffer has 4/0.3 um, which balances its rising and falling delays.
 BALANCED = ("sky130_fd_pr__pfet_01v8", "4", "0.3")
 
@@ -110,7 +110,7 @@ def test_replica_copy_holds_a_stage_and_its_loads():
     for size in wanted:
         assert size in copy, f"line device {size} has no copy in et_repcopy"
         copy.remove(size)
-    assert copy == [("sky130_fd_pr__pfet_01v8", "5", "0.15")]
+    assert copy == [("sky130_fd_pr__pfet_01v8", "4", "0.15")]
 
 
 def first_inverter_sizes(text):

@@ -281,3 +281,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** in the flat extraction of the drawn block, the nets inside the slices take Magic's hierarchical names (`slice1/mid`, `slice2/in`), so the noise deck's probes and kicks on stage 1 (`xline.xstage1_mid`, `xline.line1`) named no node.
 - **Cause:** the slices are subcells and carry their own labels; the schematic's names exist only in `cells/et_line.spice`.
 - **Fix:** the top cell labels each stage's output, middle node and both buffer middle nodes on a small metal1 patch over the subcell's track (`name_net` in `layout/et_line.tcl`), and Magic prefers the top cell's label.
+
+## Data replica's pulses shortened on the extracted copy
+
+- **Seen:** on the extracted line the replica shortens both pulses by about 12 ps at tt (-12.0 and -10.9 ps for the 35% and 65% pulses) and 12.5 ps at ff, against -2.3 and -5.1 ps on the schematic, and over the 20 mismatch seeds at tt the worst pulse is 23.96 ps short against the ±20 ps of replica_width_mismatch (spec check on the extraction of commit 63d5aa7, line bench).
+- **Cause:** the drawn copy's stage output carries 25.8 fF of wiring against the schematic's 8 fF estimate, so its edges are slower, and the tap buffer copy's input inverter, with its 5/0.15 um PMOS against a 2/0.3 um NMOS, switches above half supply. A slow rising edge then crosses it late and a slow falling edge early.
+- **Attempts:** a scratch deck of the receiver, gate and the copy's own extraction, biased at each corner's lock point, gave the 65% pulse's error with the PMOS at 5, 4 and 3 um (two fingers, 0.15 um): -13.3, -1.8 and +15.2 ps at tt; at 5 and 4 um, -8.1 and +5.9 ps at ss and -15.7 and -5.5 ps at ff.
+- **Fix:** the copy's input PMOS is 4/0.15 um. The line bench on the extraction judges the rows again.
