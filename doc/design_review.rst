@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31 to R36 are mended in the circuits and benches below, and R37 to R40, R42 and R44 in the resize of the line, where R37, R38 and R40 keep open points. R43 (5 mW on the schematic) stands open with R40, and R41 and R45 come with the drawn line. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31 to R36 are mended in the circuits and benches below, and R37 to R40, R42 and R44 in the resize of the line, where R37, R38 and R40 keep open points. R43 (5 mW on the schematic) stands open with R40. R41 and R45 come with the drawn line, whose layout showed L1 to L4. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R24
      - Schematic copies of the stage in the data replicas and the monitor would run about a fifth faster than an extracted line.
      - high
-     - The drawn block will hold every copy of the stage.
-     - *pending* with the line layout.
+     - The drawn block ``et_line`` holds the twelve stages with their buffers, the four replica delay copies and the monitor's delay copy in one row on the same bias and band tracks (535.64 x 33.84 um). ``et_datarep`` keeps the lane's receiver and gate and ``et_phasemon`` its logic, and both reach their copies through ports of the block.
+     - ``line`` rows ``replica_offset``, ``replica_width`` and their mismatch rows, and the ``monitor`` rows, on the extraction.
    * - R25
      - Cold start and wake computed on a Python copy of the sequencer can pass while et_ctrl differs.
      - high
@@ -222,3 +222,33 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - The stage is extracted at its final sizes beside the monitor's delay copy, whose ratio lies within 0.034 of the stage's at every point. The replica's delay copy (stage, load and both buffer copies) is drawn too, and its ratio lies up to 4.8, 6.0 and 3.3% below the stage's at tt, ss and ff, so it is recorded on its own.
      - ``make ratio`` (``doc/extraction.md``); the replica and window rows on the extracted line come with the line layout.
+   * - R41
+     - Decks that include the line themselves would simulate its schematic beside an extracted block, and model and step would agree because both are schematic.
+     - high
+     - ``et_line`` is a listed cell with its layout and extraction in ``signoff/etalon.toml`` and in every bench's cell list, and no deck includes or defines it or its children. The noise decks kick and probe the extracted stage 1.
+     - Netlist test ``test_deck_neither_includes_nor_defines_a_listed_cell``; the sign-off report names the extraction.
+   * - R45
+     - A long line bench in the line's configuration, run after the whole loop's, would push CI past its bound.
+     - medium
+     - ``signoff/line.toml`` judges its one row on ``benches/line_fast.sp``, the drawn line alone in its fastest band at the top of the window for five periods (about a minute of CPU time a corner), and its layout fault on LVS.
+     - The clean-clone CI length in the README.
+   * - L1
+     - Magic's extraction gives every finger a device of its own, 1,246 devices against the schematic's 455, and a line of drawn slices simulated three times slower than its schematic.
+     - high
+     - The block is extracted with parallel fingers merged into one device with a multiplier, and signoff checks that netlist against the schematic.
+     - ``signoff/line.toml`` lvs and pex on the merged extraction; ``doc/failures.md``.
+   * - L2
+     - The merged extraction carried each device's summed junctions and ngspice multiplied them again, three times the stage outputs' junction area, and its mismatch was that of one finger.
+     - high
+     - ``layout/merged.py`` divides each merged device's junctions by its multiplier and sets the kit's mult to it. The fast end then reads 1.1605 ns at tt against 1.1571 ns unmerged.
+     - Tests of ``layout/merged.py``; ``line_delay_short`` in ``signoff/line.toml``.
+   * - L3
+     - On the extracted copy the data replica shortened both pulses by about 12 ps at tt and ff, and the worst of 20 mismatch seeds by 24 ps.
+     - high
+     - The tap buffer copy's input PMOS goes from 5/0.15 to 4/0.15 um, which a deck of the copy's extraction puts at -1.8, +5.9 and -5.5 ps at tt, ss and ff.
+     - ``line`` rows ``replica_width`` and ``replica_width_mismatch`` on the extraction.
+   * - L4
+     - With the extracted line no band is early at vmid at ss and 500 MHz (band 0 reads 2.18 ns), and the line bench, which looked only for an early band, found no lock and stopped.
+     - high
+     - The line bench ends its search in the fastest band where no band is early, as the logic's search does, and locks there above vmid.
+     - ``line`` bench at ss.

@@ -1,13 +1,26 @@
-# Extraction ratio of the line's stage
+# Extraction of the line
+
+## The drawn block
+
+`et_line` is drawn whole by `layout/et_line.tcl`: eleven abutted slices (stages 0 to 10, each with its tap and loop buffers), stage 11 on the same rows without buffers, then the four data replica copies and the monitor's delay copy in the same row, each after a 1.4 um gap that cuts the signal track and the supply rails and keeps wells of different supplies apart. Metal1 bridges carry pbias, nbias, b0, b1 and vss across the gaps. The block is 535.64 x 33.84 um (18,123 um²), and `signoff run signoff/line.toml` finds no DRC error (KLayout's deck and Magic's full rules) and an LVS match of 455 devices and 43 ports.
+
+The benches simulate Magic's capacitance-only extraction of the block with parallel fingers merged (`make layout`, `build/layout/et_line.ext.spice`), with each merged device's junctions divided by its multiplier and the kit's mult set to it (`layout/merged.py`). Summed from that netlist, every stage output from line0 to line10 carries 25.12 fF of wiring: 5.81 fF to vss, 2.73 fF to the supply rails, 3.12 fF to the bias and band tracks and the rest to nodes of its own stage and the next one. The schematic estimated 8 fF. The replica copies' stage outputs carry 25.77 fF, and the whole block 3,120 fF.
+
+| Check | Figure | Run |
+|---|---|---|
+| Fast end, fastest band at 1.05 V, every tap loaded | 1.1605 ns at tt (1.1571 ns on signoff's own unmerged extraction) | `signoff sim signoff/line.toml line --corner tt` |
+| Devices | 455 merged, 1,246 unmerged, 455 in the schematic | `make layout`, `signoff extract` |
+
+## Extraction ratio of the stage
 
 The line is built from slices. A slice (`et_slice`) is one `et_stage` with its tap buffer and its loop buffer, drawn in Magic so that slices abut with the rails running through. The monitor's delay copy (`et_moncopy`, the starved inverter with its band capacitors and its load inverter) is drawn beside it, and so is the data replica's delay path (`et_repcopy`, from the gated input to the output). We compare the three drawn cells with their schematics in one testbench, so that the line, the monitor and the replica can be sized for the delay that the layout adds (design review, findings R37 and R44).
 
-## What was extracted
+### What was extracted
 
 - Cells `et_slice`, `et_moncopy` and `et_repcopy`, from the Magic script under `layout/`, extracted for capacitance only (no resistance, no capacitance threshold) with the kit's devices. Coupling capacitance between nets is kept.
 - The layout run that wrote the extraction reported no DRC error and an LVS match for all three cells.
 - The stage was drawn at these sizes (W/L in um): first inverter P 12/0.15 and N 6/0.15, starved by P lvt 36/0.35 and N 24/0.25; second inverter P 24/0.15 and N 12/0.15, starved by P lvt 72/0.35 and N 48/0.25; MIM band capacitors 2 x 2 um on the first inverter's output and 2.5 x 2.5 um on the second's, with switches of 1.2, 2.4, 2.4 and 4.8 um. Each tap and loop buffer has 2/0.3 N and 4/0.3 P at its input and 2.5/0.15 N and 7/0.15 P at its output. The monitor copy has the stage's first inverter with its starving devices, three 2 x 2 um band capacitors and a 16/8 um load inverter.
-- The replica copy is drawn with the slice's procedures at the sizes of the copies in `et_datarep`, each from its own size variable in the script (`rep_stage_*`, `rep_load_*`, `rep_loop_*`, `rep_tap_*`). Its stage copy, loop-buffer copy and tap-buffer copy sit as in the slice, and the load half-stage (the next stage's first inverter with its band capacitors and switches) starts where the next slice's first inverter would, so the stage output wire is as long as in the line. The tap-buffer copy has a 5/0.15 um input P device where the line's tap buffer has 4/0.3 um. It is drawn as two 2.5 um fingers, so the buffer rows keep the slice's height. The copy has one supply, as in `et_datarep`: the two buffer rails are merged into one bar, and a met2 strap at the right edge ties it to the stage rail.
+- The replica copy is drawn with the slice's procedures at the sizes of the copies in `et_datarep`, each from its own size variable in the script (`rep_stage_*`, `rep_load_*`, `rep_loop_*`, `rep_tap_*`). Its stage copy, loop-buffer copy and tap-buffer copy sit as in the slice, and the load half-stage (the next stage's first inverter with its band capacitors and switches) starts where the next slice's first inverter would, so the stage output wire is as long as in the line. The tap-buffer copy had a 5/0.15 um input P device where the line's tap buffer has 4/0.3 um, drawn as two 2.5 um fingers so the buffer rows keep the slice's height. On the whole block's extraction it is 4/0.15 um (two 2 um fingers), which balances the replica's pulse width there (`doc/failures.md`). The ratio tables below are of the 5/0.15 um copy. The copy has one supply, as in `et_datarep`: the two buffer rails are merged into one bar, and a met2 strap at the right edge ties it to the stage rail.
 
 | Cell | Size (um) | DRC errors (Magic, full rules) | LVS (netgen) | Device lines (each finger) | Extracted capacitors | Their sum (fF) |
 |---|---|---|---|---|---|---|
@@ -33,7 +46,7 @@ Summed from that extracted netlist, the capacitance that touches `mid` (the firs
 
 In the replica copy, `stage_mid` has 15.8 fF as in the slice, and `stage` has 25.9 fF against the 8 fF estimate of `et_datarep`. In the line the same wire has 25.3 fF (a slice's `out` and the next slice's `in`). The tap-buffer copy's output (`out`) has 3.6 fF inside the cell.
 
-## Testbench
+### Testbench
 
 `benches/units/ratio.sp` is run at each corner by `etalon/ratio_bench.py`, which writes the corner's model lines as the sign-off does, copies the netlists into the run folder and fails unless the extraction holds the schematic's total transistor width for each device and length and the same MIM capacitors. It prints the tables and writes them to `build/ratio/ratios.txt`, beside one run folder a corner.
 
@@ -48,7 +61,7 @@ In the replica copy, `stage_mid` has 15.8 fF as in the slice, and `stage` has 25
 
 The ratio is the extracted delay over the schematic delay at the same band, vctrl and corner.
 
-## Results
+### Results
 
 The run: `python3 -m etalon.ratio_bench --parallel 2` on 2026-12-22 at 22:29 UTC, on the working tree at commit ab58c02 with the sizes above, against the extraction written at 22:28 UTC. It took 30 minutes of wall time (38 CPU minutes) on a shared machine. Every figure below is from transistor-level simulation of the schematic and of the extracted layout.
 
@@ -119,7 +132,7 @@ Spread of each ratio over the twelve points of a corner:
 
 No point stalled.
 
-## Reading
+### Reading
 
 - The extracted stage is 9 to 31% slower than the schematic with its wire estimates. The ratio is largest in band 0 at 0.70 V and smallest in band 3 at 1.00 V. It falls from band 0 to band 3 because the switched-in band capacitors make the added wiring a smaller share of the load. Rising and falling edges differ by at most 0.040 in ratio.
 - Because the ratio falls as vctrl rises, the extracted delay changes more over the window than the schematic's. From 0.70 to 1.00 V it changes by 1.16 to 1.41 times as much as on the schematic, the most in band 0 at ss, so K_DL over that span is higher by about the same factor.
@@ -132,13 +145,13 @@ No point stalled.
 - The monitor copy's figures differ from the previous run of this bench (commit 061ecb8), in which slice 6 drove the two monitor copies only. Slice 6 now also drives the two replica copies, and its slower edge makes the monitor copy 4 to 24 ps slower on the schematic and changes its ratio by up to 0.04. The ends of the stage's ratio spreads moved by at most 0.005.
 - The copies' short delays at ff follow the slow input edge closely. In band 0 at 1.00 V the monitor copy switches 30 to 58 ps after its input, and its ratio there differs by 0.07 between the two lines.
 
-## Accuracy
+### Accuracy
 
 At 50 steps a period the monitor copy's 40 to 246 ps delays scatter by up to 7% from cycle to cycle at ff (under 3% at tt and ss), so each figure is the mean of eight edges. The stage and replica delays scatter by under 3%. The stage and replica ratios move by at most 0.9% over cycles 3 to 6, and their last cycle lies within 0.3% of the mean that the tables give. The monitor ratio at ff moves by up to 2.8%.
 
 With the monitor copies taken off slice 6 (a scratch copy of the ss deck, the replica copies alone on slice 6), the replica ratio at ss rose by at most 0.014 and still read 5.6% below the stage's in band 0 at 0.85 V and 4.9% in band 0 at 0.70 V. The input edge does not decide whether the replica lies within 5%.
 
-## Not run
+### Not run
 
 - Mismatch, resistance in the extraction, and vctrl below 0.70 V or above 1.00 V.
 - A tiled line. Wires between slices beyond what one slice holds, the bias, the receiver, the tap loads and the racer are not drawn here.

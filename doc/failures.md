@@ -288,3 +288,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Cause:** the drawn copy's stage output carries 25.8 fF of wiring against the schematic's 8 fF estimate, so its edges are slower, and the tap buffer copy's input inverter, with its 5/0.15 um PMOS against a 2/0.3 um NMOS, switches above half supply. A slow rising edge then crosses it late and a slow falling edge early.
 - **Attempts:** a scratch deck of the receiver, gate and the copy's own extraction, biased at each corner's lock point, gave the 65% pulse's error with the PMOS at 5, 4 and 3 um (two fingers, 0.15 um): -13.3, -1.8 and +15.2 ps at tt; at 5 and 4 um, -8.1 and +5.9 ps at ss and -15.7 and -5.5 ps at ff.
 - **Fix:** the copy's input PMOS is 4/0.15 um. The line bench on the extraction judges the rows again.
+
+## Monitor window near its upper edge with the copy extracted
+
+- **Seen:** on the extracted block the model bench's window deck read 102.1 and 108.0 ps at tt against the 110 ps upper edge of the monitor rows (spec check of commit 63d5aa7), where the schematic gave 89.7 and 96.3 ps. The monitor copy's extraction runs 1.17 to 1.26 times its schematic (`doc/extraction.md`), so at ff, where the schematic gave 93.4 and 102.6 ps, the late edge would pass 110 ps.
+- **Cause:** the window is the delay of the drawn copy, whose output node carries 15.1 fF of wiring, and the 16/8 um load inverter was sized for the schematic copy.
+- **Attempts:** the monitor bench at ff with the load at 12/6 um gave 92.45 and 100.27 ps, and at 8/4 um 80.44 and 85.44 ps (`signoff sim signoff/etalon.toml monitor --corner ff`, extraction).
+- **Fix:** the load is 12/6 um, which keeps the edges near 90 ps at ff and clear of 50 ps at ss.
