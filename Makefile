@@ -11,14 +11,14 @@ RUNS := build/signoff
 # TYPICAL LOOP AND ITS PLOT
 all: loop
 
-loop: netlists
+loop: layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m etalon.plots lock doc/lock.png 1.8 \
 	  "from 0.7 T=$(RUNS)/etalon.sim.loop/spec/loop/tt/loop_70.txt" \
 	  "from 1.3 T=$(RUNS)/etalon.sim.loop/spec/loop/tt/loop_130.txt"
 
 # LINE SWEEP AT EVERY CORNER
-tuning: netlists
+tuning: layout
 	for corner in tt ss ff; do \
 	  $(SIGNOFF) sim $(CONFIG) line --corner $$corner --samples 0 || exit 1; \
 	  cp $(RUNS)/etalon.sim.line/spec/line/$$corner/line_sweep.txt build/line_sweep_$$corner.txt || exit 1; \

@@ -12,10 +12,12 @@ ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 �
         │                release flop)                et_tapbuf ─► loop buffer k
         ├─► et_refdet ─► ref_ok
         ├─► et_div8 ─► clk_logic
-        └─► (data_in per lane) et_datarep ─► data_out
+        └─► (data_in per lane) et_datarep ─► replica copy k ─► data_out
  et_pfd (REF = loop buffer 0, FB = loop buffer 10) ─► et_pump ─► vctrl (et_filter) ─► et_bias ─► every stage
- harmonic samplers (et_saff on loop buffer 0) ─► et_phasemon ─► early, inwin, harmonic
+ harmonic samplers (et_saff on loop buffer 0) ─► et_phasemon ⇄ monitor copy ─► early, inwin, harmonic
 ```
+
+The stages, their buffers, the four replica copies (a copy of stage 0 with its loads and tap buffer) and the monitor's delay copy (one starved inverter) form one drawn block, `et_line`, on one set of bias and band tracks. `et_datarep` is the lane's receiver and gate in front of its copy, and `et_phasemon` the monitor's logic around its copy.
 
 ## Results
 
@@ -115,17 +117,19 @@ APB3 on pclk with no wait states. pslverr is raised for address 0xC and for a wr
 
 ## Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Magic and Netgen, Icarus Verilog (`iverilog`, `vvp`), GNU make and Python 3 with the packages in `requirements.txt` (cocotb among them). The SKY130 PDK is found through `PDK_ROOT`.
+The project needs these tools on the machine: `signoff` (the project's sign-off command, which judges DRC with KLayout and Magic and LVS with Netgen), ngspice, xschem, Magic and Netgen, Icarus Verilog (`iverilog`, `vvp`), GNU make and Python 3 with the packages in `requirements.txt` (cocotb among them). KLayout's Python module (`$PYTHON_EXE`) draws the layout picture. The SKY130 PDK is found through `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlists from xschem, runs the transistor loop at typical and writes `doc/lock.png` |
+| `make` | Builds the netlists from xschem, draws and extracts the line, runs the transistor loop at typical and writes `doc/lock.png` |
 | `make test` | Builds the netlists and runs the tests of the measurement code, the model and the netlists |
 | `make tuning` | Runs the line bench at tt, ss and ff and writes `doc/tuning.png` |
 | `make logic` | Runs the logic bench (cocotb cases and the reset test) |
-| `make layout` | Draws the line's stage with its buffers and the monitor's delay copy (`layout/et_line.tcl`), runs DRC, extraction and LVS into `build/layout/` |
+| `make layout` | Draws the line block and its slices (`layout/et_line.tcl`) into `build/layout/` and extracts them, the block with merged fingers for the benches (`build/layout/et_line.ext.spice`) |
+| `make picture` | Draws `doc/line_layout.png` from the block's GDS with KLayout (`$PYTHON_EXE`) |
 | `make ratio` | Runs the extracted stage against its schematic at tt, ss and ff (`doc/extraction.md`) |
-| `signoff run signoff/etalon.toml` | The sign-off: every bench at every corner, the mismatch samples and the planted faults |
+| `signoff run signoff/etalon.toml` | The sign-off of the loop: every bench at every corner on the extracted line, the mismatch samples and the planted faults |
+| `signoff run signoff/line.toml` | The sign-off of the drawn line: DRC, LVS, its extraction, its fast end at every corner and the planted layout fault |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While any item stands in `signoff/pending` the verdict is at best `SIGNOFF OPEN`, which is not a sign-off.
 
@@ -143,18 +147,20 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `step` | Only what the comparison reads: every band at 0.78 and 0.87 V for the search, the band it picks over the whole window, the bias poles, and the pump with the PFD offset at the lock point. Then the transistor loop released near lock from 0.8 T and 1.2 T, compared with the model cycle by cycle | `model_error_pct` |
 | `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
 
-The planted faults are `tests/faults/release_at_line_input.patch` (the release flop clocked at the line input, judged on `start_pairing`), `tests/faults/filter_cap_quartered.patch` (the loop filter's hold capacitors drawn at a quarter of their area, judged on `bandwidth_high`) and `tests/faults/lock_after_one_sample.patch` (lock raised after one good sample, judged on `logic_failures`).
+The planted faults are `tests/faults/release_at_line_input.patch` (the release flop clocked at the line input, judged on `start_pairing`), `tests/faults/filter_cap_quartered.patch` (the loop filter's hold capacitors drawn at a quarter of their area, judged on `bandwidth_high`) and `tests/faults/lock_after_one_sample.patch` (lock raised after one good sample, judged on `logic_failures`) in `signoff/etalon.toml`, and `tests/faults/tap_buffer_on_wrong_stage.patch` (each tap port labelled on the next slice's tap buffer, judged on LVS) in `signoff/line.toml`.
+
+`signoff/line.toml` has one bench, `line` (`benches/line_fast.sp`): the drawn line alone with its bias, every tap and loop buffer loaded, in the fastest band at the top of the window (1.05 V) for five periods of 500 MHz, which prints `delay_min_ns`, tap 0 to tap 10 on one edge.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf blocks as xschem schematics and symbols, each size's reason beside its device |
-| `cells/` | Levels above the leaves in SPICE: `et_line` (stages and buffers), `et_core` (line branch, swallow, line, samplers, PFD, loop-buffer loads), `et_dll` (the analog top, one rail for each block group), and the references of the drawn cells, `et_slice` and `et_moncopy` |
+| `cells/` | The drawn block's schematic `et_line` (stages, buffers, replica and monitor copies) with its two copies `et_repcopy` and `et_moncopy`, the levels above it, `et_core` (line branch, swallow, line, samplers, PFD, loop-buffer loads) and `et_dll` (the analog top, one rail for each block group), and the slice's reference `et_slice` |
 | `rtl/` | et_ctrl in SystemVerilog |
 | `benches/` | ngspice benches run by `signoff`, model and noise decks, unit benches under `units/`, behavioural views under `behavioural/` |
 | `etalon/` | Loop model, noise budget, logic harness, measurement code, bench post scripts and the runner that splits a bench deck's cases over the cores |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests, the cocotb cases under `logic/`, test inputs under `cases/`, planted faults under `faults/` |
-| `layout/` | Magic script of the drawn stage, with its DRC, extraction and LVS checks |
+| `layout/` | Magic script of the line block and its slices, its extraction, the merge of parallel fingers and the picture |
 | `doc/` | Design review, design failures, extraction ratio, noise budget, range what-if, crossings and plots |

@@ -295,3 +295,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Cause:** the window is the delay of the drawn copy, whose output node carries 15.1 fF of wiring, and the 16/8 um load inverter was sized for the schematic copy.
 - **Attempts:** the monitor bench at ff with the load at 12/6 um gave 92.45 and 100.27 ps, and at 8/4 um 80.44 and 85.44 ps (`signoff sim signoff/etalon.toml monitor --corner ff`, extraction).
 - **Fix:** the load is 12/6 um, which keeps the edges near 90 ps at ff and clear of 50 ps at ss.
+
+## Start at the bottom of the window stalls at ss on the extraction
+
+- **Seen:** the start bench's bottom case at 600 MHz at ss (band 3, vctrl 0.60 V) passes one pulse to the PFD and then no more, so the bench has one PFD event of the three that start_pairing judges and stops (`signoff sim signoff/etalon.toml start --corner ss`, extraction of commit 00694cc). The other nine cases at ss, and all ten at tt and ff, pair with the right sign.
+- **Cause:** the extracted line is 1.1 to 1.3 times slower than its schematic, so at the bottom of the window in the slowest band each starved inverter needs about a half period of 600 MHz to swing, and the pulses die inside the line. It is the loss that the line_window item records on the schematic, where the same case still gave three events.
+- **Open:** start_pairing at ss stands in `signoff/pending` beside line_window. Three sizes of the bias floor leg were tried on the schematic (entry above). The lock points on the extraction lie between 0.78 and 0.99 V, where no pulse is lost.
