@@ -1,6 +1,6 @@
 # Crossings outside CI
 
-CI judges every bench at three corners: tt (1.8 V, 25 °C), ss (1.71 V, 105 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, resistors and capacitors low). The supply and temperature ranges of the specification also allow the crossings below, which CI never reaches. We ran each block's shortest testbench once at these crossings, outside CI. The resized line and its bias, pump, data replica and monitor ran again on the committed sizes of commit 5ea2efe, and the other blocks' rows stand from the earlier runs. The runs that were not made are listed at the end.
+CI judges every bench at three corners: tt (1.8 V, 25 °C), ss (1.71 V, 105 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, resistors and capacitors low). The supply and temperature ranges of the specification also allow the crossings below, which CI never reaches. We ran each block's shortest testbench once at these crossings, outside CI. The drawn line ran again on its extraction, the resized line and its bias, pump, data replica and monitor ran on the schematic sizes of commit 5ea2efe, and the other blocks' rows stand from the earlier runs. The runs that were not made are listed at the end.
 
 | Crossing | Transistors | Resistors and capacitors | Supply | Temperature |
 |---|---|---|---|---|
@@ -12,6 +12,13 @@ CI judges every bench at three corners: tt (1.8 V, 25 °C), ss (1.71 V, 105 °C,
 The passive crossings keep the supply and temperature of the CI corner and swap only the resistor and capacitor corner. The kit's combined library has no section that pairs ss or ff transistors with other passives, so each run names the kit's parameter and corner files directly, as the sign-off header does. A block with no kit resistor or capacitor (PFD, divider, flop, tap buffer, swallow gate, reference buffer) sees exactly the CI corner at a passive crossing, since the wire loads are plain capacitors.
 
 ## How the runs were made
+
+### Drawn line, 23 December 2026
+
+- The line testbench ran on the extracted block (`make layout`, merged fingers) through `signoff sim signoff/etalon.toml line --corner ss --at temp=-40 --samples 0` and `--corner ff --at temp=105 --at vdd=1.71 --samples 0` on a clone of commit 8f5e814, between 07:03 and 07:50 UTC beside other runs.
+- For the two passive crossings we copied the corner header that the ss cold run wrote, changed only the kit's parameter and rescap files, `.temp` and the supply, and ran the line deck with its post script through the same runner that signoff calls (`python3 -m etalon.split_bench benches/line.sp - etalon.post_line`), with the ss cold run's extracted netlist.
+- The edge counts at vctrl 0.60 V were not made again, and no other block ran at a crossing on the extraction.
+- Every figure of this pass comes from the extracted line with schematic blocks around it.
 
 ### Resized line, 23 December 2026
 
@@ -42,6 +49,17 @@ A block works when it does what the loop needs from it at that crossing. The fig
 - Swallow gate passes the first whole pulse after start and nothing before it, and the release follows the first edge on the PFD's reference net.
 - Data replica matches the path to tap 0 within ±20 ps.
 - Line delay covers 1.67 to 2.5 ns with adjacent bands overlapping by 10% or more, systematic tap error within ±5 ps, and no 500 MHz pulse lost anywhere in the window.
+
+### Drawn line
+
+| Crossing | Figures | Works |
+|---|---|---|
+| ss cold | lock in band 0 at 0.839 V with K_DL 9.00 ns/V, shortest delay 1.373 ns, longest 14.56 ns, systematic tap error -1.33 ps, replica offset -4.51 ps, replica width +3.97 and +5.05 ps; **bands 2 and 3 pass no edge to tap 10 at 0.60 V**, so the post script stops and the band overlap is not judged | yes from 0.70 V, **no at 0.60 V in bands 2 and 3** |
+| ff hot, low supply | 1.201 to 4.663 ns, overlap 96.22%, lock in band 2 at 0.821 V with K_DL 5.08 ns/V, systematic tap error -1.69 ps, replica offset -6.15 ps, replica width -10.57 and -10.18 ps | yes |
+| ss, passives low | 1.541 to 11.82 ns, overlap 98.28%, lock in band 0 at 0.881 V with K_DL 5.03 ns/V, systematic tap error -1.04 ps, replica offset -7.55 ps, replica width +7.48 and +7.92 ps | yes |
+| ff, passives high | 0.818 to 7.016 ns, overlap 98.00%, lock in band 3 at 0.825 V with K_DL 7.62 ns/V, systematic tap error -1.98 ps, replica offset -4.40 ps, replica width -2.57 and -1.57 ps | yes |
+
+At ss cold no edge reaches tap 10 at 0.60 V in bands 2 and 3, so the line bench marks those points stalled, and its post script, which refuses two stalled slow ends, stops. The schematic's run of the same crossing read delays across the lost pulses there. The edge counts that showed lost pulses at 0.60 V on the schematic at the other three crossings were not repeated, so their rows hold only for the edge that each sweep point times.
 
 ### Resized line and its blocks
 
