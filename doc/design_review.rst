@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31 to R36 are mended in the circuits and benches below, and R37 to R40, R42 and R44 in the resize of the line, where R37, R38 and R40 keep open points. R43 (5 mW on the schematic) stands open with R40. R41 and R45 come with the drawn line, whose layout showed L1 to L4. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31 to R36 are mended in the circuits and benches below, and R37 to R40, R42 and R44 in the resize of the line, where R37, R38 and R40 keep open points. R43 (5 mW on the schematic) stands open with R40. R41 and R45 come with the drawn line, whose layout showed L1 to L5. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - The line bench ends its search in the fastest band where no band is early, as the logic's search does, and locks there above vmid.
      - ``line`` bench at ss.
+   * - L5
+     - The monitor's delay copy, drawn and extracted, widened the window: the monitor bench at ff read 104.9 and 113.1 ps with the 16/8 um load, past the 110 ps of the monitor rows, and a 12/6 um load narrowed the early edge at ss to 46.9 ps.
+     - high
+     - The copy's load is 14/7 um, 98.9 and 106.6 ps at ff and 76.7 and 96.5 ps at ss.
+     - ``monitor`` rows ``monitor_window_early`` and ``monitor_window_late`` on the extraction.
