@@ -253,7 +253,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The line bench ends its search in the fastest band where no band is early, as the logic's search does, and locks there above vmid.
      - ``line`` bench at ss.
    * - L5
-     - The monitor's delay copy, drawn and extracted, widened the window: the monitor bench at ff read 104.9 and 113.1 ps with the 16/8 um load, past the 110 ps of the monitor rows, and a 12/6 um load narrowed the early edge at ss to 46.9 ps.
+     - The monitor's delay copy, drawn and extracted, widened the window: the monitor bench at ff reads 104.9 and 113.1 ps with the 16/8 um load, past the 110 ps of the monitor rows. Lighter loads (12/6 and 14/7 um) narrowed the window at ff but lost the early edge at ss, in the monitor bench or in the model bench's window deck.
      - high
-     - The copy's load is 14/7 um, 98.9 and 106.6 ps at ff and 76.7 and 96.5 ps at ss.
-     - ``monitor`` rows ``monitor_window_early`` and ``monitor_window_late`` on the extraction.
+     - Not mended. The load stays at 16/8 um, and the race at ss is open.
+     - ``monitor`` row ``monitor_window_late``, which stands in ``signoff/pending``.

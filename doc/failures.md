@@ -289,12 +289,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Attempts:** a scratch deck of the receiver, gate and the copy's own extraction, biased at each corner's lock point, gave the 65% pulse's error with the PMOS at 5, 4 and 3 um (two fingers, 0.15 um): -13.3, -1.8 and +15.2 ps at tt; at 5 and 4 um, -8.1 and +5.9 ps at ss and -15.7 and -5.5 ps at ff.
 - **Fix:** the copy's input PMOS is 4/0.15 um. The line bench on the extraction judges the rows again.
 
-## Monitor window near its edges with the copy extracted
+## Monitor window past its upper edge with the copy extracted
 
-- **Seen:** on the extracted block the model bench's window deck read 102.1 and 108.0 ps at tt against the 110 ps upper edge of the monitor rows (spec check of commit 63d5aa7), where the schematic gave 89.7 and 96.3 ps. The monitor bench at ff then gave 104.89 and 113.13 ps with the committed 16/8 um load, so the late edge missed.
-- **Cause:** the window is the delay of the drawn copy, whose output node carries 15.1 fF of wiring, and the load inverter was sized for the schematic copy.
-- **Attempts,** each on the monitor bench with the block extracted (`signoff sim signoff/etalon.toml monitor`): (1) 12/6 um, 92.45 and 100.27 ps at ff, 87.76 and 95.82 ps at tt, but 46.90 and 83.10 ps at ss, where the early edge misses 50 ps and the model bench's window deck at 105 °C found no early edge; (2) 8/4 um, 80.44 and 85.44 ps at ff, not run at ss since it is lighter than (1); (3) 14/7 um, 98.91 and 106.56 ps at ff and 76.74 and 96.51 ps at ss; 16/8 um gave 88.17 and 103.52 ps at ss.
-- **Fix:** the load is 14/7 um. Its late edge at ff keeps 3.4 ps to the row's edge.
+- **Seen:** on the extracted block the monitor bench at ff gives window edges of 104.89 and 113.13 ps with the committed 16/8 um load of the delay copy, so the late edge passes the 110 ps of monitor_window_late (`signoff sim signoff/etalon.toml monitor --corner ff`, extraction). At ss it gives 88.17 and 103.52 ps. The schematic gave 93.4 and 102.6 ps at ff, and the model bench's window deck read 102.1 and 108.0 ps at tt on the extraction (spec check of commit 63d5aa7).
+- **Cause:** the window is the delay of the drawn copy, whose output node carries 15.1 fF of wiring, and its load was sized on the schematic copy. A lighter load does not simply narrow the window at ss: the early edge there falls faster than the load, which points at a race in the monitor's latches.
+- **Attempts,** each on the monitor bench with the block extracted: (1) 12/6 um, 92.45 and 100.27 ps at ff and 87.76 and 95.82 ps at tt, but 46.90 and 83.10 ps at ss, where the early edge misses 50 ps, and the model bench's window deck at ss found no edge at all; (2) 8/4 um, 80.44 and 85.44 ps at ff, not run at ss since it is lighter than (1); (3) 14/7 um, 98.91 and 106.56 ps at ff, 93.92 and 101.89 ps at tt and 76.74 and 96.51 ps at ss, but the model bench's window deck at ss, which holds the pump off at the model's lock point, saw inwin stay low at every lag and stopped the model bench at ss.
+- **Open:** the load stays at 16/8 um, where every bench reads a window, and monitor_window_late stands in `signoff/pending`. The monitor's latches need another look at ss before the copy can be lighter.
 
 ## Start at the bottom of the window stalls at ss on the extraction
 
