@@ -154,6 +154,5 @@ With the monitor copies taken off slice 6 (a scratch copy of the ss deck, the re
 ### Not run
 
 - Mismatch, resistance in the extraction, and vctrl below 0.70 V or above 1.00 V.
-- A tiled line. Wires between slices beyond what one slice holds, the bias, the receiver, the tap loads and the racer are not drawn here.
+- The ratio bench itself on the whole block. The block's own rows are read in the sign-off benches (above), and this table stays the record of the single slice.
 - The rest of the data replica (its receiver and the gate that drives the stage copy) is not drawn, so the copy is driven here from a line slice and not from its own gate, whose edge is slower.
-- The line, loop, monitor and power rows on the extracted line. The what-if of *Range and bandwidth with a slower line* now runs the model at these ratios, by band and vctrl (`doc/range_whatif.md`).

@@ -1,5 +1,8 @@
 # Range and bandwidth with a slower line
 
+The line is now drawn, and rows 1 and 6 are read on its extraction in every sign-off run, so the what-if below is the record of how the resize was checked before the layout existed. It held up: on the extraction the shortest delay is 1.155, 1.549 and 0.807 ns at tt, ss and ff (line bench, `signoff sim` of commit 8f5e814 at tt and ss and the spec check of commit 63d5aa7 at ff), against 1.161, 1.568 and 0.819 ns in the what-if, and the model's bandwidth is 16.2 to 20.1 MHz at tt and 6.48 to 13.5 MHz at ss (spec check of commit 63d5aa7), against 15.9 to 19.4 and 6.01 to 12.2 MHz. The 600 MHz lock at ss sits at 0.988 V, 62 mV below the top of the window, where the what-if put it at 0.995 V. The design aims that the extraction still misses stand in `signoff/pending` (`range_margin`).
+
+
 An extracted line runs at 0.45 to 0.8 of its bare schematic's speed, so the line, its bands and the pump are sized for the schematic with margin. We check that margin with the loop model: every line delay measured at a corner is multiplied by 1.25, and rows 1 and 6 of the specification are read again from the scaled tables. The pump currents, filter capacitance, bias pole and PFD timing stay as measured, since extraction changes the line and not those blocks. The first runs scaled by 1.25, and the resized line is scaled by the ratios measured on its drawn stage.
 
 ## Method
