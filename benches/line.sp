@@ -40,18 +40,20 @@ xline in b0 b1 pbias nbias
 + rep_in0 rep_in1 rep_in2 rep_in3 data_out rep_out1 rep_out2 rep_out3 vss mon_delay
 + vdd vdd vdd vdd vdd vss et_line
 
-* TAP LOADS: LANE FLOP CLOCK AND 150 UM OF MET2
-xlane0 tap0 vss lane_q0 lane_qb0 vdd vss et_saff
-xlane1 tap1 vss lane_q1 lane_qb1 vdd vss et_saff
-xlane2 tap2 vss lane_q2 lane_qb2 vdd vss et_saff
-xlane3 tap3 vss lane_q3 lane_qb3 vdd vss et_saff
-xlane4 tap4 vss lane_q4 lane_qb4 vdd vss et_saff
+* TAP LOADS: LANE CLOCK AND 150 UM OF MET2
+* Tap 5 clocks the lane flop that samples the replica; the other taps clock
+* the flop's clock-input replica, as in benches/tap_loads.inc.
+xlane0 tap0 vdd vss et_clkload
+xlane1 tap1 vdd vss et_clkload
+xlane2 tap2 vdd vss et_clkload
+xlane3 tap3 vdd vss et_clkload
+xlane4 tap4 vdd vss et_clkload
 xlane5 tap5 data_out lane_q5 lane_qb5 vdd vss et_saff
-xlane6 tap6 vss lane_q6 lane_qb6 vdd vss et_saff
-xlane7 tap7 vss lane_q7 lane_qb7 vdd vss et_saff
-xlane8 tap8 vss lane_q8 lane_qb8 vdd vss et_saff
-xlane9 tap9 vss lane_q9 lane_qb9 vdd vss et_saff
-xlane10 tap10 vss lane_q10 lane_qb10 vdd vss et_saff
+xlane6 tap6 vdd vss et_clkload
+xlane7 tap7 vdd vss et_clkload
+xlane8 tap8 vdd vss et_clkload
+xlane9 tap9 vdd vss et_clkload
+xlane10 tap10 vdd vss et_clkload
 cw_tap0 tap0 vss 30f
 cw_tap1 tap1 vss 30f
 cw_tap2 tap2 vss 30f
@@ -124,9 +126,10 @@ let supply = op1.supply
 let half = supply/2
 let mismatch = op1.mismatch
 let period = 2
-* 50 steps a period for delays, 400 for the tap spacing run
+* 50 steps a period for delays, 200 for the tap spacing run, which gave the
+* figures of 400 within 0.03 ps on a mismatch sample at tt
 let tstep_s = period*1e-9/50
-let fine_s = period*1e-9/400
+let fine_s = period*1e-9/200
 echo "mismatch $&mismatch" > line_mode.txt
 echo "vdd $&supply" >> line_mode.txt
 destroy all

@@ -1,16 +1,21 @@
-* LANE FLOPS ON THE TAPS, EACH WITH 150 UM OF MET2, ON THEIR OWN SUPPLY
+* LANE CLOCKS ON THE TAPS, EACH WITH 150 UM OF MET2, ON THEIR OWN SUPPLY
+* Tap 5 clocks a whole lane flop, which samples the data replica's output.
+* The other taps clock et_clkload, the flop's clock-input devices with the
+* same gates, since a flop whose data is held low only loads its clock: its
+* sense nodes float at DC and made every operating point take gmin stepping,
+* and its 21 devices cost a third of the load time (doc/failures.md).
 vdd_lane vdd_lane 0 {vdd}
-xlane0 tap0 0 q0 q0b vdd_lane 0 et_saff
-xlane1 tap1 0 q1 q1b vdd_lane 0 et_saff
-xlane2 tap2 0 q2 q2b vdd_lane 0 et_saff
-xlane3 tap3 0 q3 q3b vdd_lane 0 et_saff
-xlane4 tap4 0 q4 q4b vdd_lane 0 et_saff
+xlane0 tap0 vdd_lane 0 et_clkload
+xlane1 tap1 vdd_lane 0 et_clkload
+xlane2 tap2 vdd_lane 0 et_clkload
+xlane3 tap3 vdd_lane 0 et_clkload
+xlane4 tap4 vdd_lane 0 et_clkload
 xlane5 tap5 lane_d q5 q5b vdd_lane 0 et_saff
-xlane6 tap6 0 q6 q6b vdd_lane 0 et_saff
-xlane7 tap7 0 q7 q7b vdd_lane 0 et_saff
-xlane8 tap8 0 q8 q8b vdd_lane 0 et_saff
-xlane9 tap9 0 q9 q9b vdd_lane 0 et_saff
-xlane10 tap10 0 q10 q10b vdd_lane 0 et_saff
+xlane6 tap6 vdd_lane 0 et_clkload
+xlane7 tap7 vdd_lane 0 et_clkload
+xlane8 tap8 vdd_lane 0 et_clkload
+xlane9 tap9 vdd_lane 0 et_clkload
+xlane10 tap10 vdd_lane 0 et_clkload
 cw_tap0 tap0 0 30f
 cw_tap1 tap1 0 30f
 cw_tap2 tap2 0 30f

@@ -64,6 +64,8 @@ rs_poff poff held_off 1
 .control
 set num_threads=1
 set filetype=ascii
+* KLU, which the configurations set, has no noise analysis in ngspice 45.
+option sparse
 op
 noise v(xsmid.mid) vctrl dec 10 1e5 1e9 1
 setplot noise1
