@@ -147,6 +147,8 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `step` | Only what the comparison reads: every band at 0.78 and 0.87 V for the search, the band it picks over the whole window, the bias poles, and the pump with the PFD offset at the lock point. Then the transistor loop released near lock from 0.8 T and 1.2 T, compared with the model cycle by cycle | `model_error_pct` |
 | `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
 
+Every tap carries a lane clock and 150 um of met2 (`benches/tap_loads.inc`): tap 5 clocks the whole lane flop, which samples the data replica, and the other taps clock `et_clkload`, the flop's clock-input devices with the same gates. A flop whose data is held low only loads its clock, and its floating inner nodes made every operating point take gmin stepping (`doc/failures.md`). Both configurations solve with KLU; the noise deck, whose analysis KLU lacks in ngspice 45, sets Sparse itself.
+
 The planted faults are `tests/faults/release_at_line_input.patch` (the release flop clocked at the line input, judged on `start_pairing`), `tests/faults/filter_cap_quartered.patch` (the loop filter's hold capacitors drawn at a quarter of their area, judged on `bandwidth_high`) and `tests/faults/lock_after_one_sample.patch` (lock raised after one good sample, judged on `logic_failures`) in `signoff/etalon.toml`, and `tests/faults/tap_buffer_on_wrong_stage.patch` (each tap port labelled on the next slice's tap buffer, judged on LVS) in `signoff/line.toml`.
 
 `signoff/line.toml` has one bench, `line` (`benches/line_fast.sp`): the drawn line alone with its bias, every tap and loop buffer loaded, in the fastest band at the top of the window (1.05 V) for five periods of 500 MHz, which prints `delay_min_ns`, tap 0 to tap 10 on one edge.
