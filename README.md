@@ -21,58 +21,66 @@ The stages, their buffers, the four replica copies (a copy of stage 0 with its l
 
 ## Results
 
-The loop is built as schematics with junction areas and estimated wire loads. One slice of the line (a stage with its tap and loop buffers), the monitor's delay copy and the data replica's delay copy are drawn (`make layout`, 0 DRC errors, LVS match), and extracted they run 1.10 to 1.31 times their schematics (`doc/extraction.md`); the rows below are still read on the schematics. The figures come from the spec check of commit ab58c02 (`signoff run signoff/etalon.toml --only spec`, `spec`), whose circuits the later commits leave unchanged, except the start row, which comes from `signoff sim` runs of the start bench with its bottom cases (`start`). The Source column says whether a figure is read from the schematic netlists on transistors or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
+The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the clean-clone CI run of commit 07a374f (`ci`), which ran `signoff run` on both configurations. The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Line delay, shortest in the window | at most 1.67 ns | 0.977 | 1.293 | 0.703 | schematic, `line`, spec |
-| Line delay, longest in the window | at least 2.5 ns | 6.47 | 7.55 | 5.03 | schematic, `line`, spec |
-| Band overlap | at least 10% | 96.2 | 94.7 | 97.5 | schematic, `line`, spec |
-| Static phase error (row 2) | within 120 ps | +1.1, +1.1 | -1.4, -1.1 | +6.0, +6.0 | schematic, `loop`, spec |
-| Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -6.12 to +4.17 | | | schematic, `line`, spec |
-| Systematic tap error (R3) | within 5 ps | -1.70 | -1.92 | -3.22 | schematic, `line`, spec |
-| Data replica against tap 0 (R2) | within 20 ps | -2.99 (mismatch -8.85 to +2.23) | -3.44 | -2.54 | schematic, `line`, spec |
-| Data replica width error, 35% and 65% pulses (R33) | within 20 ps | -2.32, -1.56 (mismatch -15.82 to +6.36) | +2.66, +2.78 | -5.11, -4.12 | schematic, `line`, spec |
-| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.78 | | model, `model`, spec |
-| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 27.7 | 26.3 | 16.9 | schematic, `ripple`, spec |
-| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 17.13 to 20.36 | 8.53 to 12.86 | 29.71 to 30.35 | model, `model`, spec |
-| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 7.1 ps, 58 | 20.1 ps, 58 | 17.8 ps, 62 | model, `model`, spec |
-| Analog power at 500 MHz (row 8) | at most 6 mW | **11.07 (miss)** | | | schematic, `power`, spec |
-| Standby current, lanes toggling (row 8) | at most 50 uA | 16.1 | | | schematic, `power`, spec |
-| Cold start from either rail, band search included (stretch) | at most 600 cycles | 294 | 294 | 310 | model with et_ctrl in Icarus, `model`, spec |
-| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 53 and 42 cycles | yes, 65 and 35 cycles | yes, 44 and 41 cycles | schematic, `loop`, spec |
-| Model against transistors, 0.2 UI step | at most 20% | 11.36 | 11.16 | 11.70 | model and schematic, `step`, spec |
-| Wrong PFD pairings after a start (R1, R17, R28) | 0 | 0 of 10 | 0 of 9 | 0 of 10 | schematic, `start` |
-| Monitor window edges (R19) | 50 to 110 ps | -84.8, +95.1 | -68.9, +90.9 | -93.4, +102.6 | schematic, `monitor`, spec |
-| Monitor early flip (R34) | within 20 ps | -3.7 | -4.5 | -1.9 | schematic, `monitor`, spec |
-| Preset from either rail to 10 mV (R32) | at most 106 ns | 50.0 | 64.5 | 38.3 | schematic, `model`, spec |
-| Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, spec |
+| Line delay, shortest in the window | at most 1.67 ns | 1.155 | 1.548 | 0.808 | extracted line, `line`, ci |
+| Line delay, longest in the window | at least 2.5 ns | 9.59 | 12.58 | 5.87 | extracted line, `line`, ci |
+| Band overlap | at least 10% | 98.2 | 97.7 | 98.2 | extracted line, `line`, ci |
+| Static phase error (row 2) | within 120 ps | -3.5, -3.5 | -5.8, -9.4 | +3.5, +3.4 | extracted line, `loop`, ci |
+| Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -6.47 to +6.75 | | | extracted line, `line`, ci |
+| Systematic tap error (R3) | within 5 ps | -1.71 | -1.00 | -2.33 | extracted line, `line`, ci |
+| Data replica against tap 0 (R2) | within 20 ps | -5.65 (mismatch -14.64 to +0.51) | -7.76 | -4.48 | extracted line, `line`, ci |
+| Data replica width error, 35% and 65% pulses (R33) | within 20 ps | -0.38, +0.63 (mismatch -12.35 to +11.65) | +8.20, +8.59 | -2.24, -1.18 | extracted line, `line`, ci |
+| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.02 | | model, `model`, ci |
+| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 29.4 | **34.5 (miss)** | 20.9 | extracted line, `ripple`, ci |
+| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 16.25 to 20.08 | 6.41 to 13.42 | 27.94 to 30.41 | model, `model`, ci |
+| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 6.4 ps, 58 | 33.3 ps, 58 | 15.0 ps, 58 | model, `model`, ci |
+| Analog power at 500 MHz (row 8) | at most 6 mW | **11.19 (miss)** | | | extracted line, `power`, ci |
+| Standby current, lanes toggling (row 8) | at most 50 uA | 16.9 | | | extracted line, `power`, ci |
+| Cold start from either rail, band search included (stretch) | at most 600 cycles | 278 | no figure | 302 | model with et_ctrl in Icarus, `model`, ci |
+| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 62 and 44 cycles | yes, 80 and 40 cycles | yes, 53 and 42 cycles | extracted line, `loop`, ci |
+| Model against transistors, 0.2 UI step | at most 20% | 16.00 | **20.47 (miss)** | 9.50 | model and extracted line, `step`, ci |
+| Wrong PFD pairings after a start (R1, R17, R28) | 0 | 0 of 10 | **no figure (miss)** | 0 of 10 | extracted line, `start`, ci |
+| Monitor window edges (R19) | 50 to 110 ps | -99.6, +108.3 | -88.3, +103.4 | -105.0, **+113.2 (miss)** | extracted line, `monitor`, ci |
+| Monitor early flip (R34) | within 20 ps | -4.5 | -2.9 | -2.5 | extracted line, `monitor`, ci |
+| Preset from either rail to 10 mV (R32) | at most 106 ns | 50.0 | 64.5 | 38.3 | extracted line, `model`, ci |
+| Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, ci |
+| Line's fast end on its own bench (`signoff/line.toml`) | at most 1.67 ns | 1.161 | 1.555 | 0.808 | extracted line, `line` of `signoff/line.toml`, ci |
 
-The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -89.7/+96.3, -64.9/+92.4 and -93.3/+102.6 ps at tt, ss and ff, within 5 ps of the monitor bench. The start row counts the eight side cases (seven at ss, where band 3 cannot run below T at 600 MHz) and the two cases at the bottom of the window, band 3 at 0.60 V, where the line loses its first pulse and then stalls at most corners and frequencies but every pairing keeps its sign. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02. The noise budget by source is in `doc/noise.md`, and the what-if of rows 1 and 6 with the line at its measured extraction ratio is in `doc/range_whatif.md`: both rows hold at every corner, with 1.568 ns as the shortest delay at ss. The crossings of supply, temperature and passives are in `doc/crossings.md`, run on the sizes before the resize. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
+The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -102.2/+107.9, -87.3/+101.9 and -103.0/+112.1 ps at tt, ss and ff, within 2 ps of the monitor bench. The start row counts the eight side cases and the two cases at the bottom of the window, band 3 at 0.60 V; at ss the bottom case at 600 MHz passes one pulse and stalls, so the bench gives no figure. At ss the cold start from the low rail at 600 MHz ends in band 3 at 2T and raises cal_fail, so the stretch row has no figure there. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02, both on the schematic. The noise budget by source is in `doc/noise.md`, the what-if that sized the line for its extraction in `doc/range_whatif.md`, and the crossings of supply, temperature and passives in `doc/crossings.md`, where the line ran again on its extraction. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
-- Analog power is 11.07 mW. By rail: line and bias 4.87, data replicas 2.76, tap buffers 1.07, loop buffers 0.89, PFD and pump 0.71, monitor 0.50, line branch 0.17, divider and reference detector 0.10 mW. Smaller switches took 7.91 to 10.48 mW and each lost the supply ripple row.
-- Near the bottom of the window the line loses pulses after a start (band 3 at 0.60 V at every corner on the start bench, and band 0 at 0.60 V at tt in a scratch deck), and at the extraction ratio the shortest delay at ss (1.568 ns) and the 600 MHz lock's distance from the top of the window at ss (55 mV) miss the design aims of 1.50 ns and 80 mV.
-- The wake bench on transistors and the OpenROAD flow of the logic are not built, nor is the whole line layout.
+- Analog power is 11.19 mW. By rail: line and bias 4.67, data replicas 2.78, tap buffers 1.21, loop buffers 1.04, PFD and pump 0.71, monitor 0.51, line branch 0.17, divider and reference detector 0.10 mW. Smaller switches took 7.91 to 10.48 mW on the schematic and each lost the supply ripple row.
+- Supply ripple at ss is 34.5 ps: the extracted line is slower than its schematic, and its supply sensitivity in ps grows with it; no circuit that cuts the line's supply sensitivity has been tried yet.
+- The step bench's 0.8 T release at ss starts near the top of the window in band 0, where model and transistors part by 20.47% of the step.
+- The monitor's late window edge at ff is 113.2 ps; three lighter loads of its delay copy lost the early edge at ss.
+- At the bottom of the window the slowest band loses pulses (the start bench's bottom case at ss), and at ss the shortest delay (1.548 ns) and the 600 MHz lock's distance from the top of the window (61 mV, 0.989 V) miss the design aims of 1.50 ns and 80 mV.
+- The line configuration judges its fast end only on drawn cells, and the receiver, bias and loads of its bench are schematics.
+- CI takes longer than its 60 minutes (below).
+- The wake bench on transistors and the OpenROAD flow of the logic are not built, nor the datasheet.
 
 ## CI time
 
-CI is bounded at 60 minutes on this 8-core machine. The clean-clone run of f823f8b, with an empty HOME on an otherwise idle machine, took 46 minutes 19 seconds: build and tests under a minute (356 tests, the layout drawn once by them), the spec check 28.9 minutes and the planted faults 16.9 minutes, all three caught. Its verdict is SIGNOFF OPEN, since the rows of `signoff/pending` still fail. signoff takes one core from its pool for each run and starts runs in the order of the locked rows. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), so no more simulators than cores run at once. The line, power, monitor and ripple decks run through the same runner as one case each, so every bench prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches). The logic bench runs Icarus and prints none.
+CI is bounded at 60 minutes on 8 cores, and it does not meet that bound yet (`ci_time` in `signoff/pending`). The clean-clone run of 07a374f, with an empty HOME on this 8-core machine with nothing else running, took 91 minutes 44 seconds: build and tests 1.2 minutes (375 tests, the layout drawn and extracted once), the spec check 59.6 minutes, the planted faults 29.2 minutes (the filter and logic faults caught; the release fault gave 2 and 3 wrong pairings at tt and ff, but signoff credits no catch on a row that fails without the fault, and start_pairing fails at ss) and `signoff/line.toml` under 2 minutes (DRC, LVS, extraction, its bench at three corners and its layout fault). Its verdicts were SIGNOFF OPEN on `signoff/line.toml` and SIGNOFF FAIL on `signoff/etalon.toml`, whose only unlisted failure was that release fault; it is now listed in `signoff/pending`, and every other failure was a listed row. The clean-clone run of 1b7fbf2 before it had spent 110 minutes on the spec check alone and was stopped, and a run of it elsewhere did not finish within two hours (`doc/failures.md`): the idle taps then clocked whole lane flops, ngspice solved with Sparse 1.3, and the tap spacing run took 400 steps a period.
+
+signoff takes one core from its pool for each run and starts runs in the order of the locked rows; each [[fault]] gets two of the eight cores, so the filter fault's three model runs go two and then one, and they end the faults' stretch. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches); the logic bench runs Icarus and prints none. The CPU minutes below are those printed in the CI run, with eight runs side by side, which costs each run about 1.3 to 1.7 times its time on an idle machine.
 
 | Bench | Runs | CPU minutes a run in the CI run | Total |
 |---|---|---|---|
-| `line` | 3 corners, 20 mismatch samples | 4.2, 3.4, 6.4 (tt, ss, ff); samples 0.6 to 1.1 | 31.3 |
-| `loop` | 3 | 13.5, 13.7, 16.8 | 44.0 |
-| `model` | 3, and 3 at 105 °C | 7.3, 7.7, 11.3; 6.6, 6.2, 6.2 | 45.3 |
-| `step` | 3 | 8.8, 8.3, 12.0 | 29.1 |
-| `ripple` | 3 | 5.6, 5.9, 7.6 | 19.1 |
-| `monitor` | 3 | 2.9, 3.7, 4.3 | 10.9 |
-| `power` | 1 | 6.8 | 6.8 |
-| `start` | 3 | 2.1, 2.5, 3.7 | 8.3 |
+| `line` | 3 corners, 20 mismatch samples | 10.0, 8.8, 13.2 (tt, ss, ff); samples 1.8 to 2.6 | 76.1 |
+| `loop` | 3 | 29.6, 28.6, 34.2 | 92.4 |
+| `model` | 3, and 3 at 105 °C | 12.2, 22.3 (with the noise budget), 19.7; 12.9, 13.1, 13.5 | 93.7 |
+| `step` | 3 | 17.9, 16.5, 21.9 | 56.3 |
+| `ripple` | 3 | 11.6, 11.4, 15.1 | 38.1 |
+| `monitor` | 3 | 8.9, 7.8, 7.6 | 24.3 |
+| `power` | 1 | 18.5 | 18.5 |
+| `start` | 3 | 6.7, 6.7, 8.4 | 21.8 |
 | `logic` | 1 | none printed | |
-| planted faults | `model` 3, `start` 3, `logic` 1 | model 7.7, 7.9, 9.1; start 2.4, 2.6, 3.2 | 32.9 |
+| planted faults | `model` 3, `start` 3, `logic` 1 | model 14.1, 23.4, 14.4; start 6.1, 6.1, 7.9 | 72.0 |
 
-The spec check uses about 195 CPU-minutes. The faults take longer than their CPU time suggests, because signoff gives each of the three faults two cores, so the filter fault's three model runs go two and then one, and its run at ff ends the whole run. The loop bench's runs are the longest single runs (up to 16.8 minutes). A second clean-clone run, of 2bc3c60 (the same circuits and benches, with only documents and the pending list changed), took 52 minutes 21 seconds on the same idle machine: spec 31.0 minutes and faults 20.9 minutes. Earlier clean-clone runs of the line before the resize took 49 minutes 55 seconds and, on a slower host, 58 minutes 42 seconds, so CI has under ten minutes in hand on this machine.
+The spec check used 421 CPU-minutes, against about 785 in the run of 1b7fbf2. Its wall time (59.6 minutes) ends on the step bench's run at ff, which starts late in signoff's order, and the faults' (29.2 minutes) on the filter fault's model run at ff, which waits for a core behind the runs at tt and ss. The loop bench's runs are the longest single runs (up to 34.2 minutes).
 
 ## Logic
 
