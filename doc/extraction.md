@@ -8,8 +8,10 @@ The benches simulate Magic's capacitance-only extraction of the block with paral
 
 | Check | Figure | Run |
 |---|---|---|
-| Fast end, fastest band at 1.05 V, every tap loaded | 1.1605 ns at tt (1.1571 ns on signoff's own unmerged extraction) | `signoff sim signoff/line.toml line --corner tt` |
+| Fast end, fastest band at 1.05 V, every tap clocking a whole lane flop | 1.1605 ns at tt (1.1571 ns on signoff's own unmerged extraction) | `signoff sim signoff/line.toml line --corner tt` |
 | Devices | 455 merged, 1,246 unmerged, 455 in the schematic | `make layout`, `signoff extract` |
+| Fast end on the line configuration's bench, with the idle taps clocking `et_clkload` | 1.161, 1.555 and 0.808 ns at tt, ss and ff | `signoff run signoff/line.toml` in the clean-clone CI of 07a374f |
+| Every row of `signoff/etalon.toml` with the block extracted | the README's Results table | `signoff run signoff/etalon.toml` in the clean-clone CI of 07a374f |
 
 ## Extraction ratio of the stage
 
