@@ -63,7 +63,7 @@ Misses, each in `signoff/pending` with its reason:
 
 ## CI time
 
-CI is bounded at 60 minutes on 8 cores, and it does not meet that bound yet (`ci_time` in `signoff/pending`). The clean-clone run of 07a374f, with an empty HOME on this 8-core machine with nothing else running, took 91 minutes 44 seconds: build and tests 1.2 minutes (375 tests, the layout drawn and extracted once), the spec check 59.6 minutes, the planted faults 29.2 minutes (the filter and logic faults caught; the release fault gave 2 and 3 wrong pairings at tt and ff, but signoff credits no catch on a row that fails without the fault, and start_pairing fails at ss) and `signoff/line.toml` under 2 minutes (DRC, LVS, extraction, its bench at three corners and its layout fault). Its verdicts were SIGNOFF OPEN on `signoff/line.toml` and SIGNOFF FAIL on `signoff/etalon.toml`, whose only unlisted failure was that release fault; it is now listed in `signoff/pending`, and every other failure was a listed row. The clean-clone run of 1b7fbf2 before it had spent 110 minutes on the spec check alone and was stopped, and a run of it elsewhere did not finish within two hours (`doc/failures.md`): the idle taps then clocked whole lane flops, ngspice solved with Sparse 1.3, and the tap spacing run took 400 steps a period.
+CI is bounded at 60 minutes on 8 cores, and it does not meet that bound yet (`ci_time` in `signoff/pending`). The clean-clone run of 07a374f, with an empty HOME on this 8-core machine with nothing else running, took 91 minutes 44 seconds: build and tests 1.2 minutes (375 tests, the layout drawn and extracted once), the spec check 59.6 minutes, the planted faults 29.2 minutes (the filter and logic faults caught; the release fault gave 2 and 3 wrong pairings at tt and ff, but signoff credits no catch on a row that fails without the fault, and start_pairing fails at ss) and `signoff/line.toml` under 2 minutes (DRC, LVS, extraction, its bench at three corners and its layout fault). Its verdicts were SIGNOFF OPEN on `signoff/line.toml` and SIGNOFF FAIL on `signoff/etalon.toml`, whose only unlisted failure was that release fault; it is now listed in `signoff/pending`, and every other failure was a listed row. The clean-clone run of 975e1c0, which lists it and changes nothing else that runs, took 77 minutes 58 seconds (spec check 54.8 minutes, planted faults 20.8 minutes) with SIGNOFF OPEN on both configurations. The clean-clone run of 1b7fbf2 before it had spent 110 minutes on the spec check alone and was stopped, and a run of it elsewhere did not finish within two hours (`doc/failures.md`): the idle taps then clocked whole lane flops, ngspice solved with Sparse 1.3, and the tap spacing run took 400 steps a period.
 
 signoff takes one core from its pool for each run and starts runs in the order of the locked rows; each [[fault]] gets two of the eight cores, so the filter fault's three model runs go two and then one, and they end the faults' stretch. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches); the logic bench runs Icarus and prints none. The CPU minutes below are those printed in the CI run, with eight runs side by side, which costs each run about 1.3 to 1.7 times its time on an idle machine.
 
