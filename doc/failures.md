@@ -307,4 +307,4 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** the clean-clone CI of commit 1b7fbf2, on this 8-core machine with nothing else running, had spent 6,589 s on the spec check alone when the planted faults began, and a CI run of the same commit elsewhere did not finish within 7,200 s. The simulators' CPU time summed over the spec check's runs was about 47,000 s: the line bench 4,635 s at the three corners and about 345 s for each of its 20 mismatch samples, the loop bench 8,554 s, the model bench 11,060 s over its six runs, the step bench 5,096 s.
 - **Cause:** three things, each measured on a scratch deck of the line bench's fast end and on the model bench's line deck at ff (plain ngspice, one thread). The lane flops on the ten idle taps: a sense-amplifier flop whose data is held low leaves its inner nodes floating at DC, so every operating point, one before each transient trial, went through gmin stepping (2,255 Newton iterations at ff against 257 without the flops), and their 210 devices took a third of the load time. The Sparse 1.3 solver, where KLU gives the same figures in about three quarters of the time on one run alone, though only 1.16 times faster with eight runs side by side. And the line bench's tap spacing run at 400 steps a period.
 - **Fix:** the idle taps clock `et_clkload`, the flop's clock-input devices with the same gates, as the loop buffers' loads already did; tap 5 keeps the whole flop that samples the data replica. The model bench's line deck at ff took 77 s against 202 s and moved no delay by more than 3 ps; the line bench at tt gave the same rows within 0.2 ps (`signoff sim signoff/etalon.toml line --corner tt`). `[spice]` sets KLU in both configurations, and the tap spacing run takes 200 steps a period, whose figures on mismatch sample 1 at tt were those of 400 steps within 0.03 ps. At tt the benches then took 1.55 to 2.2 times less CPU time (line 598 s, model 750 s, step 901 s, power 936 s, ripple 734 s, monitor 509 s, start 354 s, with eight runs side by side).
-- **Open:** a dynamic latch left in a bench (tap 5's flop, the data lanes' flops, the PFD and monitor latches) still makes the operating points take gmin stepping, and skipping it for source stepping let the ngspice fall back to its transient operating point, which moved the model's delays by up to 56 ps at ff; the operating points are left as they are.
+- **Open:** a dynamic latch left in a bench (tap 5's flop, the data lanes' flops, the PFD and monitor latches) still makes the operating points take gmin stepping, and skipping it for source stepping let ngspice fall back to its transient operating point, which moved the model's delays by up to 56 ps at ff; the operating points are left as they are.
