@@ -64,9 +64,9 @@ Misses, each in `signoff/pending` with its reason:
 
 CI is bounded at 60 minutes on 8 cores. The clean-clone run of ca1fde9, with an empty HOME on an 8-core AMD EPYC machine under KVM with nothing else running, took 37 minutes 44 seconds, with rc 0: build and tests about 1 minute (375 tests, the layout drawn and extracted once), the spec check 24.3 minutes (1,457 s), the planted faults 11.9 minutes (716 s; the filter and logic faults caught, the release fault listed in `signoff/pending`) and `signoff/line.toml` under 2 minutes (DRC, LVS, extraction, its bench at three corners and its layout fault). Its verdicts were SIGNOFF OPEN on both configurations, and every failure was a listed row.
 
-The same circuits and benches take about twice as long on a slower 8-core machine: there the clean-clone run of 975e1c0, which differs from ca1fde9 only in docs and pending reasons, took 77 minutes 58 seconds (spec check 54.8 minutes, planted faults 20.8 minutes), and the CI run that merged ca1fde9 took 4,561 s on a machine whose size is not recorded here. So the bound holds on the machine above, and it did not hold on the slower machine or in that merge run; the figures below are CPU minutes of the run above. The clean-clone run of 07a374f on the slower machine took 91 minutes 44 seconds, its only unlisted failure the release fault, which is now listed. The clean-clone run of 1b7fbf2 before it had spent 110 minutes on the spec check alone and was stopped (`doc/failures.md`): the idle taps then clocked whole lane flops, ngspice solved with Sparse 1.3, and the tap spacing run took 400 steps a period.
+The same circuits and benches take about twice as long on a slower 8-core machine: there the clean-clone run of 975e1c0, which differs from ca1fde9 only in docs and pending reasons, took 77 minutes 58 seconds (spec check 54.8 minutes, planted faults 20.8 minutes), and the CI run that merged ca1fde9 took 4,561 s on a machine whose size is not recorded here. So the bound holds on the machine above, and it did not hold on the slower machine or in that merge run. The clean-clone run of 07a374f on the slower machine took 91 minutes 44 seconds, its only unlisted failure the release fault, which is now listed. The clean-clone run of 1b7fbf2 before it had spent 110 minutes on the spec check alone and was stopped (`doc/failures.md`): the idle taps then clocked whole lane flops, ngspice solved with Sparse 1.3, and the tap spacing run took 400 steps a period.
 
-signoff takes one core from its pool for each run and starts runs in the order of the locked rows; each [[fault]] gets two of the eight cores, so the filter fault's three model runs go two and then one, and the runs at tt and then ff end the faults' stretch. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches); the logic bench runs Icarus and prints none. The CPU minutes below are those printed in the run of ca1fde9 above, with eight runs side by side.
+signoff takes one core from its pool for each run and starts runs in the order of the locked rows; each [[fault]] gets two of the eight cores, so the filter fault's three model runs go two and then one. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches); the logic bench runs Icarus and prints none. The CPU minutes below are those printed in the run of ca1fde9 above, with eight runs side by side; the clean-clone run of c907d8e, which changes only the README and `signoff/pending`, took 35 minutes 1 second on the same machine (spec check 1,416 s, planted faults 613 s), with SIGNOFF OPEN on both configurations.
 
 | Bench | Runs | CPU minutes a run | Total |
 |---|---|---|---|
