@@ -59,10 +59,15 @@ def figures(log_text):
     return found
 
 
-def run(deck, variable, post, may_fail):
+def run(deck, variable, post, may_fail, edit=None, parallel=None):
+    """Run the deck's cases, at most parallel at once (the bench's cores unless given).
+
+    edit, where given, rewrites the deck's text first.
+    """
     fields = bench.signoff_files()
     workdir = Path(fields["SIGNOFF_DIR"])
-    cases = split(Path(deck).read_text(), variable)
+    text = Path(deck).read_text()
+    cases = split(edit(text) if edit else text, variable)
 
     decks = []
     for value, text in cases.items():
@@ -73,7 +78,7 @@ def run(deck, variable, post, may_fail):
         path = folder / Path(deck).name
         path.write_text(compose(text, fields["SIGNOFF_HEADER"], fields["SIGNOFF_NETLIST"]))
         decks.append(path)
-    bench.run_ngspice(decks, bench.cores(), fatal_pattern(may_fail))
+    bench.run_ngspice(decks, parallel or bench.cores(), fatal_pattern(may_fail))
 
     # Each case's data files go to the run folder, where the post script reads them.
     for path in decks:

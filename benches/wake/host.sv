@@ -1,0 +1,96 @@
+// Wake bench host: et_ctrl with an APB master that locks it, parks it in standby and wakes it.
+`timescale 1ps/1ps
+
+module wake_host (
+  // clk_logic, pclk, early, inwin, harmonic, ref_ok, sleep, band1, band0
+  input  logic [8:0] sense,
+  // band1, band0, start, preset, pump_en, bias_en, lock, cal_fail, standby, done
+  output logic [9:0] drive
+);
+
+  localparam logic [3:0]  CTRL = 4'h0;
+  localparam logic [31:0] ENABLE = 32'h1, STANDBY = 32'h2, AUTO_RELOCK = 32'h4, OVERRIDE = 32'h8;
+
+  localparam int HELD_PCLK    = 1;     // locked before the standby request
+  localparam int STANDBY_PCLK = 16;    // shortened standby, 160 ns at 100 MHz
+  localparam int LOCK_PCLK    = 600;   // lock or relock given up after 6 us
+  localparam int WAKE_LOGIC   = 9;     // 64 reference cycles judged after the wake lock, and one logic cycle
+  localparam int PAUSE_LOGIC  = 3;     // 16 judged after the lock that follows a pause
+
+  logic clk_logic, pclk, early, inwin, harmonic, ref_ok, sleep;
+  logic [1:0] override_band;
+  assign {clk_logic, pclk, early, inwin, harmonic, ref_ok, sleep, override_band} = sense;
+
+  logic rst_n, presetn, psel, penable, pwrite;
+  logic [3:0]  paddr;
+  logic [31:0] pwdata, prdata, control;
+  logic        pready, pslverr;
+  logic [1:0]  band;
+  logic        start, preset, pump_en, bias_en, lock, cal_fail, done;
+
+  et_ctrl dut (
+    .clk_logic, .rst_n, .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata,
+    .prdata, .pready, .pslverr, .early, .inwin, .harmonic, .ref_ok,
+    .band, .start, .preset, .pump_en, .bias_en, .lock, .cal_fail
+  );
+
+  assign drive = {band, start, preset, pump_en, bias_en, lock, cal_fail, control[1], done};
+
+  // APB WRITE, NO WAIT STATES
+  task automatic write(input logic [3:0] address, input logic [31:0] data);
+    @(posedge pclk);
+    psel   <= 1'b1;
+    pwrite <= 1'b1;
+    paddr  <= address;
+    pwdata <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+    if (address == CTRL) control <= data;
+  endtask
+
+  task automatic wait_lock(input logic level);
+    int count;
+    count = 0;
+    while (lock !== level && count < LOCK_PCLK) begin
+      @(posedge pclk);
+      count++;
+    end
+  endtask
+
+  // SEQUENCE
+  initial begin
+    rst_n   = 1'b0;
+    presetn = 1'b0;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    paddr   = 4'h0;
+    pwdata  = 32'h0;
+    control = 32'h0;
+    done    = 1'b0;
+    repeat (2) @(posedge pclk);
+    rst_n   <= 1'b1;
+    presetn <= 1'b1;
+    write(CTRL, ENABLE | AUTO_RELOCK | OVERRIDE | {override_band, 4'h0});
+    wait_lock(1'b1);
+
+    if (sleep) begin
+      repeat (HELD_PCLK) @(posedge pclk);
+      write(CTRL, control | STANDBY);
+      repeat (STANDBY_PCLK) @(posedge pclk);
+      write(CTRL, control & ~STANDBY);
+    end else begin
+      // the reference pause comes from the deck
+      wait_lock(1'b0);
+    end
+    wait_lock(1'b1);
+
+    repeat (sleep ? WAKE_LOGIC : PAUSE_LOGIC) @(posedge clk_logic);
+    done <= 1'b1;
+  end
+
+endmodule
