@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/et_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists loop tuning test logic layout picture ratio clean
+.PHONY: all netlists loop tuning test logic flow layout picture ratio clean
 
 # TYPICAL LOOP AND ITS PLOT
 all: loop
@@ -32,6 +32,10 @@ test: netlists
 # LOGIC AROUND THE LOOP MODEL
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+# LOGIC THROUGH THE OPENROAD FLOW
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 # LINE LAYOUT AND ITS EXTRACTION
 layout: netlists
