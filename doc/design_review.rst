@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31 to R36 are mended in the circuits and benches below, and R37 to R40, R42 and R44 in the resize of the line, where R37, R38 and R40 keep open points. R43 (5 mW on the schematic) stands open with R40. R41 and R45 come with the drawn line, whose layout showed L1 to L5. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. Runs marked *pending* come with the wake bench or the line layout, and stand in ``signoff/pending`` until they exist.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31 to R36 are mended in the circuits and benches below, and R37 to R40, R42 and R44 in the resize of the line, where R37, R38 and R40 keep open points. R43 (5 mW on the schematic) stands open with R40. R41 and R45 come with the drawn line, whose layout showed L1 to L5. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. The ``wake`` bench runs the analog top with et_ctrl co-simulated in ngspice: a standby run and a reference-pause run at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Cutting the bias with edges still in the line leaves nodes mid-rail, and every buffer then draws 90 to 120 uA of through current.
      - high
      - Standby order pump, start, one logic cycle, bias; bias off parks the starving devices fully on.
-     - ``power`` bench enters standby from lock in that order; logic cases ``standby_order`` and ``standby_during_acquire`` and the order monitor of every logic case. Wake bench: *pending*.
+     - ``power`` bench enters standby from lock in that order; logic cases ``standby_order`` and ``standby_during_acquire`` and the order monitor of every logic case. ``wake`` bench row ``wake_transistors``, which checks the same order on transistors; the planted fault ``standby_bias_first`` on ``logic_failures``.
    * - R5
      - After a 0.2 UI reference step the error is the step for one cycle, then decays, so a model with half or twice the gain still agrees within 20%.
      - medium
@@ -41,12 +41,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The PFD has a stable point at D = 2T. A reference pause of 12 ns or more, or a retry in a band too slow, locks there, and an UP/DN monitor raises lock.
      - high
      - Harmonic samplers on loop buffers 3 and 7, clocked by loop buffer 0, read (0, 1) at T and (1, 0) at 2T; inwin counts only with the right pattern.
-     - The model pairs at 2T after a lost edge; logic case ``harmonic_rejected``. Wake-bench pause: *pending*.
+     - The model pairs at 2T after a lost edge; logic case ``harmonic_rejected``. ``wake`` bench pause run, row ``wake_pause`` (relock at one period, not two).
    * - R7
      - The lock detector runs on the reference's own divided clock, so when the reference stops lock stays high, DN stays on and vctrl falls to the floor.
      - high
      - ``et_refdet``, a 20 ns one-shot not clocked by the reference, turns the pump off, resets the PFD and clears lock.
-     - ``et_refdet`` unit bench; logic cases ``pause_longer_than_one_shot`` and ``pause_long``. Wake-bench pause: *pending*.
+     - ``et_refdet`` unit bench; logic cases ``pause_longer_than_one_shot`` and ``pause_long``. ``wake`` bench pause run, row ``wake_pause`` (lock cleared when ref_ok falls).
    * - R8
      - Standby current of 70 to 145 uA: the line branch and the start synchroniser kept switching, and the divider alone took 28 uA.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - lock stayed high through standby and wake with a 240 ps error, and the wake latency left too little time for the bias.
      - medium
      - Lock cleared on leaving LOCKED, start low clears the monitor, first two samples dropped, bias_en from the first synchroniser stage, wake lock count 2.
-     - Logic case ``standby_order``. Model wake rows at 105 °C: *pending*.
+     - Logic case ``standby_order``. Model rows ``wake_lock`` and ``wake_phase_error`` at 105 °C; ``wake`` bench row ``wake_transistors`` (lock within 128 cycles of the wake, error within 120 ps over the 64 cycles after it).
    * - R10
      - Counting only the starving devices, the switching devices' threshold mismatch dominated on slow ramps, and a 20-sample run failed with 16 to 100% probability.
      - high
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - When the reference stops, DN stays high for the whole one-shot time, about 17.5 ns of 30 uA on 2 pF, so vctrl falls by about 260 mV before ref_ok falls and the held voltage is no longer near lock.
      - high
      - After any loss of ref_ok the logic restarts from PRESET, keeping the saved band, rather than from the held vctrl.
-     - Logic cases ``pause_shorter_than_one_shot``, ``pause_longer_than_one_shot`` and ``pause_long``. Wake-bench pause: *pending*.
+     - Logic cases ``pause_shorter_than_one_shot``, ``pause_longer_than_one_shot`` and ``pause_long``. ``wake`` bench pause run, row ``wake_pause``.
    * - R14
      - clk_logic stops with the reference, so a pause shorter than a few logic cycles is never seen by the synchroniser; the sequencer stays in LOCKED and the pump restarts on the first returning edge.
      - high
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - pump_en low turned the pump's reference and sources off, so every CLOSE and wake began with the mirrors settling for 70 to 80 ns, during which DN outweighed UP. Released from 1.28 T at tt, the loop drove vctrl down and the line ran out to about 6 T.
      - high
      - The reference, the sources and the dump follower follow ref_ok alone, and pump_en only steers the currents between vctrl and the dump. Shorter mirror units settle within about 30 ns of ref_ok.
-     - ``loop`` bench release from 1.3 T, rows ``lock_typical`` and ``lock_corners``. Wake bench: *pending*.
+     - ``loop`` bench release from 1.3 T, rows ``lock_typical`` and ``lock_corners``. ``wake`` bench, whose relock follows the pump's enable after standby.
    * - R17
      - At ss et_pfd took about 430 ps from a clock edge to UP and 250 ps more to reset, so a reference edge that followed the feedback edge by less than that was lost. A start at 600 MHz in band 3 at vmid (D = 1.59 T) paired wrongly in 2 of 7 cases.
      - high
@@ -136,12 +136,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Cold start and wake computed on a Python copy of the sequencer can pass while et_ctrl differs.
      - high
      - The model runs et_ctrl itself in Icarus through ``etalon.logicsim``, with each corner's measured parameters.
-     - ``model`` bench row ``cold_start``; ``logic`` bench cases. Wake rows: *pending*.
+     - ``model`` bench row ``cold_start``; ``logic`` bench cases; model rows ``wake_lock`` and ``wake_phase_error``; ``wake`` bench with et_ctrl itself co-simulated on transistors.
    * - R26
      - A transistor wake run from reset takes 30 to 50 CPU-minutes a corner.
      - medium
-     - Wake runs start in lock through the band override.
-     - *pending* with the wake bench.
+     - Wake runs start through the band override in the band that the search would pick at vmid, with no search, and the pause is a second run beside the standby run; the flow runs on two cores.
+     - ``wake`` bench, its CPU minutes and the clean-clone CI length in the README.
    * - R27
      - A reference pause shorter than the one-shot (10 ns at 500 MHz) leaves the error outside ±120 ps for 18 periods while lock stays high, because loss needs 4 consecutive misses at the clk_logic rate and ref_ok never falls.
      - medium

@@ -21,71 +21,77 @@ The stages, their buffers, the four replica copies (a copy of stage 0 with its l
 
 ## Results
 
-The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the clean-clone CI run of commit ca1fde9 (`ci`), which ran `signoff run` on both configurations and gave every figure of the clean-clone CI run of commit 07a374f again. The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`, and the datasheet is not written yet.
+The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on that commit, `spec`), which gave every figure of the clean-clone CI runs of commits 07a374f and ca1fde9 again, the last row and the wake rows from the clean-clone CI run of f9deb77 (`ci`), which ran `signoff run` on both configurations, and the flow rows from `make flow` on commit 9a17882 (`sim`), which that CI run gave again. The CI run of f9deb77 gave every `spec` figure again too. The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`. The [etalon-taps datasheet](doc/datasheet.md) gives every row with its limit and its figure at each corner, together with the pins, registers, operating conditions, area, power and misses.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Line delay, shortest in the window | at most 1.67 ns | 1.155 | 1.548 | 0.808 | extracted line, `line`, ci |
-| Line delay, longest in the window | at least 2.5 ns | 9.59 | 12.58 | 5.87 | extracted line, `line`, ci |
-| Band overlap | at least 10% | 98.2 | 97.7 | 98.2 | extracted line, `line`, ci |
-| Static phase error (row 2) | within 120 ps | -3.5, -3.5 | -5.8, -9.4 | +3.5, +3.4 | extracted line, `loop`, ci |
-| Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -6.47 to +6.75 | | | extracted line, `line`, ci |
-| Systematic tap error (R3) | within 5 ps | -1.71 | -1.00 | -2.33 | extracted line, `line`, ci |
-| Data replica against tap 0 (R2) | within 20 ps | -5.65 (mismatch -14.64 to +0.51) | -7.76 | -4.48 | extracted line, `line`, ci |
-| Data replica width error, 35% and 65% pulses (R33) | within 20 ps | -0.38, +0.63 (mismatch -12.35 to +11.65) | +8.20, +8.59 | -2.24, -1.18 | extracted line, `line`, ci |
-| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.02 | | model, `model`, ci |
-| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 29.4 | **34.5 (miss)** | 20.9 | extracted line, `ripple`, ci |
-| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 16.25 to 20.08 | 6.41 to 13.42 | 27.94 to 30.41 | model, `model`, ci |
-| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 6.4 ps, 58 | 33.3 ps, 58 | 15.0 ps, 58 | model, `model`, ci |
-| Analog power at 500 MHz (row 8) | at most 6 mW | **11.19 (miss)** | | | extracted line, `power`, ci |
-| Standby current, lanes toggling (row 8) | at most 50 uA | 16.9 | | | extracted line, `power`, ci |
-| Cold start from either rail, band search included (stretch) | at most 600 cycles | 278 | no figure | 302 | model with et_ctrl in Icarus, `model`, ci |
-| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 62 and 44 cycles | yes, 80 and 40 cycles | yes, 53 and 42 cycles | extracted line, `loop`, ci |
-| Model against transistors, 0.2 UI step | at most 20% | 16.00 | **20.47 (miss)** | 9.50 | model and extracted line, `step`, ci |
-| Wrong PFD pairings after a start (R1, R17, R28) | 0 | 0 of 10 | **no figure (miss)** | 0 of 10 | extracted line, `start`, ci |
-| Monitor window edges (R19) | 50 to 110 ps | -99.6, +108.3 | -88.3, +103.4 | -105.0, **+113.2 (miss)** | extracted line, `monitor`, ci |
-| Monitor early flip (R34) | within 20 ps | -4.5 | -2.9 | -2.5 | extracted line, `monitor`, ci |
-| Preset from either rail to 10 mV (R32) | at most 106 ns | 50.0 | 64.5 | 38.3 | extracted line, `model`, ci |
-| Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, ci |
+| Line delay, shortest in the window | at most 1.67 ns | 1.155 | 1.548 | 0.808 | extracted line, `line`, spec |
+| Line delay, longest in the window | at least 2.5 ns | 9.59 | 12.58 | 5.87 | extracted line, `line`, spec |
+| Band overlap | at least 10% | 98.2 | 97.7 | 98.2 | extracted line, `line`, spec |
+| Static phase error (row 2) | within 120 ps | -3.5, -3.5 | -5.8, -9.4 | +3.5, +3.4 | extracted line, `loop`, spec |
+| Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -6.47 to +6.75 | | | extracted line, `line`, spec |
+| Systematic tap error (R3) | within 5 ps | -1.71 | -1.00 | -2.33 | extracted line, `line`, spec |
+| Data replica against tap 0 (R2) | within 20 ps | -5.65 (mismatch -14.64 to +0.51) | -7.76 | -4.48 | extracted line, `line`, spec |
+| Data replica width error, 35% and 65% pulses (R33) | within 20 ps | -0.38, +0.63 (mismatch -12.35 to +11.65) | +8.20, +8.59 | -2.24, -1.18 | extracted line, `line`, spec |
+| Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.02 | | model, `model`, spec |
+| Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 29.4 | **34.5 (miss)** | 20.9 | extracted line, `ripple`, spec |
+| Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 16.25 to 20.08 | 6.41 to 13.42 | 27.94 to 30.41 | model, `model`, spec |
+| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 6.4 ps, 58 | 33.3 ps, 58 | 15.0 ps, 58 | model, `model`, spec |
+| Analog power at 500 MHz (row 8) | at most 6 mW | **11.19 (miss)** | | | extracted line, `power`, spec |
+| Standby current, lanes toggling (row 8) | at most 50 uA | 16.9 | | | extracted line, `power`, spec |
+| Cold start from either rail, band search included (stretch) | at most 600 cycles | 278 | no figure | 302 | model with et_ctrl in Icarus, `model`, spec |
+| Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 62 and 44 cycles | yes, 80 and 40 cycles | yes, 53 and 42 cycles | extracted line, `loop`, spec |
+| Model against transistors, 0.2 UI step | at most 20% | 16.00 | **20.47 (miss)** | 9.50 | model and extracted line, `step`, spec |
+| Wrong PFD pairings after a start (R1, R17, R28) | 0 | 0 of 10 | **no figure (miss)** | 0 of 10 | extracted line, `start`, spec |
+| Monitor window edges, early and late, magnitudes (R19) | 50 to 110 ps | 99.6, 108.3 | 88.3, 103.4 | 105.0, **113.2 (miss)** | extracted line, `monitor`, spec |
+| Monitor early flip (R34) | within 20 ps | -4.5 | -2.9 | -2.5 | extracted line, `monitor`, spec |
+| Preset from either rail to 10 mV (R32) | at most 106 ns | 50.0 | 64.5 | 38.3 | schematic (filter, pump and bias), `model`, spec |
+| Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, spec |
+| Standby in order, band and vctrl kept, relock on transistors (wake_transistors) | relocks | yes, 56.4 cycles, -15.3 ps | yes, 57.5 cycles, +27.4 ps | yes, 57.3 cycles, +12.1 ps | extracted line with et_ctrl co-simulated, `wake`, ci |
+| Reference paused 40 ns, relock at one period (R6, R13) | relocks | yes, 1.001 T | yes, 1.001 T | yes, 1.005 T | the same, `wake`, ci |
+| Setup and hold slack of et_ctrl, slow and fast, 5% derate | at least 0 ns | setup 0.231, 2.040; hold 0.273, 0.100 | | | routed et_ctrl, `flow`, sim |
+| Routing violations of et_ctrl | 0 | 0 | | | routed et_ctrl, `flow`, sim |
+| Logic power at 75 MHz clk_logic and 100 MHz pclk (reported) | | 1.207 mW | | | routed et_ctrl, `flow`, sim |
 | Line's fast end on its own bench (`signoff/line.toml`) | at most 1.67 ns | 1.161 | 1.555 | 0.808 | extracted line, `line` of `signoff/line.toml`, ci |
 
-The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -102.2/+107.9, -87.3/+101.9 and -103.0/+112.1 ps at tt, ss and ff, within 2 ps of the monitor bench. The start row counts the eight side cases and the two cases at the bottom of the window, band 3 at 0.60 V; at ss the bottom case at 600 MHz passes one pulse and stalls, so the bench gives no figure. At ss the cold start from the low rail at 600 MHz ends in band 3 at 2T and raises cal_fail, so the stretch row has no figure there. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02, both on the schematic. The noise budget by source is in `doc/noise.md`, the what-if that sized the line for its extraction in `doc/range_whatif.md`, and the crossings of supply, temperature and passives in `doc/crossings.md`, where the line ran again on its extraction. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
+The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake rows on transistors give the reference cycles from the wake to the lock flag and the worst error over the 64 cycles after it, beside the model's 58 cycles in the row above, and the pause row the line delay in periods after the relock. The slow-corner flow slacks are setup and hold of the routed block in OpenROAD with sky130A's max extraction rules, and the fast-corner ones with its min rules. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -102.2/+107.9, -87.3/+101.9 and -103.0/+112.1 ps at tt, ss and ff, within 2.6 ps of the monitor bench. The start row counts the eight side cases and the two cases at the bottom of the window, band 3 at 0.60 V; at ss the bottom case at 600 MHz passes one pulse and stalls, so the bench gives no figure. At ss the cold start from the low rail at 600 MHz ends in band 3 at 2T and raises cal_fail, so the stretch row has no figure there. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02, both on the schematic. The noise budget by source is in `doc/noise.md`, the what-if that sized the line for its extraction in `doc/range_whatif.md`, and the crossings of supply, temperature and passives in `doc/crossings.md`, where the line ran again on its extraction. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
 - Analog power is 11.19 mW. By rail: line and bias 4.67, data replicas 2.78, tap buffers 1.21, loop buffers 1.04, PFD and pump 0.71, monitor 0.51, line branch 0.17, divider and reference detector 0.10 mW. Smaller switches took 7.91 to 10.48 mW on the schematic and each lost the supply ripple row.
 - Supply ripple at ss is 34.5 ps: the extracted line is slower than its schematic, and its supply sensitivity in ps grows with it; no circuit that cuts the line's supply sensitivity has been tried yet.
 - The step bench's 0.8 T release at ss starts near the top of the window in band 0, where model and transistors part by 20.47% of the step.
 - The monitor's late window edge at ff is 113.2 ps; three lighter loads of its delay copy lost the early edge at ss.
-- At the bottom of the window the slowest band loses pulses (the start bench's bottom case at ss), and at ss the shortest delay (1.548 ns) and the 600 MHz lock's distance from the top of the window (61 mV, 0.989 V) miss the design aims of 1.50 ns and 80 mV.
+- At the bottom of the window the slowest band loses pulses (the start bench's bottom case loses them at every corner and rate except ff at 400 MHz, and stops the bench at ss), and at ss the shortest delay (1.548 ns) and the 600 MHz lock's distance from the top of the window (61 mV, 0.989 V) miss the design aims of 1.50 ns and 80 mV.
 - The line configuration judges its fast end only on drawn cells, and the receiver, bias and loads of its bench are schematics.
-- The wake bench on transistors and the OpenROAD flow of the logic are not built, nor the datasheet.
 
 ## CI time
 
-CI is bounded at 60 minutes on 8 cores. The clean-clone run of ca1fde9, with an empty HOME on an 8-core AMD EPYC machine under KVM with nothing else running, took 37 minutes 44 seconds, with rc 0: build and tests about 1 minute (375 tests, the layout drawn and extracted once), the spec check 24.3 minutes (1,457 s), the planted faults 11.9 minutes (716 s; the filter and logic faults caught, the release fault listed in `signoff/pending`) and `signoff/line.toml` under 2 minutes (DRC, LVS, extraction, its bench at three corners and its layout fault). Its verdicts were SIGNOFF OPEN on both configurations, and every failure was a listed row.
+CI is bounded at 60 minutes on 8 cores. The clean-clone run of fed0263, with an empty HOME on an 8-core AMD EPYC machine under KVM with nothing else running, took 58 minutes 59 seconds, with rc 0: build and tests about 1.5 minutes (400 tests, the layout drawn and extracted once), the spec check 44.1 minutes (2,644 s, 32 of 37 items passed and every failure a listed row), the planted faults 13.4 minutes (804 s; the filter fault and both logic faults caught, the release fault listed in `signoff/pending`) and `signoff/line.toml` under a minute. Its verdicts were SIGNOFF OPEN on both configurations. The clean-clone run of f9deb77 before it, whose benches are the same, took 58 minutes 10 seconds (spec check 2,696 s, faults 702 s). The bound holds by about a minute. Two runs of the same benches do not repeat to the last digit: between these two runs the wake errors moved by up to 0.3 ps and two line figures by 0.002 ps.
 
-The same circuits and benches take about twice as long on a slower 8-core machine: there the clean-clone run of 975e1c0, which differs from ca1fde9 only in docs and pending reasons, took 77 minutes 58 seconds (spec check 54.8 minutes, planted faults 20.8 minutes), and the CI run that merged ca1fde9 took 4,561 s on a machine whose size is not recorded here. So the bound holds on the machine above, and it did not hold on the slower machine or in that merge run. The clean-clone run of 07a374f on the slower machine took 91 minutes 44 seconds, its only unlisted failure the release fault, which is now listed. The clean-clone run of 1b7fbf2 before it had spent 110 minutes on the spec check alone and was stopped (`doc/failures.md`): the idle taps then clocked whole lane flops, ngspice solved with Sparse 1.3, and the tap spacing run took 400 steps a period.
-
-signoff takes one core from its pool for each run and starts runs in the order of the locked rows; each [[fault]] gets two of the eight cores, so the filter fault's three model runs go two and then one. Every bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches); the logic bench runs Icarus and prints none. The CPU minutes below are those printed in the run of ca1fde9 above, with eight runs side by side; the clean-clone run of c907d8e, which changes only the README and `signoff/pending`, took 35 minutes 1 second on the same machine (spec check 1,416 s, planted faults 613 s), with SIGNOFF OPEN on both configurations.
+The wake bench sets the length. signoff takes one core from its pool for each run and starts runs in the order of the locked rows, so the wake bench's runs start after the power bench's, 12 to 17 minutes into the spec check, and at ff its standby and pause runs, side by side, took 28.5 and 29.3 minutes in the two runs. Each [[fault]] gets two of the eight cores, so the filter fault's three model runs go two and then one. Every other bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches); the logic bench runs Icarus and prints none, and the flow bench prints its own wall and CPU time. The CPU minutes below are those printed in the run of fed0263.
 
 | Bench | Runs | CPU minutes a run | Total |
 |---|---|---|---|
-| `line` | 3 corners, 20 mismatch samples | 3.2, 3.4, 5.1 (tt, ss, ff); samples 0.7 to 1.3 | 30.3 |
-| `loop` | 3 | 13.8, 12.7, 15.8 | 42.3 |
-| `model` | 3, and 3 at 105 °C | 5.6, 9.4 (with the noise budget), 6.1; 4.2, 4.0, 4.3 | 33.6 |
-| `step` | 3 | 6.5, 6.3, 8.2 | 21.0 |
-| `ripple` | 3 | 5.9, 5.8, 6.9 | 18.5 |
-| `monitor` | 3 | 3.1, 3.0, 3.6 | 9.7 |
-| `power` | 1 | 6.6 | 6.6 |
-| `start` | 3 | 2.3, 2.3, 2.9 | 7.5 |
+| `line` | 3 corners, 20 mismatch samples | 3.4, 3.1, 4.5 (tt, ss, ff); samples 0.6 to 0.9 | 25.5 |
+| `loop` | 3 | 11.6, 11.6, 14.3 | 37.5 |
+| `model` | 3, and 3 at 105 °C | 5.0, 8.8 (with the noise budget), 7.4; 5.0, 5.0, 5.6 | 36.8 |
+| `step` | 3 | 8.4, 7.8, 10.4 | 26.6 |
+| `ripple` | 3 | 5.0, 5.2, 6.1 | 16.3 |
+| `monitor` | 3 | 4.6, 3.9, 3.7 | 12.2 |
+| `power` | 1 | 8.7 | 8.7 |
+| `start` | 3 | 3.0, 3.3, 4.0 | 10.3 |
+| `wake` | 3, each a standby run and a pause run side by side | 38.5, 33.7, 47.8 | 120.0 |
+| `flow` | 1, on two cores | 4.9 (6.3 minutes of wall time) | 4.9 |
 | `logic` | 1 | none printed | |
-| planted faults | `model` 3, `start` 3, `logic` 1 | model 6.0, 8.8, 5.7; start 2.7, 2.6, 3.5 | 29.3 |
+| planted faults | `model` 3, `start` 3, `logic` 2 | model 7.2, 10.8, 5.9; start 3.6, 3.4, 4.2 | 35.1 |
 
-The spec check used 170 CPU-minutes, which on eight cores is at least 21.2 minutes of its 24.3. The loop bench's runs are the longest single runs (up to 15.8 minutes), and the faults' stretch is the filter fault's model runs at tt and then ff.
+The spec check used 299 CPU-minutes, which on eight cores is at least 37.4 minutes of its 44.1. The clean-clone run of b34b81d, before the wake and flow benches, took 30 minutes 57 seconds on the same machine. On the slower 8-core machine of earlier sessions the benches without the wake runs took 77 minutes 58 seconds (clean-clone run of 975e1c0), so there the bound does not hold. The levers left are the wake bench's start in the queue and its length (a standby run of about 800 ns and a pause run of about 900 ns of the whole top), the loop bench's release trials and the model bench's window deck.
 
 ## Logic
 
 et_ctrl (SystemVerilog in `rtl/`, for sky130_fd_sc_hd) runs on clk_logic, the reference divided by 8, with its register block on the APB clock pclk. The sequencer presets vctrl to vmid, picks the band by a two-step binary search for the slowest band that reads early at vmid, closes the loop and counts good samples of inwin (with the right harmonic pattern) until lock. Lock falls after 4 consecutive misses or one wrong harmonic pattern. Every transition keeps the analog order: bias_en, start and pump_en rise in that order, one logic cycle apart, and fall in the reverse order with one whole logic cycle for the line to drain before the bias is cut. A loss of ref_ok is latched asynchronously, holds start and pump_en low at once, and restarts the loop from PRESET in the band it had. A wake that fails to lock gets one restart with a full search before FAIL.
+
+The logic goes through the kit's stock OpenROAD-flow-scripts flow for sky130hd (`make flow`, `etalon/flow_bench.py` with the settings in `flow/`): Yosys with the slang frontend and `-noabc`, then floorplan, placement, clock tree, routing and fill on two cores. The flow repairs timing at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners together with a hold margin of 0.1 ns, and reads the constraints again once the tree is built, so that port budgets count from the registers' mean clock arrival. clk_logic is timed at 13.33 ns (the 600 MHz reference) and pclk at 10 ns, as asynchronous clocks, with a 5% early and late derate on cells and nets. The analog status inputs are false paths into their synchronisers. The routed database is then timed one corner at a time in OpenROAD, with sky130A's max extraction rules at the slow corner and its min rules at the fast one, and its power is read at the typical corner with nominal parasitics and an input activity of 0.1 transitions per pclk cycle.
 
 | State | Code | Analog controls | Leaves when |
 |---|---|---|---|
@@ -101,7 +107,7 @@ et_ctrl (SystemVerilog in `rtl/`, for sky130_fd_sc_hd) runs on clk_logic, the re
 
 ### Registers
 
-APB3 on pclk with no wait states. pslverr is raised for address 0xC and for a write to STATUS. Fields reach clk_logic through 2-flop synchronisers, so they must be written while the sequencer does not use them, except enable and standby.
+APB3 on pclk with no wait states. pslverr is raised for every address other than 0x0, 0x4 and 0x8, and for a write to STATUS. Fields reach clk_logic through 2-flop synchronisers, so they must be written while the sequencer does not use them, except enable and standby.
 
 | Address | Register | Field | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|---|
@@ -112,7 +118,7 @@ APB3 on pclk with no wait states. pslverr is raised for address 0xC and for a wr
 | 0x0 | CTRL | override_band | 5:4 | RW | 0 | Band used when band_override is set |
 | 0x4 | STATUS | lock | 0 | RO | 0 | Lock flag, as on the pin |
 | 0x4 | STATUS | cal_fail | 1 | RO | 0 | Calibration failed, as on the pin |
-| 0x4 | STATUS | ref_ok | 2 | RO | pin | Reference detector output |
+| 0x4 | STATUS | ref_ok | 2 | RO | 0 | Reference detector output, two pclk cycles late |
 | 0x4 | STATUS | state | 7:4 | RO | 0 | Sequencer state, coded as in the table above |
 | 0x4 | STATUS | band | 9:8 | RO | 0 | Band in use |
 | 0x4 | STATUS | loss_count | 23:16 | RO | 0 | Losses of lock since reset, saturating |
@@ -126,7 +132,7 @@ APB3 on pclk with no wait states. pslverr is raised for address 0xC and for a wr
 
 ## Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command, which judges DRC with KLayout and Magic and LVS with Netgen), ngspice, xschem, Magic and Netgen, Icarus Verilog (`iverilog`, `vvp`), GNU make and Python 3 with the packages in `requirements.txt` (cocotb among them). KLayout's Python module (`$PYTHON_EXE`) draws the layout picture. The SKY130 PDK is found through `PDK_ROOT`.
+The project needs these tools on the machine: `signoff` (the project's sign-off command, which judges DRC with KLayout and Magic and LVS with Netgen), ngspice, xschem, Magic and Netgen, Icarus Verilog (`iverilog`, `vvp`) with ngspice's `ivlng` co-simulation library, Yosys and OpenROAD with OpenROAD-flow-scripts (found through `FLOW_HOME`), GNU make and Python 3 with the packages in `requirements.txt` (cocotb among them). KLayout's Python module (`$PYTHON_EXE`) draws the layout picture. The SKY130 PDK is found through `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -134,6 +140,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make test` | Builds the netlists and runs the tests of the measurement code, the model and the netlists |
 | `make tuning` | Runs the line bench at tt, ss and ff and writes `doc/tuning.png` |
 | `make logic` | Runs the logic bench (cocotb cases and the reset test) |
+| `make flow` | Runs et_ctrl through the stock OpenROAD flow for sky130hd and times it at the slow and fast corners |
 | `make layout` | Draws the line block and its slices (`layout/et_line.tcl`) into `build/layout/` and extracts them, the block with merged fingers for the benches (`build/layout/et_line.ext.spice`) |
 | `make picture` | Draws `doc/line_layout.png` from the block's GDS with KLayout (`$PYTHON_EXE`) |
 | `make ratio` | Runs the extracted stage against its schematic at tt, ss and ff (`doc/extraction.md`) |
@@ -154,11 +161,14 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `ripple` | The transistor loop at 500 MHz with 10 mV, 50 MHz on every rail. A free run under ripple at 100 steps a cycle, started at D = T, gives the loop's settled point (its vctrl means over the last three ripple periods, extrapolated), and the judged run starts there at 200 steps a cycle | `tap10_pp_ps` over the last two ripple periods, `free_drift_mv`, `lock_vctrl_v` |
 | `model` | Block decks in `benches/model/` at the corner (line delay, one deck a band, bias poles, pump, hold leakage, filter capacitance, PFD timing and offset, preset from either rail, then the monitor's window at the 500 MHz lock point), the loop model, et_ctrl around it in Icarus from each rail, and at ss the noise budget | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `cold_start_cycles`, `jitter_rms_ps`, `wake_lock_cycles`, `wake_phase_error_ps`, `preset_settle_ns` |
 | `step` | Only what the comparison reads: every band at 0.78 and 0.87 V for the search, the band it picks over the whole window, the bias poles, and the pump with the PFD offset at the lock point. Then the transistor loop released near lock from 0.8 T and 1.2 T, compared with the model cycle by cycle | `model_error_pct` |
+| `wake` | The analog top with et_ctrl co-simulated in ngspice (Icarus through `d_cosim`, `benches/wake/host.sv` as the APB host). The band that the search would pick at vmid is found first with the logic out of the circuit (`benches/wake/band.sp`), and the logic then starts in that band by override, presets vctrl to vmid, locks, enters standby in its own order, stays parked with the bias off for 111 to 125 ns and wakes | `relocked` (entry order, band code and vctrl held, lock within 128 cycles of the wake, error within 120 ps over the 64 cycles after it), `lock_cycles`, `worst_error_ps`, `vctrl_step_mv`, `band` |
+| `wake`, pause run | Beside the standby run, the same start, then the reference stops low for 40 ns, twice the reference detector's one-shot, and returns | `pause_relocked` (lock cleared when ref_ok falls, relock with the line delay within a quarter period of T and the error within 120 ps over 16 cycles), `pause_lock_cycles`, `pause_delay_periods`, `pause_worst_error_ps` |
 | `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
+| `flow` | et_ctrl through the stock OpenROAD-flow-scripts flow for sky130hd on two cores (`flow/`), then the routed block timed one corner at a time with a 5% derate | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations`, `logic_power_mw`, `cells`, `cell_area_um2`, `core_area_um2` |
 
 Every tap carries a lane clock and 150 um of met2 (`benches/tap_loads.inc`): tap 5 clocks the whole lane flop, which samples the data replica, and the other taps clock `et_clkload`, the flop's clock-input devices with the same gates. A flop whose data is held low only loads its clock, and its floating inner nodes made every operating point take gmin stepping (`doc/failures.md`). Both configurations solve with KLU; the noise deck, whose analysis KLU lacks in ngspice 45, sets Sparse itself.
 
-The planted faults are `tests/faults/release_at_line_input.patch` (the release flop clocked at the line input, judged on `start_pairing`), `tests/faults/filter_cap_quartered.patch` (the loop filter's hold capacitors drawn at a quarter of their area, judged on `bandwidth_high`) and `tests/faults/lock_after_one_sample.patch` (lock raised after one good sample, judged on `logic_failures`) in `signoff/etalon.toml`, and `tests/faults/tap_buffer_on_wrong_stage.patch` (each tap port labelled on the next slice's tap buffer, judged on LVS) in `signoff/line.toml`.
+The planted faults are `tests/faults/release_at_line_input.patch` (the release flop clocked at the line input, judged on `start_pairing`), `tests/faults/filter_cap_quartered.patch` (the loop filter's hold capacitors drawn at a quarter of their area, judged on `bandwidth_high`), `tests/faults/lock_after_one_sample.patch` (lock raised after one good sample, judged on `logic_failures`) and `tests/faults/standby_bias_first.patch` (the bias register without its hold term, so bias_en falls with pump_en while edges are still in the line, judged on `logic_failures`) in `signoff/etalon.toml`, and `tests/faults/tap_buffer_on_wrong_stage.patch` (each tap port labelled on the next slice's tap buffer, judged on LVS) in `signoff/line.toml`.
 
 `signoff/line.toml` has one bench, `line` (`benches/line_fast.sp`): the drawn line alone with its bias, every tap and loop buffer loaded, in the fastest band at the top of the window (1.05 V) for five periods of 500 MHz, which prints `delay_min_ns`, tap 0 to tap 10 on one edge.
 
@@ -169,7 +179,8 @@ The planted faults are `tests/faults/release_at_line_input.patch` (the release f
 | `xschem/` | Leaf blocks as xschem schematics and symbols, each size's reason beside its device |
 | `cells/` | The drawn block's schematic `et_line` (stages, buffers, replica and monitor copies) with its two copies `et_repcopy` and `et_moncopy`, the levels above it, `et_core` (line branch, swallow, line, samplers, PFD, loop-buffer loads) and `et_dll` (the analog top, one rail for each block group), and the slice's reference `et_slice` |
 | `rtl/` | et_ctrl in SystemVerilog |
-| `benches/` | ngspice benches run by `signoff`, model and noise decks, unit benches under `units/`, behavioural views under `behavioural/` |
+| `flow/` | Settings, constraints and corner script of the OpenROAD flow of et_ctrl |
+| `benches/` | ngspice benches run by `signoff`, model and noise decks, the wake bench's host and decks under `wake/`, unit benches under `units/`, behavioural views under `behavioural/` |
 | `etalon/` | Loop model, noise budget, logic harness, measurement code, bench post scripts and the runner that splits a bench deck's cases over the cores |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests, the cocotb cases under `logic/`, test inputs under `cases/`, planted faults under `faults/` |
