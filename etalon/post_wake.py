@@ -112,7 +112,6 @@ def standby_run(waves, vdd):
     # relock
     if relock is None:
         checks["relock"] = False
-        cycles, worst = float("nan"), float("nan")
     else:
         cycles = (relock - release) / PERIOD
         worst, _ = after_lock(waves, relock, vdd)
@@ -126,6 +125,8 @@ def standby_run(waves, vdd):
     if relock is not None:
         bench.figure("lock_cycles", cycles)
         bench.figure("worst_error_ps", 1e12 * worst)
+
+
 # REFERENCE PAUSE
 
 def pause_run(waves, vdd):
