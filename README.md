@@ -21,7 +21,7 @@ The stages, their buffers, the four replica copies (a copy of stage 0 with its l
 
 ## Results
 
-The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on that commit, `spec`), which gave every figure of the clean-clone CI runs of commits 07a374f and ca1fde9 again, the last row and the wake rows from the clean-clone CI run of f9deb77 (`ci`), which ran `signoff run` on both configurations, and the flow rows from `make flow` on commit 9a17882 (`sim`), which that CI run gave again. The CI run of f9deb77 gave every `spec` figure again too. The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`. The [etalon-taps datasheet](doc/datasheet.md) gives every row with its limit and its figure at each corner, together with the pins, registers, operating conditions, area, power and misses.
+The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on that commit, `spec`), which gave every figure of the clean-clone CI runs of commits 07a374f and ca1fde9 again, the last row and the wake and flow rows from the clean-clone CI run of 0478ed7 (`ci`), which ran `signoff run` on both configurations and gave every `spec` figure again too. The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`. The [etalon-taps datasheet](doc/datasheet.md) gives every row with its limit and its figure at each corner, together with the pins, registers, operating conditions, area, power and misses.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -47,11 +47,11 @@ The line is drawn. `et_line` holds the twelve stages with their tap and loop buf
 | Monitor early flip (R34) | within 20 ps | -4.5 | -2.9 | -2.5 | extracted line, `monitor`, spec |
 | Preset from either rail to 10 mV (R32) | at most 106 ns | 50.0 | 64.5 | 38.3 | schematic (filter, pump and bias), `model`, spec |
 | Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, spec |
-| Standby in order, band and vctrl kept, relock on transistors (wake_transistors) | relocks | yes, 56.4 cycles, -15.3 ps | yes, 57.5 cycles, +27.4 ps | yes, 57.3 cycles, +12.1 ps | extracted line with et_ctrl co-simulated, `wake`, ci |
+| Standby in order, band and vctrl kept, relock on transistors (wake_transistors) | relocks | yes, 56.4 cycles, -15.0 ps | yes, 57.5 cycles, +27.4 ps | yes, 57.3 cycles, +11.8 ps | extracted line with et_ctrl co-simulated, `wake`, ci |
 | Reference paused 40 ns, relock at one period (R6, R13) | relocks | yes, 1.001 T | yes, 1.001 T | yes, 1.005 T | the same, `wake`, ci |
-| Setup and hold slack of et_ctrl, slow and fast, 5% derate | at least 0 ns | setup 0.231, 2.040; hold 0.273, 0.100 | | | routed et_ctrl, `flow`, sim |
-| Routing violations of et_ctrl | 0 | 0 | | | routed et_ctrl, `flow`, sim |
-| Logic power at 75 MHz clk_logic and 100 MHz pclk (reported) | | 1.207 mW | | | routed et_ctrl, `flow`, sim |
+| Setup and hold slack of et_ctrl, slow and fast, 5% derate | at least 0 ns | setup 0.231, 2.040; hold 0.273, 0.100 | | | routed et_ctrl, `flow`, ci |
+| Routing violations of et_ctrl | 0 | 0 | | | routed et_ctrl, `flow`, ci |
+| Logic power at 75 MHz clk_logic and 100 MHz pclk (reported) | | 1.207 mW | | | routed et_ctrl, `flow`, ci |
 | Line's fast end on its own bench (`signoff/line.toml`) | at most 1.67 ns | 1.161 | 1.555 | 0.808 | extracted line, `line` of `signoff/line.toml`, ci |
 
 The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake rows on transistors give the reference cycles from the wake to the lock flag and the worst error over the 64 cycles after it, beside the model's 58 cycles in the row above, and the pause row the line delay in periods after the relock. The slow-corner flow slacks are setup and hold of the routed block in OpenROAD with sky130A's max extraction rules, and the fast-corner ones with its min rules. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -102.2/+107.9, -87.3/+101.9 and -103.0/+112.1 ps at tt, ss and ff, within 2.6 ps of the monitor bench. The start row counts the eight side cases and the two cases at the bottom of the window, band 3 at 0.60 V; at ss the bottom case at 600 MHz passes one pulse and stalls, so the bench gives no figure. At ss the cold start from the low rail at 600 MHz ends in band 3 at 2T and raises cal_fail, so the stretch row has no figure there. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02, both on the schematic. The noise budget by source is in `doc/noise.md`, the what-if that sized the line for its extraction in `doc/range_whatif.md`, and the crossings of supply, temperature and passives in `doc/crossings.md`, where the line ran again on its extraction. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
@@ -66,26 +66,26 @@ Misses, each in `signoff/pending` with its reason:
 
 ## CI time
 
-CI is bounded at 60 minutes on 8 cores. The clean-clone run of fed0263, with an empty HOME on an 8-core AMD EPYC machine under KVM with nothing else running, took 58 minutes 59 seconds, with rc 0: build and tests about 1.5 minutes (400 tests, the layout drawn and extracted once), the spec check 44.1 minutes (2,644 s, 32 of 37 items passed and every failure a listed row), the planted faults 13.4 minutes (804 s; the filter fault and both logic faults caught, the release fault listed in `signoff/pending`) and `signoff/line.toml` under a minute. Its verdicts were SIGNOFF OPEN on both configurations. The clean-clone run of f9deb77 before it, whose benches are the same, took 58 minutes 10 seconds (spec check 2,696 s, faults 702 s). The bound holds by about a minute. Two runs of the same benches do not repeat to the last digit: between these two runs the wake errors moved by up to 0.3 ps and two line figures by 0.002 ps.
+CI is bounded at 60 minutes on 8 cores. The clean-clone run of 0478ed7, with an empty HOME on an 8-core AMD EPYC machine under KVM with nothing else running, took 43 minutes 46 seconds, with rc 0. The spec check took 33.8 minutes (2,027 s, 32 of 37 items passed and every failure a listed row) and the planted faults 8.8 minutes (526 s, with the filter fault and both logic faults caught and the release fault listed in `signoff/pending`). The build, the 400 tests and `signoff/line.toml` took the rest. Its verdicts were SIGNOFF OPEN on both configurations. On the 8-core machine of the session before, the same benches took 58 minutes 59 seconds and 58 minutes 10 seconds in two clean-clone runs, with 299 CPU-minutes in the spec check against 230 here, so there the bound held by about a minute. Runs of the same benches do not repeat to the last digit: `signoff run signoff/etalon.toml --release` on 0478ed7, just before the CI run on the same machine, gave every figure of the results table again to the digits shown, except the co-simulated wake runs. Their worst errors moved by up to 0.4 ps, and the pause run's error at tt read -2.4 ps against +2.4 ps.
 
-The wake bench sets the length. signoff takes one core from its pool for each run and starts runs in the order of the locked rows, so the wake bench's runs start after the power bench's, 12 to 17 minutes into the spec check, and at ff its standby and pause runs, side by side, took 28.5 and 29.3 minutes in the two runs. Each [[fault]] gets two of the eight cores, so the filter fault's three model runs go two and then one. Every other bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches); the logic bench runs Icarus and prints none, and the flow bench prints its own wall and CPU time. The CPU minutes below are those printed in the run of fed0263.
+The wake bench sets the length. signoff takes one core from its pool for each run and starts runs in the order of the locked rows, so the wake bench's runs start after the power bench's, 11 to 13 minutes into the spec check, and at ff its standby and pause runs, side by side, took 20.9 minutes. The standby run covers 851 to 883 ns of the whole top and the pause run 859 to 891 ns (tt to ff), and et_ctrl's counts set both. After ref_ok the logic presets vctrl for 8 logic cycles, starts the line and closes the loop 2 cycles later, and raises lock 6 to 8 cycles after that, at 355 ns at tt and 387 ns at ss and ff, so the reference in the pause run, which stops at 451 ns, could stop at most about 60 ns earlier. Each [[fault]] gets two of the eight cores, so the filter fault's three model runs go two and then one. Every other bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches); the logic bench runs Icarus and prints none, and the flow bench prints its own wall and CPU time. The CPU minutes below are those printed in the CI run of 0478ed7.
 
 | Bench | Runs | CPU minutes a run | Total |
 |---|---|---|---|
-| `line` | 3 corners, 20 mismatch samples | 3.4, 3.1, 4.5 (tt, ss, ff); samples 0.6 to 0.9 | 25.5 |
-| `loop` | 3 | 11.6, 11.6, 14.3 | 37.5 |
-| `model` | 3, and 3 at 105 °C | 5.0, 8.8 (with the noise budget), 7.4; 5.0, 5.0, 5.6 | 36.8 |
-| `step` | 3 | 8.4, 7.8, 10.4 | 26.6 |
-| `ripple` | 3 | 5.0, 5.2, 6.1 | 16.3 |
-| `monitor` | 3 | 4.6, 3.9, 3.7 | 12.2 |
-| `power` | 1 | 8.7 | 8.7 |
-| `start` | 3 | 3.0, 3.3, 4.0 | 10.3 |
-| `wake` | 3, each a standby run and a pause run side by side | 38.5, 33.7, 47.8 | 120.0 |
-| `flow` | 1, on two cores | 4.9 (6.3 minutes of wall time) | 4.9 |
+| `line` | 3 corners, 20 mismatch samples | 3.2, 2.7, 4.1 (tt, ss, ff); samples 0.6 to 0.9 | 24.5 |
+| `loop` | 3 | 10.3, 9.2, 12.4 | 32.0 |
+| `model` | 3, and 3 at 105 °C | 4.2, 7.0 (with the noise budget), 5.8; 3.5, 3.6, 3.8 | 27.8 |
+| `step` | 3 | 6.3, 5.8, 7.7 | 19.9 |
+| `ripple` | 3 | 4.5, 4.0, 5.2 | 13.6 |
+| `monitor` | 3 | 3.1, 2.8, 2.6 | 8.5 |
+| `power` | 1 | 6.3 | 6.3 |
+| `start` | 3 | 2.3, 2.1, 2.7 | 7.1 |
+| `wake` | 3, each a standby run and a pause run side by side | 28.0, 24.3, 33.5 | 85.8 |
+| `flow` | 1, on two cores | 4.2 (4.9 minutes of wall time) | 4.2 |
 | `logic` | 1 | none printed | |
-| planted faults | `model` 3, `start` 3, `logic` 2 | model 7.2, 10.8, 5.9; start 3.6, 3.4, 4.2 | 35.1 |
+| planted faults | `model` 3, `start` 3, `logic` 2 | model 4.2, 6.7, 4.3; start 1.8, 1.9, 2.3 | 21.2 |
 
-The spec check used 299 CPU-minutes, which on eight cores is at least 37.4 minutes of its 44.1. The clean-clone run of b34b81d, before the wake and flow benches, took 30 minutes 57 seconds on the same machine. On the slower 8-core machine of earlier sessions the benches without the wake runs took 77 minutes 58 seconds (clean-clone run of 975e1c0), so there the bound does not hold. The levers left are the wake bench's start in the queue and its length (a standby run of about 800 ns and a pause run of about 900 ns of the whole top), the loop bench's release trials and the model bench's window deck.
+The spec check used 230 CPU-minutes, which on eight cores is at least 28.7 minutes of its 33.8. On the slower 8-core machine of earlier sessions the benches without the wake runs took 77 minutes 58 seconds (clean-clone run of 975e1c0), so there the bound does not hold. The levers left are the wake bench's start in the queue, the loop bench's release trials and the model bench's window deck.
 
 ## Logic
 
@@ -147,7 +147,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `signoff run signoff/etalon.toml` | The sign-off of the loop: every bench at every corner on the extracted line, the mismatch samples and the planted faults |
 | `signoff run signoff/line.toml` | The sign-off of the drawn line: DRC, LVS, its extraction, its fast end at every corner and the planted layout fault |
 
-`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While any item stands in `signoff/pending` the verdict is at best `SIGNOFF OPEN`, which is not a sign-off.
+`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While any item stands in `signoff/pending` the verdict is at best `SIGNOFF OPEN`, which is not a sign-off. `signoff run CONFIG --release` applies the release bars, under which nothing may be open. On 0478ed7 it gave SIGNOFF FAIL on both configurations, on `signoff/line.toml` for line_delay_short alone and on `signoff/etalon.toml` for the five spec items and the release fault that `signoff/pending` lists, and for nothing else.
 
 ## Benches
 

@@ -127,7 +127,7 @@ Each figure names where it comes from:
 - **Schematic.** A transistor testbench of schematic blocks alone, with junction areas and estimated wire loads.
 - **RTL.** et_ctrl simulated in Icarus, closed around the loop model.
 
-Unless a row says otherwise, its figures come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on commit b34b81d), and the clean-clone CI run of f9deb77 gave every one of them again. A figure in bold misses its limit. An empty cell is a corner at which the row is not judged. Because only the line is drawn, signoff reports a met row of this configuration as met on the schematic.
+Unless a row says otherwise, its figures come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on commit b34b81d), and the clean-clone CI run of 0478ed7 gave every one of them again. A figure in bold misses its limit. An empty cell is a corner at which the row is not judged. Because only the line is drawn, signoff reports a met row of this configuration as met on the schematic.
 
 ### Line
 
@@ -186,15 +186,15 @@ The random jitter figure is an estimate from simulated sensitivities and device 
 | Phase error when lock rises after 10 us of standby at 105 °C (wake_phase_error) | within ±120 ps | 6.4 | 33.3 | 15.0 | model with et_ctrl in Icarus |
 | Reference cycles from wake to lock after 10 us of standby at 105 °C (wake_lock) | at most 128 | 58 | 58 | 58 | model with et_ctrl in Icarus |
 | Standby entry in order, band code and vctrl kept, relock within 128 cycles with the error within ±120 ps over the 64 cycles after lock, on transistors (wake_transistors) | relocks | yes | yes | yes | extracted line with et_ctrl co-simulated, wake testbench |
-| Band held through standby, and vctrl change from pump off to pump on | | band 1, -0.011 mV | band 0, -0.036 mV | band 3, +0.003 mV | the same |
+| Band held through standby, and vctrl change from pump off to pump on | | band 1, -0.010 mV | band 0, -0.036 mV | band 3, +0.003 mV | the same |
 | Reference cycles from wake to the lock flag | at most 128 | 56.4 | 57.5 | 57.3 | the same |
-| Worst phase error over the 64 cycles after the lock flag | within ±120 ps | -15.3 ps | +27.4 ps | +12.1 ps | the same |
+| Worst phase error over the 64 cycles after the lock flag | within ±120 ps | -15.0 ps | +27.4 ps | +11.8 ps | the same |
 | Reference paused 40 ns: lock cleared at once, relock at one period with the error within ±120 ps (wake_pause) | relocks | yes | yes | yes | the same, pause run |
-| After the pause: cycles from ref_ok back to lock, line delay, worst error over 16 cycles | | 160, 1.001 T, +2.4 ps | 176, 1.001 T, +7.2 ps | 176, 1.005 T, +22.6 ps | the same, pause run |
+| After the pause: cycles from ref_ok back to lock, line delay, worst error over 16 cycles | | 160, 1.001 T, +2.4 ps | 176, 1.001 T, +7.5 ps | 176, 1.005 T, +23.0 ps | the same, pause run |
 
 The wake rows of the model run each corner's process and supply at 105 °C, with the hold leakage, preset and window edges measured there.
 
-The wake figures come from the clean-clone CI run of f9deb77. `signoff sim signoff/etalon.toml wake` at tt, ss and ff on 9a17882, with the same testbench, gave figures within 0.2 ps and 0.2 mV of them, since the co-simulated runs do not repeat to the last digit. The wake testbench runs the analog top with et_ctrl itself co-simulated in ngspice through Icarus, with an APB host that writes the registers. It finds the band that the search would pick at vmid with the logic out of the circuit, and then starts et_ctrl in that band by override, so the logic presets vctrl to vmid, closes the loop and raises lock without a search. In the standby run the host requests standby one pclk cycle after lock, the logic takes pump_en, start and then bias_en down 33 to 79 ns after the request, one logic cycle apart, and the line is parked for 111 to 125 ns before the host wakes it. The standby is shortened from the specification's 10 us to keep the run short, so the droop of vctrl over a long standby is left to the model's wake rows, which use the measured hold leakage. In the pause run the reference stops low after 225 cycles, after the first lock at every corner, and returns 40 ns later. ref_ok falls 14 to 25 ns into the pause (ff to ss) and lock falls with it, and when the reference returns the logic restarts from the preset in the band it had. The two runs of a corner go side by side and take 29 to 43 minutes of CPU time together (ss to ff).
+The wake figures come from the clean-clone CI run of 0478ed7. `signoff run signoff/etalon.toml --release` on the same commit gave them again within 0.4 ps and 0.001 mV, except the pause run's error at tt, which it gave as -2.4 ps, since the co-simulated runs do not repeat to the last digit. The wake testbench runs the analog top with et_ctrl itself co-simulated in ngspice through Icarus, with an APB host that writes the registers. It finds the band that the search would pick at vmid with the logic out of the circuit, and then starts et_ctrl in that band by override, so the logic presets vctrl to vmid, closes the loop and raises lock without a search. In the standby run the host requests standby one pclk cycle after lock, the logic takes pump_en, start and then bias_en down 33 to 79 ns after the request, one logic cycle apart, and the line is parked for 111 to 125 ns before the host wakes it. The standby is shortened from the specification's 10 us to keep the run short, so the droop of vctrl over a long standby is left to the model's wake rows, which use the measured hold leakage. In the pause run the reference stops low after 225 cycles, after the first lock at every corner, and returns 40 ns later. ref_ok falls 14 to 25 ns into the pause (ff to ss) and lock falls with it, and when the reference returns the logic restarts from the preset in the band it had. The two runs of a corner go side by side and took 24 to 34 minutes of CPU time together (ss to ff) in that CI run.
 
 ### Power
 
@@ -202,7 +202,7 @@ The wake figures come from the clean-clone CI run of f9deb77. `signoff sim signo
 |---|---|---|---|---|---|
 | Analog power at 500 MHz, locked, every tap loaded, four lanes toggling (analog_power) | at most 6 mW | **11.19** | | | extracted line, power testbench |
 | Analog supply current in standby, reference and lanes running (standby_current) | at most 50 uA | 16.9 | | | extracted line, power testbench |
-| Logic power at typical, 75 MHz clk_logic and 100 MHz pclk, input activity 0.1 a pclk cycle (logic_power, reported) | none | 1.207 | | | routed et_ctrl, OpenROAD flow, `signoff sim signoff/etalon.toml flow` on 9a17882 |
+| Logic power at typical, 75 MHz clk_logic and 100 MHz pclk, input activity 0.1 a pclk cycle (logic_power, reported) | none | 1.207 | | | routed et_ctrl, OpenROAD flow, flow testbench in the clean-clone CI run of 0478ed7 |
 
 ### Logic
 
@@ -217,11 +217,11 @@ The wake figures come from the clean-clone CI run of f9deb77. `signoff sim signo
 | Hold slack at the fast corner, 5% derate (flow_hold_fast) | at least 0 ns | 0.100 ns | routed et_ctrl, OpenROAD flow |
 | Violations after detailed routing (flow_routing) | 0 | 0 | routed et_ctrl, OpenROAD flow |
 
-The logic rows have no process corner. The flow figures come from `signoff sim signoff/etalon.toml flow` on 9a17882, and the clean-clone CI run of f9deb77 gave them again. The flow runs the kit's stock OpenROAD-flow-scripts flow for sky130hd and then times the routed block one corner at a time: ss_n40C_1v60 with sky130A's max extraction rules and ff_n40C_1v95 with its min rules, clk_logic at 13.33 ns (the 600 MHz reference) and pclk at 10 ns. The worst setup path at both corners is the combinational APB read from paddr to prdata, and the worst hold check is the removal of the bus reset at the pclk status synchroniser.
+The logic rows have no process corner. The flow figures come from the flow testbench in the clean-clone CI run of 0478ed7, and `signoff run signoff/etalon.toml --release` on the same commit gave them again. The flow runs the kit's stock OpenROAD-flow-scripts flow for sky130hd and then times the routed block one corner at a time: ss_n40C_1v60 with sky130A's max extraction rules and ff_n40C_1v95 with its min rules, clk_logic at 13.33 ns (the 600 MHz reference) and pclk at 10 ns. The worst setup path at both corners is the combinational APB read from paddr to prdata, and the worst hold check is the removal of the bus reset at the pclk status synchroniser.
 
 ### Drawn line on its own
 
-The line configuration (`signoff run signoff/line.toml`) judges the drawn block alone. In the clean-clone CI runs of ca1fde9 and f9deb77 it found no DRC error in KLayout's deck or in Magic's full rules and an LVS match in netgen, and gave the figures below.
+The line configuration (`signoff run signoff/line.toml`) judges the drawn block alone. In the clean-clone CI runs of ca1fde9 and 0478ed7 it found no DRC error in KLayout's deck or in Magic's full rules and an LVS match in netgen, and gave the figures below.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -234,7 +234,7 @@ The fast end meets its limit at every corner, but signoff does not count the row
 | Block | Area | Source, run |
 |---|---|---|
 | et_line, drawn (twelve stages with their tap and loop buffers, four data replica copies, the monitor copy) | 535.64 x 33.84 um, 18,123 um² | drawn layout, `make layout` in the build of b34b81d |
-| et_ctrl, placed and routed on sky130_fd_sc_hd (669 cells without well taps, 40% core utilisation) | 7,780 um² of cells in a 16,116 um² core | routed block, `signoff sim signoff/etalon.toml flow` on 9a17882 |
+| et_ctrl, placed and routed on sky130_fd_sc_hd (669 cells without well taps, 40% core utilisation) | 7,780 um² of cells in a 16,116 um² core | routed block, flow testbench in the clean-clone CI run of 0478ed7 |
 
 The other analog blocks (line receiver, swallow gate, bias, PFD, pump, filter, monitor logic, reference detector, divider, the replicas' receivers and gates) are not drawn, so the area of the whole analog top is not known.
 
@@ -252,18 +252,18 @@ The power testbench locks the analog top at 500 MHz at tt with every tap loaded 
 | vdd_div | divider and reference detector | 0.10 |
 | **all rails** | | **11.19** |
 
-In standby the analog rails draw 16.9 uA at tt (power testbench, same run). The routed logic takes 1.207 mW at typical with both clocks at their timed rates and an input activity of 0.1 transitions a pclk cycle (`signoff sim signoff/etalon.toml flow` on 9a17882), 0.61 mW of it in its registers and 0.41 mW in its clock tree.
+In standby the analog rails draw 16.9 uA at tt (power testbench, same run). The routed logic takes 1.207 mW at typical with both clocks at their timed rates and an input activity of 0.1 transitions a pclk cycle (flow testbench in the clean-clone CI run of 0478ed7), 0.61 mW of it in its registers and 0.41 mW in its clock tree.
 
 ## Misses and open items
 
-Every item below stands in the pending list of the sign-off, so the verdict of both configurations is at best SIGNOFF OPEN. Each gives the reason and the best figure.
+Every item below stands in the pending list of the sign-off, so the verdict of both configurations is at best SIGNOFF OPEN. Each gives the reason and the best figure. Under the release bars (`signoff run --release` on 0478ed7) both configurations gave SIGNOFF FAIL, the line configuration for line_delay_short alone and the top for the five specification items and the release fault below, and for nothing else.
 
 - **Analog power (analog_power).** 11.19 mW at tt against 6 mW. The band switches that hold the supply ripple row carry most of each stage's switched charge. Three attempts with smaller switches on the resized line took 7.91 to 10.48 mW on the schematic, and each lost the supply ripple row at ss (40.6, 31.3 and 33.1 ps), as recorded in "Design failures" under "Analog power of the resized line". The data replicas' delay copies cannot be scaled down with their loads, because their 2 um band capacitors are already at the kit's minimum for cap_mim_m3_1. The line would need less swing or fewer stages at the same supply sensitivity.
 - **Supply ripple at ss (supply_ripple).** 34.5 ps against 30 ps, with 29.4 ps at tt and 20.9 ps at ff. The extracted line runs 1.1 to 1.3 times slower than its schematic, and its supply sensitivity in picoseconds grows with it. No circuit that cuts the line's supply sensitivity at its source has been tried on the extraction yet.
 - **Model agreement at ss (model_agreement).** 20.47% against 20%, with 16.00% at tt and 9.50% at ff. The gap comes from the 0.8 T release, which starts at vctrl 1.004 V in band 0, near the top of the window, because at ss the 500 MHz lock sits above vmid (see Range margin below).
 - **Monitor window at ff (monitor_window_late).** The late edge is 113.2 ps against 110 ps. The window is the delay of the drawn monitor copy, whose output carries 15.1 fF of wiring, and its 16/8 um load was sized on the schematic copy. Three lighter loads (12/6, 8/4 and 14/7 um) narrowed the window at ff but lost the early edge at ss, in the monitor testbench or in the model's window deck ("Design failures", "Monitor window past its upper edge with the copy extracted"). The load therefore stays, and a race in the monitor's latches at ss is open. With this window a raised lock means an error within about 113 ps at ff, still inside the ±120 ps of static_phase_error.
 - **Start pairing at ss (start_pairing) and pulses at the bottom of the window.** At ss the start testbench's bottom case (600 MHz, band 3, vctrl 0.60 V) passes one pulse and then stalls, so it has one PFD event of the three that the row judges, the testbench stops, and the row has no figure at ss. The design aim that no pulse is lost anywhere in the control window (0.60 to 1.05 V) is missed at every corner. In the same run the bottom case loses its first pulse at tt (400 and 600 MHz) and at ff (600 MHz) and passes one edge to tap 10 in ten reference cycles. The PFD then holds UP, so those cases count no wrong pairing, and only ff at 400 MHz passes every pulse. At the bottom of the window the slow bands hold two to five periods, each starved inverter needs about half a reference period to swing, and the pulses narrow and die. Three sizes of the bias floor leg (0.42/5, 0.42/2.5 and 0.42/1.5 um) were tried on the schematic and all stalled at 0.60 V at tt ("Design failures", "Pulses lost at the bottom of the window in the slowest band"). The loop's lock points lie between 0.75 and 0.99 V over the corners and rates (model), where no testbench loses a pulse.
-- **Planted release fault.** In the same run the release flop clocked at the line input gave 2 wrong pairings at tt and 3 at ff in the start testbench, against 0 without it. Because start_pairing already fails at ss without the fault, signoff credits no catch until that row passes at every corner. The two other planted faults were caught (the quartered filter capacitor by bandwidth_high at 57.8 MHz at ff, and lock after one sample by logic_failures with 17 failed cases). In the clean-clone CI run of f9deb77 a third, the bias register of the sequencer without its hold term, so that bias_en falls with pump_en while edges are still in the line, was caught by logic_failures with 7 failed cases of 18.
+- **Planted release fault.** In the same run the release flop clocked at the line input gave 2 wrong pairings at tt and 3 at ff in the start testbench, against 0 without it. Because start_pairing already fails at ss without the fault, signoff credits no catch until that row passes at every corner. The two other planted faults were caught (the quartered filter capacitor by bandwidth_high at 57.8 MHz at ff, and lock after one sample by logic_failures with 17 failed cases). In the clean-clone CI run of 0478ed7 a third, the bias register of the sequencer without its hold term, so that bias_en falls with pump_en while edges are still in the line, was caught by logic_failures with 7 failed cases of 18.
 - **Range margin at ss.** The design aims of the review are missed at ss, although the range row itself is met. The shortest delay is 1.548 ns against the 1.50 ns aimed for. No band is early at vmid at 500 MHz (band 0 reads 2.18 ns), so the search ends in band 0 and the lock sits above vmid at 0.883 V. The 600 MHz lock sits at 0.989 V, 61 mV below the top of the window against 80 mV. In the model with et_ctrl around it, the cold start at 600 MHz from the low rail ends in band 3 paired at two periods and raises cal_fail, so the cold_start row has no figure at ss. Three attempts at the extraction ratio before the line was drawn are recorded in "Design failures" under "Extracted stage slower than the range margin allows".
 - **Crossings.** Outside sign-off the line testbench ran again on the extraction at the four crossings, on commit 8f5e814 ("Crossings outside CI"). At ss cold, bands 2 and 3 pass no edge to tap 10 at vctrl 0.60 V, so the band overlap is not judged there (lock in band 0 at 0.839 V, shortest delay 1.373 ns). The other three crossings hold every line row. The unit testbenches of the resized bias, pump, data replica and monitor ran at the crossings on the schematic sizes of commit 5ea2efe and left these open: at ss cold the pump's UP current is 10.3% below DN at vmid and 11.8% at 1.05 V, against the 10% that the loop needs, and the bias poles lie at 11.5 to 16.7 MHz, inside the loop's 3 to 40 MHz. The PFD and preset testbenches have not run on the resized pump and bias, and the line with mismatch and the loop, start, monitor, ripple and power testbenches ran at no crossing.
 - **Line configuration (line_delay_short).** The drawn line's fast end meets 1.67 ns at every corner (0.808 to 1.555 ns, table above), but its testbench holds the line receiver, the bias and the lane and loop-buffer loads as schematics, and a configuration of kind analog judges a row only on drawn cells. Signoff therefore fails the item as met on the schematic. Those blocks are not drawn, and drawing them, or feeding the line without them, is open.
