@@ -62,7 +62,7 @@ def figures(log_text):
 def run(deck, variable, post, may_fail, edit=None, parallel=None):
     """Run the deck's cases, at most parallel at once (the bench's cores unless given).
 
-    edit, where given, rewrites the deck's text first.
+    edit, where given, rewrites the deck's text first. Returns the figures printed.
     """
     fields = bench.signoff_files()
     workdir = Path(fields["SIGNOFF_DIR"])
@@ -81,9 +81,11 @@ def run(deck, variable, post, may_fail, edit=None, parallel=None):
     bench.run_ngspice(decks, parallel or bench.cores(), fatal_pattern(may_fail))
 
     # Each case's data files go to the run folder, where the post script reads them.
+    found = []
     for path in decks:
         for name, value in figures(path.with_suffix(".log").read_text(errors="replace")):
             print(f"{name} = {value}")
+            found.append((name, value))
         for data in path.parent.glob("*.txt"):
             target = workdir / data.name
             if target.exists():
@@ -93,6 +95,7 @@ def run(deck, variable, post, may_fail, edit=None, parallel=None):
     sys.stdout.flush()
     if post != WHOLE:
         importlib.import_module(post).report()
+    return found
 
 
 def main(argv):

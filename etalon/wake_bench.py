@@ -23,16 +23,9 @@ def compile_host(workdir):
     return image
 
 
-def pick_band(workdir):
+def pick_band():
     """The band that the search would pick, from the band deck's trials at vmid."""
-    fields = bench.signoff_files()
-    folder = workdir / "band"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / BAND_DECK.name
-    deck.write_text(split_bench.compose(BAND_DECK.read_text(), fields["SIGNOFF_HEADER"],
-                                        fields["SIGNOFF_NETLIST"]))
-    bench.run_ngspice([deck], 1, split_bench.fatal_pattern(["dline"]))
-    found = [value for name, value in split_bench.figures(deck.with_suffix(".log").read_text())
+    found = [value for name, value in split_bench.run(BAND_DECK, split_bench.WHOLE, split_bench.WHOLE, ["dline"])
              if name == "band"]
     if len(found) != 1 or found[0] not in ("0", "1", "2", "3"):
         raise MeasureError(f"the band deck gave {found}, not one band")
@@ -44,8 +37,7 @@ def main():
         workdir = Path(bench.signoff_files()["SIGNOFF_DIR"])
         workdir.mkdir(parents=True, exist_ok=True)
         image = compile_host(workdir)
-        band = pick_band(workdir)
-        print(f"band = {band}")
+        band = pick_band()
 
         def edit(text):
             if text.count(PARAMS) != 1:
