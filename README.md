@@ -66,7 +66,7 @@ Misses, each in `signoff/pending` with its reason:
 
 ## CI time
 
-CI is bounded at 60 minutes on 8 cores. The clean-clone run of 0478ed7, with an empty HOME on an 8-core AMD EPYC machine under KVM with nothing else running, took 43 minutes 46 seconds, with rc 0. The spec check took 33.8 minutes (2,027 s, 32 of 37 items passed and every failure a listed row) and the planted faults 8.8 minutes (526 s, with the filter fault and both logic faults caught and the release fault listed in `signoff/pending`). The build, the 400 tests and `signoff/line.toml` took the rest. Its verdicts were SIGNOFF OPEN on both configurations. On the 8-core machine of the session before, the same benches took 58 minutes 59 seconds and 58 minutes 10 seconds in two clean-clone runs, with 299 CPU-minutes in the spec check against 230 here, so there the bound held by about a minute. Runs of the same benches do not repeat to the last digit: `signoff run signoff/etalon.toml --release` on 0478ed7, just before the CI run on the same machine, gave every figure of the results table again to the digits shown, except the co-simulated wake runs. Their worst errors moved by up to 0.4 ps, and the pause run's error at tt read -2.4 ps against +2.4 ps.
+CI is bounded at 60 minutes on 8 cores. The clean-clone run of 0478ed7, with an empty HOME on an 8-core AMD EPYC machine under KVM with nothing else running, took 43 minutes 46 seconds, with rc 0. The spec check took 33.8 minutes (2,027 s, 32 of 37 items passed and every failure a listed row) and the planted faults 8.8 minutes (526 s, with the filter fault and both logic faults caught and the release fault listed in `signoff/pending`). The build, the 400 tests and `signoff/line.toml` took the rest. Its verdicts were SIGNOFF OPEN on both configurations. The clean-clone run of a90acc8, whose wake bench runs its band deck through `etalon/split_bench.py` with the same decks, took 43 minutes 50 seconds on the same machine with rc 0 and the same verdicts (spec check 1,980 s, faults 571 s), and gave every figure of the results table again to the digits shown except the wake errors, which moved by up to 0.5 ps. On the 8-core machine of the session before, the same benches took 58 minutes 59 seconds and 58 minutes 10 seconds in two clean-clone runs, with 299 CPU-minutes in the spec check against 230 here, so there the bound held by about a minute. Runs of the same benches do not repeat to the last digit: `signoff run signoff/etalon.toml --release` on 0478ed7, just before the CI run on the same machine, gave every figure of the results table again to the digits shown, except the co-simulated wake runs. Their worst errors moved by up to 0.4 ps, and the pause run's error at tt read -2.4 ps against +2.4 ps.
 
 The wake bench sets the length. signoff takes one core from its pool for each run and starts runs in the order of the locked rows, so the wake bench's runs start after the power bench's, 11 to 13 minutes into the spec check, and at ff its standby and pause runs, side by side, took 20.9 minutes. The standby run covers 851 to 883 ns of the whole top and the pause run 859 to 891 ns (tt to ff), and et_ctrl's counts set both. After ref_ok the logic presets vctrl for 8 logic cycles, starts the line and closes the loop 2 cycles later, and raises lock 6 to 8 cycles after that, at 355 ns at tt and 387 ns at ss and ff, so the reference in the pause run, which stops at 451 ns, could stop at most about 60 ns earlier. Each [[fault]] gets two of the eight cores, so the filter fault's three model runs go two and then one. Every other bench runs its ngspice cases one at a time on the core that signoff gives it (`etalon/split_bench.py`, `etalon/model_bench.py`), and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches, and for the wake bench once after its band deck and again, as its total, after its two runs); the logic bench runs Icarus and prints none, and the flow bench prints its own wall and CPU time. The CPU minutes below are those printed in the CI run of 0478ed7.
 
