@@ -1,7 +1,7 @@
 loop: whole transistor loop released from 0.7 T and 1.3 T
 .include $ROOT/cells/et_core.spice
 .include $ROOT/cells/et_dll.spice
-.param per=2n vc0=0.85 b0=0 b1=0 pump=0 tstart=1.3n
+.param per=2n vc0=0.85 b0=$BAND0 b1=$BAND1 pump=0 tstart=1.3n
 
 * SUPPLY AND REFERENCE THROUGH 50 OHM
 vdd vdd 0 {vdd}
@@ -56,46 +56,20 @@ alterparam pump = 0
 * trial runs 8 periods and times tap 0's third edge for the others.
 let tstop = 1.4e-9 + 8 * tper
 
-* BAND: THE SLOWEST WHOSE DELAY AT VMID IS BELOW T
-* Where no band is early at vmid the fastest band is taken.
-let band = 4
-let picked = -1
-let dvmid = 1
-while band > 0
-  let band = band - 1
-  let bit0 = band - 2 * floor(band / 2)
-  let bit1 = floor(band / 2)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam vc0 = 0.85
-  reset
-  let dnow = 1
-  tran $&tstep $&tstop
-  let const.half = v(vdd)[length(v(vdd)) - 1] / 2
-  if const.edge3 = 0
-    meas tran tedge when v(tap0)=$&const.half rise=3 td=1n
-    let const.edge3 = tedge
-    let const.tstop = tedge + 2 * const.tper + 0.3e-9
-  end
-  let dline = 1
-  meas tran dline trig v(tap0) val=$&const.half rise=3 td=1n targ v(tap10) val=$&const.half rise=3 td=1n
-  let const.dnow = dline
-  setplot const
-  echo "loop band $&band: D at vmid $&dnow s"
-  let dvmid = dnow
-  if dnow < tper
-    let picked = band
-    let band = 0
-  end
-end
-if picked < 0
-  let picked = 0
-end
-let bit0 = picked - 2 * floor(picked / 2)
-let bit1 = floor(picked / 2)
-alterparam b0 = $&bit0
-alterparam b1 = $&bit1
-echo "band = $&picked"
+* PICKED BAND AT VMID
+let picked = $BAND
+let dnow = 1
+tran $&tstep $&tstop
+let const.half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran tedge when v(tap0)=$&const.half rise=3 td=1n
+let const.edge3 = tedge
+let const.tstop = tedge + 2 * const.tper + 0.3e-9
+let dline = 1
+meas tran dline trig v(tap0) val=$&const.half rise=3 td=1n targ v(tap10) val=$&const.half rise=3 td=1n
+let const.dnow = dline
+setplot const
+echo "loop band $&picked: D at vmid $&dnow s"
+let dvmid = dnow
 
 * RELEASES FROM 0.7 T AND 1.3 T
 * A release that the lock band cannot reach between 0.65 and 1.3 V starts in

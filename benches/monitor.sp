@@ -1,8 +1,7 @@
 monitor: phase monitor window of the analog top, held at the 500 MHz lock point
 .include $ROOT/cells/et_core.spice
 .include $ROOT/cells/et_dll.spice
-.param vc0=0.85 b0=0 b1=0 tstart=1.3n
-.param clock=1
+.param vc0=0.85 b0=$BAND0 b1=$BAND1 tstart=1.3n
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -11,7 +10,7 @@ vdd vdd 0 {vdd}
 * The searches run a steady 500 MHz pulse. The sweep turns it off and drives
 * a PWL clock with 100 ps edges, written into vsweep before its run, whose
 * period changes every cycle so that each PFD event sees an error of its own.
-vref refsrc sweep pulse(0 {clock*vdd} 1n 100p 100p 900p 2n)
+vref refsrc sweep pulse(0 {vdd} 1n 100p 100p 900p 2n)
 vsweep sweep 0 pwl(0 0 1 0)
 rref refsrc ref_in 50
 
@@ -39,7 +38,8 @@ cw_inwin inwin 0 20f
 cw_harmonic harmonic 0 20f
 .include $ROOT/benches/tap_loads.inc
 .include $ROOT/benches/data_loads.inc
-
+.save v(vdd) v(tap0) v(tap10) v(xdut.up) v(xdut.dn) v(inwin) v(early) v(harmonic) v(vctrl)
++ v(xdut.mon_start) v(xdut.mon_delay)
 
 .control
 set num_threads=1
@@ -52,43 +52,20 @@ let tper = 2e-9
 let half = 0
 let supply = 0
 let dnow = 1
-let picked = -1
-alterparam clock = 1
+let picked = $BAND
 
-* LOCK BAND: THE SLOWEST WHOSE DELAY AT VMID IS BELOW T
-* The second line edge comes while the bias still settles from the start and
-* runs 1 to 2% faster than the settled line.
-let band = 4
-while band > 0
-  let band = band - 1
-  let bit0 = band - 2 * floor(band / 2)
-  let bit1 = floor(band / 2)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam vc0 = 0.85
-  reset
-  let dnow = 1
-  tran 20p 12n
-  let const.supply = v(vdd)[length(v(vdd)) - 1]
-  let const.half = const.supply / 2
-  let dline = 1
-  meas tran dline trig v(tap0) val=$&const.half rise=2 td=1n targ v(tap10) val=$&const.half rise=2 td=1n
-  let const.dnow = dline
-  setplot const
-  echo "monitor band $&band: D at vmid $&dnow s"
-  if dnow < tper
-    let picked = band
-    let band = 0
-  end
-end
-if picked < 0
-  let picked = 0
-end
-let bit0 = picked - 2 * floor(picked / 2)
-let bit1 = floor(picked / 2)
-alterparam b0 = $&bit0
-alterparam b1 = $&bit1
-echo "band = $&picked"
+* DELAY AT VMID IN THE PICKED BAND
+* The deck's own parameters hold the band and vmid, so this run needs no
+* reset. The second line edge comes while the bias still settles from the
+* start and runs 1 to 2% faster than the settled line.
+tran 20p 12n
+let const.supply = v(vdd)[length(v(vdd)) - 1]
+let const.half = const.supply / 2
+let dline = 1
+meas tran dline trig v(tap0) val=$&const.half rise=2 td=1n targ v(tap10) val=$&const.half rise=2 td=1n
+let const.dnow = dline
+setplot const
+echo "monitor band $&picked: D at vmid $&dnow s"
 
 * LOCK POINT: D = T WITH THE PUMP OFF
 * A higher vctrl gives a shorter delay. The search first steps 0.1 V from
@@ -105,10 +82,8 @@ end
 let tries = 0
 let miss = abs(dnow - tper) / tper
 let bracketed = 0
-let moved = 0
 while miss > 0.01
   let tries = tries + 1
-  let moved = 0
   alterparam vc0 = $&vcx
   reset
   let dnow = 1
@@ -134,23 +109,12 @@ while miss > 0.01
     let miss = 0
   end
 * A bracket that closes on a jump in D, where the line loses an edge before it
-* reaches T, moves the search to the next slower band, back at vmid.
-  if (miss > 0.01) & bracketed & (abs(vslow - vfast) < 0.004) & (picked < 3)
-    let picked = picked + 1
-    let bit0 = picked - 2 * floor(picked / 2)
-    let bit1 = floor(picked / 2)
-    alterparam b0 = $&bit0
-    alterparam b1 = $&bit1
-    echo "monitor: D jumps past T near $&vcx V, lock band moves to $&picked"
-    let bracketed = 0
-    let vfast = 0.85
-    let vslow = 0.85
-    let dfast = 1
-    let dslow = 0
-    let vcx = 0.85
-    let moved = 1
+* reaches T, holds no lock point in the picked band.
+  if (miss > 0.01) & bracketed & (abs(vslow - vfast) < 0.004)
+    echo "monitor: D jumps past T near $&vcx V, no lock point in band $&picked"
+    quit 1
   end
-  if (miss > 0.01) & (moved = 0)
+  if miss > 0.01
     if bracketed
       let vcx = (vfast + vslow) / 2
       if dslow < 0.5
@@ -170,7 +134,7 @@ while miss > 0.01
       end
       if (vcx < 0.45) | (vcx > 1.35)
         echo "monitor: no lock point between 0.45 and 1.35 V"
-        let miss = 0
+        quit 1
       end
     end
   end
@@ -226,9 +190,15 @@ end
 let tstop = rise_at - 2 * dlock + 1e-9
 
 * SWEEP AT THE LOCK POINT
-alterparam vc0 = $&vlock
-alterparam clock = 0
-reset
+* The last lock trial left vc0 at vlock, so the sweep needs no reset, which
+* would reload the whole netlist. The steady pulse is set to zero on its source.
+let still = vector(7) * 0
+let still[2] = 1e-9
+let still[3] = 100e-12
+let still[4] = 100e-12
+let still[5] = 900e-12
+let still[6] = 2e-9
+alter @vref[pulse] = still
 alter @vsweep[pwl] = points
 tran 20p $&tstop
 wrdata sweep.txt v(tap0) v(tap10) v(xdut.up) v(xdut.dn) v(inwin) v(early) v(harmonic) v(vctrl) v(xdut.mon_start) v(xdut.mon_delay)

@@ -1,7 +1,8 @@
 power: analog power locked at 500 MHz and standby current entered from lock
 .include $ROOT/cells/et_core.spice
 .include $ROOT/cells/et_dll.spice
-.param per=2n vc0=0.85 b0=0 b1=0 pump=0 tsb=1u
+.param per=2n vc0=0.85 b0=$BAND0 b1=$BAND1 pump=0 tsb=1u
+.csparam supply={vdd}
 
 * SUPPLY, REFERENCE AND LANES THROUGH 50 OHM
 * Lanes carry pulse-width-coded data, so each toggles every bit, also in standby.
@@ -45,6 +46,7 @@ xdut ref_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 cw_clk clk_logic 0 20f
 .include $ROOT/benches/tap_loads.inc
 .include $ROOT/benches/data_loads.inc
+.save v(vdd) v(tap0) v(tap10) i(vline) i(vbranch) i(vtap) i(vloop) i(vrep) i(vpumprail) i(vmon) i(vdiv)
 
 .control
 set num_threads=1
@@ -53,6 +55,7 @@ set num_threads=1
 * vector must exist there before a tran plot can write to it.
 let half = 0
 let dnow = 1
+let dmid = 1
 let analog_mw = -1
 let standby_ua = -1
 foreach rail vline vbranch vtap vloop vrep vpumprail vmon vdiv
@@ -60,42 +63,16 @@ foreach rail vline vbranch vtap vloop vrep vpumprail vmon vdiv
 end
 * A measure that fails leaves the delay at 1 s, which reads as far too slow.
 let tper = 2e-9
-alterparam per = $&tper
-alterparam pump = 0
 
-* BAND: THE SLOWEST WHOSE DELAY AT VMID IS BELOW T
-let band = 4
-let picked = -1
-let dmid = 1
-while band > 0
-  let band = band - 1
-  let bit0 = band - 2 * floor(band / 2)
-  let bit1 = floor(band / 2)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam vc0 = 0.85
-  reset
-  let dnow = 1
-  let tstop = 1.4e-9 + 6 * tper
-  tran 10p $&tstop
-  let const.half = v(vdd)[length(v(vdd)) - 1] / 2
-  meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
-  let const.dnow = dline
-  setplot const
-  if dnow < tper
-    let picked = band
-    let dmid = dnow
-    let band = 0
-  end
-end
-if picked < 0
-  echo "power: no band is early at vmid"
-  quit 1
-end
-let bit0 = picked - 2 * floor(picked / 2)
-let bit1 = floor(picked / 2)
-alterparam b0 = $&bit0
-alterparam b1 = $&bit1
+* DELAY AT VMID IN THE PICKED BAND
+* The deck's own parameters hold the band and vmid, so this run needs no reset.
+let tstop = 1.4e-9 + 6 * tper
+tran 10p $&tstop
+let const.half = v(vdd)[length(v(vdd)) - 1] / 2
+let dline = 1
+meas tran dline trig v(tap0) val=$&const.half rise=1 td=1n targ v(tap10) val=$&const.half rise=1 td=1n
+let const.dmid = dline
+setplot const
 
 * CONTROL VOLTAGE AT LOCK
 * The lock lies at or below vmid, where the curve is steep, so the secant starts
@@ -141,10 +118,26 @@ while miss > 0.005
 end
 
 * LOCKED, THEN STANDBY
+* The last trial left vc0 at vcx, so the pins' new plans go onto their sources
+* and the run needs no reset, which would reload the whole netlist.
 let tsb = 1.4e-9 + 40 * tper
-alterparam tsb = $&tsb
-alterparam pump = 1
-reset
+let plan = vector(10) * 0
+let plan[2] = 1.3e-9
+let plan[4] = 1.4e-9
+let plan[5] = supply
+let plan[6] = tsb + 8 * tper
+let plan[7] = supply
+let plan[8] = tsb + 8 * tper + 100e-12
+alter @vstart[pwl] = plan
+let plan = vector(6) * 0
+let plan[1] = supply
+let plan[2] = tsb
+let plan[3] = supply
+let plan[4] = tsb + 100e-12
+alter @vpump_en[pwl] = plan
+let plan[2] = tsb + 16 * tper
+let plan[4] = tsb + 16 * tper + 100e-12
+alter @vbias_en[pwl] = plan
 let tstop = tsb + 64 * tper
 let from_on = 1.4e-9 + 8 * tper
 let to_on = from_on + 32 * tper
@@ -176,7 +169,7 @@ if broken = 1
   echo "power: a rail current was not measured"
   quit 1
 end
-echo "lock_band = $&picked"
+echo "lock_band = $BAND"
 echo "lock_vctrl_v = $&vcx"
 echo "line_bias_mw = $&mw_vline"
 echo "branch_mw = $&mw_vbranch"

@@ -1,7 +1,7 @@
 ripple: tap 10 displacement for a 10 mV, 50 MHz ripple on the supply of the locked loop
 .include $ROOT/cells/et_core.spice
 .include $ROOT/cells/et_dll.spice
-.param per=2n vc0=0.85 b0=0 b1=0 pump=0 ripple=0 trelease=40.5n
+.param per=2n vc0=0.85 b0=$BAND0 b1=$BAND1 pump=0 ripple=0 trelease=40.5n
 
 * SUPPLIES AND REFERENCE THROUGH 50 OHM
 * Every rail of the IP shares the rippled source. vdd feeds the reference,
@@ -32,6 +32,7 @@ xdut ref_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 cw_clk clk_logic 0 20f
 .include $ROOT/benches/tap_loads.inc
 .include $ROOT/benches/data_loads.inc
+.save v(vdd) v(refsrc) v(vdd_ip) v(pump_en) v(vctrl) v(tap0) v(tap2) v(tap4) v(tap6) v(tap8) v(tap10)
 
 .control
 set num_threads=1
@@ -45,125 +46,68 @@ let dnow = 1
 let tq = 0
 let tnext = 0
 let tper = 2e-9
-alterparam per = $&tper
-alterparam pump = 0
-alterparam ripple = 0
 let kick = 0
 let mean1 = 0
 let mean2 = 0
 let mean3 = 0
 
-* BAND: THE SLOWEST WHOSE DELAY AT VMID IS BELOW T
-* A binary search as in the logic, band 2 first. Where no band is early, band
-* 0 is taken. Trials run without ripple at 50 steps a cycle. D is timed on
+* CONTROL VOLTAGE FOR D = T
+* The band is the logic's pick. The first trial runs at vmid on the deck's own
+* parameters, so it needs no reset, and secant steps follow to D = T within
+* 1%, with the pump off and without ripple at 50 steps a cycle. D is timed on
 * the third edge, from tap to tap (0, 2, 4 ... 10), each time to the next edge
 * at the tap after, so a pulse lost in the line cannot shift the edge count,
-* and D up to 5 T reads right. A failed measure leaves the delay at 1 s,
-* which reads as too slow.
-let early = -1
-let late = 4
-let dearly = 1
-let dlate = 1
-while late - early > 1
-  let band = floor((early + late + 1) / 2)
-  let bit0 = band - 2 * floor(band / 2)
-  let bit1 = floor(band / 2)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam vc0 = 0.85
-  reset
-  let dnow = 1
-  let tstop = 1.4e-9 + 6 * tper
-  tran 40p $&tstop
-  let const.half = v(vdd)[length(v(vdd)) - 1] / 2
-  meas tran vfloat avg v(vctrl) from=9.4n to=13.4n
-  let const.kick = 0.85 - vfloat
-  let tedge = -1
-  meas tran tedge when v(tap0)=$&const.half rise=3 td=1n
-  let const.tq = tedge
-  let const.tnext = tedge
-  foreach k 2 4 6 8 10
-    if const.tnext > 0
-      let tedge = -1
-      meas tran tedge when v(tap$k)=$&const.half rise=1 td=$&const.tnext
-      let const.tnext = tedge
-    end
-  end
-  setplot const
-  if (tq > 0) & (tnext > 0)
-    let dnow = tnext - tq
-  end
-  echo "ripple band $&band: D at vmid $&dnow s"
-  if dnow < tper
-    let early = band
-    let dearly = dnow
-  else
-    let late = band
-    let dlate = dnow
-  end
-end
-let picked = 0
-let dmid = dlate
-if early >= 0
-  let picked = early
-  let dmid = dearly
-end
-let bit0 = picked - 2 * floor(picked / 2)
-let bit1 = floor(picked / 2)
-alterparam b0 = $&bit0
-alterparam b1 = $&bit1
-echo "band = $&picked"
-
-* CONTROL VOLTAGE FOR D = T
-* Secant steps to D = T within 1%, with the pump off.
-* The first step takes K_DL as 6 ns/V. Steps are held to 60 mV, since the
-* line's curve is flat near vmid and steep near its stall at ss, and a trial
-* with a stalled line steps back halfway to the last good point.
+* and D up to 5 T reads right. A failed measure leaves the delay at 1 s, which
+* reads as too slow. The first step takes K_DL as 6 ns/V. Steps are held to
+* 60 mV, since the line's curve is flat near vmid and steep near its stall at
+* ss, and a trial with a stalled line steps back halfway to the last good point.
 let vcx = 0.85
-let dnow = dmid
 let vcold = 0
 let dold = 0
-let miss = abs(dnow - tper) / tper
+let miss = 1
 let tries = 0
 let good = 0
 while miss > 0.01
   let tries = tries + 1
-  if tries > 8
+  if tries > 9
     echo "ripple: no control voltage gives D = T"
     quit 1
   end
-  if dnow > 1e-6
-    let vcnext = vcx + 0.06
-    if good > 0
-      let vcnext = (vcx + vcold) / 2
-    end
-  else
-    let vcnext = vcx + (dnow - tper) / 6e-9
-    if (tries > 1) & (abs(dnow - dold) > 1e-12)
-      let vcnext = vcx + (tper - dnow) * (vcx - vcold) / (dnow - dold)
-    end
-    if vcnext > vcx + 0.06
+  if tries > 1
+    if dnow > 1e-6
       let vcnext = vcx + 0.06
+      if good > 0
+        let vcnext = (vcx + vcold) / 2
+      end
+    else
+      let vcnext = vcx + (dnow - tper) / 6e-9
+      if (tries > 2) & (abs(dnow - dold) > 1e-12)
+        let vcnext = vcx + (tper - dnow) * (vcx - vcold) / (dnow - dold)
+      end
+      if vcnext > vcx + 0.06
+        let vcnext = vcx + 0.06
+      end
+      if vcnext < vcx - 0.06
+        let vcnext = vcx - 0.06
+      end
+      let vcold = vcx
+      let dold = dnow
+      let good = 1
     end
-    if vcnext < vcx - 0.06
-      let vcnext = vcx - 0.06
+    if vcnext < 0.6
+      let vcnext = 0.6
     end
-    let vcold = vcx
-    let dold = dnow
-    let good = 1
+    if vcnext > 1.3
+      let vcnext = 1.3
+    end
+    let vcx = vcnext
+    alterparam vc0 = $&vcx
+    reset
   end
-  if vcnext < 0.6
-    let vcnext = 0.6
-  end
-  if vcnext > 1.3
-    let vcnext = 1.3
-  end
-  let vcx = vcnext
-  alterparam vc0 = $&vcx
-  reset
   let dnow = 1
   let tstop = 1.4e-9 + 6 * tper
   tran 40p $&tstop
+  let const.half = v(vdd)[length(v(vdd)) - 1] / 2
   meas tran vfloat avg v(vctrl) from=9.4n to=13.4n
   let const.kick = const.vcx - vfloat
   let tedge = -1

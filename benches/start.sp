@@ -1,6 +1,7 @@
 start: PFD pairing over the first cycles after a start
 .include $ROOT/cells/et_core.spice
 .param per=2n vc=0.85 b0=0 b1=0
+.csparam supply={vdd}
 
 * SUPPLY AND REFERENCE THROUGH 50 OHM
 vdd vdd 0 {vdd}
@@ -29,7 +30,8 @@ cw_mon_start mon_start 0 2f
 cw_mon_delay mon_delay 0 2f
 vlane_d lane_d 0 0
 .include $ROOT/benches/tap_loads.inc
-
+.save v(vdd) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10)
++ v(up) v(dn) v(open)
 
 .control
 set num_threads=1
@@ -49,11 +51,19 @@ let edge1 = 0
 * cases of a band share their trials, so the late case starts from the
 * early case's trials, or takes one of them that already lies late.
 * A trial whose edge has not reached tap 10 reads 1 s, too slow, and is left
-* out of the secant.
+* out of the secant. The period, the band and vctrl are altered on their
+* sources, so that no trial needs a reset.
 foreach pps 2500 1667
   let tper = $pps * 1e-12
   let tstep = tper / 50
-  alterparam per = $&tper
+  let wave = vector(7) * 0
+  let wave[1] = supply
+  let wave[2] = tper / 2
+  let wave[3] = 100e-12
+  let wave[4] = 100e-12
+  let wave[5] = tper / 2 - 100e-12
+  let wave[6] = tper
+  alter @vref[pulse] = wave
 
 * The first trial at each frequency runs 8 periods and times tap 0's first
 * edge. Later trials end 1 ns after the third PFD event can close, which
@@ -61,9 +71,9 @@ foreach pps 2500 1667
   let edge1 = 0
   let tstop = 1.4e-9 + 8 * tper
   foreach band 0 3
-    let bit = $band / 3
-    alterparam b0 = $&bit
-    alterparam b1 = $&bit
+    let level = supply * $band / 3
+    alter vband0 dc = $&level
+    alter vband1 dc = $&level
     let points = 0
     let vlast = 0.85
     let dlast = 0
@@ -101,8 +111,7 @@ foreach pps 2500 1667
           let vcx = 1.8
         end
         let tries = tries + 1
-        alterparam vc = $&vcx
-        reset
+        alter vctl dc = $&vcx
         tran $&tstep $&tstop
         set caseplot = $curplot
         let const.half = v(vdd)[length(v(vdd)) - 1] / 2
@@ -172,10 +181,9 @@ foreach pps 2500 1667
 * first pulse can die before tap 10. The run ends 10 ns plus 4 T after tap 0's
 * first edge, since 10 ns is above the line's delay there at every corner and
 * 4 T holds three PFD events and one lost pulse.
-  alterparam b0 = 1
-  alterparam b1 = 1
-  alterparam vc = 0.6
-  reset
+  alter vband0 dc = $&supply
+  alter vband1 dc = $&supply
+  alter vctl dc = 0.6
   let tstop = edge1 + 10e-9 + 4 * tper
   tran $&tstep $&tstop
   echo "start case $pps ps band 3: vctrl 0.60 V, bottom of the window"

@@ -5,7 +5,6 @@ import json
 import math
 from dataclasses import dataclass, field
 
-import control
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
@@ -223,9 +222,9 @@ class Linear:
     icp: float                    # mean of UP and DN, A
     gain: float                   # a = Icp K_DL / C per cycle
     pole: float                   # bias pole factor alpha = 1 - exp(-2 pi f_p T)
-    open_loop: control.TransferFunction = field(repr=False)
-    closed_loop: control.TransferFunction = field(repr=False)
-    error: control.TransferFunction = field(repr=False)
+    open_loop: "control.TransferFunction" = field(repr=False)
+    closed_loop: "control.TransferFunction" = field(repr=False)
+    error: "control.TransferFunction" = field(repr=False)
 
 
 def linear_loop(gain, pole, period):
@@ -236,6 +235,9 @@ def linear_loop(gain, pole, period):
     launched, so the edge after that is the first to take the new delay:
     L(z) = a alpha / ((z - 1) (z - 1 + alpha)).
     """
+    # python-control takes about 4 CPU-s to import, which every logic case would otherwise pay
+    import control
+
     beta = 1.0 - pole
     open_loop = control.tf([gain * pole], np.polymul([1.0, -1.0], [1.0, -beta]), period)
     closed_loop = control.feedback(open_loop, 1)

@@ -18,8 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 POINTS = (1.05, 0.87, 0.78, 0.69, 0.60)    # vctrl of the tables over the window, fast end first
 OFFSET_POINTS = (0.87, 0.78, 0.69)          # vctrl of the offset table, where the loop locks
-LINE_RUNS = {f"line_{band}": ((band,), band == 0) for band in range(4)}   # bands, bias poles
-SEARCH_POINTS = (0.87, 0.78)                # step bench: every band about vmid, for the search
+# The bands share one deck: the bench runs on one core, and every deck loads the circuit again.
+LINE_RUNS = {"line": ((0, 1, 2, 3), True)}   # bands, bias poles
+SEARCH_POINTS = (0.87, 0.78)                # step bench: the bands beside the lock band, about vmid
 PRESET_BAND = 0.01          # preset settles within 10 mV of its final value
 PRESET_TIME = 8 * 8 / 600e6                 # sequencer's 8 logic cycles at the fastest reference
 FREQUENCIES = (400e6, 450e6, 500e6, 550e6, 600e6)
@@ -27,8 +28,12 @@ COLD_START_FREQUENCIES = (400e6, 500e6, 600e6)
 NOMINAL = 500e6
 WAKE_TEMP = 105.0
 JITTER_CORNERS = ("ss",)      # the corners of the random jitter rows, about 4 CPU-minutes each
-FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|unknown subckt|unable to open|"
-                   r"could not find|no such command|undefined parameter|fatal", re.IGNORECASE)
+WINDOW_STEP = 4e-12         # the monitor deck brackets each window edge this closely
+WINDOW_INSIDE = 3e-12       # an outside event this far within an edge voids it
+# A failed meas leaves its sentinel for the bench to judge; any other error line ends the run.
+FATAL = re.compile(r"^\s*error\b(?!: measure\b)|timestep too small|simulation\(s\) aborted|"
+                   r"interrupted due to error|unknown subckt|unable to open|could not find|no such command|"
+                   r"undefined parameter|fatal", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(MeasureError):
@@ -211,15 +216,73 @@ def preset_settling(rows, band=PRESET_BAND):
     return settle, tau, level
 
 
-def window_edges(rows, period=1 / NOMINAL):
-    """Early and late edge of the monitor's inwin window, magnitudes, from one row (early, late)."""
-    if len(rows) != 1:
-        raise BenchError(f"{len(rows)} rows of window edges, expected one")
-    early, late = rows[0]
-    for name, value in (("early", early), ("late", late)):
-        if not 0 < value < period / 2:
-            raise BenchError(f"the window's {name} edge was not found ({value})")
-    return early, late
+def window_brackets(events):
+    """(outer, beyond, marks) on the early side (FB before REF) and on the late side, from
+    monitor events (plan, lag, inside, good).
+
+    outer is the largest lag magnitude that reads inside, 0 with none, beyond
+    the smallest past it that reads outside, None with none, and marks the
+    magnitudes that read 0.5, an arbiter still resolving at the read, which
+    only happens at an edge. A void event, an outside event more than 3 ps
+    within outer, or a mark more than 3 ps off the bracket fails.
+    """
+    if any(good != 1 for _, _, _, good in events):
+        raise BenchError("a monitor event was void: an edge or the inwin level was not read")
+    brackets = []
+    for name, sign in (("early", -1), ("late", 1)):
+        sizes = [(sign * lag, inside) for _, lag, inside, _ in events if sign * lag > 0]
+        outer = max((size for size, inside in sizes if inside == 1), default=0.0)
+        outside = [size for size, inside in sizes if inside == 0]
+        within = [size for size in outside if size < outer - WINDOW_INSIDE]
+        if within:
+            raise BenchError(f"the monitor reads outside at {min(within) * 1e12:.1f} ps on the {name} side, "
+                             f"within an inside event at {outer * 1e12:.1f} ps")
+        beyond = min((size for size in outside if size > outer), default=None)
+        marks = [size for size, inside in sizes if inside == 0.5]
+        top = math.inf if beyond is None else beyond
+        stray = [size for size in marks if not outer - WINDOW_INSIDE <= size <= top + WINDOW_INSIDE]
+        if stray or any(inside not in (0, 0.5, 1) for _, inside in sizes):
+            raise BenchError(f"the monitor's inwin reads between the rails away from the {name} edge")
+        brackets.append((outer, beyond, [size for size in marks if outer < size < top]))
+    return brackets
+
+
+def window_edges(events, period=1 / NOMINAL, step=None):
+    """Early and late edge of the monitor's inwin window, magnitudes, from monitor events
+    (plan, lag, inside, good).
+
+    Each edge lies at the mean of the events between the bracket that read 0.5,
+    or else halfway between the outermost event that reads inside and the
+    nearest beyond it that reads outside. With step, that bracket must be no
+    wider.
+    """
+    edges = []
+    for name, (outer, beyond, marks) in zip(("early", "late"), window_brackets(events)):
+        if marks:
+            edge = sum(marks) / len(marks)
+        elif outer <= 0 or beyond is None:
+            past = "nothing" if beyond is None else f"{beyond * 1e12:.1f} ps"
+            raise BenchError(f"the window's {name} edge was not found: inside to {outer * 1e12:.1f} ps, "
+                             f"outside past it {past}")
+        elif step is not None and beyond - outer > step * (1 + 1e-6):
+            raise BenchError(f"the window's {name} edge lies between {outer * 1e12:.1f} and "
+                             f"{beyond * 1e12:.1f} ps, wider than {step * 1e12:.0f} ps")
+        else:
+            edge = (outer + beyond) / 2
+        if not edge < period / 2:
+            raise BenchError(f"the window's {name} edge at {edge * 1e12:.1f} ps is past half a period")
+        edges.append(edge)
+    return tuple(edges)
+
+
+def window_search(workdir, fields, period=1 / NOMINAL):
+    """Window edges from the monitor deck's events at the lock point."""
+    folder = workdir / "monitor"
+    run_decks([compose("monitor.sp", folder, fields)])
+    line_delay = read_rows(folder / "model_delay.txt", 1)[0][0]
+    if abs(line_delay - period) > 0.2 * period:
+        raise BenchError(f"monitor window: no line delay at the held vctrl ({line_delay})")
+    return window_edges(read_rows(folder / "model_events.txt", 4), period, WINDOW_STEP)
 
 
 # MEASUREMENT
@@ -272,7 +335,9 @@ def line_deck(workdir, fields, name, bands, points, poles):
 
 
 def pump_deck(workdir, fields, offset_points):
+    """The pump deck, which sources the PFD deck beside it."""
     values = dict(fields, POINTS=points_text(POINTS), OFFSET_POINTS=points_text(offset_points))
+    compose("pfd.sp", workdir / "pump", values)
     return compose("pump.sp", workdir / "pump", values)
 
 
@@ -294,8 +359,11 @@ def measure(workdir, fields):
     """Run every block deck in workdir and read the corner's parameters.
 
     The monitor's window depends on the line's bias at the 500 MHz lock, so its
-    deck runs after the others, at the lock point that they give.
+    deck runs after the others, in the band that the logic's search picks on
+    transistors and at its lock point on the tables.
     """
+    from etalon import band_pick
+
     workdir = Path(workdir)
     decks = [line_deck(workdir, fields, name, bands, POINTS, poles) for name, (bands, poles) in LINE_RUNS.items()]
     decks.append(pump_deck(workdir, fields, OFFSET_POINTS))
@@ -305,63 +373,104 @@ def measure(workdir, fields):
     line_rows = []
     for name in LINE_RUNS:
         line_rows += read_rows(workdir / name / "model_line.txt", 3)
-    pole_v, pole_hz = bias_poles(read_rows(workdir / "line_0" / "model_poles.txt", 3))
+    pole_v, pole_hz = bias_poles(read_rows(workdir / "line" / "model_poles.txt", 3))
     settle, tau, vmid = preset_settling(read_rows(workdir / "preset" / "model_preset.txt", 3))
     measured = Measured(bands=line_tables(line_rows), pole_v=pole_v, pole_hz=pole_hz,
                         preset_settle=settle, preset_tau=tau, vmid=vmid, **pump_figures(workdir / "pump"))
 
-    _, band, vctrl = params_at(measured, NOMINAL)
-    if vctrl is None:
-        raise BenchError(f"no lock point at {NOMINAL / 1e6:.0f} MHz in band {band}, so no bias for the monitor")
+    band = band_pick.pick()
+    vctrl = monitor_bias(measured, band)
     values = dict(fields, VCTRL=f"{vctrl:.4f}", BAND0=band % 2, BAND1=band // 2)
-    run_decks([compose("monitor.sp", workdir / "monitor", values)])
-    early, late = window_edges(read_rows(workdir / "monitor" / "model_window.txt", 2))
+    early, late = window_search(workdir, values)
     return dataclasses.replace(measured, window_early=early, window_late=late)
 
 
-def search_guess(tables, period=1 / NOMINAL, vmid=loopmodel.Params.vmid):
-    """Band that the search picks and a guess of its lock vctrl, from two-point tables about vmid.
+def monitor_bias(measured, band):
+    """Lock vctrl at 500 MHz in the picked band, for the monitor's window deck."""
+    _, _, vctrl = params_at(measured, NOMINAL, band=band)
+    if vctrl is None:
+        raise BenchError(f"no lock point at {NOMINAL / 1e6:.0f} MHz in band {band}, so no bias for the monitor")
+    return vctrl
 
-    Log-delay is taken as straight in vctrl between and beyond the points; the
-    guess only places the second runs, and the model picks the band again on
-    the finished tables.
+
+def model_band(measured, band):
+    """Print the band of the model's own search on the line tables beside the picked one.
+
+    The figures at 500 MHz are taken in the picked band. The model's search
+    reads each band's settled delay at vmid, where et_seq reads the line's
+    third edge after the start, so the two can part where a band's delay at
+    vmid lies close to T; the note says so and the run goes on.
     """
-    early = {}
-    for band, (vctrl, delay) in tables.items():
-        slope = (math.log(delay[-1]) - math.log(delay[0])) / (vctrl[-1] - vctrl[0])
-        early[band] = (vctrl[0], math.log(delay[0]), slope)
-    picked = [band for band, (v0, d0, slope) in early.items() if d0 + slope * (vmid - v0) < math.log(period)]
-    band = max(picked) if picked else min(early)
-    v0, d0, slope = early[band]
-    guess = v0 + (math.log(period) - d0) / slope
-    return band, min(max(guess, min(POINTS)), max(POINTS))
+    _, found, _ = params_at(measured, NOMINAL)
+    figure("model_search_band", found)
+    if found != band:
+        print(f"note: the model's band search on the line tables ends in band {found}, "
+              f"the logic's search on transistors in band {band}; the 500 MHz figures are taken in band {band}",
+              file=sys.stderr)
+
+
+def lock_guess(vctrl, delay, period=1 / NOMINAL, points=SEARCH_POINTS):
+    """A guess of a band's lock vctrl from its table, held within the window.
+
+    Log-delay is taken as straight in vctrl through the table's two points
+    about vmid, between and beyond them, as the search tables were read. The
+    guess only places the pump deck's offset point, and the model finds the
+    lock again on the finished tables.
+    """
+    found = {round(v, 6): value for v, value in zip(vctrl, delay)}
+    low, high = sorted(points)
+    if round(low, 6) not in found or round(high, 6) not in found:
+        raise BenchError(f"the lock band's table has no delay at {low} V and {high} V")
+    slope = (math.log(found[round(high, 6)]) - math.log(found[round(low, 6)])) / (high - low)
+    guess = low + (math.log(period) - math.log(found[round(low, 6)])) / slope
+    return min(max(guess, min(POINTS)), max(POINTS))
 
 
 def measure_step(workdir, fields):
     """The parameters that the step comparison reads, and no more.
 
-    Every band is run at two points about vmid for the search; then the band
-    that it picks runs over the whole window with the bias poles, and the
-    pump deck reads the offset at its lock point.
+    The band is the one that the logic's search picks on transistors. It runs
+    over the window with the bias poles, and the bands beside it at two points
+    about vmid, for the model's own search and the start bands; then the pump
+    deck reads the offset at the band's lock point. The model's search on
+    these tables must end in the picked band.
     """
-    workdir = Path(workdir)
-    decks = [line_deck(workdir, fields, f"search_{band}", (band,), SEARCH_POINTS, False) for band in range(4)]
-    run_decks(decks, parallel=bench.cores())
-    rows = []
-    for band in range(4):
-        rows += read_rows(workdir / f"search_{band}" / "model_line.txt", 3)
-    band, guess = search_guess(line_tables(rows, SEARCH_POINTS))
+    import shutil
 
-    # The lock band runs again over every point, fast end first, since each
-    # point's trial is sized from the delay of the point before it.
-    decks = [line_deck(workdir, fields, "lock_band", (band,), POINTS, True),
-             pump_deck(workdir, fields, (round(guess, 2),))]
-    run_decks(decks, parallel=bench.cores())
-    rows = [row for row in rows if int(row[0]) != band] + read_rows(workdir / "lock_band" / "model_line.txt", 3)
-    points = {other: SEARCH_POINTS for other in range(4)} | {band: POINTS}
+    from etalon import band_pick, step
+
+    def run(decks):
+        # HSPICE-style parsing, as in the release decks, takes about 5 CPU-s
+        # less a deck to set up the kit's models, with the same tables.
+        for deck in decks:
+            (deck.parent / ".spiceinit").write_text(step.SPICEINIT)
+        run_decks(decks, parallel=bench.cores())
+
+    workdir = Path(workdir)
+    band = band_pick.pick()
+    beside = [other for other in (band - 1, band + 1) if other in range(4)]
+    points = {other: SEARCH_POINTS for other in beside} | {band: POINTS[:-1]}
+
+    # The lock band runs fast end first, since each point's trial is sized from
+    # the delay of the point before it. Its bottom point stalls at tt, ss and
+    # ff, so it runs only where the point above it is faster than the slower
+    # start.
+    run([line_deck(workdir, fields, "lock_band", (band,), points[band], True)]
+        + [line_deck(workdir, fields, f"band_{other}", (other,), SEARCH_POINTS, False) for other in beside])
+    rows = read_rows(workdir / "lock_band" / "model_line.txt", 3)
+    if max(delay for _, _, delay in rows) < max(step.SIDES) / 100 / NOMINAL:
+        points[band] = POINTS
+        shutil.rmtree(workdir / "lock_band")
+        run([line_deck(workdir, fields, "lock_band", (band,), points[band], True)])
+        rows = read_rows(workdir / "lock_band" / "model_line.txt", 3)
+    for other in beside:
+        rows += read_rows(workdir / f"band_{other}" / "model_line.txt", 3)
+    tables = line_tables(rows, points, bands=sorted(points))
+    run([pump_deck(workdir, fields, (round(lock_guess(*tables[band]), 2),))])
+
     pole_v, pole_hz = bias_poles(read_rows(workdir / "lock_band" / "model_poles.txt", 3))
-    return Measured(bands=line_tables(rows, points), pole_v=pole_v, pole_hz=pole_hz,
-                    **pump_figures(workdir / "pump"))
+    measured = Measured(bands=tables, pole_v=pole_v, pole_hz=pole_hz, **pump_figures(workdir / "pump"))
+    return measured
 
 
 # LOOP AT ONE FREQUENCY
@@ -374,11 +483,12 @@ def scaled_bands(measured, delay_scale=1.0):
     return {band: (vctrl, [delay_scale * d for d in delays]) for band, (vctrl, delays) in measured.bands.items()}
 
 
-def params_at(measured, frequency, delay_scale=1.0):
+def params_at(measured, frequency, delay_scale=1.0, band=None):
     """Model parameters at a reference frequency, taken at its lock point.
 
-    The bias pole and the hold leakage are read at the lock vctrl of the band
-    that the search picks; where no band reaches the lock, at vmid. The
+    The bias pole and the hold leakage are read at the lock vctrl of the given
+    band, or where band is None of the band that the model's search picks;
+    where no band reaches the lock, at vmid. The
     monitor's window edges are measured at the 500 MHz lock and taken to scale
     with the period, since its delay copy runs on the line's bias, which sets
     one stage to T/10 at lock. The preset level and time constant are the
@@ -403,7 +513,8 @@ def params_at(measured, frequency, delay_scale=1.0):
         clock_to_out=measured.clock_to_out, reset_delay=measured.reset_delay,
         leak=float(np.interp(vmid, measured.leak_v, measured.leak)), window_early=early,
         window_late=late, offset_v=measured.offset_v, offset=measured.offset, **preset)
-    band = loopmodel.search_band(params)
+    if band is None:
+        band = loopmodel.search_band(params)
     vctrl = loopmodel.lock_point(params, band)
     if vctrl is None:
         return params, band, None
@@ -662,7 +773,11 @@ def main(argv):
         fields = environment()
         workdir = Path(fields["SIGNOFF_DIR"])
         measured = measure_step(workdir, fields) if mode == "step" else measure(workdir, fields)
-        params, band, vctrl = params_at(measured, NOMINAL)
+        from etalon import band_pick
+
+        band = band_pick.pick()
+        model_band(measured, band)
+        params, band, vctrl = params_at(measured, NOMINAL, band=band)
         record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": os.environ.get("SIGNOFF_TEMP", ""),
                   "measured": measured.record()}
         (workdir / "model_record.json").write_text(json.dumps(record, indent=1))

@@ -59,14 +59,29 @@ def figures(log_text):
     return found
 
 
-def run(deck, variable, post, may_fail, edit=None, parallel=None):
+def with_band(text, band):
+    """The deck's text with $BAND, $BAND0 and $BAND1 set to the band and its bits."""
+    if not re.search(r"\$BAND[01]?\b", text):
+        raise MeasureError("the deck takes the picked band but names no $BAND, $BAND0 or $BAND1")
+    values = {"": band, "0": band % 2, "1": band // 2}
+    return re.sub(r"\$BAND([01]?)\b", lambda found: str(values[found.group(1)]), text)
+
+
+def run(deck, variable, post, may_fail, edit=None, parallel=None, band=False):
     """Run the deck's cases, at most parallel at once (the bench's cores unless given).
 
-    edit, where given, rewrites the deck's text first. Returns the figures printed.
+    edit, where given, rewrites the deck's text first. With band, the logic's
+    band search runs first on transistors (etalon.band_pick) and the deck takes
+    its band. Returns the figures printed.
     """
     fields = bench.signoff_files()
     workdir = Path(fields["SIGNOFF_DIR"])
     text = Path(deck).read_text()
+    picked = None
+    if band:
+        from etalon import band_pick
+        picked = band_pick.pick()
+        text = with_band(text, picked)
     cases = split(edit(text) if edit else text, variable)
 
     decks = []
@@ -86,6 +101,8 @@ def run(deck, variable, post, may_fail, edit=None, parallel=None):
         for name, value in figures(path.with_suffix(".log").read_text(errors="replace")):
             print(f"{name} = {value}")
             found.append((name, value))
+            if picked is not None and name == "band" and value != str(picked):
+                raise MeasureError(f"{path.parent.name} ran in band {value}, and the logic's search picks {picked}")
         for data in path.parent.glob("*.txt"):
             target = workdir / data.name
             if target.exists():
@@ -104,9 +121,10 @@ def main(argv):
     parser.add_argument("variable", help=f"the variable of the deck's top-level foreach, {WHOLE} for one case")
     parser.add_argument("post", help=f"the post script's module, with a report() function, {WHOLE} for none")
     parser.add_argument("--may-fail", nargs="*", default=[], help="measures that a search expects to fail")
+    parser.add_argument("--band", action="store_true", help="run the logic's band search first and give the deck its band")
     args = parser.parse_args(argv)
     try:
-        run(args.deck, args.variable, args.post, args.may_fail)
+        run(args.deck, args.variable, args.post, args.may_fail, band=args.band)
     except (MeasureError, OSError) as error:
         print(f"split_bench: {error}", file=sys.stderr)
         return 1

@@ -215,7 +215,7 @@ def simulate(params, bands, workdir):
         (folder / "step.txt").unlink(missing_ok=True)
         (folder / "release.sp").write_text(deck_text(params, bands[side], side, header, netlist))
         decks.append(folder / "release.sp")
-    bench.run_ngspice(decks, bench.cores(), DECK_ERROR, r"start_vctrl = ")
+    bench.run_ngspice(decks, bench.cores(), DECK_ERROR, r"release_end = ")
     return {side: workdir / f"step_{side}" / "step.txt" for side in SIDES}
 
 

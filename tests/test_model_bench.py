@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -214,6 +215,27 @@ def test_compose_fills_fields(tmp_path, monkeypatch):
         model_bench.compose("deck.sp", tmp_path / "run", {"BANDS": "0 1"})
 
 
+def test_pump_deck_fills_both_decks(tmp_path):
+    fields = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "ROOT": "/root"}
+    deck = model_bench.pump_deck(tmp_path, fields, (0.87, 0.78))
+    assert deck == tmp_path / "pump" / "pump.sp"
+    assert "source pfd.sp" in deck.read_text()
+    assert "foreach vc 0.87 0.78" in (tmp_path / "pump" / "pfd.sp").read_text()
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector t_ref", "doAnalyses: TRAN:  Timestep too small",
+                                  "  error: syntax", "simulation(s) aborted"])
+def test_deck_errors_are_fatal(line):
+    log = "Note: simulation interrupted\n" + line + "\n"
+    assert model_bench.FATAL.search(log)
+
+
+def test_a_failed_measure_is_left_to_the_bench():
+    log = ("Error: measure  tk  when(WHEN) : out of interval\n"
+           " meas tran tk when v(tap5)=9.000000e-01 rise=1 td=5.7835e-09 failed!\n")
+    assert not model_bench.FATAL.search(log)
+
+
 def test_bench_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main(["model"]) == 1
@@ -341,15 +363,101 @@ def test_preset_settling_fails_on_an_unusable_run(rows):
         model_bench.preset_settling(rows)
 
 
+def window_events(early, late, step=4e-12):
+    """Monitor events (plan, lag, inside, good) stepping out to each edge and one step past it."""
+    events = [(0.0, 0.0, 1, 1)]
+    for sign, edge in ((-1, early), (1, late)):
+        size = 20e-12
+        while size < edge + step:
+            events.append((sign * size, sign * size, int(size < edge), 1))
+            size += step
+    return events
+
+
 def test_window_edges_keep_their_order():
-    assert model_bench.window_edges([[70e-12, 90e-12]]) == (70e-12, 90e-12)
-    assert model_bench.window_edges([[90e-12, 70e-12]]) == (90e-12, 70e-12)
+    early, late = model_bench.window_edges(window_events(70e-12, 90e-12))
+    assert early == pytest.approx(70e-12, abs=2e-12)
+    assert late == pytest.approx(90e-12, abs=2e-12)
+    early, late = model_bench.window_edges(window_events(90e-12, 70e-12))
+    assert (early, late) == (pytest.approx(90e-12, abs=2e-12), pytest.approx(70e-12, abs=2e-12))
 
 
-@pytest.mark.parametrize("rows", [[[-1, 90e-12]], [[70e-12, -1]], [[70e-12, 2e-9]], [], [[1, 2], [3, 4]]])
-def test_window_edges_fail_when_not_found(rows):
+def test_window_edges_lie_halfway_between_inside_and_outside():
+    events = [(0, 0, 1, 1), (0, 93e-12, 1, 1), (0, -80e-12, 1, 1), (0, 97e-12, 0, 1), (0, -86e-12, 0, 1),
+              (0, 150e-12, 0, 1), (0, -30e-12, 1, 1)]
+    assert model_bench.window_edges(events) == (pytest.approx(83e-12), pytest.approx(95e-12))
+
+
+def void(events):
+    return events[:3] + [(events[3][0], events[3][1], 0, 0)] + events[4:]
+
+
+def inside_out(events):
+    """An event well within the late edge that reads outside."""
+    return events + [(60e-12, 60e-12, 0, 1)]
+
+
+def no_outside(events):
+    return [event for event in events if not (event[1] > 0 and event[2] == 0)]
+
+
+@pytest.mark.parametrize("change", [void, inside_out, no_outside, lambda events: []])
+def test_window_edges_fail_when_not_found(change):
     with pytest.raises(BenchError):
-        model_bench.window_edges(rows)
+        model_bench.window_edges(change(window_events(70e-12, 90e-12)))
+
+
+def test_window_edge_at_an_unresolved_read():
+    events = window_events(70e-12, 90e-12, step=8e-12) + [(0, 87e-12, 0.5, 1), (0, -69e-12, 0.5, 1)]
+    assert model_bench.window_edges(events, step=4e-12) == (pytest.approx(69e-12), pytest.approx(87e-12))
+
+
+def test_window_edges_fail_on_a_wide_bracket_or_a_stray_mark():
+    events = window_events(70e-12, 90e-12, step=8e-12)
+    with pytest.raises(BenchError):
+        model_bench.window_edges(events, step=4e-12)
+    with pytest.raises(BenchError):
+        model_bench.window_edges(window_events(70e-12, 90e-12) + [(0, 40e-12, 0.5, 1)])
+
+
+def test_window_edges_fail_past_half_a_period():
+    with pytest.raises(BenchError):
+        model_bench.window_edges(window_events(70e-12, 90e-12), period=150e-12)
+
+
+def test_monitor_bias_at_the_lock_of_the_picked_band():
+    # band 1 is the slowest early band at vmid: 0.95 x 2 ns there
+    measured = straight_measured()
+    vctrl = model_bench.monitor_bias(measured, 1)
+    params, _, _ = params_at(measured, model_bench.NOMINAL)
+    assert loopmodel.line_delay(params, 1, vctrl) == pytest.approx(2e-9, rel=1e-6)
+    assert 0.83 < vctrl < 0.85
+
+
+@pytest.mark.parametrize("picked", [0, 2, 3])
+def test_monitor_bias_takes_the_picked_band_where_the_model_picks_another(picked):
+    measured = straight_measured()
+    params, _, _ = params_at(measured, model_bench.NOMINAL)
+    try:
+        vctrl = model_bench.monitor_bias(measured, picked)
+    except BenchError as error:
+        assert f"in band {picked}" in str(error)
+    else:
+        assert loopmodel.line_delay(params, picked, vctrl) == pytest.approx(2e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("picked", [0, 2, 3])
+def test_model_band_notes_a_search_that_parts_from_the_pick(picked, capsys):
+    model_bench.model_band(straight_measured(), picked)
+    out, err = capsys.readouterr()
+    assert "model_search_band = 1" in out
+    assert f"ends in band 1, the logic's search on transistors in band {picked}" in err
+
+
+def test_model_band_is_quiet_where_the_two_agree(capsys):
+    model_bench.model_band(straight_measured(), 1)
+    out, err = capsys.readouterr()
+    assert "model_search_band = 1" in out and err == ""
 
 
 def test_params_use_the_measured_window_and_preset():
@@ -380,14 +488,90 @@ def test_line_tables_with_points_for_each_band():
         line_tables(rows, {0: (0.87, 0.78), 1: (1.05, 0.87, 0.78, 0.69)}, bands=(0, 1))
 
 
-def test_search_guess_picks_the_slowest_early_band_and_its_lock():
-    # delay = d0 * exp(-4 (v - 0.85)) in band b, with d0 = 1.6, 1.9, 2.2 and 2.5 ns
-    tables = {band: ([0.78, 0.87], [d0 * math.exp(-4 * (v - 0.85)) for v in (0.78, 0.87)])
-              for band, d0 in enumerate((1.6e-9, 1.9e-9, 2.2e-9, 2.5e-9))}
-    band, guess = model_bench.search_guess(tables, period=2e-9)
-    assert band == 1
-    assert guess == pytest.approx(0.85 + math.log(1.9 / 2.0) / 4)
-    band, guess = model_bench.search_guess(tables, period=1.5e-9)
-    assert band == 0
-    assert guess == pytest.approx(0.85 + math.log(1.6 / 1.5) / 4)
-    assert model_bench.search_guess(tables, period=0.5e-9) == (0, max(model_bench.POINTS))
+def test_lock_guess_on_a_band_table():
+    # delay = 1.9 ns * exp(-4 (v - 0.85)), with the slope of the other points halved
+    vctrl = [0.6, 0.69, 0.78, 0.87, 1.05]
+    delay = [1.9e-9 * math.exp(-4 * (v - 0.85) * (1 if 0.78 <= v <= 0.87 else 0.5)) for v in vctrl]
+    assert model_bench.lock_guess(vctrl, delay, period=2e-9) == pytest.approx(0.85 + math.log(1.9 / 2.0) / 4)
+
+
+@pytest.mark.parametrize("period, end", [(0.5e-9, 1.05), (9e-9, 0.6)])
+def test_lock_guess_is_held_at_the_table_ends(period, end):
+    vctrl = [0.6, 0.78, 0.87, 1.05]
+    delay = [3.5e-9, 2.4e-9, 1.8e-9, 1.3e-9]
+    assert model_bench.lock_guess(vctrl, delay, period=period) == end
+
+
+# STEP BENCH TABLES
+
+def fake_decks(start_delays):
+    """A stand-in for the line decks: band b's delay is start_delays[b] * exp(-4 (v - 0.85)),
+    and a line slower than 5 ns stalls."""
+    def run(decks, parallel=1):
+        for deck in decks:
+            if deck.name != "line.sp":
+                continue
+            text = deck.read_text()
+            points = [float(v) for v in re.search(r"foreach vc (.+)", text).group(1).split()]
+            rows = []
+            for band in re.search(r"foreach band (.+)", text).group(1).split():
+                for v in points:
+                    delay = start_delays[int(band)] * math.exp(-4 * (v - 0.85))
+                    rows.append(f"{band} {v} {delay if delay < 5e-9 else -1}")
+            (deck.parent / "model_line.txt").write_text("\n".join(rows) + "\n")
+            if "if 1 = 1" in text:
+                (deck.parent / "model_poles.txt").write_text("".join(f"{v} 2e7 3e7\n" for v in points))
+    return run
+
+
+def fake_pump(offset_asked):
+    """A stand-in for the pump deck that keeps the offset points asked for."""
+    def deck(workdir, fields, offset_points):
+        offset_asked.extend(offset_points)
+        folder = workdir / "pump"
+        folder.mkdir(parents=True, exist_ok=True)
+        points = model_bench.POINTS
+        (folder / "model_pump.txt").write_text("".join(f"{v} 3e-5 3e-5\n" for v in points))
+        (folder / "model_leak.txt").write_text("".join(f"{v} 0\n" for v in points))
+        (folder / "model_cap.txt").write_text("2e-12\n")
+        (folder / "model_pfd.txt").write_text("1e-10 1e-10 1.5e-10\n1e-10 1e-10 1.5e-10\n")
+        (folder / "model_offset.txt").write_text(
+            "".join(f"{v} {lag} {lag * 3e-5} 1\n" for v in offset_points for lag in (-4e-11, 0, 4e-11)))
+        (folder / "pump.sp").write_text("pump\n")
+        return folder / "pump.sp"
+    return deck
+
+
+@pytest.fixture
+def step_fields(run_dir):
+    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "ROOT": str(model_bench.ROOT)}
+
+
+def measure_step_with(monkeypatch, run_dir, fields, picked, start_delays, offset_asked=None):
+    from etalon import band_pick
+
+    monkeypatch.setattr(band_pick, "pick", lambda: picked)
+    monkeypatch.setattr(model_bench, "run_decks", fake_decks(start_delays))
+    monkeypatch.setattr(model_bench, "pump_deck", fake_pump([] if offset_asked is None else offset_asked))
+    return model_bench.measure_step(run_dir, fields)
+
+
+def test_step_tables_of_the_picked_band_and_its_neighbours(monkeypatch, run_dir, step_fields):
+    offset_asked = []
+    measured = measure_step_with(monkeypatch, run_dir, step_fields, 1, (1.6e-9, 1.9e-9, 2.2e-9, 2.5e-9),
+                                 offset_asked)
+    assert sorted(measured.bands) == [0, 1, 2]
+    assert list(measured.bands[1][0]) == [0.69, 0.78, 0.87, 1.05]
+    assert list(measured.bands[0][0]) == list(measured.bands[2][0]) == [0.78, 0.87]
+    assert offset_asked == [round(0.85 + math.log(1.9 / 2.0) / 4, 2)]
+
+
+def test_step_tables_follow_the_picked_band_where_the_model_picks_another(monkeypatch, run_dir, step_fields):
+    measured = measure_step_with(monkeypatch, run_dir, step_fields, 2, (1.6e-9, 1.9e-9, 2.2e-9, 2.5e-9))
+    assert sorted(measured.bands) == [1, 2, 3]
+
+
+def test_step_lock_band_takes_its_bottom_point_where_it_is_fast(monkeypatch, run_dir, step_fields):
+    measured = measure_step_with(monkeypatch, run_dir, step_fields, 0, (1.2e-9, 2.1e-9, 2.4e-9, 2.7e-9))
+    assert list(measured.bands[0][0]) == [0.6, 0.69, 0.78, 0.87, 1.05]
+    assert sorted(measured.bands) == [0, 1]

@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -240,3 +241,29 @@ def test_start_band_moves_towards_an_unreachable_start(side, band, wanted):
     bands = dict(params.bands)
     bands[band] = (points[keep], delays[keep])
     assert step.start_band(dataclasses.replace(params, bands=bands), band, side) == wanted
+
+
+# RELEASE DECK
+
+def saved_and_read(text):
+    """Vectors that the deck's .save keeps, and those that its control block reads."""
+    saved = set(re.findall(r"v\((\w+)\)", re.search(r"^\.save (.+)$", text, re.MULTILINE).group(1)))
+    control = text[text.index(".control"):]
+    taps = re.search(r"foreach k (.+)", control).group(1).split()
+    read = set()
+    for name in re.findall(r"v\((\w+(?:\$k)?)\)", control):
+        if "$k" in name:
+            read.update(name.replace("$k", tap) for tap in taps)
+        else:
+            read.add(name)
+    return saved, read
+
+
+@pytest.mark.parametrize("side", step.SIDES)
+def test_release_deck_is_filled_and_saves_what_it_reads(side):
+    text = step.deck_text(loopmodel.Params.typical(), 2, side, "header.spice", "cells.spice")
+    assert "@" not in text
+    saved, read = saved_and_read(text)
+    assert read and read <= saved
+    assert re.search(r'^echo "release_end = ', text, re.MULTILINE)
+    assert f"{step.CYCLES} * tper" in text

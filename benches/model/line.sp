@@ -94,7 +94,7 @@ destroy all
 if $POLES = 1
   foreach vc $POINTS
     alter vctrl dc = $vc
-    ac dec 20 1e5 1e10
+    ac dec 20 1e5 1e8
     let gp = abs(v(pbias))
     let gn = abs(v(nbias))
     let gp3 = gp[0]/sqrt(2)
@@ -115,11 +115,13 @@ end
 * running line. Starved near the slow end, the first low pulse can shrink
 * and vanish before tap 10, and its stage then seems to take a whole period:
 * a point whose stages differ by more than two to one, or whose edge never
-* reaches tap 10, runs again on the third edge. Points run from the fast end
-* down, each long enough for 1.5 times the delay before it, and a band's
-* first point for 1.5 times the first delay of the faster band. Once a band is
-* slower than 5 ns, twice the longest period, or has stalled (-1), its lower
-* points are skipped (written as -2), since no lock or search reads them.
+* reaches tap 10, runs again on the third edge. A first edge that never
+* reaches tap 4 gets no second try, since the line then passes no 500 MHz
+* pulse at that bias. Points run from the fast end down, each long enough for
+* 1.5 times the delay before it, and a band's first point for 1.5 times the
+* first delay of the faster band. Once a band is slower than 5 ns, twice the
+* longest period, or has stalled (-1), its lower points are skipped (written
+* as -2), since no lock or search reads them.
 let band_first = 2e-9
 foreach band $BANDS
   let b0 = const.supply*($band - 2*floor($band/2))
@@ -172,6 +174,9 @@ foreach band $BANDS
       else
         let const.edge = const.edge + 2
         let const.tstop = 6e-9 + 3*const.last_delay
+        if r[4] < 0
+          let const.edge = 4
+        end
       end
       destroy all
     end

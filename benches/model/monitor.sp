@@ -74,9 +74,9 @@ cw_lb9 lb9 vss 10f
 cw_lb10 lb10 vss 10f
 
 * REFERENCE THROUGH 50 OHM
-* A PWL written before each run drives the line. In the sweep its period
-* moves each cycle, as in the monitor bench, so that each PFD event has a
-* lag of its own.
+* A PWL drives the line. Its period moves each cycle, as in the monitor
+* bench, so that each PFD event has a lag of its own, and the run pauses
+* after each event to plan the next on the same side.
 vref ref_source 0 pwl(0 0 1 0)
 rref ref_source ref_in 50
 
@@ -105,168 +105,215 @@ op
 setplot const
 let supply = op1.v(vdd)
 let half = supply / 2
+let period = 2e-9
+let delay = period
+let start = 1.013e-9
 
 * LAG PLAN
-* Two events at lock, one 300 ps out on each side, then 20 to 156 ps in 4 ps
-* steps with the sides alternating, so every event reads after one on the
-* other side, as in the monitor bench. The line settles a little after its
-* delay is read, so the lags land some ps off the plan.
-let count = 74
+* Three events at lock while the line starts, then rounds of four: a late
+* event (FB after REF) 24 ps beyond the early probe, the early probe, an
+* early event 28 ps within the late probe, and the late probe. The inwin
+* read at ss depends on the event before it, and this keeps the order of the
+* monitor bench's sweep, where an early edge reads after a late event out of
+* the window and a late edge after an early event within it. Each side starts
+* at 96 ps, near the T/20 of the design, and steps out by 12 ps until an
+* event reads outside, or in by 12 ps from an outside event until one reads
+* inside; then it halves the gap between the two until it is at most 4 ps.
+* A side that is done takes its two events at lock. Event k is read at the
+* pause after reference edge k + 2 has risen, and plans event k + 2, whose
+* edge is not yet written. The line's bias settles over the whole run and
+* moves the lags by up to 35 ps, by a few ps from one event to the next, and
+* each role's events slip by their own few ps more or less, since the period
+* before them differs. So the plan takes off the slip of the last event of
+* the same role, carried on by half its change over the round before. A side
+* that is done changes what comes before the other side's events, so the
+* change is taken within one role. The first six events of the search take
+* the slip of the last event, and the next two that of the last event of the
+* same role carried on by the change over the last four events.
+let count = 56
+let lead = 3
 let plan = vector(count) * 0
-let plan[2] = 300e-12
-let plan[3] = -300e-12
-let i = 0
-while i < 35
-  let plan[4 + 2 * i] = (20 + 4 * i) * 1e-12
-  let plan[5 + 2 * i] = -(20 + 4 * i) * 1e-12
-  let i = i + 1
-end
-
-* LINE DELAY FROM LOOP BUFFER 0 TO LOOP BUFFER 10
-* Six cycles at 500 MHz, read on the fourth edge. The first edge of every
-* run keeps its breakpoints off the 20 ps grid of the run, where ngspice can
-* end a step a rounding error short of one.
-let period = 2e-9
-let start = 1.013e-9
-let points = vector(2 + 8 * 6) * 0
-let k = 0
-while k < 6
-  let base = 2 + 8 * k
-  let points[base] = start + k * period - 50e-12
-  let points[base + 2] = start + k * period + 50e-12
-  let points[base + 3] = supply
-  let points[base + 4] = start + k * period + period / 2 - 50e-12
-  let points[base + 5] = supply
-  let points[base + 6] = start + k * period + period / 2 + 50e-12
-  let k = k + 1
-end
-alter @vref[pwl] = points
-let tstop = start + 6 * period
-tran 20p $&tstop
-let t_first = -1
-let t_last = -1
-meas tran t_first when v(lb0)=$&half rise=4
-meas tran t_last when v(lb10)=$&half rise=4
-setplot const
-let delay = tran1.t_last - tran1.t_first
-if (tran1.t_first < 0) or (tran1.t_last < 0) or (abs(delay - period) > 0.2 * period)
-  echo "-1 -1" > model_window.txt
-  echo "monitor window: no line delay at the held vctrl"
-  quit
-end
-
-* REFERENCE
-* Edge k + 1 follows edge k by the line delay less plan[k], so the line edge
-* of edge k reaches loop buffer 10 plan[k] after edge k + 1 reaches loop
-* buffer 0. Two edges trail.
-let edges_at = vector(count + 3) * 0
-let edges_at[0] = start
-let k = 0
-while k < count + 2
-  let step = delay
-  if k < count
-    let step = delay - plan[k]
-  end
-  let edges_at[k + 1] = edges_at[k] + step
-  let k = k + 1
-end
-let points = vector(2 + 8 * (count + 3)) * 0
-let k = 0
-while k < count + 3
-  let base = 2 + 8 * k
-  let points[base] = edges_at[k] - 50e-12
-  let points[base + 2] = edges_at[k] + 50e-12
-  let points[base + 3] = supply
-  let points[base + 4] = edges_at[k] + period / 2 - 50e-12
-  let points[base + 5] = supply
-  let points[base + 6] = edges_at[k] + period / 2 + 50e-12
-  let k = k + 1
-end
-let open_points = vector(6) * 0
-let open_points[2] = edges_at[0] + 0.6e-9
-let open_points[4] = edges_at[0] + 0.7e-9
-let open_points[5] = supply
-let tstop = edges_at[count + 2]
-alter @vref[pwl] = points
-alter @vopen[pwl] = open_points
-tran 20p $&tstop
-
-* EVENTS
-* Event k is read at the PFD inputs, its lag from the edge of reference edge
-* k + 1 at loop buffer 0 to the nearest edge at loop buffer 10, and inwin
-* 1.3 ns later, before the next event. A measure that fails leaves its
-* sentinel, and the event is void.
 let lag = vector(count) * 0
 let inside = vector(count) * 0
 let good = vector(count) * 0
-let k = 0
-while k < count
-  let t_from = edges_at[k + 1] - 0.1e-9
-  let t_ref = -1
-  let t_fb = -1
-  let level = -1
-  meas tran t_ref when v(lb0)=$&half rise=1 td=$&t_from
-  if t_ref > 0
-    let t_from = t_ref - 0.6e-9
-    let t_read = t_ref + 1.3e-9
-    meas tran t_fb when v(lb10)=$&half rise=1 td=$&t_from
-    meas tran level find v(inwin) at=$&t_read
+let first = 96e-12
+let coarse = 12e-12
+let fine = 4e-12
+let beyond_early = 24e-12
+let within_late = 28e-12
+
+* REFERENCE AND OPEN
+* Edge k + 1 follows edge k by the line delay less plan[k], so the line edge
+* of edge k reaches loop buffer 10 plan[k] after edge k + 1 reaches loop
+* buffer 0. Edges not yet planned follow at the period, and a plan moves
+* every edge after its own. The first edge keeps the breakpoints off the
+* 20 ps grid of the run, where ngspice can end a step a rounding error short
+* of one. open rises after the first edge at loop buffer 0 and before the
+* first at loop buffer 10.
+let edges_at = vector(count + 2) * 0
+let edges_at[0] = start
+let j = 0
+while j < count
+  let edges_at[j + 1] = edges_at[j] + delay - plan[j]
+  let j = j + 1
+end
+let edges_at[count + 1] = edges_at[count] + delay
+let points = vector(2 + 8 * (count + 2)) * 0
+let j = 0
+while j < count + 2
+  let base = 2 + 8 * j
+  let points[base] = edges_at[j] - 50e-12
+  let points[base + 2] = edges_at[j] + 50e-12
+  let points[base + 3] = supply
+  let points[base + 4] = edges_at[j] + period / 2 - 50e-12
+  let points[base + 5] = supply
+  let points[base + 6] = edges_at[j] + period / 2 + 50e-12
+  let j = j + 1
+end
+let edge_index = vector(count + 2)
+let point_index = vector(2 + 8 * (count + 2))
+let point_time = (point_index / 2) eq floor(point_index / 2)
+let event_index = vector(count)
+let open_points = vector(6) * 0
+let open_points[2] = start + 0.6e-9
+let open_points[4] = start + 0.7e-9
+let open_points[5] = supply
+alter @vopen[pwl] = open_points
+let tstop = edges_at[count + 1]
+let read = 0
+let k = lead - 2
+let finished = 0
+while finished = 0
+  alter @vref[pwl] = points
+  let pause = edges_at[k + 2] + 0.5e-9
+  stop when time > $&pause
+  if k = lead - 2
+    tran 20p $&tstop
+  else
+    resume
   end
-  let high = level gt 0.8 * supply
-  let low = (level lt 0.2 * supply) and (level ge -0.2 * supply)
-  if (t_ref > 0) and (t_fb > 0) and (high or low)
-    let good[k] = 1
-    let lag[k] = t_fb - t_ref
-    let inside[k] = high
+  delete all
+
+* EVENTS
+* Event j is read at the PFD inputs, its lag from the edge of reference edge
+* j + 1 at loop buffer 0 to the nearest edge at loop buffer 10, and inwin
+* 1.3 ns later, before the next event. The search aims at the edges, where
+* the monitor's arbiter can still be resolving at the read (seen at ss): such
+* an event reads 0.5, and marks its side's edge. A measure that fails leaves
+* its sentinel, and the event is void, which ends the run.
+  while read <= k
+    let t_from = edges_at[read + 1] - 0.1e-9
+    let t_ref = -1
+    let t_fb = -1
+    let level = -1
+    meas tran t_ref when v(lb0)=$&half rise=1 td=$&t_from
+    if t_ref > 0
+      let t_from = t_ref - 0.6e-9
+      let t_read = t_ref + 1.3e-9
+      meas tran t_fb when v(lb10)=$&half rise=1 td=$&t_from
+      meas tran level find v(inwin) at=$&t_read
+    end
+    let high = level gt 0.8 * supply
+    let middle = (level ge 0.2 * supply) and (level le 0.8 * supply)
+    let low = (level lt 0.2 * supply) and (level ge -0.2 * supply)
+    if (t_ref > 0) and (t_fb > 0) and (high or middle or low)
+      let good[read] = 1
+      let lag[read] = t_fb - t_ref
+      let inside[read] = high + 0.5 * middle
+    else
+      let finished = 1
+    end
+    let read = read + 1
   end
-  let k = k + 1
+
+* NEXT EVENT ON THIS SIDE
+* Outermost inside event and the nearest outside beyond it, on each side. A
+* side is done once they lie a fine step apart or an event between them
+* reads 0.5.
+  let done = vector(2) * 0
+  let target = vector(2) * 0
+  let side = 0
+  while side < 2
+    let size = (2 * side - 1) * lag * (event_index le k)
+    let outer = maximum(size * (size gt 0) * (inside eq 1))
+    let past = (size gt outer) * (inside eq 0)
+    let beyond = minimum(past * size + (1 - past))
+    let marks = (inside eq 0.5) * (size gt outer) * (size lt beyond)
+    if (outer > 0) and (beyond - outer <= fine)
+      let done[side] = 1
+    end
+    if maximum(marks) > 0
+      let done[side] = 1
+    end
+    let target[side] = (outer + beyond) / 2
+    if beyond - outer > 2 * coarse
+      let target[side] = beyond - coarse
+    end
+    if beyond >= 1
+      let target[side] = outer + coarse
+      if target[side] < first
+        let target[side] = first
+      end
+    end
+    let side = side + 1
+  end
+  if (done[0] = 1) and (done[1] = 1)
+    let finished = 1
+  end
+  if k + 2 >= count
+    let finished = 1
+  end
+  if finished = 0
+    let role = k + 2 - lead - 4 * floor((k + 2 - lead) / 4)
+    let side = floor(role / 2)
+    if done[side] = 0
+      let slip = lag[k] - plan[k]
+      if k >= lead + 4
+        let slip = lag[k - 2] - plan[k - 2] + slip - (lag[k - 4] - plan[k - 4])
+      end
+      if k >= lead + 6
+        let same = lag[k - 2] - plan[k - 2]
+        let slip = same + (same - (lag[k - 6] - plan[k - 6])) / 2
+      end
+      if role = 0
+        let plan[k + 2] = target[0] + beyond_early - slip
+      end
+      if role = 1
+        let plan[k + 2] = -target[0] - slip
+      end
+      if role = 2
+        let plan[k + 2] = within_late - target[1] - slip
+      end
+      if role = 3
+        let plan[k + 2] = target[1] - slip
+      end
+      let edges_at = edges_at - plan[k + 2] * (edge_index gt (k + 2))
+      let points = points - plan[k + 2] * point_time * (point_index ge (2 + 8 * (k + 3)))
+    end
+    let k = k + 1
+  end
 end
 
-* WINDOW EDGES
-* On each side the edge lies halfway between the outermost event that reads
-* inside and the nearest beyond it that reads outside. A void event, no
-* outside event beyond, or an outside event more than 3 ps within the edge
-* leaves the edge at -1.
-let edges = vector(2) * 0 - 1
-let side = 0
-while side < 2
-  let sign = 1 - 2 * side
-  let outer = 0
-  let beyond = 1
-  let void = 0
-  let k = 0
-  while k < count
-    let size = -sign * lag[k]
-    if good[k] = 0
-      let void = 1
-    end
-    if (good[k] = 1) and (size > 0) and (inside[k] = 1) and (size > outer)
-      let outer = size
-    end
-    let k = k + 1
-  end
-  let k = 0
-  while k < count
-    let size = -sign * lag[k]
-    if (good[k] = 1) and (size > 0) and (inside[k] = 0)
-      if (size > outer) and (size < beyond)
-        let beyond = size
-      end
-      if size < outer - 3e-12
-        let void = 1
-      end
-    end
-    let k = k + 1
-  end
-  if (void = 0) and (outer > 0) and (beyond < 1)
-    let edges[side] = (outer + beyond) / 2
-  end
-  let side = side + 1
+* RESULTS
+* The line delay is that of the third edge, after two periods at lock.
+let t_first = -1
+let t_last = -1
+meas tran t_first when v(lb0)=$&half rise=3
+meas tran t_last when v(lb10)=$&half rise=3
+let line_delay = -1
+if (t_first > 0) and (t_last > 0)
+  let line_delay = t_last - t_first
 end
-let early_edge = edges[0]
-let late_edge = edges[1]
-echo "$&early_edge $&late_edge" > model_window.txt
-echo "monitor window edges, early and late: $&early_edge $&late_edge s"
+echo "$&line_delay" > model_delay.txt
+let j = 0
+while j < read
+  let row_plan = plan[j]
+  let row_lag = lag[j]
+  let row_inside = inside[j]
+  let row_good = good[j]
+  echo "$&row_plan $&row_lag $&row_inside $&row_good" >> model_events.txt
+  let j = j + 1
+end
 quit
 .endc
 .end

@@ -41,25 +41,30 @@ set num_threads=1
 
 * SETTLING FROM EACH RAIL
 * The final value is vctrl at the end of the run, and a start settles when
-* vctrl stays within 10 mV of it. A start still moving by more than 2 mV over
-* the last 200 ns has not settled and writes -1.
-tran 0.05n 1u 0 0.05n
+* vctrl stays within 10 mV of it, the crossing taken between the last step
+* outside and the next. A start still moving by more than 2 mV over the
+* last 200 ns has not settled and writes -1.
+tran 0.2n 1u 0 0.2n
 let preset_rise = -1
 let half = v(vdd)[0] / 2
 meas tran preset_rise when v(preset)=$&half rise=1
 let last = length(time) - 1
 let tail = time gt (time[last] - 200n)
+let index = vector(length(time))
 foreach node vctrl_low vctrl_high
   let start = v($node)[0]
   let final = v($node)[last]
   let drift = maximum(tail * abs(v($node) - final))
-  let outside = time * (abs(v($node) - final) gt 0.01)
-  let settle = maximum(outside) - preset_rise
-  if preset_rise < 0
-    let settle = -1
-  end
-  if drift > 2e-3
-    let settle = -1
+  let error = abs(v($node) - final)
+  let out = maximum(index * (error gt 0.01))
+  let settle = -1
+  if (preset_rise > 0) and (drift <= 2e-3) and (out < last)
+    let error_out = error[out]
+    let error_in = error[out + 1]
+    let time_out = time[out]
+    let time_in = time[out + 1]
+    let crossing = time_out + (time_in - time_out) * (error_out - 0.01) / (error_out - error_in)
+    let settle = crossing - preset_rise
   end
   echo "$&start $&settle $&final" >> model_preset.txt
 end

@@ -3,7 +3,7 @@ step: transistor loop released with the pump on from a preset phase error
 .include @NETLIST@
 .include @ROOT@/cells/et_core.spice
 .include @ROOT@/cells/et_dll.spice
-.param per=@PERIOD@ vc0=@VCTRL@ b0=@BIT0@ b1=@BIT1@ pump=0 trelease=1
+.param per=@PERIOD@ vc0=@VCTRL@ b0=@BIT0@ b1=@BIT1@
 
 * SUPPLY AND REFERENCE THROUGH 50 OHM
 vdd vdd 0 {vdd}
@@ -11,13 +11,14 @@ vref refsrc 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per})
 rref refsrc ref_in 50
 
 * LOGIC PINS
-* The line runs from 1.4 ns with the pump steered to its dump, and pump_en
-* rises at trelease, between two PFD events.
+* The line runs from 1.4 ns with the pump steered to its dump. pump_en is a
+* PWL held low, so that the release can alter it to rise between two PFD
+* events.
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
 vstart start 0 pwl(0 0 1.3n 0 1.4n {vdd})
 vpreset preset 0 0
-vpump_en pump_en 0 pwl(0 0 {trelease} 0 {trelease+100p} {pump*vdd})
+vpump_en pump_en 0 pwl(0 0 1 0 1.0000000001 0)
 vbias_en bias_en 0 {vdd}
 vdata data 0 0
 
@@ -30,6 +31,7 @@ xdut ref_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 cw_clk clk_logic 0 20f
 .include @ROOT@/benches/tap_loads.inc
 .include @ROOT@/benches/data_loads.inc
+.save v(vdd) v(pump_en) v(vctrl) v(tap0) v(tap2) v(tap4) v(tap6) v(tap8) v(tap10)
 
 .control
 set num_threads=1
@@ -62,6 +64,11 @@ let good = 0
 * after, so a pulse lost in the line cannot shift the edge count, and D up to
 * 5 T reads right. A failed measure leaves the delay at 1 s (a stalled line),
 * and the next trial steps back halfway to the last good point.
+* Each trial is the start of a whole release run, paused after 7 periods: the
+* trial that lands is resumed into the release, so its first periods are not
+* run twice. tlong bounds the release's end, which the pause moves to.
+let tcheck = 1.4e-9 + 7 * tper
+let tlong = 41.5e-9 + tper + @OFFSET@ + @CYCLES@ * tper
 while miss > 0.01
   let tries = tries + 1
   if tries > 8
@@ -97,11 +104,15 @@ while miss > 0.01
     let good = 1
     let vcx = vcnext
   end
-  alterparam vc0 = $&vcx
-  reset
+  if tries > 1
+    alterparam vc0 = $&vcx
+    reset
+  end
   let dnow = 1
-  let tstop = 1.4e-9 + 7 * tper
-  tran $&tstep $&tstop
+  delete all
+  stop when time > $&tcheck
+  tran $&tstep $&tlong
+  set release_plot = $curplot
   let const.half = v(vdd)[length(v(vdd)) - 1] / 2
   let tedge = -1
   meas tran tedge when v(tap0)=$&const.half rise=3 td=1n
@@ -130,11 +141,29 @@ echo "start_delay = $&dnow"
 * middle of the gap between two PFD events.
 let cycles = floor((40e-9 - tq) / tper) + 1
 let trel = tq + cycles * tper + @OFFSET@
-alterparam trelease = $&trel
-alterparam pump = 1
-reset
+let trel_end = trel + 100e-12
 let tstop = trel + @CYCLES@ * tper + 1.5e-9
-tran $&tstep $&tstop
+let high = half * 2
+alter vpump_en pwl = [ 0 0 $&trel 0 $&trel_end $&high ]
+
+* The resumed run does not see the altered corners of pump_en as breakpoints.
+* A stop on time sets a breakpoint at its time, so two stops, deleted before
+* they fire, land time steps on both corners as in an unpaused run.
+delete all
+stop when time > $&trel
+stop when time > $&trel_end
+delete all
+stop when time > $&tstop
+setplot $release_plot
+resume
+
+* A resumed run that stops short exits without an error of its own.
+let tlast = time[length(time) - 1]
+if tlast < const.tstop
+  echo "error: the release ended at $&tlast s, before $&const.tstop s"
+  quit 1
+end
 wrdata step.txt v(tap0) v(tap10) v(pump_en) v(vctrl)
+echo "release_end = $&tlast"
 .endc
 .end

@@ -1,9 +1,9 @@
-// Wake bench host: et_ctrl with an APB master that locks it, parks it in standby and wakes it.
+// Wake bench host: an APB master that takes et_ctrl through a lock, a reference pause, standby and wake.
 `timescale 1ps/1ps
 
 module wake_host (
-  // clk_logic, pclk, early, inwin, harmonic, ref_ok, sleep, band1, band0
-  input  logic [8:0] sense,
+  // clk_logic, pclk, early, inwin, harmonic, ref_ok, band1, band0
+  input  logic [7:0] sense,
   // band1, band0, start, preset, pump_en, bias_en, lock, cal_fail, standby, done
   output logic [9:0] drive
 );
@@ -12,14 +12,13 @@ module wake_host (
   localparam logic [31:0] ENABLE = 32'h1, STANDBY = 32'h2, AUTO_RELOCK = 32'h4, OVERRIDE = 32'h8;
 
   localparam int HELD_PCLK    = 1;     // locked before the standby request
-  localparam int STANDBY_PCLK = 16;    // shortened standby, 160 ns at 100 MHz
+  localparam int PARK_PCLK    = 1;     // parked with bias_en low, two logic cycles and more, before the wake's write
   localparam int LOCK_PCLK    = 600;   // lock or relock given up after 6 us
   localparam int WAKE_LOGIC   = 9;     // 64 reference cycles judged after the wake lock, and one logic cycle
-  localparam int PAUSE_LOGIC  = 3;     // 16 judged after the lock that follows a pause
 
-  logic clk_logic, pclk, early, inwin, harmonic, ref_ok, sleep;
+  logic clk_logic, pclk, early, inwin, harmonic, ref_ok;
   logic [1:0] override_band;
-  assign {clk_logic, pclk, early, inwin, harmonic, ref_ok, sleep, override_band} = sense;
+  assign {clk_logic, pclk, early, inwin, harmonic, ref_ok, override_band} = sense;
 
   logic rst_n, presetn, psel, penable, pwrite;
   logic [3:0]  paddr;
@@ -78,18 +77,21 @@ module wake_host (
     write(CTRL, ENABLE | AUTO_RELOCK | OVERRIDE | {override_band, 4'h0});
     wait_lock(1'b1);
 
-    if (sleep) begin
-      repeat (HELD_PCLK) @(posedge pclk);
-      write(CTRL, control | STANDBY);
-      repeat (STANDBY_PCLK) @(posedge pclk);
-      write(CTRL, control & ~STANDBY);
-    end else begin
-      // the reference pause comes from the deck
-      wait_lock(1'b0);
-    end
+    // reference pause, from the deck
+    wait_lock(1'b0);
     wait_lock(1'b1);
 
-    repeat (sleep ? WAKE_LOGIC : PAUSE_LOGIC) @(posedge clk_logic);
+    // standby from that lock
+    // The request's write and crossing keep the pump on past the 16 cycles
+    // judged after this lock.
+    repeat (HELD_PCLK) @(posedge pclk);
+    write(CTRL, control | STANDBY);
+    while (bias_en !== 1'b0) @(posedge pclk);
+    repeat (PARK_PCLK) @(posedge pclk);
+    write(CTRL, control & ~STANDBY);
+    wait_lock(1'b1);
+
+    repeat (WAKE_LOGIC) @(posedge clk_logic);
     done <= 1'b1;
   end
 

@@ -1,10 +1,6 @@
 # etalon-taps
 
-etalon-taps is a ten-phase receive-clock DLL for SKY130 at 1.8 V and 500 MHz, designed at transistor level. A forwarded clock of 400 to 600 MHz enters, and eleven taps spaced T/10 leave (tap 0 to tap 10, tap 10 one period after tap 0). It serves four pulse-width-coded receive lanes, each of which samples at the tap at 50% of the bit. Each lane's data passes through a replica of the clock's insertion path, so the sampling tap lands at 50% of the bit as the data reaches the lane flop.
-
-The loop locks the line to exactly one period with a pulse-swallow start. The release flop that lets the PFD out of reset is clocked from the PFD's own reference net and cleared while start is low, so the first line edge is always swallowed and line edge k is compared with reference edge k+1. A tap-pattern check flags a lock at two periods, and four switched-capacitor bands set the range, so the loop closes where its gain and headroom are best.
-
-The control window of vctrl runs from 0.60 V (bottom) to 1.05 V (top), with vmid at 0.85 V. The line is swept and its range judged over the whole window, where no pulse may be lost (near the bottom this is still open), and the search picks the slowest band that is early at vmid, so the lock falls between about 0.7 and 0.85 V, clear of both ends. A floor leg in the bias keeps the line running at the bottom of the window when cold, and the pump's current rises with the line's bias current, so the loop gain changes less across the window and the corners.
+etalon-taps is a ten-phase receive-clock DLL IP for SKY130 at 1.8 V and 500 MHz, designed at transistor level. A forwarded clock of 400 to 600 MHz enters, and eleven taps spaced T/10 leave (tap 10 one period after tap 0), for four pulse-width-coded receive lanes that each sample at 50% of the bit, their data passed through a replica of the clock's insertion path. The loop locks to one period with a pulse-swallow start, picks one of four bands with a binary search at vmid, and is started, put in standby and woken by its register block, et_ctrl.
 
 ```
 ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 … stage 10 ─► stage 11 (load only)
@@ -17,11 +13,9 @@ ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 �
  harmonic samplers (et_saff on loop buffer 0) ─► et_phasemon ⇄ monitor copy ─► early, inwin, harmonic
 ```
 
-The stages, their buffers, the four replica copies (a copy of stage 0 with its loads and tap buffer) and the monitor's delay copy (one starved inverter) form one drawn block, `et_line`, on one set of bias and band tracks. `et_datarep` is the lane's receiver and gate in front of its copy, and `et_phasemon` the monitor's logic around its copy.
-
 ## Results
 
-The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on that commit, `spec`), which gave every figure of the clean-clone CI runs of commits 07a374f and ca1fde9 again, the last row and the wake and flow rows from the clean-clone CI run of 0478ed7 (`ci`), which ran `signoff run` on both configurations and gave every `spec` figure again too. The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`. The [etalon-taps datasheet](doc/datasheet.md) gives every row with its limit and its figure at each corner, together with the pins, registers, operating conditions, area, power and misses.
+Each row names the bench that made its figure and the run: `spec` is the spec check of b34b81d, `ci` the clean-clone CI run of 0478ed7; the paragraphs below the table say what each source means, and misses are in bold.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -54,6 +48,8 @@ The line is drawn. `et_line` holds the twelve stages with their tap and loop buf
 | Logic power at 75 MHz clk_logic and 100 MHz pclk (reported) | | 1.207 mW | | | routed et_ctrl, `flow`, ci |
 | Line's fast end on its own bench (`signoff/line.toml`) | at most 1.67 ns | 1.161 | 1.555 | 0.808 | extracted line, `line` of `signoff/line.toml`, ci |
 
+The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on that commit, `spec`), which gave every figure of the clean-clone CI runs of commits 07a374f and ca1fde9 again, the last row and the wake and flow rows from the clean-clone CI run of 0478ed7 (`ci`), which ran `signoff run` on both configurations and gave every `spec` figure again too. The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`. The [etalon-taps datasheet](doc/datasheet.md) gives every row with its limit and its figure at each corner, together with the pins, registers, operating conditions, area, power and misses.
+
 The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake rows on transistors give the reference cycles from the wake to the lock flag and the worst error over the 64 cycles after it, beside the model's 58 cycles in the row above, and the pause row the line delay in periods after the relock. The slow-corner flow slacks are setup and hold of the routed block in OpenROAD with sky130A's max extraction rules, and the fast-corner ones with its min rules. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -102.2/+107.9, -87.3/+101.9 and -103.0/+112.1 ps at tt, ss and ff, within 2.6 ps of the monitor bench. The start row counts the eight side cases and the two cases at the bottom of the window, band 3 at 0.60 V; at ss the bottom case at 600 MHz passes one pulse and stalls, so the bench gives no figure. At ss the cold start from the low rail at 600 MHz ends in band 3 at 2T and raises cal_fail, so the stretch row has no figure there. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02, both on the schematic. The noise budget by source is in `doc/noise.md`, the what-if that sized the line for its extraction in `doc/range_whatif.md`, and the crossings of supply, temperature and passives in `doc/crossings.md`, where the line ran again on its extraction. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
@@ -63,6 +59,16 @@ Misses, each in `signoff/pending` with its reason:
 - The monitor's late window edge at ff is 113.2 ps; three lighter loads of its delay copy lost the early edge at ss.
 - At the bottom of the window the slowest band loses pulses (the start bench's bottom case loses them at every corner and rate except ff at 400 MHz, and stops the bench at ss), and at ss the shortest delay (1.548 ns) and the 600 MHz lock's distance from the top of the window (61 mV, 0.989 V) miss the design aims of 1.50 ns and 80 mV.
 - The line configuration judges its fast end only on drawn cells, and the receiver, bias and loads of its bench are schematics.
+
+## How it works
+
+Each lane samples at the tap at 50% of the bit. Each lane's data passes through a replica of the clock's insertion path, so the sampling tap lands at 50% of the bit as the data reaches the lane flop.
+
+The loop locks the line to exactly one period with a pulse-swallow start. The release flop that lets the PFD out of reset is clocked from the PFD's own reference net and cleared while start is low, so the first line edge is always swallowed and line edge k is compared with reference edge k+1. A tap-pattern check flags a lock at two periods, and four switched-capacitor bands set the range, so the loop closes where its gain and headroom are best.
+
+The control window of vctrl runs from 0.60 V (bottom) to 1.05 V (top), with vmid at 0.85 V. The line is swept and its range judged over the whole window, where no pulse may be lost (near the bottom this is still open), and the search picks the slowest band that is early at vmid, so the lock falls between about 0.7 and 0.85 V, clear of both ends. A floor leg in the bias keeps the line running at the bottom of the window when cold, and the pump's current rises with the line's bias current, so the loop gain changes less across the window and the corners.
+
+The stages, their buffers, the four replica copies (a copy of stage 0 with its loads and tap buffer) and the monitor's delay copy (one starved inverter) form one drawn block, `et_line`, on one set of bias and band tracks. `et_datarep` is the lane's receiver and gate in front of its copy, and `et_phasemon` the monitor's logic around its copy.
 
 ## CI time
 
@@ -155,16 +161,18 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 |---|---|---|
 | `line` | Line, bias, line branch and one data replica, with every tap and loop buffer loaded; vctrl swept in each band, then held at lock (D = T). A mismatch sample finds its own lock and reads only the tap spacing and the replica | `delay_min_ns`, `delay_max_ns`, `band_overlap_pct`, `tap_error_ps`, `tap_error_sys_ps`, `kdl_ns_per_v`, `replica_offset_ps` |
 | `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T, and the slowest band at the bottom of the window (0.60 V). The two frequencies run one after the other | `wrong_pairings` over the first three PFD events of each case |
-| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 100 steps a cycle. The two releases run one after the other, each after its own band search | `locked`, `phase_error_ps` for each release |
+| `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 100 steps a cycle. The two releases run one after the other as runs of their own, each in the picked band | `locked`, `phase_error_ps` for each release |
 | `power` | The analog top locked at 500 MHz with the four lanes toggling, each rail on its own source, then standby entered in the plan's order | `analog_mw`, `standby_ua`, power by rail |
 | `monitor` | The analog top held at the 500 MHz lock point with the pump off, then a reference whose period moves each cycle, so that each PFD event has its own error | `window_early_ps`, `window_late_ps`, `early_flip_ps`, `harmonic_errors` |
 | `ripple` | The transistor loop at 500 MHz with 10 mV, 50 MHz on every rail. A free run under ripple at 100 steps a cycle, started at D = T, gives the loop's settled point (its vctrl means over the last three ripple periods, extrapolated), and the judged run starts there at 200 steps a cycle | `tap10_pp_ps` over the last two ripple periods, `free_drift_mv`, `lock_vctrl_v` |
 | `model` | Block decks in `benches/model/` at the corner (line delay, one deck a band, bias poles, pump, hold leakage, filter capacitance, PFD timing and offset, preset from either rail, then the monitor's window at the 500 MHz lock point), the loop model, et_ctrl around it in Icarus from each rail, and at ss the noise budget | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `cold_start_cycles`, `jitter_rms_ps`, `wake_lock_cycles`, `wake_phase_error_ps`, `preset_settle_ns` |
 | `step` | Only what the comparison reads: every band at 0.78 and 0.87 V for the search, the band it picks over the whole window, the bias poles, and the pump with the PFD offset at the lock point. Then the transistor loop released near lock from 0.8 T and 1.2 T, compared with the model cycle by cycle | `model_error_pct` |
-| `wake` | The analog top with et_ctrl co-simulated in ngspice (Icarus through `d_cosim`, `benches/wake/host.sv` as the APB host). The band that the search would pick at vmid is found first with the logic out of the circuit (`benches/wake/band.sp`), and the logic then starts in that band by override, presets vctrl to vmid, locks, enters standby in its own order, stays parked with the bias off for 111 to 125 ns and wakes | `relocked` (entry order, band code and vctrl held, lock within 128 cycles of the wake, error within 120 ps over the 64 cycles after it), `lock_cycles`, `worst_error_ps`, `vctrl_step_mv`, `band` |
-| `wake`, pause run | Beside the standby run, the same start, then the reference stops low for 40 ns, twice the reference detector's one-shot, and returns | `pause_relocked` (lock cleared when ref_ok falls, relock with the line delay within a quarter period of T and the error within 120 ps over 16 cycles), `pause_lock_cycles`, `pause_delay_periods`, `pause_worst_error_ps` |
+| `wake` | The analog top with et_ctrl co-simulated in ngspice (Icarus through `d_cosim`, `benches/wake/host.sv` as the APB host), in one run. The logic starts in the picked band by override (the search itself is proven by `benches/band.sp` and the logic bench), presets vctrl to vmid and locks. The reference then pauses, and from the relock that follows the host requests standby. The logic enters standby in its own order, the host wakes it one pclk cycle after bias_en falls, and the run ends 64 cycles after the wake's lock | `relocked` (entry order, band code and vctrl held, parked two logic cycles or more, lock within 128 cycles of the wake, error within 120 ps over the 64 cycles after it), `lock_cycles`, `worst_error_ps`, `vctrl_step_mv`, `band` |
+| `wake`, pause | In the same run, the reference stops low after 205 cycles, past the first lock at every corner, for 40 ns, twice the reference detector's one-shot, and returns | `pause_relocked` (lock cleared when ref_ok falls, relock with the line delay within a quarter period of T and the error within 120 ps over 16 cycles, the standby request after those cycles), `pause_lock_cycles`, `pause_delay_periods`, `pause_worst_error_ps` |
 | `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
 | `flow` | et_ctrl through the stock OpenROAD-flow-scripts flow for sky130hd on two cores (`flow/`), then the routed block timed one corner at a time with a 5% derate | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations`, `logic_power_mw`, `cells`, `cell_area_um2`, `core_area_um2` |
+
+The benches that judge the loop at its lock band (`loop`, `power`, `monitor`, `ripple`, `step`, `wake`, and `model` for its 500 MHz figures) take it from one pick, `etalon/band_pick.py`, which runs et_ctrl's search on transistors at the bench's corner (`benches/band.sp`): the whole analog top at 500 MHz with the pins as the logic holds them in a search trial (bias and preset on, pump off, start low and then high for ten periods), band 2 first, then band 3 or band 1 by the monitor's early output at the end of the trial, the second band kept if it reads early and else the band below it in the binary order. The pick is kept in `build/band_pick/` under the hash of everything that its deck reads, so the benches of one corner share one run of the trials and print the folder that ran them. `tests/test_band_pick.py` runs et_seq's search in Icarus for all 16 patterns of early readings against the pick's rule, and fails when one of those benches holds a band or a band search of its own; a split bench whose deck prints a band other than the pick fails. The wake bench fails when the band held at its standby request is not the pick. The model bench prints its own search's band on its line tables beside the pick (`model_search_band`), with a note where the two part: its search reads each band's settled delay at vmid, where et_seq reads the line's third edge after the start.
 
 Every tap carries a lane clock and 150 um of met2 (`benches/tap_loads.inc`): tap 5 clocks the whole lane flop, which samples the data replica, and the other taps clock `et_clkload`, the flop's clock-input devices with the same gates. A flop whose data is held low only loads its clock, and its floating inner nodes made every operating point take gmin stepping (`doc/failures.md`). Both configurations solve with KLU; the noise deck, whose analysis KLU lacks in ngspice 45, sets Sparse itself.
 

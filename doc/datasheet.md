@@ -194,7 +194,7 @@ The random jitter figure is an estimate from simulated sensitivities and device 
 
 The wake rows of the model run each corner's process and supply at 105 °C, with the hold leakage, preset and window edges measured there.
 
-The wake figures come from the clean-clone CI run of 0478ed7. `signoff run signoff/etalon.toml --release` on the same commit gave them again within 0.4 ps and 0.001 mV, except the pause run's error at tt, which it gave as -2.4 ps, since the co-simulated runs do not repeat to the last digit. The wake testbench runs the analog top with et_ctrl itself co-simulated in ngspice through Icarus, with an APB host that writes the registers. It finds the band that the search would pick at vmid with the logic out of the circuit, and then starts et_ctrl in that band by override, so the logic presets vctrl to vmid, closes the loop and raises lock without a search. In the standby run the host requests standby one pclk cycle after lock, the logic takes pump_en, start and then bias_en down 33 to 79 ns after the request, one logic cycle apart, and the line is parked for 111 to 125 ns before the host wakes it. The standby is shortened from the specification's 10 us to keep the run short, so the droop of vctrl over a long standby is left to the model's wake rows, which use the measured hold leakage. In the pause run the reference stops low after 225 cycles, after the first lock at every corner, and returns 40 ns later. ref_ok falls 14 to 25 ns into the pause (ff to ss) and lock falls with it, and when the reference returns the logic restarts from the preset in the band it had. The two runs of a corner go side by side and took 24 to 34 minutes of CPU time together (ss to ff) in that CI run.
+The wake figures come from the clean-clone CI run given in the README's CI section. The wake testbench runs the analog top with et_ctrl itself co-simulated in ngspice through Icarus, with an APB host that writes the registers, in one run. The logic starts in the band that the shared band pick finds on transistors (et_ctrl's own search, run by `benches/band.sp`), by override, so it presets vctrl to vmid, closes the loop and raises lock without a search. The reference then stops low after 205 cycles, after the first lock at every corner, and returns 40 ns later. ref_ok falls and lock falls with it, and when the reference returns the logic restarts from the preset in the band it had. One pclk cycle after that relock the host requests standby, and the logic takes pump_en, start and then bias_en down one logic cycle apart, after the 16 cycles judged for the pause. The host wakes the loop one pclk cycle after bias_en falls, so the line is parked for about 60 ns with the bias off, and the run ends 64 cycles after the wake's lock. The standby is shortened from the specification's 10 us to keep the run short, so the droop of vctrl over a long standby is left to the model's wake rows, which use the measured hold leakage.
 
 ### Power
 

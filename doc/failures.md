@@ -308,3 +308,27 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Cause:** three things, each measured on a scratch deck of the line bench's fast end and on the model bench's line deck at ff (plain ngspice, one thread). The lane flops on the ten idle taps: a sense-amplifier flop whose data is held low leaves its inner nodes floating at DC, so every operating point, one before each transient trial, went through gmin stepping (2,255 Newton iterations at ff against 257 without the flops), and their 210 devices took a third of the load time. The Sparse 1.3 solver, where KLU gives the same figures in about three quarters of the time on one run alone, though only 1.16 times faster with eight runs side by side. And the line bench's tap spacing run at 400 steps a period.
 - **Fix:** the idle taps clock `et_clkload`, the flop's clock-input devices with the same gates, as the loop buffers' loads already did; tap 5 keeps the whole flop that samples the data replica. The model bench's line deck at ff took 77 s against 202 s and moved no delay by more than 3 ps; the line bench at tt gave the same rows within 0.2 ps (`signoff sim signoff/etalon.toml line --corner tt`). `[spice]` sets KLU in both configurations, and the tap spacing run takes 200 steps a period, whose figures on mismatch sample 1 at tt were those of 400 steps within 0.03 ps. At tt the benches then took 1.55 to 2.2 times less CPU time (line 598 s, model 750 s, step 901 s, power 936 s, ripple 734 s, monitor 509 s, start 354 s, with eight runs side by side).
 - **Open:** a dynamic latch left in a bench (tap 5's flop, the data lanes' flops, the PFD and monitor latches) still makes the operating points take gmin stepping, and skipping it for source stepping let ngspice fall back to its transient operating point, which moved the model's delays by up to 56 ps at ff; the operating points are left as they are.
+
+## A comparison in a let read as a voltage in the band pick
+
+- **Seen:** the first run of the band pick's trial deck at tt printed an early reading of 3.6e-7 for band 2, whose line reads 2.115 ns at vmid (late), and the deck then tried band 3, as if band 2 had read early.
+- **Cause:** `let const.enow = v(early)[n] > const.half` in ngspice 45 left the vector holding the voltage of early, not the truth of the comparison, and the deck's `if enow > 0` was true for any positive voltage.
+- **Fix:** the deck keeps the voltage in one vector and sets the reading to 1 or 0 in an `if` on it, and `etalon/band_pick.py` rejects any early reading that is not exactly 0 or 1, so a voltage can never pass for a reading again.
+
+## The model's band search parts from the transistor pick at tt and 105 °C
+
+- **Seen:** the model bench's wake run at tt and 105 °C (`signoff sim signoff/etalon.toml model --corner tt --at temp=105`) stopped with its band check: the model's search on its line tables ends in band 1, and the band pick on transistors (`benches/band.sp`) in band 0.
+- **Cause:** the model's search takes each band's settled delay at vmid from the line deck, and et_seq reads the monitor's early output on the line's third edge after the start. Band 1 at that corner lies close to T at vmid, so the two readings fall on either side of it.
+- **Fix:** the model takes the pick for its 500 MHz figures (the monitor's bias, the block figures, the noise budget, the step comparison) and prints its own search's band beside it as `model_search_band`, with a note where the two part. et_ctrl around the model in Icarus (cold start and the wake rows) still searches on the model's tables, as the model of the logic should.
+
+## The co-simulated wake run stepped as if trtol were 1
+
+- **Seen:** the wake run with et_ctrl in Icarus was the costliest run of the spec check for the nanoseconds it covers. Its first 450 ns at tt, run with and without the setting below in plain ngspice side by side, took 577 and 313 CPU-s, with 27,185 and 15,834 time points.
+- **Cause:** ngspice lowers trtol from 7 to 1 for a circuit that holds XSPICE devices, so the truncation-error estimate, and with it the step size, is seven times stricter than in every other bench.
+- **Fix:** the wake deck sets `xtrtol` back to 7, the value that every other bench runs with. The line's mean error over the last 59 cycles before the pause moved by 1.9 ps and vctrl by 0.9 mV.
+
+## The model's window search stalled at ff
+
+- **Seen:** the model bench's window deck, rewritten as a bracket search over monitor events, kept the early edge's bracket at 99.5 to 105.0 ps for 56 events at ff and failed (`signoff sim signoff/etalon.toml model --corner ff`).
+- **Cause:** each probe's lag was planned from the slip of the event just before it, which belongs to the other role (early or late). Events of one role slip by 3 to 4 ps against the other's, so every early probe landed about 3 ps further out than aimed.
+- **Fix:** the plan takes the slip from the same role's earlier events. The search closes in 23 events at tt and ff, and the deck takes 41 to 62 CPU-s in place of 58 to 110.
