@@ -79,7 +79,7 @@ The wake bench sets the length. signoff starts runs in the order of the locked r
 | Bench | Runs | CPU minutes a run (tt, ss, ff) | Total | 3240e17 | Budget |
 |---|---|---|---|---|---|
 | `line` | 3 corners, 20 mismatch samples | 3.7, 3.4, 5.0; samples 0.8 to 1.4 | 31.7 | 17.2, and 1.0 to 1.7 a sample | 28 |
-| `loop` | 3, each two releases one after the other | 16.5, 15.1, 21.7 | 53.3 | 52.7 | 35 |
+| `loop` | 3 corners, two runs each (one release a run, one after the other) | 16.5, 15.1, 21.7 a corner | 53.3 | 52.7 | 35 |
 | `model` | 3, and 3 at 105 °C | 2.6, 7.3 (with the noise budget), 4.8; 3.0, 2.5, 2.7 | 22.8 | about 44.5 | 30 |
 | `step` | 3 | 8.5, 8.2, 10.5 | 27.2 | 27.8 | 19 |
 | `ripple` | 3 | 6.3, 6.0, 8.0 | 20.2 | 22.2 | 15 |
