@@ -397,9 +397,10 @@ def model_band(measured, band):
     """Print the band of the model's own search on the line tables beside the picked one.
 
     The figures at 500 MHz are taken in the picked band. The model's search
-    reads each band's settled delay at vmid, where et_seq reads the line's
-    third edge after the start, so the two can part where a band's delay at
-    vmid lies close to T; the note says so and the run goes on.
+    compares each band's delay at vmid in the line deck with T, where et_seq
+    reads the monitor's early output at the end of a ten-period trial, so the
+    two can part where a band's delay at vmid lies close to T; the note says
+    so and the run goes on.
     """
     _, found, _ = params_at(measured, NOMINAL)
     figure("model_search_band", found)
@@ -432,8 +433,7 @@ def measure_step(workdir, fields):
     The band is the one that the logic's search picks on transistors. It runs
     over the window with the bias poles, and the bands beside it at two points
     about vmid, for the model's own search and the start bands; then the pump
-    deck reads the offset at the band's lock point. The model's search on
-    these tables must end in the picked band.
+    deck reads the offset at the band's lock point.
     """
     import shutil
 

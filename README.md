@@ -172,7 +172,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
 | `flow` | et_ctrl through the stock OpenROAD-flow-scripts flow for sky130hd on two cores (`flow/`), then the routed block timed one corner at a time with a 5% derate | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations`, `logic_power_mw`, `cells`, `cell_area_um2`, `core_area_um2` |
 
-The benches that judge the loop at its lock band (`loop`, `power`, `monitor`, `ripple`, `step`, `wake`, and `model` for its 500 MHz figures) take it from one pick, `etalon/band_pick.py`, which runs et_ctrl's search on transistors at the bench's corner (`benches/band.sp`): the whole analog top at 500 MHz with the pins as the logic holds them in a search trial (bias and preset on, pump off, start low and then high for ten periods), band 2 first, then band 3 or band 1 by the monitor's early output at the end of the trial, the second band kept if it reads early and else the band below it in the binary order. The pick is kept in `build/band_pick/` under the hash of everything that its deck reads, so the benches of one corner on one netlist share one run of the trials and print the folder that ran them. The model and step benches hold the line as a schematic, so they share a pick of their own, which gave the same bands in the CI run of 9115911 (tt 1, ss 0, ff 3), and band 0 at tt and 105 °C. `tests/test_band_pick.py` runs et_seq's search in Icarus for all 16 patterns of early readings against the pick's rule, and fails when one of those benches holds a band or a band search of its own; a split bench whose deck prints a band other than the pick fails. The wake bench fails when the band held at its standby request is not the pick. The model bench prints its own search's band on its line tables beside the pick (`model_search_band`), with a note where the two part: its search reads each band's settled delay at vmid, where et_seq reads the line's third edge after the start.
+The benches that judge the loop at its lock band (`loop`, `power`, `monitor`, `ripple`, `step`, `wake`, and `model` for its 500 MHz figures) take it from one pick, `etalon/band_pick.py`, which runs et_ctrl's search on transistors at the bench's corner (`benches/band.sp`): the whole analog top at 500 MHz with the pins as the logic holds them in a search trial (bias and preset on, pump off, start low and then high for ten periods), band 2 first, then band 3 or band 1 by the monitor's early output at the end of the trial, the second band kept if it reads early and else the band below it in the binary order. The pick is kept in `build/band_pick/` under the hash of everything that its deck reads, so the benches of one corner on one netlist share one run of the trials and print the folder that ran them. The model and step benches hold the line as a schematic, so they share a pick of their own, which gave the same bands in the CI run of 9115911 (tt 1, ss 0, ff 3), and band 0 at tt and 105 °C. `tests/test_band_pick.py` runs et_seq's search in Icarus for all 16 patterns of early readings against the pick's rule, and fails when one of those benches holds a band or a band search of its own; a split bench whose deck prints a band other than the pick fails. The wake bench fails when the band held at its standby request is not the pick. The model bench prints its own search's band on its line tables beside the pick (`model_search_band`), with a note where the two part: its search compares each band's delay at vmid in its line deck with T, where et_seq reads the monitor's early output at the end of a ten-period trial.
 
 Every tap carries a lane clock and 150 um of met2 (`benches/tap_loads.inc`): tap 5 clocks the whole lane flop, which samples the data replica, and the other taps clock `et_clkload`, the flop's clock-input devices with the same gates. A flop whose data is held low only loads its clock, and its floating inner nodes made every operating point take gmin stepping (`doc/failures.md`). Both configurations solve with KLU; the noise deck, whose analysis KLU lacks in ngspice 45, sets Sparse itself.
 

@@ -318,7 +318,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 ## The model's band search parts from the transistor pick at tt and 105 °C
 
 - **Seen:** the model bench's wake run at tt and 105 °C (`signoff sim signoff/etalon.toml model --corner tt --at temp=105`) stopped with its band check: the model's search on its line tables ends in band 1, and the band pick on transistors (`benches/band.sp`) in band 0.
-- **Cause:** the model's search takes each band's settled delay at vmid from the line deck, and et_seq reads the monitor's early output on the line's third edge after the start. Band 1 at that corner lies close to T at vmid, so the two readings fall on either side of it.
+- **Cause:** the model's search compares each band's delay at vmid in its line deck with T, and et_seq reads the monitor's early output at the end of a ten-period trial. In the pick's trial band 1 took 2.016 ns from tap 0 to tap 10 on its third edge and the monitor read late, while the model's table puts band 1 below T at vmid, so the two readings fall on either side of T.
 - **Fix:** the model takes the pick for its 500 MHz figures (the monitor's bias, the block figures, the noise budget, the step comparison) and prints its own search's band beside it as `model_search_band`, with a note where the two part. et_ctrl around the model in Icarus (cold start and the wake rows) still searches on the model's tables, as the model of the logic should.
 
 ## The co-simulated wake run stepped as if trtol were 1
