@@ -1,7 +1,7 @@
-band: the monitor's early reading at vmid in the trials of the logic's band search, 500 MHz
+band: the monitor's early reading at vmid in the trials of the logic's band search, $RATE MHz
 .include $ROOT/cells/et_core.spice
 .include $ROOT/cells/et_dll.spice
-.param per=2n
+.param per=$PERIOD
 
 * SUPPLY AND REFERENCE THROUGH 50 OHM
 vdd vdd 0 {vdd}
@@ -42,7 +42,7 @@ let half = 0
 let dnow = 1
 let enow = 0
 let evalue = 0
-let tper = 2e-9
+let tper = $TPER
 
 * TRIAL LENGTH
 * A trial reads the monitor's early output at its end, as et_ctrl reads it at

@@ -185,7 +185,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R35
      - The loop model took T/20 for each edge of the monitor's window, where the analog top measures 70 to 94 ps, so the wake and cold-start rows ran on a window that the circuit does not have.
      - medium
-     - A block deck of the model bench measures both edges at the 500 MHz lock point that the line decks give, and the model uses them, scaled with the period at other rates.
+     - A block deck of the model bench measures both edges at the 400, 500 and 600 MHz lock points that the line decks give, each in the band that the search picks at that rate, and the model uses them, interpolated in period between those rates.
      - ``model`` rows ``wake_lock``, ``wake_phase_error`` and ``cold_start``, with the measured edges printed beside them.
    * - R36
      - The CI time in the README was measured beside other simulations, and benches that split their cases ran more ngspice processes than cores, so the run's length depended on the machine. The step bench measured every block deck of the model bench again.

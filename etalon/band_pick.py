@@ -8,11 +8,14 @@ band below it in the binary order (band & 2). As in the logic, the decision is
 the monitor's early output at the end of each trial; the line delay at vmid is
 printed beside it.
 
-A pick is kept in build/band_pick under the hash of everything that the trial
-deck reads (the corner's header, the netlist, the deck and the project files
-that it includes), so the benches of one corner run the trials once; a bench
-that finds the pick made prints it with the folder that made it. The bench
-that runs the trials prints their CPU time (band_pick_cpu_s) beside its own.
+The search runs at a reference period, 500 MHz unless a bench asks for
+another rate. A pick is kept in build/band_pick under the hash of everything
+that the trial deck reads (the corner's header, the netlist, the deck with its
+period and the project files that it includes), so the benches of one corner
+run the trials once for each rate; a bench that finds the pick made prints it
+with the folder that made it. The bench that runs the trials prints their CPU
+time (band_pick_cpu_s) beside its own. The figures of a pick at another rate
+carry the rate in MHz (band_600, band_trial_1_600_ns, band_pick_600_cpu_s).
 """
 
 import fcntl
@@ -59,12 +62,25 @@ def _reading(early, band):
 
 # DECK
 
-def trial_text(band, supply, indent=""):
-    """One trial: the band's sources altered, a tran from start low, early read at its end."""
+def rate_mhz(period):
+    """The reference rate of a period in MHz, as the figures and folders name it."""
+    return f"{1e-6 / period:.10g}"
+
+
+def time_text(seconds, unit, scale):
+    """A time in the deck's own unit (2n or 2e-9 at 500 MHz)."""
+    return f"{seconds * scale:.10g}{unit}"
+
+
+def trial_text(band, supply, indent="", period=PERIOD):
+    """One trial: the band's sources altered, a tran from start low, early read at its end.
+
+    The time step is a hundredth of the period, 20 ps at 500 MHz.
+    """
     lines = [
         f"alter vband0 dc = {(band % 2) * supply:g}",
         f"alter vband1 dc = {(band // 2) * supply:g}",
-        "tran 20p $&tstop",
+        f"tran {time_text(period / 100, 'p', 1e12)} $&tstop",
         "let const.half = v(vdd)[length(v(vdd)) - 1] / 2",
         "let const.evalue = v(early)[length(v(early)) - 1]",
         "let dline = 1",
@@ -81,14 +97,14 @@ def trial_text(band, supply, indent=""):
     return "\n".join(indent + line for line in lines)
 
 
-def trials_text(supply):
+def trials_text(supply, period=PERIOD):
     """The deck's trials: the first band, then the second by the monitor's early reading."""
     return "\n".join([
-        trial_text(FIRST, supply),
+        trial_text(FIRST, supply, period=period),
         "if enow > 0",
-        trial_text(second_trial(True), supply, "  "),
+        trial_text(second_trial(True), supply, "  ", period),
         "else",
-        trial_text(second_trial(False), supply, "  "),
+        trial_text(second_trial(False), supply, "  ", period),
         "end",
     ])
 
@@ -128,11 +144,18 @@ def decide(trials):
 
 # THE PICK AT A CORNER
 
-def deck_text(header, netlist, supply):
+def deck_text(header, netlist, supply, period=PERIOD):
+    """The trial deck at the reference period, with the corner's files."""
+    if not 1e-9 <= period <= 4e-9:
+        raise MeasureError(f"a reference period of {period} s is outside 250 MHz to 1 GHz")
     text = DECK.read_text()
-    if text.count("$TRIALS") != 1:
-        raise MeasureError(f"{DECK.name} has no single $TRIALS line")
-    return split_bench.compose(text.replace("$TRIALS", trials_text(supply)), header, netlist)
+    fields = {"$TRIALS": trials_text(supply, period), "$RATE": rate_mhz(period),
+              "$PERIOD": time_text(period, "n", 1e9), "$TPER": time_text(period, "e-9", 1e9)}
+    for name, value in fields.items():
+        if text.count(name) != 1:
+            raise MeasureError(f"{DECK.name} names {name} other than once")
+        text = text.replace(name, value)
+    return split_bench.compose(text, header, netlist)
 
 
 def key(deck, own):
@@ -165,18 +188,26 @@ def key(deck, own):
     return digest.hexdigest()[:20]
 
 
-def report(result):
+def tag(period):
+    """The figures' rate tag: none at 500 MHz, _600 at 600 MHz."""
+    rate = rate_mhz(period)
+    return "" if rate == rate_mhz(PERIOD) else f"_{rate}"
+
+
+def report(result, period=PERIOD):
+    rate = tag(period)
     for trial, (delay, early) in sorted(result["trials"].items()):
-        print(f"band_trial_{trial}_ns = {delay * 1e9:.6g}")
-        print(f"band_trial_{trial}_early = {int(early)}")
-    print(f"band = {result['band']}")
+        print(f"band_trial_{trial}{rate}_ns = {delay * 1e9:.6g}")
+        print(f"band_trial_{trial}{rate}_early = {int(early)}")
+    print(f"band{rate} = {result['band']}")
     sys.stdout.flush()
 
 
-def pick():
-    """The band that et_ctrl's search picks at this bench's corner, from the trials on transistors."""
+def pick(period=PERIOD):
+    """The band that et_ctrl's search picks at this bench's corner and the reference period,
+    from the trials on transistors."""
     fields = bench.signoff_files()
-    deck = deck_text(fields["SIGNOFF_HEADER"], fields["SIGNOFF_NETLIST"], bench.supply())
+    deck = deck_text(fields["SIGNOFF_HEADER"], fields["SIGNOFF_NETLIST"], bench.supply(), period)
     own = [ROOT.resolve(), Path(fields["SIGNOFF_HEADER"]).resolve().parent,
            Path(fields["SIGNOFF_NETLIST"]).resolve().parent]
     store = STORE / key(deck, own)
@@ -189,10 +220,11 @@ def pick():
             result["trials"] = {int(b): tuple(t) for b, t in result["trials"].items()}
             if decide(result["trials"]) != result["band"]:
                 raise MeasureError(f"{done} holds band {result['band']}, which its trials do not give")
-            print(f"band_pick: the trials ran in {result['folder']}, with the same deck, header and netlist")
-            report(result)
+            print(f"band_pick: the trials at {rate_mhz(period)} MHz ran in {result['folder']}, "
+                  "with the same deck, header and netlist")
+            report(result, period)
             return result["band"]
-        folder = Path(fields["SIGNOFF_DIR"]) / "band_pick"
+        folder = Path(fields["SIGNOFF_DIR"]) / f"band_pick{tag(period)}"
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
@@ -203,8 +235,8 @@ def pick():
         trials = read_trials(split_bench.figures(path.with_suffix(".log").read_text(errors="replace")))
         result = {"band": decide(trials), "trials": trials, "folder": str(folder),
                   "cpu_s": round(bench.cpu_seconds() - used, 1)}
-        report(result)
+        report(result, period)
         # The bench that runs the trials counts them in its own cpu_s too.
-        print(f"band_pick_cpu_s = {result['cpu_s']:.1f}")
+        print(f"band_pick{tag(period)}_cpu_s = {result['cpu_s']:.1f}")
         done.write_text(json.dumps(result, indent=1) + "\n")
         return result["band"]

@@ -28,6 +28,7 @@ COLD_START_FREQUENCIES = (400e6, 500e6, 600e6)
 NOMINAL = 500e6
 WAKE_TEMP = 105.0
 JITTER_CORNERS = ("ss",)      # the corners of the random jitter rows, about 4 CPU-minutes each
+WINDOW_RATES = (400e6, 500e6, 600e6)       # the monitor deck runs at the lock point of each
 WINDOW_STEP = 4e-12         # the monitor deck brackets each window edge this closely
 WINDOW_INSIDE = 3e-12       # an outside event this far within an edge voids it
 # A failed meas leaves its sentinel for the bench to judge; any other error line ends the run.
@@ -47,7 +48,8 @@ def compose(name, folder, fields):
     text = (DECKS / name).read_text()
     for key, value in fields.items():
         text = text.replace("$" + key, str(value))
-    left = re.findall(r"\$(SIGNOFF_\w+|ROOT|BANDS|POINTS|POLES|OFFSET_POINTS|VCTRL|BAND0|BAND1)\b", text)
+    left = re.findall(r"\$(SIGNOFF_\w+|ROOT|BANDS|POINTS|POLES|OFFSET_POINTS|VCTRL|BAND0|BAND1|PERIOD|TSTEP)\b",
+                      text)
     if left:
         raise BenchError(f"{name}: no value for {', '.join(sorted(set(left)))}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -260,10 +262,12 @@ def window_edges(events, period=1 / NOMINAL, step=None):
     for name, (outer, beyond, marks) in zip(("early", "late"), window_brackets(events)):
         if marks:
             edge = sum(marks) / len(marks)
-        elif outer <= 0 or beyond is None:
-            past = "nothing" if beyond is None else f"{beyond * 1e12:.1f} ps"
+        elif outer <= 0:
+            nearest = "" if beyond is None else f", the nearest reads outside at {beyond * 1e12:.2f} ps"
+            raise BenchError(f"the window's {name} edge was not found: no event on that side reads inside{nearest}")
+        elif beyond is None:
             raise BenchError(f"the window's {name} edge was not found: inside to {outer * 1e12:.1f} ps, "
-                             f"outside past it {past}")
+                             "and no event beyond it reads outside")
         elif step is not None and beyond - outer > step * (1 + 1e-6):
             raise BenchError(f"the window's {name} edge lies between {outer * 1e12:.1f} and "
                              f"{beyond * 1e12:.1f} ps, wider than {step * 1e12:.0f} ps")
@@ -275,14 +279,62 @@ def window_edges(events, period=1 / NOMINAL, step=None):
     return tuple(edges)
 
 
-def window_search(workdir, fields, period=1 / NOMINAL):
-    """Window edges from the monitor deck's events at the lock point."""
-    folder = workdir / "monitor"
-    run_decks([compose("monitor.sp", folder, fields)])
+def rate_name(frequency):
+    return f"{frequency / 1e6:.0f}"
+
+
+def window_deck(workdir, fields, frequency, band, vctrl):
+    """The monitor deck at a rate's lock point, in its own folder."""
+    period = 1 / frequency
+    values = dict(fields, VCTRL=f"{vctrl:.4f}", BAND0=band % 2, BAND1=band // 2, PERIOD=f"{period:.10g}",
+                  TSTEP=f"{period / 100:.10g}")
+    return compose("monitor.sp", workdir / f"monitor_{rate_name(frequency)}", values)
+
+
+def window_read(folder, frequency):
+    """Window edges from the monitor deck's events at a rate's lock point."""
+    period = 1 / frequency
     line_delay = read_rows(folder / "model_delay.txt", 1)[0][0]
     if abs(line_delay - period) > 0.2 * period:
-        raise BenchError(f"monitor window: no line delay at the held vctrl ({line_delay})")
+        raise BenchError(f"monitor window at {rate_name(frequency)} MHz: no line delay at the held vctrl "
+                         f"({line_delay})")
     return window_edges(read_rows(folder / "model_events.txt", 4), period, WINDOW_STEP)
+
+
+def window_at(measured, frequency):
+    """The monitor's window edges at a reference frequency, from those measured at each rate.
+
+    A measured rate gives its own edges, and a frequency between two measured
+    rates takes edges interpolated in period between them. A rate whose window
+    had no edges, or a frequency outside the measured rates, fails, since the
+    model takes no edges scaled from another rate. Without measured windows
+    the edges keep the design value, T/20.
+    """
+    period = 1 / frequency
+    if measured.windows is None:
+        if measured.window_early is not None:
+            raise BenchError("the measurement holds the window at 500 MHz alone, and the model takes the window "
+                             "measured at each rate")
+        return period / 20, period / 20
+    rates = sorted(set(measured.windows) | set(measured.window_faults or {}))
+    near = [rate for rate in rates if abs(rate - frequency) <= 1e-6 * frequency]
+    if not near:
+        lower = [rate for rate in rates if rate < frequency]
+        upper = [rate for rate in rates if rate > frequency]
+        if not lower or not upper:
+            raise BenchError(f"no monitor window was measured at or about {frequency / 1e6:.0f} MHz "
+                             f"(measured at {', '.join(rate_name(rate) for rate in rates)} MHz)")
+        near = [max(lower), min(upper)]
+    for rate in near:
+        if rate not in measured.windows:
+            raise BenchError(f"the monitor's window at {rate_name(rate)} MHz has no edges "
+                             f"({measured.window_faults[rate]}), so the model has none at "
+                             f"{frequency / 1e6:.0f} MHz")
+    if len(near) == 1:
+        return tuple(measured.windows[near[0]])
+    periods = [1 / rate for rate in reversed(near)]
+    sides = [[measured.windows[rate][side] for rate in reversed(near)] for side in (0, 1)]
+    return tuple(float(np.interp(period, periods, values)) for values in sides)
 
 
 # MEASUREMENT
@@ -307,17 +359,27 @@ class Measured:
     vmid: float = None            # preset level
     window_early: float = None    # monitor window at the 500 MHz lock, magnitudes
     window_late: float = None
+    windows: dict = None          # {rate in Hz: (early, late)} at each rate's lock
+    window_faults: dict = None    # {rate in Hz: why its window has no edges}
 
     def record(self):
         data = dataclasses.asdict(self)
         data["bands"] = {str(band): [list(map(float, vctrl)), list(map(float, delay))]
                          for band, (vctrl, delay) in self.bands.items()}
+        for name in ("windows", "window_faults"):
+            if data[name] is not None:
+                data[name] = {f"{rate:.0f}": value for rate, value in data[name].items()}
         return data
 
     @classmethod
     def from_record(cls, data):
         data = dict(data)
         data["bands"] = {int(band): (table[0], table[1]) for band, table in data["bands"].items()}
+        for name in ("windows", "window_faults"):
+            if data.get(name) is not None:
+                data[name] = {float(rate): value for rate, value in data[name].items()}
+        if data.get("windows") is not None:
+            data["windows"] = {rate: tuple(edges) for rate, edges in data["windows"].items()}
         return cls(**data)
 
 
@@ -355,12 +417,15 @@ def pump_figures(folder):
                 reset_delay=reset_delay, offset_v=offset_v, offset=offset)
 
 
-def measure(workdir, fields):
+def measure(workdir, fields, window_rates=WINDOW_RATES):
     """Run every block deck in workdir and read the corner's parameters.
 
-    The monitor's window depends on the line's bias at the 500 MHz lock, so its
-    deck runs after the others, in the band that the logic's search picks on
-    transistors and at its lock point on the tables.
+    The monitor's window depends on the line's bias at the lock, so its decks
+    run after the others, one at the lock point of each of window_rates, in
+    the band that the logic's search picks on transistors at that rate and at
+    its lock point on the tables. A window without edges at 500 MHz fails here,
+    and one at another rate is kept with its reason, for the model to fail on
+    where it needs it.
     """
     from etalon import band_pick
 
@@ -378,18 +443,35 @@ def measure(workdir, fields):
     measured = Measured(bands=line_tables(line_rows), pole_v=pole_v, pole_hz=pole_hz,
                         preset_settle=settle, preset_tau=tau, vmid=vmid, **pump_figures(workdir / "pump"))
 
-    band = band_pick.pick()
-    vctrl = monitor_bias(measured, band)
-    values = dict(fields, VCTRL=f"{vctrl:.4f}", BAND0=band % 2, BAND1=band // 2)
-    early, late = window_search(workdir, values)
-    return dataclasses.replace(measured, window_early=early, window_late=late)
+    if NOMINAL not in window_rates:
+        raise BenchError(f"the window rates {window_rates} leave out {NOMINAL / 1e6:.0f} MHz")
+    decks = []
+    for frequency in window_rates:
+        band = band_pick.pick(1 / frequency)
+        vctrl = monitor_bias(measured, band, frequency)
+        figure(f"window_band_{rate_name(frequency)}", band)
+        figure(f"window_vctrl_{rate_name(frequency)}_v", vctrl)
+        decks.append(window_deck(workdir, fields, frequency, band, vctrl))
+    run_decks(decks, parallel=bench.cores())
+    windows, faults = {}, {}
+    for frequency, deck in zip(window_rates, decks):
+        try:
+            windows[frequency] = window_read(deck.parent, frequency)
+        except BenchError as problem:
+            if frequency == NOMINAL:
+                raise
+            faults[frequency] = str(problem)
+            print(f"model: no monitor window at {rate_name(frequency)} MHz, since {problem}", file=sys.stderr)
+    early, late = windows[NOMINAL]
+    return dataclasses.replace(measured, window_early=early, window_late=late, windows=windows,
+                               window_faults=faults)
 
 
-def monitor_bias(measured, band):
-    """Lock vctrl at 500 MHz in the picked band, for the monitor's window deck."""
-    _, _, vctrl = params_at(measured, NOMINAL, band=band)
+def monitor_bias(measured, band, frequency=NOMINAL):
+    """Lock vctrl at a rate in the picked band, for the monitor's window deck."""
+    _, _, vctrl = params_at(measured, frequency, band=band)
     if vctrl is None:
-        raise BenchError(f"no lock point at {NOMINAL / 1e6:.0f} MHz in band {band}, so no bias for the monitor")
+        raise BenchError(f"no lock point at {rate_name(frequency)} MHz in band {band}, so no bias for the monitor")
     return vctrl
 
 
@@ -488,20 +570,14 @@ def params_at(measured, frequency, delay_scale=1.0, band=None):
 
     The bias pole and the hold leakage are read at the lock vctrl of the given
     band, or where band is None of the band that the model's search picks;
-    where no band reaches the lock, at vmid. The
-    monitor's window edges are measured at the 500 MHz lock and taken to scale
-    with the period, since its delay copy runs on the line's bias, which sets
-    one stage to T/10 at lock. The preset level and time constant are the
-    measured ones. The step bench reads neither: its runs keep the design
-    values (each edge one starved inverter, T/20; vmid 0.85 V).
+    where no band reaches the lock, at vmid. The monitor's window edges are
+    those measured at each rate's lock (window_at). The preset level and time
+    constant are the measured ones. The step bench reads neither: its runs keep
+    the design values (each edge one starved inverter, T/20; vmid 0.85 V).
     """
     period = 1.0 / frequency
     bands = scaled_bands(measured, delay_scale)
-    if measured.window_early is None:
-        early = late = period / 20
-    else:
-        early = measured.window_early * period * NOMINAL
-        late = measured.window_late * period * NOMINAL
+    early, late = window_at(measured, frequency)
     preset = {}
     if measured.vmid is not None:
         preset = dict(vmid=measured.vmid, preset_tau=measured.preset_tau)
@@ -664,6 +740,10 @@ def block_figures(measured, params, vctrl):
     figure("vmid_v", measured.vmid)
     figure("window_early_ps", measured.window_early * 1e12)
     figure("window_late_ps", measured.window_late * 1e12)
+    for frequency, (early, late) in sorted(measured.windows.items()):
+        if frequency != NOMINAL:
+            figure(f"window_early_{rate_name(frequency)}_ps", early * 1e12)
+            figure(f"window_late_{rate_name(frequency)}_ps", late * 1e12)
 
 
 def loop_figures(rows):
@@ -772,7 +852,12 @@ def main(argv):
     try:
         fields = environment()
         workdir = Path(fields["SIGNOFF_DIR"])
-        measured = measure_step(workdir, fields) if mode == "step" else measure(workdir, fields)
+        condition = condition_run(fields["SIGNOFF_HEADER"])
+        if mode == "step":
+            measured = measure_step(workdir, fields)
+        else:
+            # A condition run reads the model at 500 MHz alone (the wake rows).
+            measured = measure(workdir, fields, (NOMINAL,) if condition else WINDOW_RATES)
         from etalon import band_pick
 
         band = band_pick.pick()
@@ -795,7 +880,7 @@ def main(argv):
         block_figures(measured, params, vctrl)
 
         # The wake rows are judged on a run of their own at 105 C, which no other row reads.
-        if condition_run(fields["SIGNOFF_HEADER"]):
+        if condition:
             temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
             if abs(temp - WAKE_TEMP) > 0.5:
                 raise BenchError(f"condition run at {temp} C, the wake rows are set at {WAKE_TEMP} C")

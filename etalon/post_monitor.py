@@ -1,15 +1,27 @@
-"""Window edges of the phase monitor, read from the monitor bench's error sweep."""
+"""Window edges of the phase monitor, read from the monitor bench's error sweep at each reference rate."""
+
+import sys
 
 import numpy as np
 
 from etalon import bench, measure
 from etalon.measure import MeasureError
 
+RATES = (400, 500, 600)     # MHz, one sweep at each rate's lock point
+NOMINAL = 500               # the rate whose figures carry no rate in their names
 LOCK = 120e-12      # events this close to lock must read the lock pattern
 SIGN = 20e-12       # early is judged only this far from lock
 FAR = 250e-12       # each side needs an event at least this far out
 BLUR = 3e-12        # inside and outside may interleave this close to an edge
+BRACKET = 12e-12    # an edge's last inside and first outside event lie no farther apart
+ZERO = 20e-12       # events this close to zero error must read inwin
+ZERO_EVENTS = 5     # each sweep holds at least this many of them
+AT_ZERO = 5e-12     # and one at least this close
 NAMES = ("v(tap0)", "v(tap10)", "v(inwin)", "v(early)", "v(harmonic)")
+
+
+class NoFigure(MeasureError):
+    """A sweep that was read, whose monitor outputs give no such figure."""
 
 
 def level(value, vdd, name, time):
@@ -53,9 +65,10 @@ def window_edges(error, inwin):
     """Early and late edges of the window, as magnitudes in seconds.
 
     Each edge lies halfway between the outermost event that reads inside and
-    the nearest event beyond it that reads outside, so an inwin that is high
-    far out widens the window. An event that reads outside well within the
-    window is a hole, and the window then has no edges.
+    the nearest event beyond it that reads outside, which must lie within
+    BRACKET of each other. A side where no event reads inside has no edge. An
+    event that reads outside well within the window is a hole, and the window
+    then has no edges.
     """
     error = np.asarray(error, dtype=float)
     inwin = np.asarray(inwin, dtype=bool)
@@ -68,14 +81,19 @@ def window_edges(error, inwin):
         if not np.any(on_side & (magnitude >= FAR)):
             raise MeasureError(f"no event {FAR * 1e12:.0f} ps or more out on the {side} side")
         inside = magnitude[on_side & inwin]
-        outer = inside.max() if inside.size else 0.0
+        if inside.size == 0:
+            raise NoFigure(f"inwin reads low at every event on the {side} side")
+        outer = inside.max()
         beyond = magnitude[on_side & ~inwin & (magnitude > outer)]
         if beyond.size == 0:
-            raise MeasureError(f"inwin is high at every event on the {side} side")
+            raise NoFigure(f"inwin is high at every event on the {side} side")
         holes = magnitude[on_side & ~inwin & (magnitude < outer - BLUR)]
         if holes.size:
-            raise MeasureError(f"inwin is low at {holes.min() * 1e12:.1f} ps on the {side} side, "
-                               f"inside an edge at {outer * 1e12:.1f} ps")
+            raise NoFigure(f"inwin is low at {holes.min() * 1e12:.1f} ps on the {side} side, "
+                           f"inside an edge at {outer * 1e12:.1f} ps")
+        if beyond.min() - outer > BRACKET:
+            raise NoFigure(f"the {side} edge lies between {outer * 1e12:.1f} and {beyond.min() * 1e12:.1f} ps, "
+                           f"with no event between them")
         edges.append((outer + beyond.min()) / 2.0)
     return tuple(edges)
 
@@ -94,14 +112,14 @@ def early_flip(error, early):
     if error.shape != early.shape or error.size == 0:
         raise MeasureError("error and early must be equal, non-empty arrays")
     if early.all() or not early.any():
-        raise MeasureError(f"early reads {'high' if early.all() else 'low'} at every event, so it never flips")
+        raise NoFigure(f"early reads {'high' if early.all() else 'low'} at every event, so it never flips")
     highest_early = error[early].max()
     lowest_late = error[~early].min()
     if error[early].min() > error[~early].max():
-        raise MeasureError("early reads high only where the line is later than where it reads low")
+        raise NoFigure("early reads high only where the line is later than where it reads low")
     if highest_early - lowest_late > BLUR:
-        raise MeasureError(f"early and late interleave from {lowest_late * 1e12:.1f} to "
-                           f"{highest_early * 1e12:.1f} ps")
+        raise NoFigure(f"early and late interleave from {lowest_late * 1e12:.1f} to "
+                       f"{highest_early * 1e12:.1f} ps")
     return (highest_early + lowest_late) / 2.0
 
 
@@ -114,20 +132,78 @@ def pattern_errors(error, early, harmonic):
     return int(wrong_harmonic), int(wrong_early)
 
 
+def zero_misses(error, inwin):
+    """Events within ZERO of zero error, and how many of them do not read inwin.
+
+    The sweep must hold ZERO_EVENTS such events, one of them within AT_ZERO,
+    or the count judges nothing.
+    """
+    error = np.asarray(error, dtype=float)
+    inwin = np.asarray(inwin, dtype=bool)
+    if error.shape != inwin.shape or error.size == 0:
+        raise MeasureError("error and inwin must be equal, non-empty arrays")
+    near = np.abs(error) <= ZERO
+    if np.count_nonzero(near) < ZERO_EVENTS or not np.any(np.abs(error) <= AT_ZERO):
+        closest = np.abs(error).min() * 1e12
+        raise MeasureError(f"the sweep has {np.count_nonzero(near)} events within {ZERO * 1e12:.0f} ps of zero "
+                           f"error and its closest at {closest:.1f} ps, against {ZERO_EVENTS} and "
+                           f"{AT_ZERO * 1e12:.0f} ps")
+    return int(np.count_nonzero(near)), int(np.count_nonzero(near & ~inwin))
+
+
+def name(figure, rate, unit=""):
+    """A figure's name at a rate: window_late_ps at 500 MHz, window_late_600_ps at 600 MHz."""
+    tag = "" if rate == NOMINAL else f"_{rate}"
+    return f"{figure}{tag}{unit}"
+
+
+def rate_figures(rate, error, inwin, early, harmonic):
+    """Print the figures of one rate's sweep; a figure that the outputs cannot give is left out, with the reason."""
+    bench.figure(name("sweep_events", rate), error.size)
+    wrong_harmonic, wrong_early = pattern_errors(error, early, harmonic)
+    bench.figure(name("harmonic_errors", rate), wrong_harmonic)
+    bench.figure(name("early_errors", rate), wrong_early)
+    try:
+        early_edge, late_edge = window_edges(error, inwin)
+    except NoFigure as problem:
+        print(f"monitor at {rate} MHz: no window edges, since {problem}", file=sys.stderr)
+    else:
+        bench.figure(name("window_early", rate, "_ps"), early_edge * 1e12)
+        bench.figure(name("window_late", rate, "_ps"), late_edge * 1e12)
+        bench.figure(name("window_center", rate, "_ps"), (late_edge - early_edge) * 0.5e12)
+    try:
+        bench.figure(name("early_flip", rate, "_ps"), early_flip(error, early) * 1e12)
+    except NoFigure as problem:
+        print(f"monitor at {rate} MHz: no early flip, since {problem}", file=sys.stderr)
+
+
 def report():
     folder = bench.run_folder()
     vdd = bench.supply()
-    waves = measure.read_wrdata(folder / "sweep.txt")
-    error, inwin, early, harmonic = events(waves, vdd)
-    early_edge, late_edge = window_edges(error, inwin)
-    wrong_harmonic, wrong_early = pattern_errors(error, early, harmonic)
-    bench.figure("window_early_ps", early_edge * 1e12)
-    bench.figure("window_late_ps", late_edge * 1e12)
-    bench.figure("window_center_ps", (late_edge - early_edge) * 0.5e12)
-    bench.figure("sweep_events", error.size)
-    bench.figure("harmonic_errors", wrong_harmonic)
-    bench.figure("early_errors", wrong_early)
-    bench.figure("early_flip_ps", early_flip(error, early) * 1e12)
+    sweeps = {rate: events(measure.read_wrdata(folder / f"sweep_{rate}.txt"), vdd) for rate in RATES}
+
+    # ZERO-ERROR EVENTS
+    # A sweep without its events about zero error fails the bench, after the
+    # other figures, and the total is not given.
+    misses = 0
+    short = []
+    for rate, (error, inwin, _, _) in sweeps.items():
+        try:
+            near, missed = zero_misses(error, inwin)
+        except MeasureError as problem:
+            short.append(f"at {rate} MHz {problem}")
+            continue
+        bench.figure(f"zero_events_{rate}", near)
+        bench.figure(f"zero_misses_{rate}", missed)
+        misses += missed
+    if not short:
+        bench.figure("zero_misses", misses)
+
+    # WINDOW, FLIP AND PATTERNS AT EACH RATE
+    for rate, sweep in sweeps.items():
+        rate_figures(rate, *sweep)
+    if short:
+        raise MeasureError("; ".join(short))
 
 
 if __name__ == "__main__":

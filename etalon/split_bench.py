@@ -67,22 +67,46 @@ def with_band(text, band):
     return re.sub(r"\$BAND([01]?)\b", lambda found: str(values[found.group(1)]), text)
 
 
-def run(deck, variable, post, may_fail, edit=None, parallel=None, band=False):
+def rate_period(value):
+    """The reference period of a case whose loop value is a rate in MHz."""
+    try:
+        rate = float(value)
+    except ValueError:
+        raise MeasureError(f"the case {value} is not a reference rate in MHz") from None
+    if not 250 <= rate <= 1000:
+        raise MeasureError(f"the case {value} is not a reference rate between 250 and 1000 MHz")
+    return 1e-6 / rate
+
+
+def run(deck, variable, post, may_fail, edit=None, parallel=None, band=False, band_at_rate=False):
     """Run the deck's cases, at most parallel at once (the bench's cores unless given).
 
     edit, where given, rewrites the deck's text first. With band, the logic's
     band search runs first on transistors (etalon.band_pick) and the deck takes
-    its band. Returns the figures printed.
+    its band. With band_at_rate, the loop's values are reference rates in MHz,
+    and each case takes the band that the search picks at its rate. Returns the
+    figures printed.
     """
     fields = bench.signoff_files()
     workdir = Path(fields["SIGNOFF_DIR"])
     text = Path(deck).read_text()
-    picked = None
+    if band and band_at_rate:
+        raise MeasureError("a deck takes one band or a band for each rate, not both")
+    if band_at_rate and variable == WHOLE:
+        raise MeasureError("a band for each rate needs a loop over the rates")
+    picked = {}
     if band:
         from etalon import band_pick
-        picked = band_pick.pick()
-        text = with_band(text, picked)
+        whole_band = band_pick.pick()
+        text = with_band(text, whole_band)
     cases = split(edit(text) if edit else text, variable)
+    if band:
+        picked = dict.fromkeys(cases, whole_band)
+    if band_at_rate:
+        from etalon import band_pick
+        for value in cases:
+            picked[value] = band_pick.pick(rate_period(value))
+            cases[value] = with_band(cases[value], picked[value])
 
     decks = []
     for value, text in cases.items():
@@ -92,17 +116,18 @@ def run(deck, variable, post, may_fail, edit=None, parallel=None, band=False):
         folder.mkdir(parents=True)
         path = folder / Path(deck).name
         path.write_text(compose(text, fields["SIGNOFF_HEADER"], fields["SIGNOFF_NETLIST"]))
-        decks.append(path)
-    bench.run_ngspice(decks, parallel or bench.cores(), fatal_pattern(may_fail))
+        decks.append((value, path))
+    bench.run_ngspice([path for _, path in decks], parallel or bench.cores(), fatal_pattern(may_fail))
 
     # Each case's data files go to the run folder, where the post script reads them.
     found = []
-    for path in decks:
-        for name, value in figures(path.with_suffix(".log").read_text(errors="replace")):
-            print(f"{name} = {value}")
-            found.append((name, value))
-            if picked is not None and name == "band" and value != str(picked):
-                raise MeasureError(f"{path.parent.name} ran in band {value}, and the logic's search picks {picked}")
+    for value, path in decks:
+        for name, number in figures(path.with_suffix(".log").read_text(errors="replace")):
+            print(f"{name} = {number}")
+            found.append((name, number))
+            if value in picked and name in ("band", f"band_{value}") and number != str(picked[value]):
+                raise MeasureError(f"{path.parent.name} ran in band {number}, and the logic's search picks "
+                                   f"{picked[value]}")
         for data in path.parent.glob("*.txt"):
             target = workdir / data.name
             if target.exists():
@@ -122,9 +147,11 @@ def main(argv):
     parser.add_argument("post", help=f"the post script's module, with a report() function, {WHOLE} for none")
     parser.add_argument("--may-fail", nargs="*", default=[], help="measures that a search expects to fail")
     parser.add_argument("--band", action="store_true", help="run the logic's band search first and give the deck its band")
+    parser.add_argument("--band-at-rate", action="store_true",
+                        help="the loop's values are rates in MHz: give each case the band that the search picks at its rate")
     args = parser.parse_args(argv)
     try:
-        run(args.deck, args.variable, args.post, args.may_fail, band=args.band)
+        run(args.deck, args.variable, args.post, args.may_fail, band=args.band, band_at_rate=args.band_at_rate)
     except (MeasureError, OSError) as error:
         print(f"split_bench: {error}", file=sys.stderr)
         return 1

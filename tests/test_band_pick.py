@@ -12,9 +12,10 @@ from etalon.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tests" / "logic" / "band_search_tb.sv"
-# Benches that judge the loop at its lock band, and so take the logic's pick.
-LOCK_BAND_DECKS = {"loop": "benches/loop.sp", "power": "benches/power.sp",
-                   "monitor": "benches/monitor.sp", "ripple": "benches/ripple.sp"}
+# Benches that judge the loop at its lock band, and so take the logic's pick,
+# with the option that gives it: one band, or a band for each rate.
+LOCK_BAND_DECKS = {"loop": ("benches/loop.sp", "--band"), "power": ("benches/power.sp", "--band"),
+                   "monitor": ("benches/monitor.sp", "--band-at-rate"), "ripple": ("benches/ripple.sp", "--band")}
 
 
 # THE RULE AGAINST THE RTL
@@ -98,9 +99,80 @@ def test_key_reads_the_included_files_not_their_path(tmp_path):
     assert band_pick.key(deck.format(one), [one]) != band_pick.key(deck.format(two), [two])
 
 
+def test_deck_at_500_mhz_is_the_default_deck():
+    text = band_pick.deck_text("/h.spice", "/n.spice", 1.8)
+    assert text.splitlines()[0].endswith(", 500 MHz")
+    assert "\n.param per=2n\n" in text and "\nlet tper = 2e-9\n" in text
+    assert "tran 20p $&tstop" in text and "$" not in text.replace("$&", "")
+    assert text == band_pick.deck_text("/h.spice", "/n.spice", 1.8, 1 / 500e6)
+
+
+@pytest.mark.parametrize("period, rate, per, step", [
+    (2.5e-9, "400", "2.5n", "25p"), (1 / 600e6, "600", "1.666666667n", "16.66666667p")])
+def test_deck_at_another_rate(period, rate, per, step):
+    text = band_pick.deck_text("/h.spice", "/n.spice", 1.8, period)
+    assert text.splitlines()[0].endswith(f", {rate} MHz")
+    assert f"\n.param per={per}\n" in text and f"tran {step} $&tstop" in text
+    assert band_pick.tag(period) == f"_{rate}"
+
+
+def test_key_holds_the_period(tmp_path):
+    own = [tmp_path]
+    keys = {band_pick.key(band_pick.deck_text("/h.spice", "/n.spice", 1.8, period), own)
+            for period in (2.5e-9, 2e-9, 1 / 600e6)}
+    assert len(keys) == 3
+
+
+@pytest.mark.parametrize("period", [0.5e-9, 5e-9])
+def test_deck_refuses_a_period_out_of_range(period):
+    with pytest.raises(MeasureError, match="outside"):
+        band_pick.deck_text("/h.spice", "/n.spice", 1.8, period)
+
+
 def test_key_fails_on_a_missing_own_file(tmp_path):
     with pytest.raises(MeasureError):
         band_pick.key(f"title\n.include {tmp_path}/gone.spice\n", [tmp_path])
+
+
+# THE PICK AND ITS STORE
+
+@pytest.fixture
+def trial_runs(tmp_path, monkeypatch):
+    """A corner's files, an empty store and a stand-in for ngspice that logs each band's trial."""
+    for name, text in (("header.spice", "* tt\n"), ("cells.spice", "* cells\n")):
+        (tmp_path / name).write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(band_pick, "STORE", tmp_path / "store")
+    runs = []
+
+    def run_ngspice(decks, parallel=1, fatal=None, done=None):
+        deck = decks[0]
+        rate = re.search(r", (\d+) MHz$", deck.read_text().splitlines()[0]).group(1)
+        runs.append((rate, deck.parent.name))
+        early = {"400": (1, 1), "500": (0, 1), "600": (0, 0)}[rate]
+        second = 3 if early[0] else 1
+        deck.with_suffix(".log").write_text(
+            f"band_trial_2_s = 2.1e-09\nband_trial_2_early = {early[0]}\n"
+            f"band_trial_{second}_s = 2.0e-09\nband_trial_{second}_early = {early[1]}\n")
+    monkeypatch.setattr(band_pick.bench, "run_ngspice", run_ngspice)
+    return runs
+
+
+def test_each_rate_has_its_own_pick_and_store(trial_runs, capsys):
+    assert [band_pick.pick(period) for period in (2.5e-9, 2e-9, 1 / 600e6)] == [3, 1, 0]
+    assert trial_runs == [("400", "band_pick_400"), ("500", "band_pick"), ("600", "band_pick_600")]
+    printed = capsys.readouterr().out
+    assert "band_400 = 3\n" in printed and "band = 1\n" in printed and "band_600 = 0\n" in printed
+    assert re.search(r"^band_pick_600_cpu_s = ", printed, re.MULTILINE)
+    assert "band_trial_3_400_early = 1" in printed
+
+    # a second bench of the corner finds each pick made
+    assert band_pick.pick(1 / 600e6) == 0 and band_pick.pick() == 1
+    assert len(trial_runs) == 3
+    assert "the trials at 600 MHz ran in" in capsys.readouterr().out
 
 
 # THE BENCHES THAT TAKE THE PICK
@@ -120,8 +192,8 @@ def bench_commands():
 @pytest.mark.parametrize("name", sorted(LOCK_BAND_DECKS))
 def test_lock_band_benches_take_the_pick(name):
     command = bench_commands()[name]
-    deck = LOCK_BAND_DECKS[name]
-    assert deck in command.split() and "--band" in command.split()
+    deck, option = LOCK_BAND_DECKS[name]
+    assert deck in command.split() and option in command.split()
     assert re.search(r"\$BAND[01]?\b", (ROOT / deck).read_text())
 
 

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 
@@ -460,15 +461,72 @@ def test_model_band_is_quiet_where_the_two_agree(capsys):
     assert "model_search_band = 1" in out and err == ""
 
 
-def test_params_use_the_measured_window_and_preset():
+WINDOWS = {400e6: (90e-12, 110e-12), 500e6: (70e-12, 90e-12), 600e6: (60e-12, 75e-12)}
+
+
+def windowed(windows=WINDOWS, faults=None, **changes):
     measured = straight_measured()
-    measured = Measured(**{**measured.__dict__, "window_early": 70e-12, "window_late": 90e-12,
-                           "vmid": 0.86, "preset_tau": 15e-9, "preset_settle": 70e-9})
+    return Measured(**{**measured.__dict__, "window_early": windows[500e6][0], "window_late": windows[500e6][1],
+                       "windows": windows, "window_faults": faults or {}, **changes})
+
+
+def test_params_use_the_measured_window_and_preset():
+    measured = windowed(vmid=0.86, preset_tau=15e-9, preset_settle=70e-9)
     params, _, _ = params_at(measured, 500e6)
     assert (params.window_early, params.window_late) == (pytest.approx(70e-12), pytest.approx(90e-12))
     assert (params.vmid, params.preset_tau) == (0.86, 15e-9)
-    slow, _, _ = params_at(measured, 400e6)
-    assert (slow.window_early, slow.window_late) == (pytest.approx(87.5e-12), pytest.approx(112.5e-12))
+    for frequency in (400e6, 600e6):
+        at_rate, _, _ = params_at(measured, frequency)
+        assert (at_rate.window_early, at_rate.window_late) == WINDOWS[frequency]
+
+
+@pytest.mark.parametrize("frequency, early, late", [
+    # 450 MHz lies 4/9 of the way in period from 500 to 400 MHz, 550 MHz 5/11 from 600 to 500 MHz
+    (450e6, 70e-12 + 20e-12 * 4 / 9, 90e-12 + 20e-12 * 4 / 9),
+    (550e6, 60e-12 + 10e-12 * 5 / 11, 75e-12 + 15e-12 * 5 / 11),
+])
+def test_window_between_rates_is_interpolated_in_period(frequency, early, late):
+    assert model_bench.window_at(windowed(), frequency) == (pytest.approx(early), pytest.approx(late))
+
+
+def test_window_interpolation_in_either_direction():
+    # edges that shrink with the period as well as ones that grow
+    falling = {400e6: (60e-12, 70e-12), 500e6: (80e-12, 90e-12), 600e6: (100e-12, 120e-12)}
+    assert model_bench.window_at(windowed(falling), 450e6) == (pytest.approx(80e-12 - 20e-12 * 4 / 9),
+                                                               pytest.approx(90e-12 - 20e-12 * 4 / 9))
+    assert model_bench.window_at(windowed(falling), 550e6) == (pytest.approx(100e-12 - 20e-12 * 5 / 11),
+                                                               pytest.approx(120e-12 - 30e-12 * 5 / 11))
+
+
+def test_a_rate_without_window_edges_fails_where_it_is_needed():
+    windows = {rate: edges for rate, edges in WINDOWS.items() if rate != 600e6}
+    measured = windowed(windows, {600e6: "the monitor reads outside at 10.0 ps on the late side"})
+    assert params_at(measured, 450e6)[0].window_early == pytest.approx(70e-12 + 20e-12 * 4 / 9)
+    for frequency in (550e6, 600e6):
+        with pytest.raises(BenchError, match="window at 600 MHz has no edges .the monitor reads outside"):
+            params_at(measured, frequency)
+    with pytest.raises(BenchError, match="window at 600 MHz has no edges"):
+        loop_rows(measured)
+
+
+@pytest.mark.parametrize("frequency", [350e6, 650e6])
+def test_a_frequency_past_the_measured_rates_fails(frequency):
+    with pytest.raises(BenchError, match="no monitor window was measured"):
+        model_bench.window_at(windowed(), frequency)
+
+
+def test_a_window_at_500_mhz_alone_is_not_scaled():
+    measured = Measured(**{**straight_measured().__dict__, "window_early": 70e-12, "window_late": 90e-12})
+    with pytest.raises(BenchError, match="500 MHz alone"):
+        params_at(measured, 400e6)
+
+
+def test_record_keeps_the_windows_of_each_rate():
+    measured = windowed({rate: edges for rate, edges in WINDOWS.items() if rate != 600e6}, {600e6: "no edge"})
+    again = Measured.from_record(json.loads(json.dumps(measured.record())))
+    assert again.windows == {400e6: WINDOWS[400e6], 500e6: WINDOWS[500e6]}
+    assert again.window_faults == {600e6: "no edge"}
+    assert params_at(again, 450e6)[0].window_late == params_at(measured, 450e6)[0].window_late
 
 
 def test_params_without_a_measured_window_keep_the_design_values():
@@ -575,3 +633,99 @@ def test_step_lock_band_takes_its_bottom_point_where_it_is_fast(monkeypatch, run
     measured = measure_step_with(monkeypatch, run_dir, step_fields, 0, (1.2e-9, 2.1e-9, 2.4e-9, 2.7e-9))
     assert list(measured.bands[0][0]) == [0.6, 0.69, 0.78, 0.87, 1.05]
     assert sorted(measured.bands) == [0, 1]
+
+
+# WINDOW DECKS AT EACH RATE
+
+def test_window_deck_at_a_rate(run_dir, step_fields):
+    deck = model_bench.window_deck(run_dir, step_fields, 600e6, 2, 0.9512)
+    text = deck.read_text()
+    assert deck.parent.name == "monitor_600"
+    assert "let period = 1.666666667e-09\n" in text and "tran 1.666666667e-11 $&tstop" in text
+    assert "vctrl vctrl 0 0.9512\n" in text and "{0*vdd}" in text and "{1*vdd}" in text
+
+
+def fake_model_decks(start_delays, windows, hole_at=None):
+    """The line decks of fake_decks, the preset deck, and monitor decks whose events bracket
+    each rate's window; at hole_at the late side reads outside at 10 ps."""
+    line = fake_decks(start_delays)
+
+    def run(decks, parallel=1):
+        line(decks, parallel)
+        for deck in decks:
+            folder = deck.parent
+            if deck.name == "preset.sp":
+                (folder / "model_preset.txt").write_text("0 6e-8 0.85\n1.8 7e-8 0.85\n")
+            elif deck.name == "monitor.sp":
+                period = float(re.search(r"^let period = (\S+)$", deck.read_text(), re.MULTILINE).group(1))
+                frequency = round(1 / period / 1e8) * 1e8
+                events = window_events(*windows[frequency])
+                if frequency == hole_at:
+                    events.append((10e-12, 10e-12, 0, 1))
+                (folder / "model_delay.txt").write_text(f"{period}\n")
+                (folder / "model_events.txt").write_text("".join(" ".join(map(str, event)) + "\n"
+                                                                  for event in events))
+    return run
+
+
+def measure_with(monkeypatch, run_dir, fields, hole_at=None, window_rates=model_bench.WINDOW_RATES):
+    from etalon import band_pick
+
+    picked = []
+
+    def pick(period=band_pick.PERIOD):
+        picked.append(band_pick.rate_mhz(period))
+        return {"400": 2, "500": 1, "600": 0}[band_pick.rate_mhz(period)]
+    monkeypatch.setattr(band_pick, "pick", pick)
+    monkeypatch.setattr(model_bench, "run_decks", fake_model_decks((1.6e-9, 1.9e-9, 2.2e-9, 2.5e-9), WINDOWS,
+                                                                   hole_at))
+    monkeypatch.setattr(model_bench, "pump_deck", fake_pump([]))
+    return model_bench.measure(run_dir, fields, window_rates), picked
+
+
+def test_measure_reads_the_window_at_each_rate_in_its_picked_band(monkeypatch, run_dir, step_fields, capsys):
+    measured, picked = measure_with(monkeypatch, run_dir, step_fields)
+    assert picked == ["400", "500", "600"]
+    assert sorted(measured.windows) == [400e6, 500e6, 600e6] and measured.window_faults == {}
+    for frequency, (early, late) in WINDOWS.items():
+        assert measured.windows[frequency] == (pytest.approx(early, abs=2.5e-12), pytest.approx(late, abs=2.5e-12))
+    assert measured.window_early == measured.windows[500e6][0]
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert [found[f"window_band_{rate}"] for rate in ("400", "500", "600")] == ["2", "1", "0"]
+    # each deck holds its band's lock at its rate on the tables
+    for frequency, band in ((400e6, 2), (600e6, 0)):
+        vctrl = float(found[f"window_vctrl_{frequency / 1e6:.0f}_v"])
+        assert loopmodel.line_delay(params_at(measured, frequency)[0], band, vctrl) == pytest.approx(1 / frequency,
+                                                                                                     rel=1e-3)
+
+
+def test_measure_keeps_a_rate_without_edges_for_the_model_to_fail_on(monkeypatch, run_dir, step_fields, capsys):
+    measured, _ = measure_with(monkeypatch, run_dir, step_fields, hole_at=600e6)
+    assert sorted(measured.windows) == [400e6, 500e6]
+    assert "reads outside at 10.0 ps on the late side" in measured.window_faults[600e6]
+    assert "no monitor window at 600 MHz" in capsys.readouterr().err
+    with pytest.raises(BenchError, match="600 MHz has no edges"):
+        loop_rows(measured)
+
+
+def test_measure_fails_without_the_window_at_500_mhz(monkeypatch, run_dir, step_fields):
+    with pytest.raises(BenchError, match="reads outside at 10.0 ps"):
+        measure_with(monkeypatch, run_dir, step_fields, hole_at=500e6)
+
+
+def test_a_condition_run_measures_the_window_at_500_mhz_alone(monkeypatch, run_dir, step_fields):
+    measured, picked = measure_with(monkeypatch, run_dir, step_fields, window_rates=(500e6,))
+    assert picked == ["500"] and sorted(measured.windows) == [500e6]
+    with pytest.raises(BenchError):
+        measure_with(monkeypatch, run_dir, step_fields, window_rates=(400e6, 600e6))
+
+
+@pytest.mark.parametrize("events, problem", [
+    ([(0, 0, 1, 1), (0, -40e-12, 0, 1), (0, -0.05e-12, 0, 1), (0, 90e-12, 1, 1), (0, 94e-12, 0, 1)],
+     "early edge was not found: no event on that side reads inside, the nearest reads outside at 0.05 ps"),
+    ([(0, -70e-12, 1, 1), (0, -74e-12, 0, 1), (0, 90e-12, 1, 1)],
+     "late edge was not found: inside to 90.0 ps, and no event beyond it reads outside"),
+])
+def test_window_edges_say_which_edge_is_missing(events, problem):
+    with pytest.raises(BenchError, match=problem):
+        model_bench.window_edges(events)

@@ -140,3 +140,73 @@ def test_main_reports_a_failure_with_exit_status(tmp_path, corner, capsys):
     deck.write_text("title only\n")
     assert split_bench.main([str(deck), "case", "fake_post"]) == 1
     assert "top-level loops" in capsys.readouterr().err
+
+
+# A BAND FOR EACH RATE
+
+RATE_DECK = """rate test
+.param b0=$BAND0 b1=$BAND1
+vsrc a 0 pwl(0 0 1n {b0 + 2 * b1})
+rload a 0 1k
+.control
+set num_threads=1
+foreach rate 400 600
+  tran 10p 2n
+  echo "band_$rate = {shown}"
+end
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def picks(monkeypatch):
+    from etalon import band_pick
+
+    asked = []
+
+    def pick(period=band_pick.PERIOD):
+        asked.append(band_pick.rate_mhz(period))
+        return {"400": 3, "600": 0}[band_pick.rate_mhz(period)]
+    monkeypatch.setattr(band_pick, "pick", pick)
+    return asked
+
+
+def test_each_rate_takes_its_own_band(tmp_path, corner, picks, capsys):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(RATE_DECK.replace("{shown}", "$BAND"))
+    split_bench.run(deck, "rate", split_bench.WHOLE, [], band_at_rate=True)
+    assert picks == ["400", "600"]
+    assert capsys.readouterr().out.splitlines()[:2] == ["band_400 = 3", "band_600 = 0"]
+    assert ".param b0=1 b1=1" in (corner / "rate_400" / "deck.sp").read_text()
+    assert ".param b0=0 b1=0" in (corner / "rate_600" / "deck.sp").read_text()
+
+
+def test_a_case_that_prints_another_band_fails(tmp_path, corner, picks):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(RATE_DECK.replace("{shown}", "2"))
+    with pytest.raises(MeasureError, match="rate_400 ran in band 2, and the logic's search picks 3"):
+        split_bench.run(deck, "rate", split_bench.WHOLE, [], band_at_rate=True)
+
+
+@pytest.mark.parametrize("variable, options, problem", [
+    (split_bench.WHOLE, {"band_at_rate": True}, "loop over the rates"),
+    ("rate", {"band_at_rate": True, "band": True}, "not both"),
+])
+def test_a_band_for_each_rate_needs_a_loop_over_rates(tmp_path, corner, picks, variable, options, problem):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(RATE_DECK.replace("{shown}", "$BAND"))
+    with pytest.raises(MeasureError, match=problem):
+        split_bench.run(deck, variable, split_bench.WHOLE, [], **options)
+    assert picks == []
+
+
+@pytest.mark.parametrize("value, period", [("400", 2.5e-9), ("500", 2e-9), ("600", 1 / 600e6)])
+def test_rate_period(value, period):
+    assert split_bench.rate_period(value) == pytest.approx(period, rel=1e-12)
+
+
+@pytest.mark.parametrize("value", ["fast", "50", "5000"])
+def test_rate_period_rejects_what_is_not_a_rate(value):
+    with pytest.raises(MeasureError, match="reference rate"):
+        split_bench.rate_period(value)

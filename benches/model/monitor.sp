@@ -1,4 +1,4 @@
-model monitor: edges of the monitor's inwin window at the 500 MHz lock point, against the lag of FB behind REF
+model monitor: edges of the monitor's inwin window at a rate's lock point, against the lag of FB behind REF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -105,7 +105,7 @@ op
 setplot const
 let supply = op1.v(vdd)
 let half = supply / 2
-let period = 2e-9
+let period = $PERIOD
 let delay = period
 let start = 1.013e-9
 
@@ -116,7 +116,8 @@ let start = 1.013e-9
 * read at ss depends on the event before it, and this keeps the order of the
 * monitor bench's sweep, where an early edge reads after a late event out of
 * the window and a late edge after an early event within it. Each side starts
-* at 96 ps, near the T/20 of the design, and steps out by 12 ps until an
+* at 96 ps at 500 MHz, near the T/20 of the design, and at the same share of
+* the period at other rates, and steps out by 12 ps until an
 * event reads outside, or in by 12 ps from an outside event until one reads
 * inside; then it halves the gap between the two until it is at most 4 ps.
 * A side that is done takes its two events at lock. Event k is read at the
@@ -136,7 +137,7 @@ let plan = vector(count) * 0
 let lag = vector(count) * 0
 let inside = vector(count) * 0
 let good = vector(count) * 0
-let first = 96e-12
+let first = 96e-12 * period / 2e-9
 let coarse = 12e-12
 let fine = 4e-12
 let beyond_early = 24e-12
@@ -147,7 +148,7 @@ let within_late = 28e-12
 * of edge k reaches loop buffer 10 plan[k] after edge k + 1 reaches loop
 * buffer 0. Edges not yet planned follow at the period, and a plan moves
 * every edge after its own. The first edge keeps the breakpoints off the
-* 20 ps grid of the run, where ngspice can end a step a rounding error short
+* time grid of the run, where ngspice can end a step a rounding error short
 * of one. open rises after the first edge at loop buffer 0 and before the
 * first at loop buffer 10.
 let edges_at = vector(count + 2) * 0
@@ -185,10 +186,12 @@ let k = lead - 2
 let finished = 0
 while finished = 0
   alter @vref[pwl] = points
-  let pause = edges_at[k + 2] + 0.5e-9
+* Below 2 ns the pause moves later by what the period is shorter, since event
+* k is read 1.3 ns after its reference edge, edge k + 1.
+  let pause = edges_at[k + 2] + 0.5e-9 + (2e-9 - period) * (period lt 2e-9)
   stop when time > $&pause
   if k = lead - 2
-    tran 20p $&tstop
+    tran $TSTEP $&tstop
   else
     resume
   end

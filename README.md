@@ -57,6 +57,7 @@ Misses, each in `signoff/pending` with its reason:
 - Supply ripple at ss is 34.5 ps: the extracted line is slower than its schematic, and its supply sensitivity in ps grows with it; no circuit that cuts the line's supply sensitivity has been tried yet.
 - The step bench's 0.8 T release at ss starts near the top of the window in band 0, where model and transistors part by 20.47% of the step.
 - The monitor's late window edge at ff is 113.2 ps; three lighter loads of its delay copy lost the early edge at ss.
+- At ss the monitor never reads inwin at the 600 MHz lock point (band 0, 0.973 V), so none of the 17 PFD events within 20 ps of zero error reads it and et_ctrl cannot raise lock there (`monitor_zero_misses`, from `signoff sim` of the monitor bench). The model bench finds no window edges there either, so it stops at ss and its bandwidth, jitter and preset rows have no figure at that corner.
 - At the bottom of the window the slowest band loses pulses (the start bench's bottom case loses them at every corner and rate except ff at 400 MHz, and stops the bench at ss), and at ss the shortest delay (1.548 ns) and the 600 MHz lock's distance from the top of the window (61 mV, 0.989 V) miss the design aims of 1.50 ns and 80 mV.
 - The line configuration judges its fast end only on drawn cells, and the receiver, bias and loads of its bench are schematics.
 
@@ -134,7 +135,7 @@ APB3 on pclk with no wait states. pslverr is raised for every address other than
 
 ## Loop model
 
-`etalon/loopmodel.py` steps the loop once a reference period: the PFD with its clock-to-output and reset delays (a reference edge that arrives before the reset has cleared is lost, so the model pairs at 2T as the transistors would), the PFD and pump offset (the lag of FB behind REF at which the pump's net charge in a cycle is zero, with the PFD loaded by the pump and the monitor as in the top), pump currents against vctrl, the filter capacitance, the bias pole, each band's delay table, vctrl leakage, the monitor's window edges and the harmonic samplers. A line edge takes the bias from before its period's PFD event, since that event ends after the edge has been launched, and an edge in a line slower than 8 T is lost. Its bandwidth is the -3 dB point of the sampled closed loop from demanded delay to line delay, with the bias pole. The `model` bench measures these blocks at the corner (decks in `benches/model/`), runs et_ctrl itself in Icarus around the model for the cold start (`etalon/logicsim.py`), and at ss adds the noise budget of `etalon/noise.py` (`doc/noise.md`). It also measures the preset from either rail (`preset.sp`: the filter with the disabled pump and the bias on vctrl) and the monitor's window edges at the 500 MHz lock point (`monitor.sp`, run after the line decks have given that point). The model takes the preset level and a time constant that reproduces the slower rail's settling to 10 mV, and the two window edges, scaled with the period at 400 and 600 MHz. Every cold start begins with vctrl at a rail, once at each, so the search waits on the measured preset.
+`etalon/loopmodel.py` steps the loop once a reference period: the PFD with its clock-to-output and reset delays (a reference edge that arrives before the reset has cleared is lost, so the model pairs at 2T as the transistors would), the PFD and pump offset (the lag of FB behind REF at which the pump's net charge in a cycle is zero, with the PFD loaded by the pump and the monitor as in the top), pump currents against vctrl, the filter capacitance, the bias pole, each band's delay table, vctrl leakage, the monitor's window edges and the harmonic samplers. A line edge takes the bias from before its period's PFD event, since that event ends after the edge has been launched, and an edge in a line slower than 8 T is lost. Its bandwidth is the -3 dB point of the sampled closed loop from demanded delay to line delay, with the bias pole. The `model` bench measures these blocks at the corner (decks in `benches/model/`), runs et_ctrl itself in Icarus around the model for the cold start (`etalon/logicsim.py`), and at ss adds the noise budget of `etalon/noise.py` (`doc/noise.md`). It also measures the preset from either rail (`preset.sp`: the filter with the disabled pump and the bias on vctrl) and the monitor's window edges at the 400, 500 and 600 MHz lock points (`monitor.sp`, run after the line decks have given those points), each in the band that et_ctrl's search picks at that rate. The model takes the preset level and a time constant that reproduces the slower rail's settling to 10 mV, and the window edges measured at each rate, interpolated in period at 450 and 550 MHz. A rate whose window has no edges stops the bench at that corner. Every cold start begins with vctrl at a rail, once at each, so the search waits on the measured preset.
 
 ## Use
 
@@ -163,16 +164,16 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `start` | Timing core with pump and monitor as loads, vctrl held; 400 and 600 MHz, fastest and slowest band, line delay below and above T, and the slowest band at the bottom of the window (0.60 V). The two frequencies run one after the other | `wrong_pairings` over the first three PFD events of each case |
 | `loop` | The whole analog top with every tap loaded, released with the pump on from D = 0.7 T and 1.3 T (settled delay) for 150 cycles at 100 steps a cycle. The two releases run one after the other as runs of their own, each in the picked band | `locked`, `phase_error_ps` for each release |
 | `power` | The analog top locked at 500 MHz with the four lanes toggling, each rail on its own source, then standby entered in the plan's order | `analog_mw`, `standby_ua`, power by rail |
-| `monitor` | The analog top held at the 500 MHz lock point with the pump off, then a reference whose period moves each cycle, so that each PFD event has its own error | `window_early_ps`, `window_late_ps`, `early_flip_ps`, `harmonic_errors` |
+| `monitor` | The analog top held at the lock point of 400, 500 and 600 MHz with the pump off, one case a rate in the band that the search picks at that rate, then a reference whose period moves each cycle, so that each PFD event has its own error: events at and within 20 ps of zero error, 300 ps out, a coarse grid to 160 ps and three fine events about each edge (grid and fine steps scaled with the period) | `window_early_ps`, `window_late_ps`, `early_flip_ps`, `harmonic_errors` at 500 MHz and with the rate at 400 and 600 MHz (`window_late_600_ps`), `zero_misses` over the three rates |
 | `ripple` | The transistor loop at 500 MHz with 10 mV, 50 MHz on every rail. A free run under ripple at 100 steps a cycle, started at D = T, gives the loop's settled point (its vctrl means over the last three ripple periods, extrapolated), and the judged run starts there at 200 steps a cycle | `tap10_pp_ps` over the last two ripple periods, `free_drift_mv`, `lock_vctrl_v` |
-| `model` | Block decks in `benches/model/` at the corner (line delay, one deck a band, bias poles, pump, hold leakage, filter capacitance, PFD timing and offset, preset from either rail, then the monitor's window at the 500 MHz lock point), the loop model, et_ctrl around it in Icarus from each rail, and at ss the noise budget | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `cold_start_cycles`, `jitter_rms_ps`, `wake_lock_cycles`, `wake_phase_error_ps`, `preset_settle_ns` |
+| `model` | Block decks in `benches/model/` at the corner (line delay, one deck a band, bias poles, pump, hold leakage, filter capacitance, PFD timing and offset, preset from either rail, then the monitor's window at the 400, 500 and 600 MHz lock points), the loop model, et_ctrl around it in Icarus from each rail, and at ss the noise budget | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `cold_start_cycles`, `jitter_rms_ps`, `wake_lock_cycles`, `wake_phase_error_ps`, `preset_settle_ns` |
 | `step` | Only what the comparison reads: every band at 0.78 and 0.87 V for the search, the band it picks over the whole window, the bias poles, and the pump with the PFD offset at the lock point. Then the transistor loop released near lock from 0.8 T and 1.2 T, compared with the model cycle by cycle | `model_error_pct` |
 | `wake` | The analog top with et_ctrl co-simulated in ngspice (Icarus through `d_cosim`, `benches/wake/host.sv` as the APB host), in one run. The logic starts in the picked band by override (the search itself is proven by `benches/band.sp` and the logic bench), presets vctrl to vmid and locks. The reference then pauses, and from the relock that follows the host requests standby. The logic enters standby in its own order, the host wakes it one pclk cycle after bias_en falls, and the run ends 64 cycles after the wake's lock | `relocked` (entry order, band code and vctrl held, parked two logic cycles or more, lock within 128 cycles of the wake, error within 120 ps over the 64 cycles after it), `lock_cycles`, `worst_error_ps`, `vctrl_step_mv`, `band` |
 | `wake`, pause | In the same run, the reference stops low after 205 cycles, past the first lock at every corner, for 40 ns, twice the reference detector's one-shot, and returns | `pause_relocked` (lock cleared when ref_ok falls, relock with the line delay within a quarter period of T and the error within 120 ps over 16 cycles, the standby request after those cycles), `pause_lock_cycles`, `pause_delay_periods`, `pause_worst_error_ps` |
 | `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
 | `flow` | et_ctrl through the stock OpenROAD-flow-scripts flow for sky130hd on two cores (`flow/`), then the routed block timed one corner at a time with a 5% derate | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations`, `logic_power_mw`, `cells`, `cell_area_um2`, `core_area_um2` |
 
-The benches that judge the loop at its lock band (`loop`, `power`, `monitor`, `ripple`, `step`, `wake`, and `model` for its 500 MHz figures) take it from one pick, `etalon/band_pick.py`, which runs et_ctrl's search on transistors at the bench's corner (`benches/band.sp`): the whole analog top at 500 MHz with the pins as the logic holds them in a search trial (bias and preset on, pump off, start low and then high for ten periods), band 2 first, then band 3 or band 1 by the monitor's early output at the end of the trial, the second band kept if it reads early and else the band below it in the binary order. The pick is kept in `build/band_pick/` under the hash of everything that its deck reads, so the benches of one corner on one netlist share one run of the trials and print the folder that ran them. The model and step benches hold the line as a schematic, so they share a pick of their own, which gave the same bands in the CI run of 9115911 (tt 1, ss 0, ff 3), and band 0 at tt and 105 °C. `tests/test_band_pick.py` runs et_seq's search in Icarus for all 16 patterns of early readings against the pick's rule, and fails when one of those benches holds a band or a band search of its own; a split bench whose deck prints a band other than the pick fails. The wake bench fails when the band held at its standby request is not the pick. The model bench prints its own search's band on its line tables beside the pick (`model_search_band`), with a note where the two part: its search compares each band's delay at vmid in its line deck with T, where et_seq reads the monitor's early output at the end of a ten-period trial.
+The benches that judge the loop at its lock band (`loop`, `power`, `monitor`, `ripple`, `step`, `wake`, and `model` for its 500 MHz figures) take it from one pick, `etalon/band_pick.py`, which runs et_ctrl's search on transistors at the bench's corner (`benches/band.sp`): the whole analog top at 500 MHz, or at the rate that a bench asks for (the monitor bench and the model's window decks also ask at 400 and 600 MHz), with the pins as the logic holds them in a search trial (bias and preset on, pump off, start low and then high for ten periods), band 2 first, then band 3 or band 1 by the monitor's early output at the end of the trial, the second band kept if it reads early and else the band below it in the binary order. The pick is kept in `build/band_pick/` under the hash of everything that its deck reads, the period included, so the benches of one corner on one netlist share one run of the trials at each rate and print the folder that ran them. The model and step benches hold the line as a schematic, so they share a pick of their own, which gave the same bands in the CI run of 9115911 (tt 1, ss 0, ff 3), and band 0 at tt and 105 °C. `tests/test_band_pick.py` runs et_seq's search in Icarus for all 16 patterns of early readings against the pick's rule, and fails when one of those benches holds a band or a band search of its own; a split bench whose deck prints a band other than the pick fails. The wake bench fails when the band held at its standby request is not the pick. The model bench prints its own search's band on its line tables beside the pick (`model_search_band`), with a note where the two part: its search compares each band's delay at vmid in its line deck with T, where et_seq reads the monitor's early output at the end of a ten-period trial.
 
 Every tap carries a lane clock and 150 um of met2 (`benches/tap_loads.inc`): tap 5 clocks the whole lane flop, which samples the data replica, and the other taps clock `et_clkload`, the flop's clock-input devices with the same gates. A flop whose data is held low only loads its clock, and its floating inner nodes made every operating point take gmin stepping (`doc/failures.md`). Both configurations solve with KLU; the noise deck, whose analysis KLU lacks in ngspice 45, sets Sparse itself.
 
