@@ -20,8 +20,8 @@ Each row names the bench that made its figure and the run: `spec` is the spec ch
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Line delay, shortest in the window | at most 1.67 ns | 1.155 | 1.548 | 0.808 | extracted line, `line`, spec |
-| Line delay, longest in the window | at least 2.5 ns | 9.59 | 12.58 | 5.87 | extracted line, `line`, spec |
-| Band overlap | at least 10% | 98.2 | 97.7 | 98.2 | extracted line, `line`, spec |
+| Line delay, longest in the window (tt and ss: one edge timed at vctrl 0.60 V, where the line loses pulses, so not a delay at which it runs) | at least 2.5 ns | 9.59 | 12.58 | 5.87 | extracted line, `line`, spec |
+| Band overlap (over single-edge times that include vctrl 0.60 V, where the line loses pulses) | at least 10% | 98.2 | 97.7 | 98.2 | extracted line, `line`, spec |
 | Static phase error (row 2) | within 120 ps | -3.5, -3.5 | -5.8, -9.4 | +3.5, +3.4 | extracted line, `loop`, spec |
 | Tap error with mismatch, 20 seeds (row 3) | within 20 ps | -6.47 to +6.75 | | | extracted line, `line`, spec |
 | Systematic tap error (R3) | within 5 ps | -1.71 | -1.00 | -2.33 | extracted line, `line`, spec |

@@ -134,8 +134,8 @@ Unless a row says otherwise, its figures come from the spec check of b34b81d (`s
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Shortest line delay in the control window (delay_short) | at most 1.67 ns | 1.155 | 1.548 | 0.808 | extracted line, line testbench |
-| Longest line delay in the control window (delay_long) | at least 2.5 ns | 9.59 | 12.58 | 5.87 | extracted line, line testbench |
-| Least overlap of adjacent bands (band_overlap) | at least 10% | 98.23 | 97.68 | 98.23 | extracted line, line testbench |
+| Longest line delay in the control window (delay_long); at tt and ss a single edge timed at vctrl 0.60 V, where the line loses pulses, so not a delay at which the line runs | at least 2.5 ns | 9.59 | 12.58 | 5.87 | extracted line, line testbench |
+| Least overlap of adjacent bands (band_overlap); taken over single-edge times that include vctrl 0.60 V, where the line loses pulses | at least 10% | 98.23 | 97.68 | 98.23 | extracted line, line testbench |
 | Tap error against k/10 of the tap-10 delay, 20 mismatch seeds (tap_spacing) | within ±20 ps | -6.47 to +6.75 | | | extracted line, line testbench |
 | Tap error without mismatch (tap_error_systematic) | within ±5 ps | -1.71 | -1.00 | -2.33 | extracted line, line testbench |
 | Data replica output against tap 0 (replica_offset) | within ±20 ps | -5.65 | -7.76 | -4.48 | extracted line, line testbench |
