@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/et_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists loop tuning test logic flow layout picture ratio clean
+.PHONY: all netlists loop tuning test logic flow layout picture ratio coldstart clean
 
 # TYPICAL LOOP AND ITS PLOT
 all: loop
@@ -43,6 +43,10 @@ layout: netlists
 
 picture: layout
 	$${PYTHON_EXE:-python3} layout/picture.py build/layout/et_line.gds doc/line_layout.png
+
+# COLD START AT 600 MHZ AT SS WITH ET_CTRL CO-SIMULATED
+coldstart: layout
+	$(SIGNOFF) sim benches/coldstart/coldstart.toml coldstart --corner ss
 
 # EXTRACTED AGAINST SCHEMATIC STAGE DELAY AT TT, SS AND FF
 ratio: layout

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31 to R36 are mended in the circuits and benches below, and R37 to R40, R42 and R44 in the resize of the line, where R37, R38 and R40 keep open points. R43 (5 mW on the schematic) stands open with R40. R41 and R45 come with the drawn line, whose layout showed L1 to L5. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. The ``wake`` bench runs the analog top with et_ctrl co-simulated in ngspice: a standby run and a reference-pause run at every corner.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the requirements and the plan. A second reading of the plan added R12 to R15, the first transistor loop showed R16, its review added R17 to R26, the logic bench and a trial resizing of the line showed R27 and R28, and a model bench run showed R29 and R30. The review of the logic, the model and the corners added R31 to R40. R31 to R36 are mended in the circuits and benches below, and R37 to R40, R42 and R44 in the resize of the line, where R37, R38 and R40 keep open points. R43 (5 mW on the schematic) stands open with R40. R41 and R45 come with the drawn line, whose layout showed L1 to L5, and the monitor at 600 MHz showed L6. Each finding below gives the failing case, its severity, the fix carried into the design, and the run that covers it. The ``wake`` bench runs the analog top with et_ctrl co-simulated in ngspice: a standby run and a reference-pause run at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -255,5 +255,10 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - L5
      - The monitor's delay copy, drawn and extracted, widened the window: the monitor bench at ff reads 104.9 and 113.1 ps with the 16/8 um load, past the 110 ps of the monitor rows. Lighter loads (12/6 and 14/7 um) narrowed the window at ff but lost the early edge at ss, in the monitor bench or in the model bench's window deck.
      - high
-     - Not mended. The load stays at 16/8 um, and the race at ss is open.
-     - ``monitor`` row ``monitor_window_late``, which stands in ``signoff/pending``.
+     - The race is mended (L6), and the copy's load is 12/6 um.
+     - ``monitor`` rows ``monitor_window_early`` and ``monitor_window_late``.
+   * - L6
+     - At ss and 600 MHz inwin never rose within 20 ps of zero error, since ``any`` came late from the copy's loaded NOR and gated both latches, so lock never rose and the sequencer ended in FAIL.
+     - high
+     - ``any`` is the NAND of a light NOR and the copy's NOR, rising with the first and falling with the second.
+     - ``monitor`` row ``monitor_zero_misses`` at 400, 500 and 600 MHz; ``make coldstart``.

@@ -14,11 +14,18 @@ HOST = FOLDER / "host.sv"
 WAKE_DECK = FOLDER / "wake.sp"
 
 
-def compile_host(workdir):
+def compile_host(workdir, host=HOST, top="wake_host"):
     image = workdir / "host.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "wake_host", "-o", str(image),
-                    *map(str, RTL), str(HOST)], check=True, cwd=workdir)
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image),
+                    *map(str, RTL), str(host)], check=True, cwd=workdir)
     return image
+
+
+def with_image(text, image):
+    """The deck's text with the host image in place of $RUN/host.vvp, which it must name once."""
+    if text.count("$RUN/host.vvp") != 1:
+        raise MeasureError("the deck names the host image $RUN/host.vvp other than once")
+    return text.replace("$RUN/host.vvp", str(image))
 
 
 def main():
@@ -29,9 +36,7 @@ def main():
         band = band_pick.pick()
 
         def edit(text):
-            if text.count("$RUN/host.vvp") != 1:
-                raise MeasureError("the wake deck names the host image $RUN/host.vvp other than once")
-            return split_bench.with_band(text, band).replace("$RUN/host.vvp", str(image))
+            return with_image(split_bench.with_band(text, band), image)
 
         split_bench.run(WAKE_DECK, split_bench.WHOLE, split_bench.WHOLE, [], edit)
         waves = measure.read_wrdata(workdir / "wake.txt")

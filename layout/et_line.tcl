@@ -33,8 +33,8 @@ set mon_msw1_w 2.4;  set mon_msw1_l 0.15;  set mon_msw1_nf 1
 set mon_cb0_w 2;   set mon_cb0_l 2
 set mon_cb1a_w 2;  set mon_cb1a_l 2
 set mon_cb1b_w 2;  set mon_cb1b_l 2
-set mon_mdl_p_w 16;  set mon_mdl_p_l 0.15; set mon_mdl_p_nf 4
-set mon_mdl_n_w 8;   set mon_mdl_n_l 0.15; set mon_mdl_n_nf 2
+set mon_mdl_p_w 12;  set mon_mdl_p_l 0.15; set mon_mdl_p_nf 4
+set mon_mdl_n_w 6;   set mon_mdl_n_l 0.15; set mon_mdl_n_nf 2
 
 set rep_stage_m1_w 36;   set rep_stage_m1_l 0.35;  set rep_stage_m1_nf 8
 set rep_stage_m2_w 12;   set rep_stage_m2_l 0.15;  set rep_stage_m2_nf 2

@@ -3,17 +3,10 @@ import pytest
 
 from etalon import post_wake, wake_bench
 from etalon.measure import MeasureError
-from waves import VDD, figures, write_wrdata
+from waves import VDD, figures, level, write_wrdata
 
 PERIOD = 2e-9
 STEP = 10e-12
-
-
-def level(t, spans, high=VDD):
-    value = np.zeros_like(t)
-    for begin, end in spans:
-        value[(t >= begin) & (t < end)] = high
-    return value
 
 
 def line_edges(t, starts, error):

@@ -15,3 +15,11 @@ def write_wrdata(path, columns):
 def figures(text):
     """The name = number lines of a post script's output."""
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def level(t, spans, high=VDD):
+    """A signal at high within each (begin, end) span and 0 elsewhere."""
+    value = np.zeros_like(t)
+    for begin, end in spans:
+        value[(t >= begin) & (t < end)] = high
+    return value

@@ -151,6 +151,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make layout` | Draws the line block and its slices (`layout/et_line.tcl`) into `build/layout/` and extracts them, the block with merged fingers for the benches (`build/layout/et_line.ext.spice`) |
 | `make picture` | Draws `doc/line_layout.png` from the block's GDS with KLayout (`$PYTHON_EXE`) |
 | `make ratio` | Runs the extracted stage against its schematic at tt, ss and ff (`doc/extraction.md`) |
+| `make coldstart` | Enables the analog top from vctrl at 0 V with a 600 MHz reference at ss, et_ctrl co-simulated with its full band search (`benches/coldstart/`), and prints the cycles to the lock flag, the band, vctrl and the worst error over the 64 cycles after it; outside CI |
 | `signoff run signoff/etalon.toml` | The sign-off of the loop: every bench at every corner on the extracted line, the mismatch samples and the planted faults |
 | `signoff run signoff/line.toml` | The sign-off of the drawn line: DRC, LVS, its extraction, its fast end at every corner and the planted layout fault |
 

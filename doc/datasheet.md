@@ -274,4 +274,4 @@ Every item below stands in the pending list of the sign-off, so the verdict of b
 - ![Line tuning](tuning.png) Line delay from tap 0 to tap 10 against vctrl in each band at tt, ss and ff, with the 1.67 to 2.5 ns range shaded. It comes from the line testbench's sweep in the spec check of ab58c02, on the schematic, before the line was drawn, so it does not show the extracted line, whose stages are 9 to 31% slower ("Extraction of the line", "Extraction ratio of the stage").
 - ![Lock transient](lock.png) vctrl and the tap-10 phase error of the transistor loop at tt, released from 0.7 T and 1.3 T. It comes from the loop testbench in the clean-clone CI run of 1c708e1, on the schematic, before the line was resized, so its lock point and settling differ from the loop rows above.
 - ![Jitter by source](noise.png) Jitter density at tap 10 by source at ss, an estimate from simulated sensitivities and device noise. It comes from the standalone noise run on the schematic netlists of 88e532a with typical loop parameters, whose total is 1.88 ps rms. The figure of random_jitter (1.02 ps rms) is the model testbench's own estimate on the extracted line. The method and the breakdown are in "Random jitter at tap 10".
-- ![Line layout](line_layout.png) The drawn block et_line, cut at cell edges into three strips for the picture (KLayout, from the block's GDS). The picture was committed with a layout script whose monitor-copy load was 12/6 um. The load is now 16/8 um, and the block's size is unchanged.
+- ![Line layout](line_layout.png) The drawn block et_line, cut at cell edges into three strips for the picture (KLayout, from the block's GDS).
