@@ -34,11 +34,13 @@ Each row names the bench that made its figure and the run: `spec` is the spec ch
 | Analog power at 500 MHz (row 8) | at most 6 mW | **11.19 (miss)** | | | extracted line, `power`, spec |
 | Standby current, lanes toggling (row 8) | at most 50 uA | 16.9 | | | extracted line, `power`, spec |
 | Cold start from either rail, band search included (stretch) | at most 600 cycles | 278 | no figure | 302 | model with et_ctrl in Icarus, `model`, spec |
+| Cold start at 600 MHz from vctrl at 0 V, band search included (outside CI) | lock raised | | yes, 305.7 cycles, band 0, -22.0 ps | | extracted line with et_ctrl co-simulated, `coldstart`, sim |
 | Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 62 and 44 cycles | yes, 80 and 40 cycles | yes, 53 and 42 cycles | extracted line, `loop`, spec |
 | Model against transistors, 0.2 UI step | at most 20% | 15.98 | **20.45 (miss)** | 9.50 | model and extracted line, `step`, ci |
 | Wrong PFD pairings after a start (R1, R17, R28) | 0 | 0 of 10 | **no figure (miss)** | 0 of 10 | extracted line, `start`, spec |
-| Monitor window edges, early and late, magnitudes (R19) | 50 to 110 ps | 99.6, 108.3 | 88.3, 103.4 | 105.0, **113.2 (miss)** | extracted line, `monitor`, spec |
-| Monitor early flip (R34) | within 20 ps | -4.5 | -2.9 | -2.5 | extracted line, `monitor`, spec |
+| Monitor window edges at 500 MHz, early and late, magnitudes (R19) | 50 to 110 ps | 89.7, 97.7 | 88.5, 94.4 | 98.5, 104.7 | extracted line, `monitor`, sim |
+| Monitor events within 20 ps of zero error that read outside, 400, 500 and 600 MHz (L6) | 0 | 0 of 35 | 0 of 33 | 0 of 34 | extracted line, `monitor`, sim |
+| Monitor early flip at 500 MHz (R34) | within 20 ps | -2.0 | -2.4 | -1.7 | extracted line, `monitor`, sim |
 | Preset from either rail to 10 mV (R32) | at most 106 ns | 50.0 | 64.5 | 38.3 | schematic (filter, pump and bias), `model`, spec |
 | Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, spec |
 | Standby in order, band and vctrl kept, relock on transistors (wake_transistors) | relocks | yes, 63.4 cycles, -17.0 ps | yes, 59.5 cycles, +34.4 ps | yes, 59.3 cycles, +9.0 ps | extracted line with et_ctrl co-simulated, `wake`, ci |
@@ -48,16 +50,15 @@ Each row names the bench that made its figure and the run: `spec` is the spec ch
 | Logic power at 75 MHz clk_logic and 100 MHz pclk (reported) | | 1.207 mW | | | routed et_ctrl, `flow`, ci |
 | Line's fast end on its own bench (`signoff/line.toml`) | at most 1.67 ns | 1.161 | 1.555 | 0.808 | extracted line, `line` of `signoff/line.toml`, ci |
 
-The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on that commit, `spec`), which gave every figure of the clean-clone CI runs of commits 07a374f and ca1fde9 again, the last row, the wake, step and flow rows and the model's wake row at ff from the clean-clone CI run of 9115911 (`ci`), which ran `signoff run` on both configurations and gave every other `spec` figure again to the digits shown. The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`. The [etalon-taps datasheet](doc/datasheet.md) gives every row with its limit and its figure at each corner, together with the pins, registers, operating conditions, area, power and misses.
+The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on that commit, `spec`), which gave every figure of the clean-clone CI runs of commits 07a374f and ca1fde9 again, the last row, the wake, step and flow rows and the model's wake row at ff from the clean-clone CI run of 9115911 (`ci`), which ran `signoff run` on both configurations and gave every other `spec` figure again to the digits shown, and the monitor rows and the transistor cold start from `signoff sim` of a837e3e, one bench and corner at a time (`sim`). The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`. The [etalon-taps datasheet](doc/datasheet.md) gives every row with its limit and its figure at each corner, together with the pins, registers, operating conditions, area, power and misses.
 
-The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake rows on transistors give the reference cycles from the wake to the lock flag and the worst error over the 64 cycles after it, beside the model's 58 cycles in the row above, and the pause row the line delay in periods after the relock. The slow-corner flow slacks are setup and hold of the routed block in OpenROAD with sky130A's max extraction rules, and the fast-corner ones with its min rules. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -102.9/+106.6, -85.0/+101.2 and -105.2/+112.3 ps at tt, ss and ff in the CI run of 9115911, within 3.3 ps of the monitor bench. The start row counts the eight side cases and the two cases at the bottom of the window, band 3 at 0.60 V; at ss the bottom case at 600 MHz passes one pulse and stalls, so the bench gives no figure. At ss the cold start from the low rail at 600 MHz ends in band 3 at 2T and raises cal_fail, so the stretch row has no figure there. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02, both on the schematic. The noise budget by source is in `doc/noise.md`, the what-if that sized the line for its extraction in `doc/range_whatif.md`, and the crossings of supply, temperature and passives in `doc/crossings.md`, where the line ran again on its extraction. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
+The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake rows on transistors give the reference cycles from the wake to the lock flag and the worst error over the 64 cycles after it, beside the model's 58 cycles in the row above, and the pause row the line delay in periods after the relock. The slow-corner flow slacks are setup and hold of the routed block in OpenROAD with sky130A's max extraction rules, and the fast-corner ones with its min rules. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. At ss the model bench's window deck reads -77.1/+91.8 ps at 500 MHz, -102.4/+113.9 ps at 400 MHz and -54.7/+74.9 ps at 600 MHz (`signoff sim` of a837e3e), and the monitor bench -88.5/+94.4, -104.2/+116.7 and -59.2/+77.5 ps. The monitor bench's 600 MHz edges are -73.1/+80.4 ps at tt and -81.3/+86.5 ps at ff. The start row counts the eight side cases and the two cases at the bottom of the window, band 3 at 0.60 V; at ss the bottom case at 600 MHz passes one pulse and stalls, so the bench gives no figure. In the model at ss the cold start from the low rail at 600 MHz ends in band 3 at 2T and raises cal_fail, so the stretch row has no figure there. On transistors the same start, from vctrl at 0 V with et_ctrl co-simulated (`make coldstart`), picks band 0, raises lock after 305.7 reference cycles and keeps the error within 22.0 ps over the 64 cycles after it. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02, both on the schematic. The noise budget by source is in `doc/noise.md`, the what-if that sized the line for its extraction in `doc/range_whatif.md`, and the crossings of supply, temperature and passives in `doc/crossings.md`, where the line ran again on its extraction. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
 - Analog power is 11.19 mW. By rail: line and bias 4.67, data replicas 2.78, tap buffers 1.21, loop buffers 1.04, PFD and pump 0.71, monitor 0.51, line branch 0.17, divider and reference detector 0.10 mW. Smaller switches took 7.91 to 10.48 mW on the schematic and each lost the supply ripple row.
 - Supply ripple at ss is 34.5 ps: the extracted line is slower than its schematic, and its supply sensitivity in ps grows with it; no circuit that cuts the line's supply sensitivity has been tried yet.
 - The step bench's 0.8 T release at ss starts near the top of the window in band 0, where model and transistors part by 20.47% of the step.
-- The monitor's late window edge at ff is 113.2 ps; three lighter loads of its delay copy lost the early edge at ss.
-- At ss the monitor never reads inwin at the 600 MHz lock point (band 0, 0.973 V), so none of the 17 PFD events within 20 ps of zero error reads it and et_ctrl cannot raise lock there (`monitor_zero_misses`, from `signoff sim` of the monitor bench). The model bench finds no window edges there either, so it stops at ss and its bandwidth, jitter and preset rows have no figure at that corner.
+- At 400 MHz the monitor's window is wider than 110 ps (-113.6/+126.6 ps at tt, -104.2/+116.7 ps at ss, and at ff the early edge lies between 114.0 and 128.6 ps), because its delay copy scales with the period, so a lock raised at 400 MHz can stand for an error of up to about 127 ps at tt, past the 120 ps that the window is held to at 500 MHz.
 - At the bottom of the window the slowest band loses pulses (the start bench's bottom case loses them at every corner and rate except ff at 400 MHz, and stops the bench at ss), and at ss the shortest delay (1.548 ns) and the 600 MHz lock's distance from the top of the window (61 mV, 0.989 V) miss the design aims of 1.50 ns and 80 mV.
 - The line configuration judges its fast end only on drawn cells, and the receiver, bias and loads of its bench are schematics.
 

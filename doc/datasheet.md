@@ -158,14 +158,18 @@ The line testbench also gives the 500 MHz lock point in the band that the search
 | Tap-10 displacement for 10 mV peak, 50 MHz supply ripple on every rail (supply_ripple) | at most 30 ps pk-pk | 29.4 | **34.5** | 20.9 | extracted line, ripple testbench |
 | Model against transistors after a 0.2 UI step, largest gap as a share of the step (model_agreement) | at most 20% | 15.98 | **20.45** | 9.50 | model and extracted line, step testbench, clean-clone CI of 9115911 |
 | Wrong PFD pairings in the first three events after a start (start_pairing) | 0 | 0 | **no figure** | 0 | extracted line, start testbench |
-| Monitor window, line-early edge, magnitude (monitor_window_early) | 50 to 110 ps | 99.6 | 88.3 | 105.0 | extracted line, monitor testbench |
-| Monitor window, line-late edge, magnitude (monitor_window_late) | 50 to 110 ps | 108.3 | 103.4 | **113.2** | extracted line, monitor testbench |
-| Monitor events within 120 ps of lock that read the harmonic pattern (monitor_harmonic) | 0 | 0 | 0 | 0 | extracted line, monitor testbench |
-| Phase error at which early changes sign (monitor_early_flip) | within ±20 ps | -4.5 | -2.9 | -2.5 | extracted line, monitor testbench |
+| Monitor window at 500 MHz, line-early edge, magnitude (monitor_window_early) | 50 to 110 ps | 89.7 | 88.5 | 98.5 | extracted line, monitor testbench, `signoff sim` of a837e3e |
+| Monitor window at 500 MHz, line-late edge, magnitude (monitor_window_late) | 50 to 110 ps | 97.7 | 94.4 | 104.7 | the same |
+| Monitor events within 20 ps of zero error that read outside the window, at the 400, 500 and 600 MHz lock points (monitor_zero_misses) | 0 | 0 of 35 | 0 of 33 | 0 of 34 | the same |
+| Monitor events within 120 ps of lock that read the harmonic pattern (monitor_harmonic) | 0 | 0 | 0 | 0 | the same |
+| Phase error at which early changes sign at 500 MHz (monitor_early_flip) | within ±20 ps | -2.0 | -2.4 | -1.7 | the same |
 | vctrl from either rail to within 10 mV of the preset level (preset_settling) | at most 106 ns | 50.0 | 64.5 | 38.3 | schematic (filter, pump and bias), preset deck of the model testbench |
 | Cold start from either rail, band search included (cold_start, stretch) | at most 600 cycles | 278 | **no figure** | 302 | model with et_ctrl in Icarus |
+| Cold start at 600 MHz from vctrl at 0 V, band search included, reference cycles to the lock flag (outside sign-off) | | | 305.7 | | extracted line with et_ctrl co-simulated, `make coldstart` on a837e3e |
 
-The loop cycles count reference cycles until the error stays within 5% of its release value. The start testbench runs ten cases at each corner: 400 and 600 MHz, fastest and slowest band, line delay below and above T, and the slowest band at the bottom of the window (0.60 V). The cold start runs at 400, 500 and 600 MHz from each rail, and the row takes the slowest. Because ss gives no figure, signoff records the cold start row as not measured, and the tt and ff figures are those that the model testbench printed.
+The loop cycles count reference cycles until the error stays within 5% of its release value. The start testbench runs ten cases at each corner: 400 and 600 MHz, fastest and slowest band, line delay below and above T, and the slowest band at the bottom of the window (0.60 V). The cold start runs at 400, 500 and 600 MHz from each rail, and the row takes the slowest. Because ss gives no figure, signoff records the cold start row as not measured, and the tt and ff figures are those that the model testbench printed. On transistors the 600 MHz start at ss picks band 0, raises lock at vctrl 0.985 V and keeps the error within 22.0 ps over the 64 cycles after it.
+
+The monitor's window is measured at the 400, 500 and 600 MHz lock points, each in the band that the search picks at that rate. Its delay copy runs on the line's bias, so the window scales with the period. At 600 MHz it spans -73.1/+80.4 ps at tt, -59.2/+77.5 ps at ss and -81.3/+86.5 ps at ff, and at 400 MHz -113.6/+126.6 ps at tt and -104.2/+116.7 ps at ss. At ff and 400 MHz the early edge lies between 114.0 and 128.6 ps, where the sweep placed no event.
 
 The random jitter figure is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. The model testbench at ss senses the noise of each switching node with `.noise`, weights it by the node's kicked delay sensitivity, and passes each source through the loop's transfer at the ss lock point. The method and its assumptions are given in "Random jitter at tap 10". By source, in ps rms from 1 to 250 MHz:
 
@@ -261,10 +265,10 @@ Every item below stands in the pending list of the sign-off, so the verdict of b
 - **Analog power (analog_power).** 11.19 mW at tt against 6 mW. The band switches that hold the supply ripple row carry most of each stage's switched charge. Three attempts with smaller switches on the resized line took 7.91 to 10.48 mW on the schematic, and each lost the supply ripple row at ss (40.6, 31.3 and 33.1 ps), as recorded in "Design failures" under "Analog power of the resized line". The data replicas' delay copies cannot be scaled down with their loads, because their 2 um band capacitors are already at the kit's minimum for cap_mim_m3_1. The line would need less swing or fewer stages at the same supply sensitivity.
 - **Supply ripple at ss (supply_ripple).** 34.5 ps against 30 ps, with 29.4 ps at tt and 20.9 ps at ff. The extracted line runs 1.1 to 1.3 times slower than its schematic, and its supply sensitivity in picoseconds grows with it. No circuit that cuts the line's supply sensitivity at its source has been tried on the extraction yet.
 - **Model agreement at ss (model_agreement).** 20.45% against 20% in the clean-clone CI run of 9115911, with 15.98% at tt and 9.50% at ff. The gap comes from the 0.8 T release, which starts at vctrl 1.004 V in band 0, near the top of the window, because at ss the 500 MHz lock sits above vmid (see Range margin below).
-- **Monitor window at ff (monitor_window_late).** The late edge is 113.2 ps against 110 ps. The window is the delay of the drawn monitor copy, whose output carries 15.1 fF of wiring, and its 16/8 um load was sized on the schematic copy. Three lighter loads (12/6, 8/4 and 14/7 um) narrowed the window at ff but lost the early edge at ss, in the monitor testbench or in the model's window deck ("Design failures", "Monitor window past its upper edge with the copy extracted"). The load therefore stays, and a race in the monitor's latches at ss is open. With this window a raised lock means an error within about 113 ps at ff, still inside the ±120 ps of static_phase_error.
+- **Monitor window at 400 MHz.** The window is held within 50 to 110 ps at 500 MHz, but at 400 MHz it reaches 126.6 ps at tt and 116.7 ps at ss, so a lock raised at 400 MHz can stand for an error of up to about 127 ps, past the ±120 ps of static_phase_error. The delay copy follows the line's bias and so the period. No row of the specification bounds it, and it stands in the pending list.
 - **Start pairing at ss (start_pairing) and pulses at the bottom of the window.** At ss the start testbench's bottom case (600 MHz, band 3, vctrl 0.60 V) passes one pulse and then stalls, so it has one PFD event of the three that the row judges, the testbench stops, and the row has no figure at ss. The design aim that no pulse is lost anywhere in the control window (0.60 to 1.05 V) is missed at every corner. In the same run the bottom case loses its first pulse at tt (400 and 600 MHz) and at ff (600 MHz) and passes one edge to tap 10 in ten reference cycles. The PFD then holds UP, so those cases count no wrong pairing, and only ff at 400 MHz passes every pulse. At the bottom of the window the slow bands hold two to five periods, each starved inverter needs about half a reference period to swing, and the pulses narrow and die. Three sizes of the bias floor leg (0.42/5, 0.42/2.5 and 0.42/1.5 um) were tried on the schematic and all stalled at 0.60 V at tt ("Design failures", "Pulses lost at the bottom of the window in the slowest band"). The loop's lock points lie between 0.75 and 0.99 V over the corners and rates (model), where no testbench loses a pulse.
 - **Planted release fault.** In the same run the release flop clocked at the line input gave 2 wrong pairings at tt and 3 at ff in the start testbench, against 0 without it. Because start_pairing already fails at ss without the fault, signoff credits no catch until that row passes at every corner. The two other planted faults were caught (the quartered filter capacitor by bandwidth_high at 57.8 MHz at ff, and lock after one sample by logic_failures with 17 failed cases). In the clean-clone CI run of 0478ed7 a third, the bias register of the sequencer without its hold term, so that bias_en falls with pump_en while edges are still in the line, was caught by logic_failures with 7 failed cases of 18.
-- **Range margin at ss.** The design aims of the review are missed at ss, although the range row itself is met. The shortest delay is 1.548 ns against the 1.50 ns aimed for. No band is early at vmid at 500 MHz (band 0 reads 2.18 ns), so the search ends in band 0 and the lock sits above vmid at 0.883 V. The 600 MHz lock sits at 0.989 V, 61 mV below the top of the window against 80 mV. In the model with et_ctrl around it, the cold start at 600 MHz from the low rail ends in band 3 paired at two periods and raises cal_fail, so the cold_start row has no figure at ss. Three attempts at the extraction ratio before the line was drawn are recorded in "Design failures" under "Extracted stage slower than the range margin allows".
+- **Range margin at ss.** The design aims of the review are missed at ss, although the range row itself is met. The shortest delay is 1.548 ns against the 1.50 ns aimed for. No band is early at vmid at 500 MHz (band 0 reads 2.18 ns), so the search ends in band 0 and the lock sits above vmid at 0.883 V. The 600 MHz lock sits at 0.989 V, 61 mV below the top of the window against 80 mV. In the model with et_ctrl around it, the cold start at 600 MHz from the low rail ends in band 3 paired at two periods and raises cal_fail, so the cold_start row has no figure at ss. On transistors with et_ctrl co-simulated the same start from vctrl at 0 V picks band 0 and raises lock after 305.7 reference cycles (`make coldstart` on a837e3e), so the transistors do not share the model's failure. Three attempts at the extraction ratio before the line was drawn are recorded in "Design failures" under "Extracted stage slower than the range margin allows".
 - **Crossings.** Outside sign-off the line testbench ran again on the extraction at the four crossings, on commit 8f5e814 ("Crossings outside CI"). At ss cold, bands 2 and 3 pass no edge to tap 10 at vctrl 0.60 V, so the band overlap is not judged there (lock in band 0 at 0.839 V, shortest delay 1.373 ns). The other three crossings hold every line row. The unit testbenches of the resized bias, pump, data replica and monitor ran at the crossings on the schematic sizes of commit 5ea2efe and left these open: at ss cold the pump's UP current is 10.3% below DN at vmid and 11.8% at 1.05 V, against the 10% that the loop needs, and the bias poles lie at 11.5 to 16.7 MHz, inside the loop's 3 to 40 MHz. The PFD and preset testbenches have not run on the resized pump and bias, and the line with mismatch and the loop, start, monitor, ripple and power testbenches ran at no crossing.
 - **Line configuration (line_delay_short).** The drawn line's fast end meets 1.67 ns at every corner (0.808 to 1.555 ns, table above), but its testbench holds the line receiver, the bias and the lane and loop-buffer loads as schematics, and a configuration of kind analog judges a row only on drawn cells. Signoff therefore fails the item as met on the schematic. Those blocks are not drawn, and drawing them, or feeding the line without them, is open.
 - **Unit testbenches.** Faults found in the unit testbenches during the crossings are not mended. The bias testbench prints a table and checks no measure. The pump testbench holds ok high in its disabled case, so its disabled supply current reads the enabled current (58 uA at tt). The line testbench's first sweep point runs 25 ns, too short for 0.60 V at ss cold, and it pairs edges by count, so lost pulses read as delays.

@@ -338,4 +338,5 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Seen:** at ss with a 600 MHz reference the loop settled at one period in band 0 (vctrl 0.976 V, tap-10 error -4 ps), but inwin never rose, so et_ctrl tried the adjacent band after 32 logic cycles in ACQUIRE and stopped in FAIL. With the pump off and vctrl held at the lock point, inwin read high only for line-late errors of +34 to +85 ps and never within 20 ps of zero. At 500 MHz at ss the same sweep gave -78 to +108 ps. The monitor bench and the model's window deck measured the window only at the 500 MHz lock point, and the model scaled those edges with the period.
 - **Cause:** latches A and B are each set while `any` is high, and `any` was the inverse of the NOR that drives the delay copy. That NOR carries the copy's input and its wiring, so `any` rose 22 ps after both-high at zero error (469 against 447 ps from the earlier loop buffer edge) and gated both latches. A and B then set 3 ps apart (581 and 584 ps), the arbiter stayed metastable for about 270 ps, and its 125 ps grant did not set the window latch. At 500 MHz the copy is slower and B won by 19 ps. The window's edges and its margin at zero error are different races, so the 500 MHz edges said nothing about zero error at 600 MHz.
 - **Attempts:** (1) a light NOR of its own for `any` (scratch decks of the monitor sweep at ss): A then led B by 36 ps at zero error, but `any` fell as soon as the PFD reset, the grant was shorter than the window latch needs, and inwin never rose at 500 or 600 MHz. (2) `any` as a NAND of the light NOR and the copy's NOR, so that it rises with the first and falls with the second: at ss 600 MHz every event from -72 to +88 ps read inwin, A led B by 31 ps at zero error, but the window widened by 4 to 10 ps at 500 MHz (ff late edge about 117 ps). (3) as (2) with the copy's NOR pull-downs at 3 um: the window at ss 600 MHz shrank to about -38/+52 ps.
-- **Fix:** (2) with the delay copy's load at 12/6 um in place of 16/8 um, in et_moncopy and in the drawn copy. The earlier lighter loads lost the early edge at ss because of this race, which the NAND now removes.
+- **Fix:** (2) with the delay copy's load at 12/6 um in place of 16/8 um, in et_moncopy and in the drawn copy. The earlier lighter loads lost the early edge at ss because of this race, which the NAND now removes. The monitor bench at the 400, 500 and 600 MHz lock points (`signoff sim` of commit a837e3e at tt, ss and ff) reads every event within 20 ps of zero error as inside, and the 500 MHz edges at -89.7/+97.7, -88.5/+94.4 and -98.5/+104.7 ps, so the late edge at ff is inside 110 ps again. `make coldstart` on the same commit raises lock at ss and 600 MHz from vctrl at 0 V after 305.7 reference cycles in band 0, where the circuit of commit 0a87ba0 raised cal_fail at 1389.4 ns.
+- **Open:** at 400 MHz the window still follows the period, -113.6/+126.6 ps at tt (`monitor_window_rates` in `signoff/pending`).
