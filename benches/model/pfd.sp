@@ -23,7 +23,12 @@ rfb_source fb_source fb_drive 50
 xfb_driver fb_drive fb vdd 0 driver
 cflops_ref ref 0 10f
 cflops_fb fb 0 10f
-xpfd ref fb vdd vdd vdd pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 et_pfd
+* run holds the PFD in reset until 0.6 ns, before the first edge at either
+* input, as the release flop holds it in the top. Its latches then start
+* from reset and not from the state that the operating point gives them,
+* which at equal rates would last through the whole run.
+vrun run 0 pwl(0 0 0.5n 0 0.6n {vdd})
+xpfd ref fb run vdd vdd pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 et_pfd
 xpfd_load pfd_up pfd_upb pfd_dn pfd_dnb vdd vdd pfd_vctrl vdd 0 et_pump
 vpfd_vctrl pfd_vctrl 0 0.85
 xmonitor pfd_up pfd_dn 0 vdd vdd 0 any_n early inwin harmonic vdd 0 et_phasemon
