@@ -15,7 +15,7 @@ ref_in ─┬─► et_refbuf ─► et_swallow ─► stage 0 ─► stage 1 �
 
 ## Results
 
-Each row names the bench that made its figure and the run: `spec` is the spec check of b34b81d, `ci` the clean-clone CI run of 9115911; the paragraphs below the table say what each source means, and misses are in bold.
+Each row names the bench that made its figure and the run: `spec` is the spec check of b34b81d, `ci` the clean-clone CI run of c9313ea, `sim` a `signoff sim` of a837e3e; the paragraphs below the table say what each source means, and misses are in bold.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -30,29 +30,29 @@ Each row names the bench that made its figure and the run: `spec` is the spec ch
 | Random jitter at tap 10 (row 4), an estimate from simulated sensitivities and device noise | at most 6 ps rms (stretch 4) | | 1.02 | | model, `model`, spec |
 | Supply ripple, 10 mV at 50 MHz (row 5) | at most 30 ps pk-pk | 29.4 | **34.5 (miss)** | 20.9 | extracted line, `ripple`, spec |
 | Closed-loop bandwidth, 400 to 600 MHz (row 6) | 3 to 40 MHz | 16.25 to 20.08 | 6.41 to 13.42 | 27.94 to 30.41 | model, `model`, spec |
-| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 6.4 ps, 58 | 33.3 ps, 58 | 15.2 ps, 58 | model, `model`, ci |
+| Wake after 10 us of standby at 105 °C (row 7) | within 120 ps, 128 cycles | 6.4 ps, 58 | 33.3 ps, 64 | 15.2 ps, 58 | model, `model`, ci |
 | Analog power at 500 MHz (row 8) | at most 6 mW | **11.19 (miss)** | | | extracted line, `power`, spec |
 | Standby current, lanes toggling (row 8) | at most 50 uA | 16.9 | | | extracted line, `power`, spec |
-| Cold start from either rail, band search included (stretch) | at most 600 cycles | 278 | no figure | 302 | model with et_ctrl in Icarus, `model`, spec |
+| Cold start from either rail, band search included (stretch) | at most 600 cycles | 278 | no figure | 310 | model with et_ctrl in Icarus, `model`, ci |
 | Cold start at 600 MHz from vctrl at 0 V, band search included (outside CI) | lock raised | | yes, 305.7 cycles, band 0, -22.0 ps | | extracted line with et_ctrl co-simulated, `coldstart`, sim |
 | Loop locked from 0.7 T and 1.3 T | settles and holds | yes, 62 and 44 cycles | yes, 80 and 40 cycles | yes, 53 and 42 cycles | extracted line, `loop`, spec |
-| Model against transistors, 0.2 UI step | at most 20% | 15.98 | **20.45 (miss)** | 9.50 | model and extracted line, `step`, ci |
+| Model against transistors, 0.2 UI step | at most 20% | 15.98 | **20.45 (miss)** | 9.49 | model and extracted line, `step`, ci |
 | Wrong PFD pairings after a start (R1, R17, R28) | 0 | 0 of 10 | **no figure (miss)** | 0 of 10 | extracted line, `start`, spec |
 | Monitor window edges at 500 MHz, early and late, magnitudes (R19) | 50 to 110 ps | 89.7, 97.7 | 88.5, 94.4 | 98.5, 104.7 | extracted line, `monitor`, sim |
 | Monitor events within 20 ps of zero error that read outside, 400, 500 and 600 MHz (L6) | 0 | 0 of 35 | 0 of 33 | 0 of 34 | extracted line, `monitor`, sim |
 | Monitor early flip at 500 MHz (R34) | within 20 ps | -2.0 | -2.4 | -1.7 | extracted line, `monitor`, sim |
 | Preset from either rail to 10 mV (R32) | at most 106 ns | 50.0 | 64.5 | 38.3 | schematic (filter, pump and bias), `model`, spec |
 | Logic cases, failures, unknowns after reset | at least 6, 0, 0 | 18, 0, 0 | | | RTL in Icarus, `logic`, spec |
-| Standby in order, band and vctrl kept, relock on transistors (wake_transistors) | relocks | yes, 63.4 cycles, -17.0 ps | yes, 59.5 cycles, +34.4 ps | yes, 59.3 cycles, +9.0 ps | extracted line with et_ctrl co-simulated, `wake`, ci |
-| Reference paused 40 ns, relock at one period (R6, R13) | relocks | yes, 0.999 T | yes, 0.999 T | yes, 1.005 T | the same, `wake`, ci |
+| Standby in order, band and vctrl kept, relock on transistors (wake_transistors) | relocks | yes, 63.4 cycles, -19.1 ps | yes, 67.5 cycles, -21.4 ps | yes, 59.3 cycles, +11.4 ps | extracted line with et_ctrl co-simulated, `wake`, ci |
+| Reference paused 40 ns, relock at one period (R6, R13) | relocks | yes, 0.999 T | yes, 0.998 T | yes, 1.005 T | the same, `wake`, ci |
 | Setup and hold slack of et_ctrl, slow and fast, 5% derate | at least 0 ns | setup 0.231, 2.040; hold 0.273, 0.100 | | | routed et_ctrl, `flow`, ci |
 | Routing violations of et_ctrl | 0 | 0 | | | routed et_ctrl, `flow`, ci |
 | Logic power at 75 MHz clk_logic and 100 MHz pclk (reported) | | 1.207 mW | | | routed et_ctrl, `flow`, ci |
 | Line's fast end on its own bench (`signoff/line.toml`) | at most 1.67 ns | 1.161 | 1.555 | 0.808 | extracted line, `line` of `signoff/line.toml`, ci |
 
-The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on that commit, `spec`), which gave every figure of the clean-clone CI runs of commits 07a374f and ca1fde9 again, the last row, the wake, step and flow rows and the model's wake row at ff from the clean-clone CI run of 9115911 (`ci`), which ran `signoff run` on both configurations and gave every other `spec` figure again to the digits shown, and the monitor rows and the transistor cold start from `signoff sim` of a837e3e, one bench and corner at a time (`sim`). The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`. The [etalon-taps datasheet](doc/datasheet.md) gives every row with its limit and its figure at each corner, together with the pins, registers, operating conditions, area, power and misses.
+The line is drawn. `et_line` holds the twelve stages with their tap and loop buffers, the four data replicas' delay copies and the monitor's delay copy in one row of 535.64 x 33.84 um (18,123 um², `doc/line_layout.png`), with no DRC error in KLayout's deck or Magic's full rules and an LVS match in netgen (`signoff run signoff/line.toml`). Every bench simulates its capacitance-only extraction with parallel fingers merged (`doc/extraction.md`), and the other blocks stay schematics with junction areas and estimated wire loads. The figures below come from the spec check of b34b81d (`signoff run signoff/etalon.toml` on that commit, `spec`), which gave every figure of the clean-clone CI runs of commits 07a374f and ca1fde9 again, the last row, the wake, step and flow rows, the model's wake row and its cold start from the clean-clone CI run of c9313ea (`ci`), which ran `signoff run` on both configurations and gave every other `spec` figure again to the digits shown (analog power 11.20 mW), and the monitor rows and the transistor cold start from `signoff sim` of a837e3e, one bench and corner at a time (`sim`), whose monitor figures the CI run gave again. The Source column says whether a figure is read on transistors with the extracted line and the other blocks as schematics (extracted line), or from the loop model fed with block measurements that the `model` and `step` benches make on those netlists at the same corner (model). signoff's own table calls every such figure "met on the schematic", since only the line is drawn. Empty cells are rows that the specification sets at one corner. The full list of what is open is `signoff/pending`. The [etalon-taps datasheet](doc/datasheet.md) gives every row with its limit and its figure at each corner, together with the pins, registers, operating conditions, area, power and misses.
 
-The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake rows on transistors give the reference cycles from the wake to the lock flag and the worst error over the 64 cycles after it, beside the model's 58 cycles in the row above, and the pause row the line delay in periods after the relock. The slow-corner flow slacks are setup and hold of the routed block in OpenROAD with sky130A's max extraction rules, and the fast-corner ones with its min rules. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. At ss the model bench's window deck reads -77.1/+91.8 ps at 500 MHz, -102.4/+113.9 ps at 400 MHz and -54.7/+74.9 ps at 600 MHz (`signoff sim` of a837e3e), and the monitor bench -88.5/+94.4, -104.2/+116.7 and -59.2/+77.5 ps. The monitor bench's 600 MHz edges are -73.1/+80.4 ps at tt and -81.3/+86.5 ps at ff. The start row counts the eight side cases and the two cases at the bottom of the window, band 3 at 0.60 V; at ss the bottom case at 600 MHz passes one pulse and stalls, so the bench gives no figure. In the model at ss the cold start from the low rail at 600 MHz ends in band 3 at 2T and raises cal_fail, so the stretch row has no figure there. On transistors the same start, from vctrl at 0 V with et_ctrl co-simulated (`make coldstart`), picks band 0, raises lock after 305.7 reference cycles and keeps the error within 22.0 ps over the 64 cycles after it. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02, both on the schematic. The noise budget by source is in `doc/noise.md`, the what-if that sized the line for its extraction in `doc/range_whatif.md`, and the crossings of supply, temperature and passives in `doc/crossings.md`, where the line ran again on its extraction. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
+The cycles of the loop rows count the reference cycles until the error stays within 5% of its release value. The wake rows on transistors give the reference cycles from the wake to the lock flag and the worst error over the 64 cycles after it, beside the model's 58 to 64 cycles in the row above, and the pause row the line delay in periods after the relock. The slow-corner flow slacks are setup and hold of the routed block in OpenROAD with sky130A's max extraction rules, and the fast-corner ones with its min rules. The wake row runs et_ctrl itself around the model with each corner's measured hold leakage, preset and window edges. The model bench's window deck reads -91.8/+96.3, -77.1/+91.8 and -98.2/+103.7 ps at 500 MHz at tt, ss and ff, -118.1/+126.5, -102.4/+113.9 and -122.1/+131.8 ps at 400 MHz and -73.0/+80.2, -54.7/+74.9 and -81.7/+86.8 ps at 600 MHz (`ci`); the monitor bench's 600 MHz edges are -73.1/+80.4, -59.2/+77.5 and -81.3/+86.5 ps. The start row counts the eight side cases and the two cases at the bottom of the window, band 3 at 0.60 V; at ss the bottom case at 600 MHz passes one pulse and stalls, so the bench gives no figure. In the model at ss the cold start from the low rail at 600 MHz ends in band 3 at 2T and raises cal_fail, so the stretch row has no figure there. On transistors the same start, from vctrl at 0 V with et_ctrl co-simulated (`make coldstart`), picks band 0, raises lock after 305.7 reference cycles and keeps the error within 22.0 ps over the 64 cycles after it. The preset's 106 ns is the sequencer's 8 logic cycles at 600 MHz. `doc/lock.png` shows the two tt releases of a run before the resize and `doc/tuning.png` the line's sweep at each corner in the spec check of ab58c02, both on the schematic. The noise budget by source is in `doc/noise.md`, the what-if that sized the line for its extraction in `doc/range_whatif.md`, and the crossings of supply, temperature and passives in `doc/crossings.md`, where the line ran again on its extraction. Design failures met on the way are in `doc/failures.md`, and the review findings with their covering runs in `doc/design_review.rst`.
 
 Misses, each in `signoff/pending` with its reason:
 - Analog power is 11.19 mW. By rail: line and bias 4.67, data replicas 2.78, tap buffers 1.21, loop buffers 1.04, PFD and pump 0.71, monitor 0.51, line branch 0.17, divider and reference detector 0.10 mW. Smaller switches took 7.91 to 10.48 mW on the schematic and each lost the supply ripple row.
@@ -74,26 +74,26 @@ The stages, their buffers, the four replica copies (a copy of stage 0 with its l
 
 ## CI time
 
-CI is bounded at 40 minutes on an idle 8-core machine, and does not meet it yet. The clean-clone run of 9115911, with an empty HOME on an 8-core AMD EPYC machine under KVM with nothing else running, took 56 minutes 56 seconds with rc 0, against 66 minutes 11 seconds for 3240e17 on a machine of the same speed (its loop bench took the same CPU time within 10%). The spec check took 45.5 minutes (2,727 s, 32 of 37 items passed and every failure a listed row) and the planted faults 9.9 minutes (593 s, with the filter fault and both logic faults caught and the release fault listed in `signoff/pending`). The build, the 466 tests and `signoff/line.toml` took the rest. Its verdicts were SIGNOFF OPEN on both configurations.
+CI is bounded at 40 minutes on an idle 8-core machine, and does not meet it. The clean-clone run of c9313ea, with an empty HOME on an 8-core machine with nothing else running, took 99 minutes 23 seconds with rc 0. The spec check took 73.4 minutes (4,401 s, 34 of 38 items passed and every failure a listed row) and the planted faults 22.9 minutes (1,376 s, with the filter fault and both logic faults caught and the release fault listed in `signoff/pending`). The build, the 516 tests and `signoff/line.toml` took the rest. Its verdicts were SIGNOFF OPEN on both configurations.
 
-The wake bench sets the length. signoff starts runs in the order of the locked rows, so the wake runs start about 17 minutes into the spec check, and the run at ff, one core for all of its 1,240 ns, took about 29 minutes. Every bench runs its ngspice cases one at a time on the core that signoff gives it, and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches). A bench that runs the band pick prints its share as `band_pick_cpu_s`, which the table gives apart. The pick runs once for each netlist and corner: the loop, power, monitor, ripple and wake benches share the extracted line's, and the model and step benches share the schematic line's. The CPU minutes below are those printed in the CI run of 9115911. The last column is the budget for each bench, and the one before it the run of 3240e17 named in the paragraph above.
+The benches whose decks that run left as they were in the run of 9115911 (line, loop, step, ripple, power, start, wake) took 1.5 to 2.4 times the CPU minutes that they took there, so the machine of this run was slower than that one, and the two runs' minutes are not compared bench by bench. The monitor bench now sweeps three rates, and the model bench measures the window at three rates, each with band picks at 400 and 600 MHz, so both grew by more. The planted filter fault reruns the model bench at every corner with its picks, which sets most of the faults' time. signoff starts runs in the order of the locked rows, so the wake runs started about 37 minutes into the spec check, and the run at ff, one core for all of its 1,240 ns, set the spec check's end. Every bench runs its ngspice cases on the cores that signoff gives it and prints the CPU time of its simulations (`cpu_s`, or `total_cpu_s` for the model and step benches), and a bench that runs band picks prints their share (`band_pick_cpu_s`, `band_pick_400_cpu_s`, `band_pick_600_cpu_s`), which the table gives apart. The picks at 500 MHz run once for each netlist and corner: the loop, power, monitor, ripple and wake benches share the extracted line's, and the model and step benches the schematic line's. The CPU minutes below are those printed in the CI run of c9313ea, and the last column is the budget for each bench.
 
-| Bench | Runs | CPU minutes a run (tt, ss, ff) | Total | 3240e17 | Budget |
-|---|---|---|---|---|---|
-| `line` | 3 corners, 20 mismatch samples | 3.7, 3.4, 5.0; samples 0.8 to 1.4 | 31.7 | 17.2, and 1.0 to 1.7 a sample | 28 |
-| `loop` | 3 corners, two runs each (one release a run, one after the other) | 16.5, 15.1, 21.7 a corner | 53.3 | 52.7 | 35 |
-| `model` | 3, and 3 at 105 °C | 2.6, 7.3 (with the noise budget), 4.8; 3.0, 2.5, 2.7 | 22.8 | about 44.5 | 30 |
-| `step` | 3 | 8.5, 8.2, 10.5 | 27.2 | 27.8 | 19 |
-| `ripple` | 3 | 6.3, 6.0, 8.0 | 20.2 | 22.2 | 15 |
-| `monitor` | 3 | 4.1, 3.3, 4.1 | 11.5 | 4.2 to 4.8 a run | 9 |
-| `power` | 1 | 8.3 | 8.3 | 9.5 | 7 |
-| `start` | 3 | 3.3, 3.2, 4.4 | 10.9 | 3.2 to 4.0 a run | 7 |
-| `wake` | 3, one run each | 17.3, 16.1, 28.5 | 61.9 | 129.7, and its band deck | 40 |
-| band pick | 3 on the extracted line, 5 on the schematic line | 0.8 to 1.5 | 8.2 | | |
-| `flow` | 1, on two cores | 4.7 (3.9 minutes of wall time) | 4.7 | | |
-| `logic` | 1 | none printed | | | |
+| Bench | Runs | CPU minutes a run (tt, ss, ff) | Total | Budget |
+|---|---|---|---|---|
+| `line` | 3 corners, 20 mismatch samples | 9.4, 7.8, 13.2; samples 1.7 to 2.7 | 74.9 | 28 |
+| `loop` | 3 corners, two runs each | 29.6, 28.3, 34.7 a corner | 92.5 | 35 |
+| `model` | 3, and 3 at 105 °C | 9.2, 16.6 (with the noise budget), 11.4; 4.4, 4.2, 5.0 | 50.8 | 30 |
+| `step` | 3 | 11.9, 11.5, 16.5 | 40.0 | 19 |
+| `ripple` | 3 | 10.8, 9.6, 12.5 | 32.9 | 15 |
+| `monitor` | 3, three rates each | 11.5, 9.9, 12.7 | 34.1 | 9 |
+| `power` | 1 | 12.1 | 12.1 | 7 |
+| `start` | 3 | 5.2, 5.7, 9.0 | 19.9 | 7 |
+| `wake` | 3, one run each | 27.2, 24.1, 40.1 | 91.4 | 40 |
+| band picks | 500 MHz for the loop and model benches, 400 and 600 MHz for the monitor and model benches | 1.4 to 2.9 a pick | 37.0 | |
+| `flow` | 1, on two cores | 7.7 (6.4 minutes of wall time) | 7.7 | |
+| `logic` | 1 | none printed | | |
 
-The spec check used 261 CPU-minutes against about 340 for 3240e17. The model bench is cut by 64%, 37% and 43% at tt, ss and ff and by about half at 105 °C, the wake bench by 2.4, 2.3 and 1.8 times, and the loop, step and start benches not at all. Those misses and the budgets still exceeded are listed in `signoff/pending` (`verification_cost`). The levers left are the wake run at ff, which alone runs past the 15 CPU-minute bound for one run and sets the CI's length, the loop's two 150-cycle settling runs and the step bench's two release runs at 100 steps a cycle.
+The spec check used about 493 CPU-minutes. Every bench exceeds its budget on this machine, and `verification_cost` in `signoff/pending` lists them. The levers are those named there: the wake run at ff, which alone runs past the 15 CPU-minute bound for one run and sets the spec check's length, the loop's two 150-cycle settling runs, the step bench's two release runs at 100 steps a cycle, and the band picks at 400 and 600 MHz, which run one after the other inside the monitor and model benches.
 
 ## Logic
 
@@ -175,7 +175,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `logic` | 18 self-checking cocotb cases of et_ctrl closed around the loop model, and the Icarus reset test | `cases`, `failures`, `reset_unknowns` |
 | `flow` | et_ctrl through the stock OpenROAD-flow-scripts flow for sky130hd on two cores (`flow/`), then the routed block timed one corner at a time with a 5% derate | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations`, `logic_power_mw`, `cells`, `cell_area_um2`, `core_area_um2` |
 
-The benches that judge the loop at its lock band (`loop`, `power`, `monitor`, `ripple`, `step`, `wake`, and `model` for its 500 MHz figures) take it from one pick, `etalon/band_pick.py`, which runs et_ctrl's search on transistors at the bench's corner (`benches/band.sp`): the whole analog top at 500 MHz, or at the rate that a bench asks for (the monitor bench and the model's window decks also ask at 400 and 600 MHz), with the pins as the logic holds them in a search trial (bias and preset on, pump off, start low and then high for ten periods), band 2 first, then band 3 or band 1 by the monitor's early output at the end of the trial, the second band kept if it reads early and else the band below it in the binary order. The pick is kept in `build/band_pick/` under the hash of everything that its deck reads, the period included, so the benches of one corner on one netlist share one run of the trials at each rate and print the folder that ran them. The model and step benches hold the line as a schematic, so they share a pick of their own, which gave the same bands in the CI run of 9115911 (tt 1, ss 0, ff 3), and band 0 at tt and 105 °C. `tests/test_band_pick.py` runs et_seq's search in Icarus for all 16 patterns of early readings against the pick's rule, and fails when one of those benches holds a band or a band search of its own; a split bench whose deck prints a band other than the pick fails. The wake bench fails when the band held at its standby request is not the pick. The model bench prints its own search's band on its line tables beside the pick (`model_search_band`), with a note where the two part: its search compares each band's delay at vmid in its line deck with T, where et_seq reads the monitor's early output at the end of a ten-period trial.
+The benches that judge the loop at its lock band (`loop`, `power`, `monitor`, `ripple`, `step`, `wake`, and `model` for its 500 MHz figures) take it from one pick, `etalon/band_pick.py`, which runs et_ctrl's search on transistors at the bench's corner (`benches/band.sp`): the whole analog top at 500 MHz, or at the rate that a bench asks for (the monitor bench and the model's window decks also ask at 400 and 600 MHz), with the pins as the logic holds them in a search trial (bias and preset on, pump off, start low and then high for ten periods), band 2 first, then band 3 or band 1 by the monitor's early output at the end of the trial, the second band kept if it reads early and else the band below it in the binary order. The pick is kept in `build/band_pick/` under the hash of everything that its deck reads, the period included, so the benches of one corner on one netlist share one run of the trials at each rate and print the folder that ran them. The model and step benches hold the line as a schematic, so they share a pick of their own, which gave the same bands as the extracted line's at 500 MHz in the CI run of c9313ea (tt 1, ss 0, ff 3), and band 0 at tt and 105 °C; at 400 and 600 MHz both picks gave bands 3 and 0 at tt, 0 and 0 at ss and 3 and 3 at ff. `tests/test_band_pick.py` runs et_seq's search in Icarus for all 16 patterns of early readings against the pick's rule, and fails when one of those benches holds a band or a band search of its own; a split bench whose deck prints a band other than the pick fails. The wake bench fails when the band held at its standby request is not the pick. The model bench prints its own search's band on its line tables beside the pick (`model_search_band`), with a note where the two part: its search compares each band's delay at vmid in its line deck with T, where et_seq reads the monitor's early output at the end of a ten-period trial.
 
 Every tap carries a lane clock and 150 um of met2 (`benches/tap_loads.inc`): tap 5 clocks the whole lane flop, which samples the data replica, and the other taps clock `et_clkload`, the flop's clock-input devices with the same gates. A flop whose data is held low only loads its clock, and its floating inner nodes made every operating point take gmin stepping (`doc/failures.md`). Both configurations solve with KLU; the noise deck, whose analysis KLU lacks in ngspice 45, sets Sparse itself.
 

@@ -156,7 +156,7 @@ The line testbench also gives the 500 MHz lock point in the band that the search
 | Added random jitter at tap 10, 1 to 250 MHz, an estimate from simulated sensitivities and device noise (random_jitter) | at most 6 ps rms | | 1.02 | | model |
 | The same, stretch bound (random_jitter_stretch) | at most 4 ps rms | | 1.02 | | model |
 | Tap-10 displacement for 10 mV peak, 50 MHz supply ripple on every rail (supply_ripple) | at most 30 ps pk-pk | 29.4 | **34.5** | 20.9 | extracted line, ripple testbench |
-| Model against transistors after a 0.2 UI step, largest gap as a share of the step (model_agreement) | at most 20% | 15.98 | **20.45** | 9.50 | model and extracted line, step testbench, clean-clone CI of 9115911 |
+| Model against transistors after a 0.2 UI step, largest gap as a share of the step (model_agreement) | at most 20% | 15.98 | **20.45** | 9.49 | model and extracted line, step testbench, clean-clone CI of c9313ea |
 | Wrong PFD pairings in the first three events after a start (start_pairing) | 0 | 0 | **no figure** | 0 | extracted line, start testbench |
 | Monitor window at 500 MHz, line-early edge, magnitude (monitor_window_early) | 50 to 110 ps | 89.7 | 88.5 | 98.5 | extracted line, monitor testbench, `signoff sim` of a837e3e |
 | Monitor window at 500 MHz, line-late edge, magnitude (monitor_window_late) | 50 to 110 ps | 97.7 | 94.4 | 104.7 | the same |
@@ -164,7 +164,7 @@ The line testbench also gives the 500 MHz lock point in the band that the search
 | Monitor events within 120 ps of lock that read the harmonic pattern (monitor_harmonic) | 0 | 0 | 0 | 0 | the same |
 | Phase error at which early changes sign at 500 MHz (monitor_early_flip) | within ±20 ps | -2.0 | -2.4 | -1.7 | the same |
 | vctrl from either rail to within 10 mV of the preset level (preset_settling) | at most 106 ns | 50.0 | 64.5 | 38.3 | schematic (filter, pump and bias), preset deck of the model testbench |
-| Cold start from either rail, band search included (cold_start, stretch) | at most 600 cycles | 278 | **no figure** | 302 | model with et_ctrl in Icarus |
+| Cold start from either rail, band search included (cold_start, stretch) | at most 600 cycles | 278 | **no figure** | 310 | model with et_ctrl in Icarus, clean-clone CI of c9313ea |
 | Cold start at 600 MHz from vctrl at 0 V, band search included, reference cycles to the lock flag (outside sign-off) | | | 305.7 | | extracted line with et_ctrl co-simulated, `make coldstart` on a837e3e |
 
 The loop cycles count reference cycles until the error stays within 5% of its release value. The start testbench runs ten cases at each corner: 400 and 600 MHz, fastest and slowest band, line delay below and above T, and the slowest band at the bottom of the window (0.60 V). The cold start runs at 400, 500 and 600 MHz from each rail, and the row takes the slowest. Because ss gives no figure, signoff records the cold start row as not measured, and the tt and ff figures are those that the model testbench printed. On transistors the 600 MHz start at ss picks band 0, raises lock at vctrl 0.985 V and keeps the error within 22.0 ps over the 64 cycles after it.
@@ -188,17 +188,17 @@ The random jitter figure is an estimate from simulated sensitivities and device 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Phase error when lock rises after 10 us of standby at 105 °C (wake_phase_error) | within ±120 ps | 6.4 | 33.3 | 15.2 | model with et_ctrl in Icarus |
-| Reference cycles from wake to lock after 10 us of standby at 105 °C (wake_lock) | at most 128 | 58 | 58 | 58 | model with et_ctrl in Icarus |
+| Reference cycles from wake to lock after 10 us of standby at 105 °C (wake_lock) | at most 128 | 58 | 64 | 58 | model with et_ctrl in Icarus |
 | Standby entry in order, band code and vctrl kept, relock within 128 cycles with the error within ±120 ps over the 64 cycles after lock, on transistors (wake_transistors) | relocks | yes | yes | yes | extracted line with et_ctrl co-simulated, wake testbench |
-| Band held through standby, and vctrl change from pump off to pump on | | band 1, -0.010 mV | band 0, -0.034 mV | band 3, +0.003 mV | the same |
-| Reference cycles from wake to the lock flag | at most 128 | 63.4 | 59.5 | 59.3 | the same |
-| Worst phase error over the 64 cycles after the lock flag | within ±120 ps | -17.0 ps | +34.4 ps | +9.0 ps | the same |
+| Band held through standby, and vctrl change from pump off to pump on | | band 1, -0.011 mV | band 0, -0.034 mV | band 3, +0.004 mV | the same |
+| Reference cycles from wake to the lock flag | at most 128 | 63.4 | 67.5 | 59.3 | the same |
+| Worst phase error over the 64 cycles after the lock flag | within ±120 ps | -19.1 ps | -21.4 ps | +11.4 ps | the same |
 | Reference paused 40 ns: lock cleared at once, relock at one period with the error within ±120 ps (wake_pause) | relocks | yes | yes | yes | the same, before the standby |
-| After the pause: cycles from ref_ok back to lock, line delay, worst error over 16 cycles | | 156, 0.999 T, -7.0 ps | 172, 0.999 T, -10.2 ps | 172, 1.005 T, +21.8 ps | the same, before the standby |
+| After the pause: cycles from ref_ok back to lock, line delay, worst error over 16 cycles | | 156, 0.999 T, -7.1 ps | 172, 0.998 T, -10.4 ps | 172, 1.005 T, +20.3 ps | the same, before the standby |
 
 The wake rows of the model run each corner's process and supply at 105 °C, with the hold leakage, preset and window edges measured there.
 
-The wake figures come from the clean-clone CI run of 9115911, the model's wake row at ff too. The wake testbench runs the analog top with et_ctrl itself co-simulated in ngspice through Icarus, with an APB host that writes the registers, in one run. The logic starts in the band that the shared band pick finds on transistors (et_ctrl's own search, run by `benches/band.sp`), by override, so it presets vctrl to vmid, closes the loop and raises lock without a search. The reference then stops low after 205 cycles, after the first lock at every corner, and returns 40 ns later. ref_ok falls and lock falls with it, and when the reference returns the logic restarts from the preset in the band it had. One pclk cycle after that relock the host requests standby, and the logic takes pump_en, start and then bias_en down one logic cycle apart, after the 16 cycles judged for the pause. The host wakes the loop one pclk cycle after bias_en falls, so the line is parked for about 60 ns with the bias off, and the run ends 64 cycles after the wake's lock. The standby is shortened from the specification's 10 us to keep the run short, so the droop of vctrl over a long standby is left to the model's wake rows, which use the measured hold leakage.
+The wake figures come from the clean-clone CI run of c9313ea, the model's wake rows too. The wake testbench runs the analog top with et_ctrl itself co-simulated in ngspice through Icarus, with an APB host that writes the registers, in one run. The logic starts in the band that the shared band pick finds on transistors (et_ctrl's own search, run by `benches/band.sp`), by override, so it presets vctrl to vmid, closes the loop and raises lock without a search. The reference then stops low after 205 cycles, after the first lock at every corner, and returns 40 ns later. ref_ok falls and lock falls with it, and when the reference returns the logic restarts from the preset in the band it had. One pclk cycle after that relock the host requests standby, and the logic takes pump_en, start and then bias_en down one logic cycle apart, after the 16 cycles judged for the pause. The host wakes the loop one pclk cycle after bias_en falls, so the line is parked for about 60 ns with the bias off, and the run ends 64 cycles after the wake's lock. The standby is shortened from the specification's 10 us to keep the run short, so the droop of vctrl over a long standby is left to the model's wake rows, which use the measured hold leakage.
 
 ### Power
 
@@ -264,7 +264,7 @@ Every item below stands in the pending list of the sign-off, so the verdict of b
 
 - **Analog power (analog_power).** 11.19 mW at tt against 6 mW. The band switches that hold the supply ripple row carry most of each stage's switched charge. Three attempts with smaller switches on the resized line took 7.91 to 10.48 mW on the schematic, and each lost the supply ripple row at ss (40.6, 31.3 and 33.1 ps), as recorded in "Design failures" under "Analog power of the resized line". The data replicas' delay copies cannot be scaled down with their loads, because their 2 um band capacitors are already at the kit's minimum for cap_mim_m3_1. The line would need less swing or fewer stages at the same supply sensitivity.
 - **Supply ripple at ss (supply_ripple).** 34.5 ps against 30 ps, with 29.4 ps at tt and 20.9 ps at ff. The extracted line runs 1.1 to 1.3 times slower than its schematic, and its supply sensitivity in picoseconds grows with it. No circuit that cuts the line's supply sensitivity at its source has been tried on the extraction yet.
-- **Model agreement at ss (model_agreement).** 20.45% against 20% in the clean-clone CI run of 9115911, with 15.98% at tt and 9.50% at ff. The gap comes from the 0.8 T release, which starts at vctrl 1.004 V in band 0, near the top of the window, because at ss the 500 MHz lock sits above vmid (see Range margin below).
+- **Model agreement at ss (model_agreement).** 20.45% against 20% in the clean-clone CI run of c9313ea, with 15.98% at tt and 9.49% at ff. The gap comes from the 0.8 T release, which starts at vctrl 1.004 V in band 0, near the top of the window, because at ss the 500 MHz lock sits above vmid (see Range margin below).
 - **Monitor window at 400 MHz.** The window is held within 50 to 110 ps at 500 MHz, but at 400 MHz it reaches 126.6 ps at tt and 116.7 ps at ss, so a lock raised at 400 MHz can stand for an error of up to about 127 ps, past the ±120 ps of static_phase_error. The delay copy follows the line's bias and so the period. No row of the specification bounds it, and it stands in the pending list.
 - **Start pairing at ss (start_pairing) and pulses at the bottom of the window.** At ss the start testbench's bottom case (600 MHz, band 3, vctrl 0.60 V) passes one pulse and then stalls, so it has one PFD event of the three that the row judges, the testbench stops, and the row has no figure at ss. The design aim that no pulse is lost anywhere in the control window (0.60 to 1.05 V) is missed at every corner. In the same run the bottom case loses its first pulse at tt (400 and 600 MHz) and at ff (600 MHz) and passes one edge to tap 10 in ten reference cycles. The PFD then holds UP, so those cases count no wrong pairing, and only ff at 400 MHz passes every pulse. At the bottom of the window the slow bands hold two to five periods, each starved inverter needs about half a reference period to swing, and the pulses narrow and die. Three sizes of the bias floor leg (0.42/5, 0.42/2.5 and 0.42/1.5 um) were tried on the schematic and all stalled at 0.60 V at tt ("Design failures", "Pulses lost at the bottom of the window in the slowest band"). The loop's lock points lie between 0.75 and 0.99 V over the corners and rates (model), where no testbench loses a pulse.
 - **Planted release fault.** In the same run the release flop clocked at the line input gave 2 wrong pairings at tt and 3 at ff in the start testbench, against 0 without it. Because start_pairing already fails at ss without the fault, signoff credits no catch until that row passes at every corner. The two other planted faults were caught (the quartered filter capacitor by bandwidth_high at 57.8 MHz at ff, and lock after one sample by logic_failures with 17 failed cases). In the clean-clone CI run of 0478ed7 a third, the bias register of the sequencer without its hold term, so that bias_en falls with pump_en while edges are still in the line, was caught by logic_failures with 7 failed cases of 18.
