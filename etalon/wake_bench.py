@@ -9,14 +9,15 @@ from etalon.logicsim import RTL
 from etalon.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-FOLDER = ROOT / "benches" / "wake"
+BENCHES = ROOT / "benches"     # apb_host.svh, which every host includes
+FOLDER = BENCHES / "wake"
 HOST = FOLDER / "host.sv"
 WAKE_DECK = FOLDER / "wake.sp"
 
 
 def compile_host(workdir, host=HOST, top="wake_host"):
     image = workdir / "host.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image),
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-I", str(BENCHES), "-o", str(image),
                     *map(str, RTL), str(host)], check=True, cwd=workdir)
     return image
 

@@ -8,9 +8,6 @@ module wake_host (
   output logic [9:0] drive
 );
 
-  localparam logic [3:0]  CTRL = 4'h0;
-  localparam logic [31:0] ENABLE = 32'h1, STANDBY = 32'h2, AUTO_RELOCK = 32'h4, OVERRIDE = 32'h8;
-
   localparam int HELD_PCLK    = 1;     // locked before the standby request
   localparam int PARK_PCLK    = 1;     // parked with bias_en low, two logic cycles and more, before the wake's write
   localparam int LOCK_PCLK    = 600;   // lock or relock given up after 6 us
@@ -20,36 +17,10 @@ module wake_host (
   logic [1:0] override_band;
   assign {clk_logic, pclk, early, inwin, harmonic, ref_ok, override_band} = sense;
 
-  logic rst_n, presetn, psel, penable, pwrite;
-  logic [3:0]  paddr;
-  logic [31:0] pwdata, prdata, control;
-  logic        pready, pslverr;
-  logic [1:0]  band;
-  logic        start, preset, pump_en, bias_en, lock, cal_fail, done;
+  `include "apb_host.svh"
 
-  et_ctrl dut (
-    .clk_logic, .rst_n, .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata,
-    .prdata, .pready, .pslverr, .early, .inwin, .harmonic, .ref_ok,
-    .band, .start, .preset, .pump_en, .bias_en, .lock, .cal_fail
-  );
-
+  logic done;
   assign drive = {band, start, preset, pump_en, bias_en, lock, cal_fail, control[1], done};
-
-  // APB WRITE, NO WAIT STATES
-  task automatic write(input logic [3:0] address, input logic [31:0] data);
-    @(posedge pclk);
-    psel   <= 1'b1;
-    pwrite <= 1'b1;
-    paddr  <= address;
-    pwdata <= data;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    psel    <= 1'b0;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
-    if (address == CTRL) control <= data;
-  endtask
 
   task automatic wait_lock(input logic level);
     int count;
@@ -62,18 +33,8 @@ module wake_host (
 
   // SEQUENCE
   initial begin
-    rst_n   = 1'b0;
-    presetn = 1'b0;
-    psel    = 1'b0;
-    penable = 1'b0;
-    pwrite  = 1'b0;
-    paddr   = 4'h0;
-    pwdata  = 32'h0;
-    control = 32'h0;
-    done    = 1'b0;
-    repeat (2) @(posedge pclk);
-    rst_n   <= 1'b1;
-    presetn <= 1'b1;
+    done = 1'b0;
+    bus_reset();
     write(CTRL, ENABLE | AUTO_RELOCK | OVERRIDE | {override_band, 4'h0});
     wait_lock(1'b1);
 
